@@ -1,0 +1,30 @@
+CELLS    := core startup ota vtoi mirror_bank
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist test tcltest signoff clean
+
+all: netlist
+	signoff run signoff/calmbias.toml --only spec -v
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and one undo store in memory for parallel runs
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: tcltest signoff
+
+clean:
+	rm -rf build spec

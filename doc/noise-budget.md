@@ -1,0 +1,60 @@
+# Noise budget
+
+The budget splits the current noise of one output branch among the core, the OTA, the trim string and the mirror bank, at 1 kHz and 100 kHz. It is written at tt (1.8 V, 27 C) and at ss_rlow (1.62 V, 85 C, low resistors), the corner with the largest trimmed current. The specification's limits are 40 pA/rtHz at 1 kHz and 8 pA/rtHz at 100 kHz per branch; the design targets are 25 and 5 pA/rtHz at tt and 34 and 7 pA/rtHz at every corner.
+
+## Kit figures
+
+Gate-referred noise of one device in a diode fed by a noiseless 10 uA source, W = L = 10 um (pfet_01v8_lvt W = 12.5, L = 8), from `signoff sim signoff/calmbias.toml block_kit` (bench `benches/blocks/kit_noise.sp`, schematic devices).
+
+| device | tt 1 kHz | tt 100 kHz | ss_rlow 1 kHz | ss_rlow 100 kHz | ss_cold 1 kHz | ss_cold 100 kHz |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 114 | 28.0 | 121 | 32.1 | 106 | 23.4 |
+| nfet_01v8_lvt | 79 | 21.3 | 89 | 25.3 | 67 | 16.8 |
+| pfet_01v8 | 65 | 21.6 | 70 | 24.8 | 59 | 18.0 |
+| pfet_01v8_lvt | 37 | 18.2 | 41 | 21.0 | 34 | 14.5 |
+| res_high_po, 6.5 kohm | 10.4 | 10.4 | 10.6 | 10.6 | 9.6 | 9.6 |
+
+Values in nV/rtHz. The flicker part falls as 1/sqrt(WL). The res_high_po model is thermal only (4kTR gives 10.38 nV/rtHz), so the string adds no 1/f noise. At 100 kHz the W/L = 1 devices above are mostly thermal: for nfet_01v8 about 16 of the 28 nV/rtHz is thermal and 23 nV/rtHz is flicker.
+
+## Conversion to the output
+
+Every term referred to the core voltage vr reaches the output as
+
+    dI = dv * I_out / vr
+
+With I_out = 20 uA and vr = 0.13 V this is 0.154 pA per nV. The mirror bank adds the current noise of its reference and output main devices directly, `gm * vn` each, and the string adds its thermal current `sqrt(4kT/R)`. The OTA's input-referred noise adds to vr. The pass device's own noise is divided by the loop gain and is left out.
+
+## Allocations at tt
+
+| block | devices and sizes assumed | 1 kHz | 100 kHz |
+|---|---|---|---|
+| core | M1 nfet_01v8 W = 42, L = 8 (336 um2) at 15 uA, 62 nV/rtHz at 1 kHz; M2 = 16 copies (15.6 nV/rtHz); gain g = 1.5 at an inversion coefficient of about 6, so 96 nV/rtHz on vr from the NMOS pair | 14.8 | 3.5 |
+| core | pfet_01v8_lvt mirror W = 40, L = 8 (320 um2), 21 nV/rtHz; eps = sqrt(2) * gm * vn / I with gm/I = 8 /V; dvr/vr = eps * sqrt(K)/(sqrt(K) - 1), the strong-inversion bound | 6.2 | 3.0 |
+| core | Rs = 8.7 kohm thermal, 12 nV/rtHz on vr | 1.8 | 1.8 |
+| **core** | quadrature sum | **16.1** | **5.0** |
+| **mirrors** | pfet_01v8 main devices, four units W = 18, L = 4 (288 um2) at 20 uA, gm = 200 uS; 38 nV/rtHz at 1 kHz, 11 nV/rtHz at 100 kHz; reference and output device add | **10.8** | **3.1** |
+| **ota** | input-referred <= 65 nV/rtHz at 1 kHz and 16 nV/rtHz at 100 kHz; pfet_01v8_lvt input pair of >= 400 um2 each | **10.0** | **2.5** |
+| **string** | 6.5 kohm res_high_po thermal | **1.6** | **1.6** |
+| total | quadrature sum | **21.8** | **6.6** |
+
+At 1 kHz the total meets the 25 pA/rtHz target with margin. At 100 kHz the estimate is 6.6 pA/rtHz, over the 5 pA/rtHz target and under the specification's 8 pA/rtHz. The thermal floor sets it: M1's thermal and flicker noise at 100 kHz, Rs, and the bank's `4kT*gamma*gm` cannot be cut without more core current or a larger main-device overdrive, which the 1.62 V headroom does not allow. The `noise` bench measures the real split.
+
+## Allocations at ss_rlow
+
+After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr stays close to its trimmed value (the string's temperature coefficient is +0.51e-3/K). Device noise rises by the ratios of the kit table (nfet +5%, pfet +8%), and the bank's gm by the square root of the current.
+
+| block | 1 kHz | 100 kHz |
+|---|---|---|
+| core | 16.9 | 5.5 |
+| mirrors | 13.3 | 3.7 |
+| ota | 10.8 | 2.7 |
+| string | 1.8 | 1.8 |
+| total | 24.1 | 7.4 |
+
+Both stay under the specification's limits; at 100 kHz the margin is 0.6 pA/rtHz.
+
+## Ranking
+
+The `noise` bench groups the .noise contributions at 1 kHz by block instance and compares their order with the line below.
+
+ranking: core > mirrors > ota > string
