@@ -4,12 +4,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test tcltest signoff clean
+.PHONY: all netlist schematics test tcltest signoff clean
 
 all: netlist
 	signoff run signoff/calmbias.toml --only spec -v
 
 netlist: $(NETLISTS)
+
+# the leaf schematics are typed out from the device tables beside them
+schematics:
+	@for cell in $(CELLS); do tclsh xschem/$$cell.tcl > xschem/$$cell.sch; done
 
 # xschem needs its own folder under HOME, and one undo store in memory for parallel runs
 build/netlist/%.spice: xschem/%.sch

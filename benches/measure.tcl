@@ -1,0 +1,234 @@
+# figures the benches compute outside ngspice
+namespace eval measure {
+    variable vr_range {0.06 0.25}
+    variable iout_range {8.0 45.0}
+}
+
+proc measure::number {text} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        error "not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# name = number lines of an ngspice log; a figure line with a garbled value is an error
+proc measure::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[string match -nocase {[-+0-9.]*} $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                dict set result $name [number $value]
+            }
+        }
+    }
+    return $result
+}
+
+# the core runs when vr and every output are in range
+proc measure::running {vr currents} {
+    variable vr_range
+    variable iout_range
+    if {[llength $currents] == 0} {
+        error "no output currents"
+    }
+    lassign $vr_range low high
+    if {$vr < $low || $vr > $high} {
+        return 0
+    }
+    lassign $iout_range low high
+    foreach current $currents {
+        if {$current < $low || $current > $high} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# lines "search CODE VR_V I1_UA I2_UA I3_UA I4_UA" from the search run
+proc measure::search_rows {text} {
+    set rows [dict create]
+    foreach line [split $text \n] {
+        if {![string match "search *" $line]} {
+            continue
+        }
+        set fields [lrange $line 1 end]
+        if {[llength $fields] != 6} {
+            error "garbled search line: '$line'"
+        }
+        set values {}
+        foreach field $fields {
+            lappend values [number $field]
+        }
+        set code [expr {int([lindex $values 0])}]
+        if {$code < 0 || $code > 15} {
+            error "code out of range: '$line'"
+        }
+        dict set rows $code [lrange $values 1 end]
+    }
+    if {[dict size $rows] != 16} {
+        error "the search gave [dict size $rows] of 16 codes"
+    }
+    return $rows
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# code whose mean output is nearest the target, among codes where the core runs;
+# -1 when none runs
+proc measure::pick_code {rows target} {
+    set best -1
+    set best_error 0.0
+    foreach code [lsort -integer [dict keys $rows]] {
+        set currents [lassign [dict get $rows $code] vr]
+        if {![running $vr $currents]} {
+            continue
+        }
+        set error [expr {abs([mean $currents] - $target)}]
+        if {$best < 0 || $error < $best_error} {
+            set best $code
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "worst of nothing"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs([number $value]))}]
+    }
+    return $worst
+}
+
+# worst error in percent of a list of currents from a target
+proc measure::worst_error_pct {currents target} {
+    set errors {}
+    foreach current $currents {
+        lappend errors [expr {100.0 * ($current - $target) / $target}]
+    }
+    return [worst_abs $errors]
+}
+
+# the block order of the budget's line "ranking: a > b > c > d"
+proc measure::budget_ranking {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^ranking:\s*(.+)$} $line -> order]} {
+            set blocks {}
+            foreach block [split $order >] {
+                set block [string trim $block]
+                if {![regexp {^[a-z]+$} $block]} {
+                    error "garbled ranking line: '$line'"
+                }
+                lappend blocks $block
+            }
+            if {[llength $blocks] < 2 || [llength [lsort -unique $blocks]] != [llength $blocks]} {
+                error "garbled ranking line: '$line'"
+            }
+            return $blocks
+        }
+    }
+    error "no ranking line"
+}
+
+# block of a noise source named after its instance path
+proc measure::block_of {source} {
+    set path [string tolower $source]
+    foreach {pattern block} {
+        *.xcore.* core *.xstart.* core *.xota.* ota *.xvtoi.* string *.xbank.* mirrors
+    } {
+        if {[string match $pattern $path]} {
+            return $block
+        }
+    }
+    return ""
+}
+
+# per-block densities from ngspice's "onoise.SOURCE = VALUE" lines of one frequency point;
+# parts of a device (its _1overf, _id, ... vectors) are skipped, totals are added in power
+proc measure::contributions {text} {
+    set sums [dict create core 0.0 ota 0.0 string 0.0 mirrors 0.0]
+    set seen 0
+    foreach line [split $text \n] {
+        if {![regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)\s*$} $line -> source value]} {
+            continue
+        }
+        if {$source in {spectrum total}} {
+            continue
+        }
+        set block [block_of $source]
+        if {$block eq ""} {
+            continue
+        }
+        # a part of a device: an on switch with no drain voltage gives nan for its channel part
+        if {[regexp {[._](1overf|thermal|id|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|igs|igd|igb|corl|shot|flicker|fn)$} $source]} {
+            continue
+        }
+        set value [number $value]
+        dict set sums $block [expr {[dict get $sums $block] + $value * $value}]
+        incr seen
+    }
+    if {$seen == 0} {
+        error "no noise source of the IP in the report"
+    }
+    dict for {block power} $sums {
+        dict set sums $block [expr {sqrt($power)}]
+    }
+    return $sums
+}
+
+# blocks in falling order of contribution
+proc measure::ranking {sums} {
+    return [dict keys [lsort -stride 2 -index 1 -real -decreasing $sums]]
+}
+
+proc measure::ranking_match {budget sums} {
+    return [expr {[ranking $sums] eq $budget ? 1 : 0}]
+}
+
+# columns "time i1 i2 ..." as wrdata writes them (time repeated before each column)
+proc measure::waveform {text} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2 || [llength $fields] % 2} {
+            error "garbled waveform line: '$line'"
+        }
+        set row [list [number [lindex $fields 0]]]
+        foreach {time value} $fields {
+            lappend row [number $value]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "waveform has [llength $rows] points"
+    }
+    return $rows
+}
+
+# time after start from which every column stays within tolerance of its final value
+proc measure::settle_time {rows start tolerance} {
+    set final [lrange [lindex $rows end] 1 end]
+    set settled [lindex $rows 0 0]
+    set outside 0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$outside} {
+            set settled $time
+            set outside 0
+        }
+        foreach value [lrange $row 1 end] target $final {
+            if {abs($value - $target) > $tolerance * abs($target)} {
+                set outside 1
+            }
+        }
+    }
+    return [expr {max(0.0, $settled - $start)}]
+}

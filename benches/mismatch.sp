@@ -1,0 +1,53 @@
+mismatch: branch-to-branch error, untrimmed at code 8
+.include spice/calmbias.spice
+.include benches/fixture.sp
+.param code=8
+
+vdd vdd 0 {vdd}
+xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xl1 iout1 l1 line
+xl2 iout2 l2 line
+xl3 iout3 l3 line
+xl4 iout4 l4 line
+va1 l1 ld 0
+va2 l2 ld 0
+va3 l3 ld 0
+va4 l4 ld 0
+vload ld 0 0.9
+
+.control
+op
+let vr_mv = v(xdut.x1.vr)*1000
+let i1_ua = i(va1)*1e6
+let i2_ua = i(va2)*1e6
+let i3_ua = i(va3)*1e6
+let i4_ua = i(va4)*1e6
+echo "vr_mv = $&vr_mv"
+echo "i1_ua = $&i1_ua"
+echo "i2_ua = $&i2_ua"
+echo "i3_ua = $&i3_ua"
+echo "i4_ua = $&i4_ua"
+
+* running check: no figure of the row from a core that is not running
+let running = 1
+if vr_mv < 60
+  let running = 0
+end
+if vr_mv > 250
+  let running = 0
+end
+let lowest = min(min(i1_ua, i2_ua), min(i3_ua, i4_ua))
+let highest = max(max(i1_ua, i2_ua), max(i3_ua, i4_ua))
+if lowest < 8
+  let running = 0
+end
+if highest > 45
+  let running = 0
+end
+echo "running = $&running"
+if running > 0
+  let pair_pct = 200*(i1_ua - i2_ua)/(i1_ua + i2_ua)
+  echo "pair_pct = $&pair_pct"
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+search: output currents at each of the 16 trim codes
+.include spice/calmbias.spice
+.include benches/fixture.sp
+.param code=0
+
+vdd vdd 0 {vdd}
+xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xl1 iout1 l1 line
+xl2 iout2 l2 line
+xl3 iout3 l3 line
+xl4 iout4 l4 line
+va1 l1 ld 0
+va2 l2 ld 0
+va3 l3 ld 0
+va4 l4 ld 0
+vload ld 0 0.9
+
+.control
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  op
+  let vr = v(xdut.x1.vr)
+  let i1 = i(va1)*1e6
+  let i2 = i(va2)*1e6
+  let i3 = i(va3)*1e6
+  let i4 = i(va4)*1e6
+  echo "search $code $&vr $&i1 $&i2 $&i3 $&i4"
+end
+.endc
+.end

@@ -1,0 +1,70 @@
+startup: power-up on a 10 us supply ramp, 200 us run
+.include spice/calmbias.spice
+.include benches/fixture.sp
+.param code=8
+
+* supply and the cascode load ramp together; the trim pins follow the supply
+vdd vdd 0 pwl(0 0 10u {vdd})
+xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xl1 iout1 l1 line
+xl2 iout2 l2 line
+xl3 iout3 l3 line
+xl4 iout4 l4 line
+va1 l1 ld 0
+va2 l2 ld 0
+va3 l3 ld 0
+va4 l4 ld 0
+vload ld 0 pwl(0 0 10u 0.9)
+
+.save i(vdd) i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.fb
+.save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
+
+.control
+tran 20n 200u
+wrdata outputs.txt i(va1) i(va2) i(va3) i(va4)
+
+let last = length(time) - 1
+let vr_mv = v(xdut.x1.vr)[last]*1000
+let i1_ua = i(va1)[last]*1e6
+let i2_ua = i(va2)[last]*1e6
+let i3_ua = i(va3)[last]*1e6
+let i4_ua = i(va4)[last]*1e6
+echo "vr_mv = $&vr_mv"
+echo "i1_ua = $&i1_ua"
+echo "i2_ua = $&i2_ua"
+echo "i3_ua = $&i3_ua"
+echo "i4_ua = $&i4_ua"
+
+* supply current less the delivered outputs, over the last 10 us
+let quiescent = -i(vdd) - i(va1) - i(va2) - i(va3) - i(va4)
+meas tran iq_avg avg quiescent from=190u to=200u
+let iq_ua = iq_avg*1e6
+
+let e1 = abs(i1_ua - 20)
+let e2 = abs(i2_ua - 20)
+let e3 = abs(i3_ua - 20)
+let e4 = abs(i4_ua - 20)
+let iout_err_pct = max(max(e1, e2), max(e3, e4))/20*100
+
+* the current that the core voltage sets across the string: i_pass * vr / v(fb)
+let ipass = @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ideal_ua = ipass[last]*v(xdut.x1.vr)[last]/v(xdut.fb)[last]*1e6
+let t1 = abs(i1_ua/ideal_ua - 1)
+let t2 = abs(i2_ua/ideal_ua - 1)
+let t3 = abs(i3_ua/ideal_ua - 1)
+let t4 = abs(i4_ua/ideal_ua - 1)
+let transfer_err_pct = max(max(t1, t2), max(t3, t4))*100
+
+* both injection devices, into nb and into ncas
+let inject_nb = @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
+let inject_ncas = @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
+let inject_na = (abs(inject_nb[last]) + abs(inject_ncas[last]))*1e9
+echo "iq_ua = $&iq_ua"
+echo "iout_err_pct = $&iout_err_pct"
+echo "ideal_ua = $&ideal_ua"
+echo "transfer_err_pct = $&transfer_err_pct"
+echo "inject_na = $&inject_na"
+.endc
+.end

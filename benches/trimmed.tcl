@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/trimmed.tcl DECK [noise|startup]
+# trims the part once at 27 C and 1.8 V, then runs DECK at the corner with that code
+source [file join [file dirname [info script]] measure.tcl]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fail {message} {
+    puts stderr "trimmed.tcl: $message"
+    exit 1
+}
+
+# a deck as signoff would run it: title, corner header, cells, then the body with rooted includes
+proc compose {deck header netlist code} {
+    global root
+    set lines [split [slurp $deck] \n]
+    set body {}
+    set coded 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        } elseif {[regexp {^\.param\s+code\s*=} $line]} {
+            set line ".param code=$code"
+            incr coded
+        }
+        lappend body $line
+    }
+    if {$coded != 1} {
+        fail "$deck needs exactly one '.param code=' line"
+    }
+    return "[lindex $lines 0]\n$header\n.include $netlist\n[join $body \n]\n"
+}
+
+proc simulate {name text} {
+    global dir
+    spill [file join $dir $name.sp] $text
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        fail "ngspice failed on $name.sp: $message"
+    }
+    set log [slurp [file join $dir $name.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
+            fail "$name.sp: $line"
+        }
+    }
+    return $log
+}
+
+lassign $argv deck post
+if {$deck eq "" || ![file readable $deck]} {
+    fail "no deck '$deck'"
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set deck [file normalize $deck]
+set dir $env(SIGNOFF_DIR)
+set header [slurp $env(SIGNOFF_HEADER)]
+cd $dir
+
+# trim point: the corner's process and passives, at 27 C and 1.8 V
+set trim_header [regsub -all -line {^\.temp .*$} $header ".temp 27"]
+set trim_header [regsub -all -line {^\.param vdd\s*=.*$} $trim_header ".param vdd=1.8"]
+set log [simulate search [compose [file join $root benches/search.sp] $trim_header $env(SIGNOFF_NETLIST) 0]]
+if {[catch {measure::search_rows $log} rows]} {
+    fail "search: $rows"
+}
+set code [measure::pick_code $rows 20.0]
+if {$code < 0} {
+    puts "running = 0"
+    exit 0
+}
+puts "code = $code"
+
+set log [simulate run [compose $deck $header $env(SIGNOFF_NETLIST) $code]]
+if {[catch {measure::figures $log} figures]} {
+    fail "run: $figures"
+}
+
+# running check before any figure of the rows
+foreach name {vr_mv i1_ua i2_ua i3_ua i4_ua} {
+    if {![dict exists $figures $name]} {
+        fail "run printed no $name"
+    }
+}
+set currents [lmap name {i1_ua i2_ua i3_ua i4_ua} {dict get $figures $name}]
+if {![measure::running [expr {[dict get $figures vr_mv] / 1000.0}] $currents]} {
+    puts "running = 0"
+    foreach name {vr_mv i1_ua i2_ua i3_ua i4_ua} {
+        puts "$name = [dict get $figures $name]"
+    }
+    exit 0
+}
+puts "running = 1"
+dict for {name value} $figures {
+    puts "$name = $value"
+}
+
+switch -- $post {
+    "" {}
+    noise {
+        if {[catch {
+            set sums [measure::contributions [slurp contributions.txt]]
+            set budget [measure::budget_ranking [slurp [file join $root doc/noise-budget.md]]]
+        } message]} {
+            fail "noise contributions: $message"
+        }
+        dict for {block density} $sums {
+            puts "contrib_${block}_pa = [expr {$density * 1e12}]"
+        }
+        puts "ranking_match = [measure::ranking_match $budget $sums]"
+    }
+    startup {
+        if {[catch {
+            set rows [measure::waveform [slurp outputs.txt]]
+            set settle [measure::settle_time $rows 10e-6 0.01]
+        } message]} {
+            fail "startup waveform: $message"
+        }
+        puts "settle_us = [expr {$settle * 1e6}]"
+    }
+    default {
+        fail "unknown post step '$post'"
+    }
+}

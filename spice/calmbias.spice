@@ -1,0 +1,34 @@
+* libcalmbias top: five leaves and their estimated wire loads
+
+* the loop is open between the ota's inverting input (inn) and the pass source (fb)
+.subckt calmbias_open vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 inn fb
+xcore vdd vss vr pb nb ncas pcas core
+xstart vdd vss pb nb ncas startup
+xota vdd vss vr inn gate pb nb ota
+xvtoi vdd vss gate fb iref trim0 trim1 trim2 trim3 vtoi
+xbank vdd vss iref pcas iout1 iout2 iout3 iout4 mirror_bank
+
+* wire loads: about 0.1 fF/um of metal2 over field plus via stacks
+* vr and fb run 150 um from the core and the string to the ota
+cw_vr vr vss 20f
+cw_fb fb vss 20f
+cw_inn inn vss 5f
+* bias lines pb, nb, ncas reach the ota and the injector, about 300 um each
+cw_pb pb vss 35f
+cw_nb nb vss 35f
+cw_ncas ncas vss 25f
+* gate is short, cf sits beside the pass device
+cw_gate gate vss 10f
+* iref and pcas cross from the v-to-i block to the bank, about 400 um
+cw_iref iref vss 45f
+cw_pcas pcas vss 45f
+* each output leaves the bank on 100 um of wide metal3 before the pin
+cw_iout1 iout1 vss 15f
+cw_iout2 iout2 vss 15f
+cw_iout3 iout3 vss 15f
+cw_iout4 iout4 vss 15f
+.ends calmbias_open
+
+.subckt calmbias vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4
+x1 vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 fb fb calmbias_open
+.ends calmbias

@@ -1,0 +1,206 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
+proc near {a b} {expr {abs($a - $b) < 1e-9 * max(1.0, abs($b))}}
+
+# figures
+test figures-1 {reads name = number lines, skips prose} -body {
+    measure::figures "Circuit: x\nvr_mv = 1.300000e+02\nnote: nothing\ni1_ua = 20.5\n"
+} -result {vr_mv 130.0 i1_ua 20.5}
+test figures-2 {a garbled figure fails} -body {
+    measure::figures "vr_mv = 1.3.0\n"
+} -returnCodes error -match glob -result {not a number*}
+test figures-3 {nan is no figure} -body {
+    measure::figures "in_1k_pa = nan\n"
+} -returnCodes error -match glob -result {not a number*}
+
+# running check
+test running-1 {core in range runs} -body {
+    measure::running 0.13 {20 20.1 19.9 20}
+} -result 1
+test running-2 {vr too low: dead core} -body {
+    measure::running 0.01 {20 20 20 20}
+} -result 0
+test running-3 {one output above range} -body {
+    measure::running 0.13 {20 20 50 20}
+} -result 0
+test running-4 {one output near zero} -body {
+    measure::running 0.13 {0.001 20 20 20}
+} -result 0
+test running-5 {no currents fails} -body {
+    measure::running 0.13 {}
+} -returnCodes error -result {no output currents}
+
+# search
+proc search_text {currents} {
+    set text ""
+    set code 0
+    foreach current $currents {
+        append text "search $code 0.13 $current $current $current $current\n"
+        incr code
+    }
+    return $text
+}
+set ramp {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend ramp [expr {14.0 + $code}]
+}
+test search-1 {sixteen codes read} -body {
+    set rows [measure::search_rows [search_text $ramp]]
+    list [dict size $rows] [dict get $rows 6]
+} -result {16 {0.13 20.0 20.0 20.0 20.0}}
+test search-2 {a missing code fails} -body {
+    measure::search_rows [search_text [lrange $ramp 0 14]]
+} -returnCodes error -result {the search gave 15 of 16 codes}
+test search-3 {a garbled line fails} -body {
+    measure::search_rows "search 3 0.13 20 20 x 20\n"
+} -returnCodes error -match glob -result {not a number*}
+test search-4 {a short line fails} -body {
+    measure::search_rows "search 3 0.13 20 20\n"
+} -returnCodes error -match glob -result {garbled search line*}
+
+# code pick
+test pick-1 {known answer on a rising ramp} -body {
+    measure::pick_code [measure::search_rows [search_text $ramp]] 20.0
+} -result 6
+test pick-2 {the same on a falling ramp} -body {
+    measure::pick_code [measure::search_rows [search_text [lreverse $ramp]]] 20.0
+} -result 9
+test pick-3 {nearest wins over the first below} -body {
+    set currents [lrepeat 16 10.0]
+    lset currents 3 19.0
+    lset currents 11 20.4
+    measure::pick_code [measure::search_rows [search_text $currents]] 20.0
+} -result 11
+test pick-4 {nearest wins over the last above} -body {
+    set currents [lrepeat 16 10.0]
+    lset currents 3 20.4
+    lset currents 11 19.0
+    measure::pick_code [measure::search_rows [search_text $currents]] 20.0
+} -result 3
+test pick-5 {codes where the core is dead are passed over} -body {
+    set rows [measure::search_rows [search_text $ramp]]
+    dict set rows 6 {0.01 20.0 20.0 20.0 20.0}
+    measure::pick_code $rows 20.0
+} -result 5
+test pick-6 {no running code gives -1} -body {
+    measure::pick_code [measure::search_rows [search_text [lrepeat 16 0.5]]] 20.0
+} -result -1
+
+# worst picks
+test worst-1 {largest magnitude, larger value first} -body {
+    measure::worst_abs {3.0 -1.0 2.0}
+} -result 3.0
+test worst-2 {largest magnitude, larger value last} -body {
+    measure::worst_abs {1.0 2.0 -3.0}
+} -result 3.0
+test worst-3 {nothing to pick fails} -body {
+    measure::worst_abs {}
+} -returnCodes error -result {worst of nothing}
+test worst-4 {error in percent: 10% low and 5% high} -body {
+    measure::worst_error_pct {18.0 21.0} 20.0
+} -result 10.0
+test worst-5 {error in percent, other order} -body {
+    measure::worst_error_pct {21.0 18.0} 20.0
+} -result 10.0
+
+# budget ranking
+test budget-1 {reads the budget's order} -body {
+    measure::budget_ranking "# Noise\ntext\n\nranking: core > mirrors > ota > string\n"
+} -result {core mirrors ota string}
+test budget-2 {no ranking line fails} -body {
+    measure::budget_ranking "# Noise\nnothing here\n"
+} -returnCodes error -result {no ranking line}
+test budget-3 {a garbled ranking fails} -body {
+    measure::budget_ranking "ranking: core >> ota\n"
+} -returnCodes error -match glob -result {garbled ranking line*}
+test budget-4 {a repeated block fails} -body {
+    measure::budget_ranking "ranking: core > core\n"
+} -returnCodes error -match glob -result {garbled ranking line*}
+
+# contributions
+set report {frequency = 1.0000000000e+03
+inoise_spectrum = 1.0e-03
+onoise.m.xdut.x1.xcore.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-12
+onoise.m.xdut.x1.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf = 2.9e-12
+onoise.m.xdut.x1.xcore.xm1.msky130_fd_pr__nfet_01v8.id = 0.8e-12
+onoise.m.xdut.x1.xstart.xm2.msky130_fd_pr__pfet_01v8 = 4.0e-12
+onoise.m.xdut.x1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt = 2.0e-12
+onoise.m.xdut.x1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt.rbpb = 1.0e-15
+onoise_r.xdut.x1.xvtoi.xr1.rsky130_fd_pr__res_high_po = 1.0e-12
+onoise_r.xdut.x1.xvtoi.xr1.rsky130_fd_pr__res_high_po_thermal = 1.0e-12
+onoise.m.xdut.x1.xbank.xm1_1.msky130_fd_pr__pfet_01v8 = 6.0e-12
+onoise.m.xdut.x1.xbank.xm1_2.msky130_fd_pr__pfet_01v8 = 8.0e-12
+onoise.m.xdut.x1.xbank.xm1_2.msky130_fd_pr__pfet_01v8.igs = 0.0e+00
+onoise.m.xdut.x1.xvtoi.xm2.msky130_fd_pr__nfet_01v8.id = -nan
+onoise.r.xl1.r1 = 1.0e-9
+onoise_spectrum = 1.2e-11
+}
+test contrib-1 {devices add in power within a block} -body {
+    set sums [measure::contributions $report]
+    list [near [dict get $sums core] 5.0e-12] [near [dict get $sums mirrors] 10.0e-12] \
+        [near [dict get $sums ota] 2.0e-12] [near [dict get $sums string] 1.0e-12]
+} -result {1 1 1 1}
+test contrib-2 {the ranking falls from the largest} -body {
+    measure::ranking [measure::contributions $report]
+} -result {mirrors core ota string}
+test contrib-3 {match only in the budget's order} -body {
+    set sums [measure::contributions $report]
+    list [measure::ranking_match {mirrors core ota string} $sums] \
+        [measure::ranking_match {core mirrors ota string} $sums]
+} -result {1 0}
+test contrib-4 {ranking with the two largest swapped} -body {
+    measure::ranking {core 2.0 ota 1.0 string 0.5 mirrors 3.0}
+} -result {mirrors core ota string}
+test contrib-5 {ranking, other order} -body {
+    measure::ranking {core 3.0 ota 1.0 string 0.5 mirrors 2.0}
+} -result {core mirrors ota string}
+test contrib-6 {a report with no source of the ip fails} -body {
+    measure::contributions "onoise_spectrum = 1e-12\nonoise_r.xl1.r1 = 1e-9\n"
+} -returnCodes error -result {no noise source of the IP in the report}
+test contrib-7 {a garbled density fails} -body {
+    measure::contributions "onoise_m.xdut.x1.xcore.xm1.m = abc\n"
+} -returnCodes error -match glob -result {not a number*}
+
+# settling
+proc step_wave {values} {
+    set text ""
+    set time 0.0
+    foreach value $values {
+        append text "$time $value $time [expr {2.0 * $value}]\n"
+        set time [expr {$time + 1e-6}]
+    }
+    return $text
+}
+test wave-1 {two columns read with their time} -body {
+    lassign [lindex [measure::waveform [step_wave {0 1 2}]] 2] time first second
+    list [near $time 2e-6] $first $second
+} -result {1 2.0 4.0}
+test wave-2 {a garbled line fails} -body {
+    measure::waveform "0 1 0 2\n1e-6 x 1e-6 2\n"
+} -returnCodes error -match glob -result {not a number*}
+test wave-3 {an odd column count fails} -body {
+    measure::waveform "0 1 0\n1e-6 1 1e-6\n"
+} -returnCodes error -match glob -result {garbled waveform line*}
+test wave-4 {an empty waveform fails} -body {
+    measure::waveform ""
+} -returnCodes error -result {waveform has 0 points}
+test settle-1 {rising step settles at the first point within 1%} -body {
+    set rows [measure::waveform [step_wave {0 0.5 0.9 0.995 1 1 1 1}]]
+    near [measure::settle_time $rows 1e-6 0.01] 2e-6
+} -result 1
+test settle-2 {a late excursion counts, not the first entry} -body {
+    set rows [measure::waveform [step_wave {0 1 1 1.05 1 1 1 1}]]
+    near [measure::settle_time $rows 1e-6 0.01] 3e-6
+} -result 1
+test settle-3 {a falling step settles alike} -body {
+    set rows [measure::waveform [step_wave {2 1.5 1.1 1.005 1 1 1 1}]]
+    near [measure::settle_time $rows 1e-6 0.01] 2e-6
+} -result 1
+test settle-4 {settled before the start gives zero} -body {
+    set rows [measure::waveform [step_wave {1 1 1 1}]]
+    measure::settle_time $rows 1e-6 0.01
+} -result 0.0
+
+cleanupTests
