@@ -54,37 +54,37 @@ C {devices/lab_pin.sym} 0 630 0 1 {name=l21 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l22 lab=rz}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R2 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R2 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l24 lab=fb}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l25 lab=b1}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l26 lab=vss}
 T {base, 5 units of 1 kohm} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R3 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R3 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l27 lab=b1}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l28 lab=b2}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l29 lab=vss}
 T {base} 1860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R4 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R4 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l30 lab=b2}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l31 lab=b3}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l32 lab=vss}
 T {base} 60 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=R5 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=R5 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l33 lab=b3}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l34 lab=b4}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l35 lab=vss}
 T {base} 660 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R6 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R6 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l36 lab=b4}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l37 lab=n3}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l38 lab=vss}
 T {base} 1260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R7 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R7 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 870 0 1 {name=l39 lab=n3}
 C {devices/lab_pin.sym} 1800 930 0 1 {name=l40 lab=m3}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l41 lab=vss}
 T {bit 3, 2 kohm} 1860 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R8 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R8 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l42 lab=m3}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l43 lab=n2}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l44 lab=vss}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l46 lab=trim3}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l47 lab=n2}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l48 lab=vss}
 T {bit 3 switch, ron about 10 ohm} 660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R9 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R9 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l49 lab=n2}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l50 lab=n1}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l51 lab=vss}
@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l53 lab=trim2}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l54 lab=n1}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l55 lab=vss}
 T {bit 2 switch} 1860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R10 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R10 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l56 lab=n1}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l57 lab=n0}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l58 lab=vss}
 T {bit 1, 500 ohm} 60 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=R11 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=R11 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l59 lab=n1}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l60 lab=n0}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l61 lab=vss}
@@ -131,22 +131,22 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l63 lab=trim1}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l64 lab=n0}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l65 lab=vss}
 T {bit 1 switch} 1260 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=R12 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=R12 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1470 0 1 {name=l66 lab=n0}
 C {devices/lab_pin.sym} 1800 1530 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l68 lab=vss}
 T {bit 0, 250 ohm} 1860 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R13 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R13 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l69 lab=n0}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l71 lab=vss}
 T {bit 0} 60 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1800 0 0 {name=R14 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 1800 0 0 {name=R14 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1770 0 1 {name=l72 lab=n0}
 C {devices/lab_pin.sym} 600 1830 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l74 lab=vss}
 T {bit 0} 660 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R15 W=2.85 L=7.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R15 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=l75 lab=n0}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l77 lab=vss}

@@ -1,0 +1,82 @@
+# libcalmbias
+
+libcalmbias is a low-noise constant-gm bias IP for the LNA and VCO of a SKY130 2.4 GHz receiver. It delivers four matched 20 uA currents, trimmed at 27 C and 1.8 V by four static pins, and runs from 1.62 to 1.98 V over -40 to 85 C. Each output drives 20 pF of line into a cascode load held at 0.9 V. The IP is judged on the .noise of each output branch and on the phase margin of its V-to-I loop with the lines attached, not only on a DC current at typical.
+
+A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA and an nfet pass device force vr across a 4-bit trimmed res_high_po string, and a wide-swing cascoded pfet_01v8 bank copies that reference current 1:1 to the four outputs. The OTA's only load is a MIM capacitor with a series resistor on the pass gate. That capacitor sets the loop's dominant pole and filters the OTA's output noise (capacitive-load compensation).
+
+```
+ vdd ─┬──────────────┬──────────────────────┬───────────────────────────┐
+ ┌────┴────┐    ┌────┴─────┐  pb, nb  ┌─────┴────────────┐  gate  ┌───┴──────────────────┐
+ │ startup │─nb▶│  core    │─────────▶│ ota              │───────▶│ vtoi                 │
+ │         │◀pb─│ K = 16   │── vr ───▶│ +:vr  -:fb       │        │ pass nfet_01v8_lvt   │
+ └─────────┘    │ Rs       │◀─ fb ────┼──────────────────┼────────│ Cf + Rz, trim string │
+                └────┬─────┘          └──────────────────┘        └───┬──────────┬───────┘
+                     │ icas (sinks pcas)                        trim[3:0]   iref (pass drain)
+               ┌─────┴────────────────────────────────────────────────────────┴──────┐
+               │ mirror_bank: pfet_01v8 mains, pfet_01v8_lvt cascodes, ref + 4 outputs │
+               └──┬───────────┬───────────┬───────────┬───────────────────────────────┘
+               iout1       iout2       iout3       iout4 ── 20 pF line ── load at 0.9 V
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is extracted yet) and from one run, `signoff run signoff/calmbias.toml` of 2026-12-24 (signoff 1.6c, ngspice 45, sky130A), at the five corners of the locked limits. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, and the model row and the parts listed in `signoff/pending` are open.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 13.8 pA/rtHz | ss_rlow | schematic bank |
+| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 13.8 pA/rtHz | ss_rlow | schematic bank |
+| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.21 pA/rtHz | ss_rlow | schematic bank |
+| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.24 % | ff_rhigh, 1.62 V | schematic |
+| replica gm over -40 to 85 C | <= 15 % | 5.36 % | ff_rhigh, 1.98 V | schematic |
+| branch mismatch sigma, untrimmed | <= 1 % | 0.41 % | tt, 30 samples | schematic bank |
+| V-to-I loop phase margin | >= 55 deg | 133.6 deg | ss_cold | schematic |
+| settling after a 10 us supply ramp | <= 50 us | 6.79 us | ss_cold | schematic |
+| supply current less outputs | <= 100 uA | 78.0 uA | tt | schematic |
+| noise contributions rank as budgeted | = 1 | 1 | tt | schematic |
+| injection current once started | <= 20 nA | 8e-5 nA | ff_hot | schematic |
+| whole IP from power-up, error from 20 uA | <= 5 % | 0.33 % | tt | schematic |
+| whole IP from power-up, error from vr/R_string | <= 2 % | 0.22 % | ff_hot | schematic |
+| model noise at 1 kHz against transistors | <= 2 dB | not measured | | model not built |
+
+At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.2, mirrors 8.1, OTA 4.9 and trim string 1.6 pA/rtHz, the order of `doc/noise-budget.md`. The loop's unity-gain frequency runs from 1.05 MHz (ss_cold) to 3.2 MHz (ss_rlow), with 19-24 dB of gain margin.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | writes the leaf netlists from the schematics and runs the specification's rows at every corner (`signoff run ... --only spec`) |
+| `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/` |
+| `make schematics` | types the leaf schematics out again from their device tables (`xschem/*.tcl`) |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit` |
+
+`.ci/run` installs the Debian packages the project uses and calls `make test`.
+
+## Tools
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, tclsh 8.6 with tcltest, make, and the sky130A kit under `$PDK_ROOT`. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| trim0 .. trim3 | input | static trim code, trim3 the most significant bit; a higher code gives more current |
+| iout1 .. iout4 | output | 20 uA sourced into a load near 0.9 V |
+
+## Files
+
+| path | content |
+|---|---|
+| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols; each is typed out from the device table in `xschem/NAME.tcl` by `xschem/typeout.tcl`, and the reason for each size is a text beside its device |
+| `spice/calmbias.spice` | the hand-written top, with estimated wire loads; `calmbias_open` has the loop broken for the loop bench |
+| `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, and `benches/measure.tcl` holds the figures computed outside ngspice |
+| `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, and the kit's noise figures |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `doc/noise-budget.md` | the noise budget, written before the first schematic |
+| `doc/review.md` | the design review's findings and the runs that close them |
+| `doc/failures.md` | design failures met, with cause and fix |
+| `tests/` | tcltest suite for the measurement code and the typed-out schematics |
+
+The bank's layout, its kind-analog sign-off, the Verilog-A model, the planted faults and the datasheet are not built yet, and each stands in `signoff/pending`.

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry gives the failure, its cause and the fix. Figures are from block benches on the schematic.
+
+## Core
+
+**Supply sensitivity of vr.** With an uncascoded pfet_01v8_lvt mirror of L = 8, vr moved 0.23-0.33% over 1.62-1.98 V, and 0.33% at ss_rlow broke the 0.3% share of the trim budget. Channel-length modulation at L = 8 was still too large. The mirror was cascoded with self-biased wide-swing lvt cascodes (MQ1, MQ2, biased by the drop across RC), and vr now moves 0.07-0.09%.
+
+**Cascode left the mirror in triode.** The first cascodes (W = 20, L = 1, with a smaller RC) had too large a Vsg and pushed the L = 8 mains into triode, so the supply figure did not improve (0.26%). Wider, shorter cascodes (W = 40, L = 0.5) with I·RC of about 0.13 V leave the mains about 130 mV into saturation at every corner.
+
+**ncas did not track vr.** A single strong-inversion nfet diode for ncas let M2's Vds spread from 0.18 to 0.40 V over corners and ran the ncas pfet and the cascode stack out of headroom at ss_rlow. ncas now comes from a diode at the cascodes' density over a res_high_po (RX), so it tracks vr and M2's Vds stays about 1.4 vr.
+
+**Start-up sink out of the model's range.** An nfet_01v8 of W = 0.42, L = 20 aborts the ss models ("Pclm is not positive"), and one with its gate at vdd drew 3-6 uA. The sink is now W = 0.5 over a diode of the same size, 0.06-0.41 uA.
+
+**Slow start at ss_cold.** During the ramp the sense node coupled up to 0.5-0.6 V while the weak sink could not hold it, so the high-threshold injector barely conducted and the core took 37 us to settle. A 200 fF MIM capacitor from the sense node to vss holds it low, and the core now settles in 3 us.
+
+## OTA
+
+**Sink noise at 100 kHz.** Undegenerated nfet folding sinks, even large long-L lvt ones, gave 15.9 nV/rtHz each at 100 kHz. The kit's nfet channel noise is about twice the textbook value, and the headroom keeps gm/Id near 10. The sinks now have res_high_po source degeneration with a 0.2 V drop.
+
+**White noise of a 10 uA pair.** pfet_01v8_lvt reaches only 18-19 gm/Id in weak inversion (slope factor about 2), so a 10 uA tail could not meet 16 nV/rtHz at 100 kHz. The tail is 14 uA with a pair of W/L = 200. The OTA's total current stays at 23 uA because the bias branches were trimmed.
+
+**Folding pole pulled down.** Large sinks (W = 60, L = 20) near the edge of saturation put the folding-node pole at 2.4 MHz through their Cgd. The sinks are now W = 20, L = 5.
+
+**Output cascode in triode.** A 0.3 V degeneration drop lifted the folding nodes to 0.54 V, so the output cascode went triode at 0.65 V output (65 dB, lowest output 0.63 V). The drop is now 0.2 V, and vcn comes from R4 and M15, which track the sink drop, holding the folding nodes near 0.38 V.
+
+**p cascode in triode at ff_hot.** With a vcp diode of W/L = 1/8, M8 had -62 mV of saturation margin at ff_hot. The diode is now W/L = 1/5.
+
+## V-to-I converter
+
+**Pass device in strong inversion.** The first pass device (W = 20, L = 0.5) had a Vdsat of 107-128 mV at 26 uA, which the 0.3 V bank reference node cannot afford. It is now W = 200, L = 0.25 in weak inversion, 35-55 mV.
+
+**Typical part off the string's centre.** The string was sized for vr = 0.13 V, but the core gives 0.126 V, so a typical part trimmed to code 10 and the string could fall only 1.24x from there, short of the 1.27x the trim budget asks. Every string unit was shortened from L = 7.5 to 7.25 um (3% less resistance), and a typical part now trims to code 9, with 1.34x up and 1.30x down.
+
+## Benches
+
+**An error check that never fired.** The first trim driver looked for ngspice errors with the pattern `\b`, which in Tcl's regular expressions is a backspace, not a word boundary, so a failed `.noise` run passed with noise figures of zero. The pattern is now `\y`, and a bench with an ngspice error fails.
+
+**No per-device noise.** ngspice writes per-device noise vectors only when `.noise` is given its points-per-summary argument, and a single-point run makes no summary plot. The noise bench now runs the per-device point last with the argument and prints the plot that the run leaves current.
+
+**nan from an on switch.** At ff_rhigh the channel part of the fully-on trim switches reads -nan in the per-device report, while their totals are numbers. The contribution code skips the parts of a device before it reads a value.
