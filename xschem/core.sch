@@ -29,6 +29,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=a1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
+T {mirror unit, as mp1a} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1c L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,6 +38,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=a1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=pb}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
+T {mirror unit, as mp1a} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MP1d L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,6 +47,7 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=a1}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=pb}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
+T {mirror unit, as mp1a} 1860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2a L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,6 +65,7 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=l21 lab=a2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=pb}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l24 lab=vdd}
+T {mirror unit, as mp1a} 660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP2c L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,6 +74,7 @@ C {devices/lab_pin.sym} 1220 330 0 1 {name=l25 lab=a2}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l26 lab=pb}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l28 lab=vdd}
+T {mirror unit, as mp1a} 1260 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MP2d L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,6 +83,7 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=l29 lab=a2}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=pb}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vdd}
+T {mirror unit, as mp1a} 1860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MQ1 L=0.5 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,6 +101,7 @@ C {devices/lab_pin.sym} 620 630 0 1 {name=l37 lab=pb}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l38 lab=pcg}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l39 lab=a2}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l40 lab=vdd}
+T {cascode, as mq1} 660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RC W=1 L=26 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l42 lab=pcg}
@@ -144,6 +151,7 @@ C {devices/lab_pin.sym} 1820 870 0 1 {name=l60 lab=n2}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l61 lab=nb}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l62 lab=vr}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l63 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1860 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M2_2 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,6 +160,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l64 lab=n2}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l65 lab=nb}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l66 lab=vr}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l67 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M2_3 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,6 +169,7 @@ C {devices/lab_pin.sym} 620 1170 0 1 {name=l68 lab=n2}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l69 lab=nb}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l70 lab=vr}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l71 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M2_4 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,6 +178,7 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l72 lab=n2}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l73 lab=nb}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l74 lab=vr}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l75 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M2_5 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,6 +187,7 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=l76 lab=n2}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l77 lab=nb}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l78 lab=vr}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l79 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M2_6 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,6 +196,7 @@ C {devices/lab_pin.sym} 20 1470 0 1 {name=l80 lab=n2}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l81 lab=nb}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l82 lab=vr}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l83 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 60 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M2_7 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -192,6 +205,7 @@ C {devices/lab_pin.sym} 620 1470 0 1 {name=l84 lab=n2}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l85 lab=nb}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l86 lab=vr}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l87 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 660 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M2_8 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,6 +214,7 @@ C {devices/lab_pin.sym} 1220 1470 0 1 {name=l88 lab=n2}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l89 lab=nb}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l90 lab=vr}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l91 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1260 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M2_9 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,6 +223,7 @@ C {devices/lab_pin.sym} 1820 1470 0 1 {name=l92 lab=n2}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l93 lab=nb}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l94 lab=vr}
 C {devices/lab_pin.sym} 1820 1500 0 1 {name=l95 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1860 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M2_10 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -216,6 +232,7 @@ C {devices/lab_pin.sym} 20 1770 0 1 {name=l96 lab=n2}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l97 lab=nb}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l98 lab=vr}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l99 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 60 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M2_11 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,6 +241,7 @@ C {devices/lab_pin.sym} 620 1770 0 1 {name=l100 lab=n2}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l101 lab=nb}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=l102 lab=vr}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l103 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 660 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M2_12 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,6 +250,7 @@ C {devices/lab_pin.sym} 1220 1770 0 1 {name=l104 lab=n2}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l105 lab=nb}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l106 lab=vr}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l107 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1260 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=M2_13 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,6 +259,7 @@ C {devices/lab_pin.sym} 1820 1770 0 1 {name=l108 lab=n2}
 C {devices/lab_pin.sym} 1780 1800 0 0 {name=l109 lab=nb}
 C {devices/lab_pin.sym} 1820 1830 0 1 {name=l110 lab=vr}
 C {devices/lab_pin.sym} 1820 1800 0 1 {name=l111 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 1860 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M2_14 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,6 +268,7 @@ C {devices/lab_pin.sym} 20 2070 0 1 {name=l112 lab=n2}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l113 lab=nb}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l114 lab=vr}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l115 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 60 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=M2_15 L=8 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -256,6 +277,7 @@ C {devices/lab_pin.sym} 620 2070 0 1 {name=l116 lab=n2}
 C {devices/lab_pin.sym} 580 2100 0 0 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 620 2130 0 1 {name=l118 lab=vr}
 C {devices/lab_pin.sym} 620 2100 0 1 {name=l119 lab=vss}
+T {m2 unit, a copy of m1 for k=16} 660 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=RS W=1 L=24.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2070 0 1 {name=l120 lab=vr}
 C {devices/lab_pin.sym} 1200 2130 0 1 {name=l121 lab=vss}

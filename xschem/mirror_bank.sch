@@ -30,6 +30,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=nref}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
+T {main unit of ref, as mref_1} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mref_3 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,6 +39,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=nref}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
+T {main unit of ref, as mref_1} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mref_4 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -46,6 +48,7 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=nref}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
+T {main unit of ref, as mref_1} 1860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,6 +57,7 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l17 lab=n1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
+T {main unit of 1, as mref_1} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M1_2 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,6 +66,7 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=l21 lab=n1}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l24 lab=vdd}
+T {main unit of 1, as mref_1} 660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M1_3 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,6 +75,7 @@ C {devices/lab_pin.sym} 1220 330 0 1 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l26 lab=iref}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l28 lab=vdd}
+T {main unit of 1, as mref_1} 1260 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M1_4 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,6 +84,7 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vdd}
+T {main unit of 1, as mref_1} 1860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M2_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,6 +93,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=n2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=iref}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vdd}
+T {main unit of 2, as mref_1} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M2_2 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,6 +102,7 @@ C {devices/lab_pin.sym} 620 630 0 1 {name=l37 lab=n2}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l40 lab=vdd}
+T {main unit of 2, as mref_1} 660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M2_3 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,6 +111,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l41 lab=n2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l42 lab=iref}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l44 lab=vdd}
+T {main unit of 2, as mref_1} 1260 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M2_4 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,6 +120,7 @@ C {devices/lab_pin.sym} 1820 630 0 1 {name=l45 lab=n2}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l46 lab=iref}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l48 lab=vdd}
+T {main unit of 2, as mref_1} 1860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M3_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,6 +129,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l49 lab=n3}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=iref}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vdd}
+T {main unit of 3, as mref_1} 60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M3_2 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,6 +138,7 @@ C {devices/lab_pin.sym} 620 930 0 1 {name=l53 lab=n3}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l54 lab=iref}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l56 lab=vdd}
+T {main unit of 3, as mref_1} 660 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M3_3 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,6 +147,7 @@ C {devices/lab_pin.sym} 1220 930 0 1 {name=l57 lab=n3}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l58 lab=iref}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l60 lab=vdd}
+T {main unit of 3, as mref_1} 1260 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=M3_4 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,6 +156,7 @@ C {devices/lab_pin.sym} 1820 930 0 1 {name=l61 lab=n3}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l62 lab=iref}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l64 lab=vdd}
+T {main unit of 3, as mref_1} 1860 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M4_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -150,6 +165,7 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l65 lab=n4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=iref}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
+T {main unit of 4, as mref_1} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M4_2 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,6 +174,7 @@ C {devices/lab_pin.sym} 620 1230 0 1 {name=l69 lab=n4}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l70 lab=iref}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l72 lab=vdd}
+T {main unit of 4, as mref_1} 660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M4_3 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,6 +183,7 @@ C {devices/lab_pin.sym} 1220 1230 0 1 {name=l73 lab=n4}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l74 lab=iref}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l76 lab=vdd}
+T {main unit of 4, as mref_1} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M4_4 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,6 +192,7 @@ C {devices/lab_pin.sym} 1820 1230 0 1 {name=l77 lab=n4}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l78 lab=iref}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l80 lab=vdd}
+T {main unit of 4, as mref_1} 1860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MCref L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,6 +210,7 @@ C {devices/lab_pin.sym} 620 1530 0 1 {name=l85 lab=iout1}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l86 lab=pcas}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l87 lab=n1}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l88 lab=vdd}
+T {cascode of output 1, as mcref} 660 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MC2 L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,6 +219,7 @@ C {devices/lab_pin.sym} 1220 1530 0 1 {name=l89 lab=iout2}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l90 lab=pcas}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l91 lab=n2}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l92 lab=vdd}
+T {cascode of output 2, as mcref} 1260 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=MC3 L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,6 +228,7 @@ C {devices/lab_pin.sym} 1820 1530 0 1 {name=l93 lab=iout3}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l94 lab=pcas}
 C {devices/lab_pin.sym} 1820 1470 0 1 {name=l95 lab=n3}
 C {devices/lab_pin.sym} 1820 1500 0 1 {name=l96 lab=vdd}
+T {cascode of output 3, as mcref} 1860 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MC4 L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,6 +237,7 @@ C {devices/lab_pin.sym} 20 1830 0 1 {name=l97 lab=iout4}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l98 lab=pcas}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l99 lab=n4}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l100 lab=vdd}
+T {cascode of output 4, as mcref} 60 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MB L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

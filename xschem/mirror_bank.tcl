@@ -6,7 +6,7 @@ set devices {}
 foreach branch {ref 1 2 3 4} {
     set drain [expr {$branch eq "ref" ? "nref" : "n$branch"}]
     for {set unit 1} {$unit <= 4} {incr unit} {
-        set note ""
+        set note "main unit of $branch, as mref_1"
         if {$branch eq "ref" && $unit == 1} {
             set note "main unit W=18 L=4: 288 um2 a branch for 0.7% pair sigma, vov 0.2 V keeps iref >= 0.3 V at 1.62 V"
         }
@@ -18,7 +18,7 @@ foreach branch {ref 1 2 3 4} {
 foreach branch {ref 1 2 3 4} {
     set source [expr {$branch eq "ref" ? "nref" : "n$branch"}]
     set drain [expr {$branch eq "ref" ? "iref" : "iout$branch"}]
-    set note [expr {$branch eq "ref" ? "cascode W=20 L=1 lvt: vdsat about 0.15 V, leaves the outputs 0.72 V at 1.62 V" : ""}]
+    set note [expr {$branch eq "ref" ? "cascode W=20 L=1 lvt: vdsat about 0.15 V, leaves the outputs 0.72 V at 1.62 V" : "cascode of output $branch, as mcref"}]
     lappend devices [list MC$branch pfet_01v8_lvt 20 1 1 [list $drain pcas $source vdd] $note]
 }
 

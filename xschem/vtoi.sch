@@ -39,21 +39,27 @@ T {cf, 8 units make 14.5 pF} 1860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l12 lab=rz}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l13 lab=vss}
+T {cf unit, as c1} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l14 lab=rz}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l15 lab=vss}
+T {cf unit, as c1} 660 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l16 lab=rz}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l17 lab=vss}
+T {cf unit, as c1} 1260 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l18 lab=rz}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l19 lab=vss}
+T {cf unit, as c1} 1860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l20 lab=rz}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l21 lab=vss}
+T {cf unit, as c1} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l22 lab=rz}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l23 lab=vss}
+T {cf unit, as c1} 660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R2 W=2.85 L=7.25 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l24 lab=fb}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l25 lab=b1}

@@ -5,12 +5,12 @@ puts -nonewline [typeout::schematic xschem/vtoi.tcl {vdd vss gate fb iref trim0 
     {R1 res_high_po 1.41 46.3 1 {gate rz vss} {rz 10.7 kohm: zero near 1 MHz}}
     {C1 cap_mim_m3_1 30 30 1 {rz vss} {cf unit 1.8 pF, bottom plate on vss}}
     {C2 cap_mim_m3_1 30 30 1 {rz vss} {cf, 8 units make 14.5 pF}}
-    {C3 cap_mim_m3_1 30 30 1 {rz vss} {}}
-    {C4 cap_mim_m3_1 30 30 1 {rz vss} {}}
-    {C5 cap_mim_m3_1 30 30 1 {rz vss} {}}
-    {C6 cap_mim_m3_1 30 30 1 {rz vss} {}}
-    {C7 cap_mim_m3_1 30 30 1 {rz vss} {}}
-    {C8 cap_mim_m3_1 30 30 1 {rz vss} {}}
+    {C3 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
+    {C4 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
+    {C5 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
+    {C6 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
+    {C7 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
+    {C8 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
     {R2 res_high_po 2.85 7.25 1 {fb b1 vss} {base, 5 units of 1 kohm}}
     {R3 res_high_po 2.85 7.25 1 {b1 b2 vss} {base}}
     {R4 res_high_po 2.85 7.25 1 {b2 b3 vss} {base}}
