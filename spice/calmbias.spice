@@ -6,7 +6,7 @@ xcore vdd vss vr pb nb ncas pcas core
 xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vdd vss gate fb iref trim0 trim1 trim2 trim3 vtoi
-xbank vdd vss iref pcas iout1 iout2 iout3 iout4 mirror_bank
+xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
 * vr and fb run 150 um from the core and the string to the ota

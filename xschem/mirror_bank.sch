@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=iref}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=pcas}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=iout1}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=iout2}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=iout3}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=iout4}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=iref}
+C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=pcas}
+C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=iout1}
+C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=iout2}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=iout3}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=iout4}
 T {typed out by xschem/mirror_bank.tcl} -400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -4,7 +4,7 @@ mirror bank alone: copy error and headroom at the trimmed reference current
 
 .param iref=20u
 vdd vdd 0 {vdd}
-xbank vdd 0 iref pcas o1 o2 o3 o4 mirror_bank
+xbank vdd iref pcas o1 o2 o3 o4 mirror_bank
 iref iref 0 {iref}
 icas pcas 0 2u
 
