@@ -3,10 +3,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist schematics test tcltest signoff clean
+.PHONY: all netlist layout layout-png schematics test tcltest signoff mismatch-corners clean
 
-all: netlist
+all: netlist layout
 	signoff run signoff/calmbias.toml --only spec -v
 
 netlist: $(NETLISTS)
@@ -22,11 +24,27 @@ build/netlist/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	@test -s $@
 
+layout: build/layout/mirror_bank.gds
+
+build/layout/mirror_bank.gds: layout/mirror_bank.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+# the picture is committed; remake it after a change to the layout
+layout-png: doc/mirror_bank.png
+
+doc/mirror_bank.png: build/layout/mirror_bank.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 400
+
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the mismatch runs simulate the extracted bank
+mismatch-corners: netlist layout
 
 test: tcltest signoff
 

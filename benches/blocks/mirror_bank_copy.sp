@@ -1,0 +1,39 @@
+mirror bank alone, schematic or extracted: copy error of each output at the 0.9 V load
+* the pass device is a 20 uA sink at iref; the core's icas is a 2 uA sink at pcas
+* no device probes, so the deck runs on the extracted netlist too
+
+vdd vdd 0 {vdd}
+xbank vdd iref pcas o1 o2 o3 o4 mirror_bank
+iref iref 0 20u
+icas pcas 0 2u
+
+.subckt line pin out
+r1 pin a 25
+c1 a 0 5p
+r2 a b 25
+c2 b 0 5p
+r3 b c 25
+c3 c 0 5p
+r4 c out 25
+c4 out 0 5p
+.ends
+xl1 o1 l1 line
+xl2 o2 l2 line
+xl3 o3 l3 line
+xl4 o4 l4 line
+va1 l1 ld 0
+va2 l2 ld 0
+va3 l3 ld 0
+va4 l4 ld 0
+vload ld 0 0.9
+
+.control
+op
+let e1 = abs(i(va1)/20u - 1)*100
+let e2 = abs(i(va2)/20u - 1)*100
+let e3 = abs(i(va3)/20u - 1)*100
+let e4 = abs(i(va4)/20u - 1)*100
+let worst = max(max(e1, e2), max(e3, e4))
+echo "copy_err_pct = $&worst"
+.endc
+.end
