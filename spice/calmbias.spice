@@ -19,14 +19,11 @@ cw_nb nb vss 35f
 cw_ncas ncas vss 25f
 * gate is short, cf sits beside the pass device
 cw_gate gate vss 10f
-* iref and pcas cross from the v-to-i block to the bank, about 400 um
+* iref crosses from the v-to-i block and pcas from the core's icas sink to the bank, about 400 um
 cw_iref iref vss 45f
 cw_pcas pcas vss 45f
-* each output leaves the bank on 100 um of wide metal3 before the pin
-cw_iout1 iout1 vss 15f
-cw_iout2 iout2 vss 15f
-cw_iout3 iout3 vss 15f
-cw_iout4 iout4 vss 15f
+* the bank is drawn and its extraction carries the outputs up to its edge; the short run on
+* to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open
 
 .subckt calmbias vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4
