@@ -20,7 +20,7 @@ A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) and from one run, `signoff run signoff/calmbias.toml` of 2026-12-24 (signoff 1.6c, ngspice 45, sky130A), at the five corners of the locked limits. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, and the model row and the parts listed in `signoff/pending` are open.
+Every figure below comes from the schematic, with the bank not yet drawn, and from one run, `signoff run signoff/calmbias.toml` of 2026-12-24 (signoff 1.6c, ngspice 45, sky130A), at the five corners of the locked limits. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, and the model row and the parts listed in `signoff/pending` are open.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -41,12 +41,36 @@ Every figure below comes from the schematic (no layout is extracted yet) and fro
 
 At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.2, mirrors 8.1, OTA 4.9 and trim string 1.6 pA/rtHz, the order of `doc/noise-budget.md`. The loop's unity-gain frequency runs from 1.05 MHz (ss_cold) to 3.2 MHz (ss_rlow), with 19-24 dB of gain margin.
 
+## Mirror bank layout
+
+![mirror bank](doc/mirror_bank.png)
+
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and every drain strap has the same length. A metal1 bus at the left joins the rows. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.3 um (9050 um2).
+
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1394 fF of wiring. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) sinks 20 uA at iref and loads each output with the 20 pF line at 0.9 V. It gives this copy error against iref on the extracted bank:
+
+| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|
+| worst output, % (limit 0.5) | 0.0086 | 0.021 | 0.0010 | 0.024 | 0.0039 |
+
+The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3 and is caught by LVS.
+
+In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row. These runs on the extracted bank were made with `signoff sim` on 2026-12-24:
+
+| bench | corner | result |
+|---|---|---|
+| `noise` | tt | 13.3 pA/rtHz at 1 kHz and 5.03 at 100 kHz, worst branch; core 9.2, mirrors 8.1, OTA 4.9, string 1.6; ranking_match 1 |
+| `mismatch`, 30 samples | tt | pair sigma 0.59% |
+| `mismatch`, 300 samples | tt | pair sigma 0.50-0.56% over the six pairs |
+| `mismatch`, 300 samples | ss_cold | pair sigma 0.66-0.73% over the six pairs |
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | writes the leaf netlists from the schematics and runs the specification's rows at every corner (`signoff run ... --only spec`) |
+| `make` | writes the leaf netlists from the schematics and draws the bank, then runs the specification's rows at every corner (`signoff run ... --only spec`) |
 | `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/` |
+| `make layout` | draws the mirror bank into `build/layout/mirror_bank.gds` |
 | `make schematics` | types the leaf schematics out again from their device tables (`xschem/*.tcl`) |
 | `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit` |
 
@@ -73,10 +97,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `spice/calmbias.spice` | the hand-written top, with estimated wire loads; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, and `benches/measure.tcl` holds the figures computed outside ngspice |
 | `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, and the kit's noise figures |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `layout/mirror_bank.tcl` | the Magic script that draws the bank; `layout/png.py` makes its picture |
+| `signoff/` | the configurations, the locked limits and the list of open items |
 | `doc/noise-budget.md` | the noise budget, written before the first schematic |
 | `doc/review.md` | the design review's findings and the runs that close them |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `tests/` | tcltest suite for the measurement code and the typed-out schematics |
 
-The bank's layout, its kind-analog sign-off, the Verilog-A model, the planted faults and the datasheet are not built yet, and each stands in `signoff/pending`.
+The Verilog-A model, the circuit faults and the datasheet are not built yet, and each stands in `signoff/pending`.

@@ -39,3 +39,9 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **No per-device noise.** ngspice writes per-device noise vectors only when `.noise` is given its points-per-summary argument, and a single-point run makes no summary plot. The noise bench now runs the per-device point last with the argument and prints the plot that the run leaves current.
 
 **nan from an on switch.** At ff_rhigh the channel part of the fully-on trim switches reads -nan in the per-device report, while their totals are numbers. The contribution code skips the parts of a device before it reads a value.
+
+## Mirror bank layout
+
+**Every device on the origin.** The kit's device generators draw at the origin whatever the box, so the first script stacked all 54 devices in one place. Each size is now drawn once in its own cell and placed with `getcell`.
+
+**Latch-up spacing.** With taps only in the guard ring, Magic's full rules flagged 80 p-diffusion areas more than 15 um from an n-tap (LU.3) in the 82 um wide array. A contacted n-tap strip now runs between every two rows and joins the ring at both ends.
