@@ -15,6 +15,10 @@ set rows {
 }
 set cascodes {1 2 ref diode 3 4}
 
+# metal2 tracks over each row, from the bottom; the cascode row's suit W = 20 and 8
+set main_tracks {vdd ref 1 2 3 4}
+set cascode_tracks [dict create n1 -9 n2 -7 n3 -5 n4 -3 vdd -1 pcas 1 nref 3 iref 5]
+
 set pitch 6.0
 set row_pitch [expr {$main_w + 3.0}]
 set bus_pitch 1.2
@@ -60,9 +64,20 @@ proc strap {net x1 x2 y} {
     dict lappend ::straps $net [list $x1 $x2 $y]
 }
 
-# source and drain stripes sit 2.145 um out from the gate's centre for a 4 um gate
+# source and drain stripes, 0.145 um outside the gate
 proc stripe {l} {
     expr {$l / 2.0 + 0.145}
+}
+
+proc branch_net {branch} {
+    expr {$branch eq "ref" ? "nref" : "n$branch"}
+}
+
+# n-well taps between rows keep every p-diffusion within 15 um of one
+proc taps {x1 x2 y} {
+    rect nsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect nsc [expr {$x1 + 0.215}] [expr {$y - 0.085}] [expr {$x2 - 0.215}] [expr {$y + 0.085}]
 }
 
 proc pin {name x y} {
@@ -77,33 +92,29 @@ set bus_left 0.0
 set array_left [expr {$bus_left + [llength $bus_nets] * $bus_pitch + 2.5}]
 set columns [llength [lindex $rows 0]]
 set array_right [expr {$array_left + ($columns - 1) * $pitch + 3.0}]
-set offset [stripe $main_l]
-
-# n-well taps between rows keep every p-diffusion within 15 um of one
-proc taps {x1 x2 y} {
-    rect nsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect nsc [expr {$x1 + 0.215}] [expr {$y - 0.085}] [expr {$x2 - 0.215}] [expr {$y + 0.085}]
-}
+set ring_left [expr {-$ring_width}]
 set ring_right [expr {$array_right + 1.5}]
+set offset [stripe $main_l]
+set gate_y [expr {$main_w / 2.0 + 0.32}]
+set track_step [expr {$main_w / [llength $main_tracks]}]
+foreach branch $main_tracks {
+    dict set main_track $branch [expr {([lsearch $main_tracks $branch] - 2.5) * $track_step}]
+}
 
 # main units and dummies
-set drain_track [dict create vdd -7.5 ref -4.5 1 -1.5 2 1.5 3 4.5 4 7.5]
 set y [expr {$main_w / 2.0 + 2.0}]
 foreach row $rows {
-    set scale [expr {$main_w / 18.0}]
-    strap vdd [expr {-$ring_width}] $array_right [expr {$y + $scale * [dict get $drain_track vdd]}]
+    set vdd_y [expr {$y + [dict get $main_track vdd]}]
+    strap vdd $ring_left $array_right $vdd_y
     if {[lsearch -exact $row ref] >= 0} {
-        foreach branch {ref 1 2 3 4} {
-            set net [expr {$branch eq "ref" ? "nref" : "n$branch"}]
-            strap $net $bus_left $array_right [expr {$y + $scale * [dict get $drain_track $branch]}]
+        foreach branch [lrange $main_tracks 1 end] {
+            strap [branch_net $branch] $bus_left $array_right [expr {$y + [dict get $main_track $branch]}]
         }
-        strap iref $bus_left $array_right [expr {$y + $main_w / 2.0 + 0.32}]
+        strap iref $bus_left $array_right [expr {$y + $gate_y}]
     }
     set x $array_left
     foreach unit $row {
         device sky130_fd_pr__pfet_01v8 $x $y $main_w $main_l
-        set vdd_y [expr {$y + $scale * [dict get $drain_track vdd]}]
         if {$unit eq "dummy"} {
             # gate, drain and source shorted to vdd, so lvs drops the dummy
             rect metal1 [expr {$x - $offset - 0.115}] [expr {$y - $main_w / 2.0}] \
@@ -111,24 +122,24 @@ foreach row $rows {
             via [expr {$x - $offset}] $vdd_y
         } else {
             via [expr {$x - $offset}] $vdd_y
-            via [expr {$x + $offset}] [expr {$y + $scale * [dict get $drain_track $unit]}]
-            via $x [expr {$y + $main_w / 2.0 + 0.32}]
+            via [expr {$x + $offset}] [expr {$y + [dict get $main_track $unit]}]
+            via $x [expr {$y + $gate_y}]
         }
         set x [expr {$x + $pitch}]
     }
-    taps [expr {-$ring_width}] $ring_right [expr {$y + $main_w / 2.0 + 1.65}]
+    taps $ring_left $ring_right [expr {$y + $main_w / 2.0 + 1.65}]
     set y [expr {$y + $row_pitch}]
 }
 
-# cascodes and the pcas diode
-set y [expr {$y - $row_pitch / 2.0 + $cascode_w / 2.0 + 1.0}]
-set track [dict create n1 -9 n2 -7 n3 -5 n4 -3 vdd -1 pcas 1 nref 3 iref 5]
+# cascodes and the pcas diode, centred over the array
+set y [expr {$y - $row_pitch + $main_w / 2.0 + 2.5 + $cascode_w / 2.0}]
+set track $cascode_tracks
 dict for {net offset_y} $track {
-    set left [expr {$net eq "vdd" ? -$ring_width : $bus_left}]
+    set left [expr {$net eq "vdd" ? $ring_left : $bus_left}]
     strap $net $left $array_right [expr {$y + $offset_y}]
 }
 strap pcas $bus_left $array_right [expr {$y + $cascode_w / 2.0 + 0.32}]
-set x [expr {$array_left + 3.0 * $pitch}]
+set x [expr {$array_left + ($columns - [llength $cascodes]) / 2.0 * $pitch}]
 foreach branch $cascodes {
     if {$branch eq "diode"} {
         device sky130_fd_pr__pfet_01v8 $x $y $diode_w $diode_l
@@ -140,8 +151,7 @@ foreach branch $cascodes {
     } else {
         device sky130_fd_pr__pfet_01v8_lvt $x $y $cascode_w $cascode_l
         set side [stripe $cascode_l]
-        set source [expr {$branch eq "ref" ? "nref" : "n$branch"}]
-        via [expr {$x - $side}] [expr {$y + [dict get $track $source]}]
+        via [expr {$x - $side}] [expr {$y + [dict get $track [branch_net $branch]]}]
         via $x [expr {$y + $cascode_w / 2.0 + 0.32}]
         if {$branch eq "ref"} {
             via [expr {$x + $side}] [expr {$y + [dict get $track iref]}]
@@ -156,7 +166,6 @@ foreach branch $cascodes {
 set top [expr {$y + $cascode_w / 2.0 + 1.5}]
 
 # bus: one metal1 line a net joins the rows
-set bottom 1.0
 set x [expr {$bus_left + 0.8}]
 foreach net $bus_nets {
     set ys {}
@@ -169,14 +178,14 @@ foreach net $bus_nets {
     foreach y $ys {
         via $x $y
     }
-    dict set bus $net [list $x $low]
+    dict set bus $net [list $x [expr {$low + 0.8}]]
     set x [expr {$x + $bus_pitch}]
 }
 
 # guard ring, n-well taps on vdd
-set left [expr {-$ring_width}]
+set left $ring_left
 set right $ring_right
-set low [expr {$bottom - 1.5}]
+set low [expr {-$ring_width}]
 set high [expr {$top + 1.0}]
 foreach side [list \
         [list $left $low [expr {$left + $ring_width}] $high] \
@@ -195,8 +204,8 @@ foreach segment [dict get $straps vdd] {
 }
 rect nwell [expr {$left - 0.4}] [expr {$low - 0.4}] [expr {$right + 0.4}] [expr {$high + 0.4}]
 
-# ports in the schematic's order
-pin vdd [expr {$left + $ring_width / 2.0}] [expr {$low + $ring_width / 2.0}]
+# ports in the schematic's order, each on bare metal1 clear of contacts
+pin vdd [expr {$left + 0.1}] [expr {($low + $high) / 2.0}]
 foreach net {iref pcas} {
     lassign [dict get $bus $net] x y
     pin $net $x $y
