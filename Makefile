@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist schematics test tcltest signoff clean
+.PHONY: all netlist schematics test tcltest signoff ramps mismatch-corners clean
 
 all: netlist
 	signoff run signoff/calmbias.toml --only spec -v
@@ -29,6 +29,17 @@ signoff: netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tcltest signoff
+
+# longer runs, outside CI; their pages under doc/ are committed
+ramps: netlist
+	signoff sim signoff/calmbias.toml ramps --corner ss_cold,ff_rhigh -j 2 --out build/ramps
+	tclsh benches/record.tcl ramps build/ramps ss_cold ff_rhigh > build/ramps.md
+	mv build/ramps.md doc/ramps.md
+
+mismatch-corners: netlist
+	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch
+	tclsh benches/record.tcl mismatch build/mismatch tt ss_cold ff_rhigh > build/mismatch.md
+	mv build/mismatch.md doc/mismatch.md
 
 clean:
 	rm -rf build spec

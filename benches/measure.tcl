@@ -1,4 +1,3 @@
-# figures the benches compute outside ngspice
 namespace eval measure {
     variable vr_range {0.06 0.25}
     variable iout_range {8.0 45.0}
@@ -231,4 +230,69 @@ proc measure::settle_time {rows start tolerance} {
         }
     }
     return [expr {max(0.0, $settled - $start)}]
+}
+
+# rows with from <= time <= to
+proc measure::window {rows from to} {
+    set kept {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $from && $time <= $to} {
+            lappend kept $row
+        }
+    }
+    if {[llength $kept] < 2} {
+        error "window $from to $to holds [llength $kept] points"
+    }
+    return $kept
+}
+
+# the row at or just before time
+proc measure::at_time {rows time} {
+    set found ""
+    foreach row $rows {
+        if {[lindex $row 0] > $time} {
+            break
+        }
+        set found $row
+    }
+    if {$found eq ""} {
+        error "no point at or before $time"
+    }
+    return $found
+}
+
+# first time at which every column has reached fraction of its reference;
+# references and columns in the same order
+proc measure::first_reach {rows references fraction} {
+    foreach row $rows {
+        set reached 1
+        foreach value [lrange $row 1 end] reference $references {
+            if {$reference eq "" || $value eq ""} {
+                error "column count differs from the references"
+            }
+            if {abs($value) < $fraction * abs($reference)} {
+                set reached 0
+                break
+            }
+        }
+        if {$reached} {
+            return [lindex $row 0]
+        }
+    }
+    error "never reached [expr {100 * $fraction}]% of the references"
+}
+
+# sample standard deviation, n - 1
+proc measure::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sigma of $count values"
+    }
+    set average [mean [lmap value $values {number $value}]]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
 }

@@ -48,6 +48,18 @@ echo "running = $&running"
 if running > 0
   let pair_pct = 200*(i1_ua - i2_ua)/(i1_ua + i2_ua)
   echo "pair_pct = $&pair_pct"
+
+  * every other pair, for the corner runs
+  let pair_13_pct = 200*(i1_ua - i3_ua)/(i1_ua + i3_ua)
+  let pair_14_pct = 200*(i1_ua - i4_ua)/(i1_ua + i4_ua)
+  let pair_23_pct = 200*(i2_ua - i3_ua)/(i2_ua + i3_ua)
+  let pair_24_pct = 200*(i2_ua - i4_ua)/(i2_ua + i4_ua)
+  let pair_34_pct = 200*(i3_ua - i4_ua)/(i3_ua + i4_ua)
+  echo "pair_13_pct = $&pair_13_pct"
+  echo "pair_14_pct = $&pair_14_pct"
+  echo "pair_23_pct = $&pair_23_pct"
+  echo "pair_24_pct = $&pair_24_pct"
+  echo "pair_34_pct = $&pair_34_pct"
 end
 .endc
 .end

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/trimmed.tcl DECK [noise|startup]
-# trims the part once at 27 C and 1.8 V, then runs DECK at the corner with that code
 source [file join [file dirname [info script]] measure.tcl]
 
 proc slurp {path} {
@@ -132,6 +130,32 @@ switch -- $post {
             fail "startup waveform: $message"
         }
         puts "settle_us = [expr {$settle * 1e6}]"
+    }
+    ramps {
+        if {[catch {
+            set rows [measure::waveform [slurp outputs.txt]]
+            foreach name {ramp_end_us dip_start_us dip_end_us} {
+                set $name [expr {[dict get $figures $name] * 1e-6}]
+            }
+            set outputs [lmap row $rows {lrange $row 0 4}]
+            set before [measure::window $outputs 0 $dip_start_us]
+            set after [measure::window $outputs $dip_start_us [lindex $outputs end 0]]
+            set held [lrange [lindex $before end] 1 end]
+            set start [measure::first_reach $before $held 0.5]
+            set settle [measure::settle_time $before $ramp_end_us 0.01]
+            set recover [measure::settle_time $after $dip_end_us 0.01]
+            set dip_vr [lindex [measure::at_time $rows [expr {$dip_end_us - 1e-6}]] 6]
+            set inject_held [lindex [measure::at_time $rows $dip_start_us] 5]
+            set inject_end [lindex $rows end 5]
+        } message]} {
+            fail "ramps waveform: $message"
+        }
+        puts "start_us = [expr {$start * 1e6}]"
+        puts "settle_us = [expr {$settle * 1e6}]"
+        puts "recover_us = [expr {$recover * 1e6}]"
+        puts "dip_vr_mv = [expr {$dip_vr * 1e3}]"
+        puts "inject_held_na = [expr {$inject_held * 1e9}]"
+        puts "inject_na = [expr {$inject_end * 1e9}]"
     }
     default {
         fail "unknown post step '$post'"

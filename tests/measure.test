@@ -203,4 +203,57 @@ test settle-4 {settled before the start gives zero} -body {
     measure::settle_time $rows 1e-6 0.01
 } -result 0.0
 
+# windows and reach
+proc ramp_wave {} {
+    set text ""
+    foreach time {0 1e-6 2e-6 3e-6 4e-6 5e-6} first {0 1 2 4 4 4} second {0 2 6 8 8 8} {
+        append text "$time $first $time $second\n"
+    }
+    return [measure::waveform $text]
+}
+test window-1 {keeps the points inside, ends included} -body {
+    lmap row [measure::window [ramp_wave] 1e-6 3e-6] {lindex $row 1}
+} -result {1.0 2.0 4.0}
+test window-2 {a window with one point fails} -body {
+    measure::window [ramp_wave] 4.5e-6 4.9e-6
+} -returnCodes error -match glob -result {window * holds 0 points}
+test at-1 {the point at or just before a time} -body {
+    lrange [measure::at_time [ramp_wave] 2.5e-6] 1 end
+} -result {2.0 6.0}
+test at-2 {a time before the first point fails} -body {
+    measure::at_time [ramp_wave] -1e-6
+} -returnCodes error -match glob -result {no point at or before*}
+test reach-1 {every column must reach: the slower one decides} -body {
+    near [measure::first_reach [ramp_wave] {4 8} 0.5] 2e-6
+} -result 1
+test reach-2 {the same with the columns swapped} -body {
+    set swapped [lmap row [ramp_wave] {list [lindex $row 0] [lindex $row 2] [lindex $row 1]}]
+    near [measure::first_reach $swapped {8 4} 0.5] 2e-6
+} -result 1
+test reach-3 {a falling column is judged by magnitude} -body {
+    set negative [lmap row [ramp_wave] {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
+    near [measure::first_reach $negative {-4} 0.9] 3e-6
+} -result 1
+test reach-4 {never reached fails} -body {
+    measure::first_reach [ramp_wave] {8 8} 0.9
+} -returnCodes error -match glob -result {never reached*}
+test reach-5 {a missing reference fails} -body {
+    measure::first_reach [ramp_wave] {4} 0.5
+} -returnCodes error -result {column count differs from the references}
+
+# sigma
+test sigma-1 {sample sigma of a known set} -body {
+    near [measure::sigma {2 4 4 4 5 5 7 9}] [expr {sqrt(32.0 / 7)}]
+} -result 1
+test sigma-2 {a sign flip of every value keeps sigma, a scale of 2 doubles it} -body {
+    list [near [measure::sigma {-2 -4 -9}] [measure::sigma {2 4 9}]] \
+        [near [measure::sigma {4 8 18}] [expr {2 * [measure::sigma {2 4 9}]}]]
+} -result {1 1}
+test sigma-3 {one value has no sigma} -body {
+    measure::sigma {1.0}
+} -returnCodes error -result {sigma of 1 values}
+test sigma-4 {a garbled value fails} -body {
+    measure::sigma {1.0 x 2.0}
+} -returnCodes error -match glob -result {not a number*}
+
 cleanupTests
