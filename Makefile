@@ -3,8 +3,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+comma    := ,
 
-.PHONY: all netlist schematics test tcltest signoff ramps mismatch-corners clean
+.PHONY: all netlist schematics test tcltest signoff ramps mismatch-corners crossings clean
 
 all: netlist
 	signoff run signoff/calmbias.toml --only spec -v
@@ -35,6 +36,21 @@ ramps: netlist
 	signoff sim signoff/calmbias.toml ramps --corner ss_cold,ff_rhigh -j 2 --out build/ramps
 	tclsh benches/record.tcl ramps build/ramps ss_cold ff_rhigh > build/ramps.md
 	mv build/ramps.md doc/ramps.md
+
+CROSSINGS := ss_cold_rtyp,ff_low_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,ss_rlow_cold,ff_rhigh_hot
+CROSSING_BENCHES := block_core block_ota block_vtoi block_bank trim noise gm loop startup
+
+# a bench that misses a row there still writes its figures, which the page shows
+crossings: netlist
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+	    || echo "crossings: $$bench exited with an error, see build/crossings/$$bench.log"; \
+	done
+	tclsh benches/record.tcl crossings build/crossings $(subst $(comma), ,$(CROSSINGS)) > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 mismatch-corners: netlist
 	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch

@@ -55,5 +55,45 @@ test record-9 {a netlist name of another form fails} -body {
     record::views $out
 } -returnCodes error -match glob -result {unknown netlist name*}
 
+# crossings: one block bench and one row bench at two corners
+spill [file join $out block_ota spec block_ota tt_rlow_hot run.log] "gain_db = 85.25\nugf_mhz = 12.5\npm_deg = 71\nout_v = 0.812\n"
+spill [file join $out block_ota spec block_ota ff_low_hot run.log] "gain_db = 61\nugf_mhz = 20\n"
+spill [file join $out trim spec values.csv] "row,where,value,unit,netlist\ntrim_accuracy,tt_rlow_hot temp=27 vdd=1.62,0.147363,%,schematic\ntrim_accuracy,tt_rlow_hot temp=27 vdd=1.98,5.5,%,schematic\n"
+spill [file join $out trim.log] "trim tt_rlow_hot: code=3\nrow trim_accuracy, missed on the schematic: 5.5 % (at most 5)\n"
+
+test record-10 {block figures in their columns, in the corners' order} -body {
+    lrange [split [record::block_table $out block_ota {tt_rlow_hot ff_low_hot} {gain_db pm_deg out_v}] \n] 2 end
+} -result {{| tt_rlow_hot | 85.2 | 71 | 0.812 |} {| ff_low_hot | 61 | none | none |}}
+test record-11 {a block bench with no log at a corner fails} -body {
+    record::block_table $out block_ota {tt_rhigh_cold} {gain_db}
+} -returnCodes error -match glob -result {no log of block_ota at tt_rhigh_cold*}
+test record-12 {values with the verdict, a corner that printed nothing as none} -body {
+    split [record::row_table $out trim {tt_rlow_hot ss_rlow_cold}] \n
+} -result {{| row | where | value | unit | netlist |} |---|---|---|---|---| {| trim_accuracy | tt_rlow_hot temp=27 vdd=1.62 | 0.147 | % | schematic |} {| trim_accuracy | tt_rlow_hot temp=27 vdd=1.98 | 5.5 | % | schematic |} {| - | ss_rlow_cold | none | - | - |} {} {- row trim_accuracy, missed on the schematic: 5.5 % (at most 5)}}
+test record-13 {values of a corner not asked for fail} -body {
+    record::row_table $out trim {ss_rlow_cold}
+} -returnCodes error -match glob -result {values of trim at a corner not asked for*}
+test record-14 {a garbled values line fails} -body {
+    spill [file join $out noise spec values.csv] "row,where,value,unit,netlist\nnoise_1k,tt_rlow_hot,12.5,pA/rtHz\n"
+    spill [file join $out noise.log] "row noise_1k, met\n"
+    record::row_table $out noise {tt_rlow_hot}
+} -returnCodes error -match glob -result {garbled values line*}
+test record-15 {a value that is not a number fails} -body {
+    spill [file join $out noise spec values.csv] "row,where,value,unit,netlist\nnoise_1k,tt_rlow_hot,nan?,pA/rtHz,schematic\n"
+    record::row_table $out noise {tt_rlow_hot}
+} -returnCodes error -result {not a number: 'nan?'}
+test record-16 {another values header fails} -body {
+    spill [file join $out gm spec values.csv] "name,value\n"
+    record::row_table $out gm {tt_rlow_hot}
+} -returnCodes error -match glob -result {unknown values header*}
+test record-17 {a run with no verdict line fails} -body {
+    spill [file join $out loop spec values.csv] "row,where,value,unit,netlist\nphase_margin,tt_rlow_hot,80,deg,schematic\n"
+    spill [file join $out loop.log] "loop tt_rlow_hot: pm_deg=80\n"
+    record::row_table $out loop {tt_rlow_hot}
+} -returnCodes error -result {signoff judged no row of loop}
+test record-18 {a row bench that left no values fails} -body {
+    record::row_table $out startup {tt_rlow_hot}
+} -returnCodes error -match glob -result {no values of startup*}
+
 removeDirectory record_run
 cleanupTests
