@@ -9,17 +9,11 @@ proc slurp {path} {
     return $text
 }
 
-# each committed schematic is what its script types out
-foreach script [lsort [glob -directory [file join $root xschem] *.tcl]] {
-    set cell [file rootname [file tail $script]]
-    if {$cell eq "typeout"} {
-        continue
-    }
-    test typed-$cell "xschem/$cell.sch equals the output of xschem/$cell.tcl" -body {
-        set typed [exec tclsh $script]
-        expr {"$typed\n" eq [slurp [file join $root xschem $cell.sch]] || $typed eq [slurp [file join $root xschem $cell.sch]]}
-    } -result 1
-}
+# the bank's sheet is what its script types out
+test typed-mirror_bank {xschem/mirror_bank.sch equals the output of xschem/mirror_bank.tcl} -body {
+    set typed [exec tclsh [file join $root xschem mirror_bank.tcl]]
+    expr {"$typed\n" eq [slurp [file join $root xschem mirror_bank.sch]] || $typed eq [slurp [file join $root xschem mirror_bank.sch]]}
+} -result 1
 
 test typeout-1 {a terminal count that does not fit the symbol fails} -body {
     source [file join $root xschem typeout.tcl]

@@ -1,6 +1,6 @@
-source [file join [file dirname [info script]] typeout.tcl]
+source [file join [file dirname [info script]] .. .. .. xschem typeout.tcl]
 
-puts -nonewline [typeout::schematic xschem/startup.tcl {vdd vss pb nb ncas} {
+puts -nonewline [typeout::schematic tests/cases/first_circuit/startup.tcl {vdd vss pb nb ncas} {
     {MS pfet_01v8_lvt 1.5 8 1 {sns pb vdd vdd} {senses core current, 0.56 ua}}
     {MK1 nfet_01v8 0.5 20 1 {sns vdd snk vss} {weak sink, 0.06-0.4 ua}}
     {MK2 nfet_01v8 0.5 20 1 {snk snk vss vss} {diode halves the sink drive}}

@@ -1,6 +1,6 @@
-source [file join [file dirname [info script]] typeout.tcl]
+source [file join [file dirname [info script]] .. .. .. xschem typeout.tcl]
 
-puts -nonewline [typeout::schematic xschem/vtoi.tcl {vdd vss gate fb iref trim0 trim1 trim2 trim3} {
+puts -nonewline [typeout::schematic tests/cases/first_circuit/vtoi.tcl {vdd vss gate fb iref trim0 trim1 trim2 trim3} {
     {M1 nfet_01v8_lvt 200 0.25 20 {iref gate fb vss} {pass: weak inversion, vdsat 55 mV at 26 uA and 85 C; cgg 0.2 pF beside cf}}
     {R1 res_high_po 1.41 46.3 1 {gate rz vss} {rz 10.7 kohm: zero near 1 MHz}}
     {C1 cap_mim_m3_1 30 30 1 {rz vss} {cf unit 1.8 pF, bottom plate on vss}}

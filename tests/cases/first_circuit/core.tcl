@@ -1,6 +1,6 @@
-source [file join [file dirname [info script]] typeout.tcl]
+source [file join [file dirname [info script]] .. .. .. xschem typeout.tcl]
 
-puts -nonewline [typeout::schematic xschem/core.tcl {vdd vss vr pb nb ncas icas} {
+puts -nonewline [typeout::schematic tests/cases/first_circuit/core.tcl {vdd vss vr pb nb ncas icas} {
     {MP1a pfet_01v8_lvt 10 8 1 {a1 pb vdd vdd} {lvt mirror unit l=8, 3.75 ua}}
     {MP1b pfet_01v8_lvt 10 8 1 {a1 pb vdd vdd} {mirror unit, as mp1a}}
     {MP1c pfet_01v8_lvt 10 8 1 {a1 pb vdd vdd} {mirror unit, as mp1a}}

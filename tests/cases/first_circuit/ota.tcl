@@ -1,6 +1,6 @@
-source [file join [file dirname [info script]] typeout.tcl]
+source [file join [file dirname [info script]] .. .. .. xschem typeout.tcl]
 
-puts -nonewline [typeout::schematic xschem/ota.tcl {vdd vss inp inn out pb nb} {
+puts -nonewline [typeout::schematic tests/cases/first_circuit/ota.tcl {vdd vss inp inn out pb nb} {
     {M1 pfet_01v8_lvt 300 1.5 15 {f1 inp tail vdd} {pair: w/l 200 for weak inversion, 450 um2 for 1/f}}
     {M2 pfet_01v8_lvt 300 1.5 15 {f2 inn tail vdd} {pair}}
     {M3 pfet_01v8_lvt 37.333 8 1 {tail pb vdd vdd} {tail 14 uA, 3.7 pb units: the pair's white noise sets it}}
