@@ -4,58 +4,89 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=pb}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=nb}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=ncas}
-T {typed out by xschem/startup.tcl} -400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MS L=8 W=1.5 nf=1 mult=1
+T {start-up injector} -200 -380 0 0 0.6 0.6 {}
+T {While the core is dead, pb sits near vdd, MS is off and the weak sink holds sns low,
+so MI1 and MI2 pull nb and ncas up. Once the core runs, MS pulls sns to vdd and both
+injectors end fully off (under 20 nA at every corner).} -200 300 0 0 0.3 0.3 {}
+T {sense 0.56 uA
+MS : core mirror = 1.5 : 40} 30 -110 0 0 0.25 0.25 {}
+T {1.5/8 lvt: a pb copy, so it
+sees current, not a voltage} 110 -210 0 0 0.2 0.2 {}
+T {0.5/20, gate on vdd: weak sink,
+0.06 to 0.4 uA over corners} 110 20 0 0 0.2 0.2 {}
+T {0.5/20 diode: halves the
+sink's drive} 110 150 0 0 0.2 0.2 {}
+T {10x10 mim, 0.2 pF:
+holds sns low on a ramp} 340 80 0 0 0.2 0.2 {}
+T {1/1 pfet_01v8: high vt
+for a clean off} 610 -220 0 0 0.2 0.2 {}
+T {1/1: kicks ncas,
+as MI1} 950 -220 0 0 0.2 0.2 {}
+T {injection <= 20 nA once started} 540 90 0 0 0.25 0.25 {}
+N -200 -240 940 -240 {lab=vdd}
+N 20 -190 20 -240 {lab=vdd}
+N 20 -160 100 -160 {lab=vdd}
+N 100 -160 100 -240 {lab=vdd}
+N -200 -160 -20 -160 {lab=pb}
+N 20 -130 20 -60 {lab=sns}
+N 20 -60 20 10 {lab=sns}
+N 20 -60 320 -60 {lab=sns}
+N 320 -60 320 10 {lab=sns}
+N 320 -60 440 -60 {lab=sns}
+N 440 -60 440 -160 {lab=sns}
+N 440 -160 480 -160 {lab=sns}
+N 440 -60 780 -60 {lab=sns}
+N 780 -60 780 -160 {lab=sns}
+N 780 -160 820 -160 {lab=sns}
+N -20 40 -80 40 {lab=vdd}
+N 20 70 20 100 {lab=snk}
+N 20 100 20 130 {lab=snk}
+N 20 100 -40 100 {lab=snk}
+N -40 100 -40 160 {lab=snk}
+N -40 160 -20 160 {lab=snk}
+N 20 190 20 240 {lab=vss}
+N -200 240 320 240 {lab=vss}
+N 20 40 100 40 {lab=vss}
+N 100 40 100 160 {lab=vss}
+N 20 160 100 160 {lab=vss}
+N 100 160 100 240 {lab=vss}
+N 320 70 320 240 {lab=vss}
+N 520 -190 520 -240 {lab=vdd}
+N 520 -160 600 -160 {lab=vdd}
+N 600 -160 600 -240 {lab=vdd}
+N 520 -130 520 40 {lab=nb}
+N 520 40 1000 40 {lab=nb}
+N 860 -190 860 -240 {lab=vdd}
+N 860 -160 940 -160 {lab=vdd}
+N 940 -160 940 -240 {lab=vdd}
+N 860 -130 860 -20 {lab=ncas}
+N 860 -20 1000 -20 {lab=ncas}
+C {devices/iopin.sym} -200 -240 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 240 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 -160 0 1 {name=p3 lab=pb}
+C {devices/iopin.sym} 1000 40 0 0 {name=p4 lab=nb}
+C {devices/iopin.sym} 1000 -20 0 0 {name=p5 lab=ncas}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=8 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=sns}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {senses core current, 0.56 ua} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MK1 L=20 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MK1 L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=sns}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=snk}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-T {weak sink, 0.06-0.4 ua} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MK2 L=20 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MK2 L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l9 lab=snk}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=snk}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
-T {diode halves the sink drive} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CS W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l13 lab=sns}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l14 lab=vss}
-T {holds sns low on a ramp} 1860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MI1 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 40 0 0 {name=CS W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=MI1 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l15 lab=nb}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l16 lab=sns}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l18 lab=vdd}
-T {injector, high vt for a clean off} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MI2 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 840 -160 0 0 {name=MI2 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l19 lab=ncas}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l20 lab=sns}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l22 lab=vdd}
-T {kicks ncas} 660 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l1 lab=vdd}
+C {devices/lab_wire.sym} 240 -60 0 0 {name=l2 lab=sns}
+C {devices/lab_wire.sym} 0 100 0 0 {name=l3 lab=snk}
