@@ -69,7 +69,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | path | content |
 |---|---|
-| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols; each is typed out from the device table in `xschem/NAME.tcl` by `xschem/typeout.tcl`, and the reason for each size is a text beside its device |
+| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
 | `spice/calmbias.spice` | the hand-written top, with estimated wire loads; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, and `benches/measure.tcl` holds the figures computed outside ngspice |
 | `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, and the kit's noise figures |
@@ -77,6 +77,6 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `doc/noise-budget.md` | the noise budget, written before the first schematic |
 | `doc/review.md` | the design review's findings and the runs that close them |
 | `doc/failures.md` | design failures met, with cause and fix |
-| `tests/` | tcltest suite for the measurement code and the typed-out schematics |
+| `tests/` | tcltest suite for the measurement code and the bank's typed-out schematic, and in `tests/cases/first_circuit/` the first circuit's device tables, against which `make compare-schematics` checks the drawn leaves with netgen |
 
 The bank's layout, its kind-analog sign-off, the Verilog-A model, the planted faults and the datasheet are not built yet, and each stands in `signoff/pending`.
