@@ -10,7 +10,7 @@ carry I = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L)1 Rs^2) in strong inversion, 15 uA 
 The cascode gate pcg sits I RC below pb, the MC cascodes take their gate from the ncas replica on the right,
 and M1's diode connection is taken through MC1 (nb is MC1's drain).} -600 260 0 0 0.3 0.3 {}
 T {MP1a-d and MP2a-d: mirror 1 : 1, four 10/8 lvt units a side (3.75 uA each),
-L = 8 and 320 um2 a side for 1/f; the units are separate devices for their own mismatch} -420 -740 0 0 0.25 0.25 {}
+L = 8 and 320 um2 a side for 1/f, each unit a separate device with its own mismatch} -420 -740 0 0 0.25 0.25 {}
 T {mirror 1 : 1} 330 -610 0 0 0.4 0.4 {}
 T {15 uA} -180 -310 0 0 0.4 0.4 {}
 T {15 uA} 1100 -300 0 0 0.4 0.4 {}

@@ -22,8 +22,8 @@ T {M4, M5 : M13 = 4 : 1} -920 20 0 0 0.25 0.25 {}
 T {2.1 uA} -1110 -410 0 0 0.3 0.3 {}
 T {2 uA} -770 -410 0 0 0.3 0.3 {}
 T {1.9 uA} -370 -410 0 0 0.3 0.3 {}
-T {37.3/8 lvt: 14 uA tail, 3.7 pb units;
-the pair's white noise sets it} 530 -545 0 0 0.2 0.2 {}
+T {37.3/8 lvt: 14 uA tail (3.7 pb units),
+set by the pair's white noise} 530 -545 0 0 0.2 0.2 {}
 T {M1, M2: 300/1.5 lvt, nf = 15
 w/l 200 for weak inversion,
 450 um2 each for 1/f} 332 -235 0 0 0.2 0.2 {}

@@ -13,13 +13,13 @@ vdd is a port of the block only and no device here uses it.} -1450 420 0 0 0.3 0
 T {iref = vr / R(code)} 60 -210 0 0 0.3 0.3 {}
 T {fb = vr} 60 -30 0 0 0.3 0.3 {}
 T {200/0.25 lvt, nf = 20: pass device in weak
-inversion, vdsat 55 mV at 26 uA and 85 C;
-cgg 0.2 pF sits beside Cf} 130 -130 0 0 0.2 0.2 {}
+inversion, vdsat 55 mV at 26 uA and 85 C,
+cgg 0.2 pF beside Cf} 130 -130 0 0 0.2 0.2 {}
 T {1.41/46.3 hi-po: Rz 10.7 kohm,
 zero near 1 MHz} -185 -40 0 0 0.2 0.2 {}
 T {C1 to C8: 30x30 mim units of 1.8 pF, Cf = 14.5 pF, bottom plates on vss} -1320 215 0 0 0.2 0.2 {}
 T {R2 to R6: 2.85/7.25 hi-po units of about 1 kohm,
-the base; every string resistor is this unit} 110 220 0 0 0.2 0.2 {}
+the base, and every string resistor is this unit} 110 220 0 0 0.2 0.2 {}
 T {R7, R8: bit 3, 2 kohm} 110 575 0 0 0.2 0.2 {}
 T {R9: bit 2, 1 kohm} 110 760 0 0 0.2 0.2 {}
 T {R10 || R11:
