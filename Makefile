@@ -5,23 +5,50 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+comma    := ,
+DRAWN    := core startup ota vtoi
+NETGEN   := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout layout-png schematics test tcltest signoff mismatch-corners clean
+.PHONY: all netlist layout layout-png schematics compare-schematics test tcltest signoff ramps mismatch-corners crossings clean
 
 all: netlist layout
 	signoff run signoff/calmbias.toml --only spec -v
 
 netlist: $(NETLISTS)
 
-# the leaf schematics are typed out from the device tables beside them
+# the bank is a regular array, typed out from the device table beside it
 schematics:
-	@for cell in $(CELLS); do tclsh xschem/$$cell.tcl > xschem/$$cell.sch; done
+	tclsh xschem/mirror_bank.tcl > xschem/mirror_bank.sch
+
+# the drawn leaves against the first circuit's typed-out sheets: netgen for the circuit,
+# then the sorted netlist lines, because benches probe instances and internal nets by name
+compare-schematics: $(DRAWN:%=build/netlist/%.spice)
+	@mkdir -p build/compare $(HOME)/.xschem
+	@for cell in $(DRAWN); do \
+	  tclsh tests/cases/first_circuit/$$cell.tcl > build/compare/$$cell.sch || exit 1; \
+	  $(XSCHEM) -o build/compare -N $$cell.spice build/compare/$$cell.sch > /dev/null || exit 1; \
+	  test -s build/compare/$$cell.spice || exit 1; \
+	  rm -f build/compare/$$cell.log; \
+	  netgen -batch lvs "build/compare/$$cell.spice $$cell" "build/netlist/$$cell.spice $$cell" \
+	    $(NETGEN) build/compare/$$cell.log > build/compare/$$cell.out 2>&1 || exit 1; \
+	  grep -q '^Netlists match uniquely\.$$' build/compare/$$cell.log \
+	    && grep -q '^Final result: Circuits match uniquely\.' build/compare/$$cell.log \
+	    && ! grep -q 'Property errors were found' build/compare/$$cell.log \
+	    || { echo "$$cell: no match, see build/compare/$$cell.log"; exit 1; }; \
+	  for side in compare netlist; do \
+	    awk '/^\*\* sch_path/ {next} /^\+/ {line = line " " $$0; next} {if (line != "") print line; line = $$0} END {print line}' \
+	      build/$$side/$$cell.spice | sort > build/compare/$$cell.$$side.sorted; \
+	  done; \
+	  cmp -s build/compare/$$cell.compare.sorted build/compare/$$cell.netlist.sorted \
+	    || { echo "$$cell: instance or net names differ, see build/compare/$$cell.*.sorted"; exit 1; }; \
+	  echo "$$cell: `grep '^Netlists match' build/compare/$$cell.log` Names and properties identical."; \
+	done
 
 # xschem needs its own folder under HOME, and one undo store in memory for parallel runs
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
+	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@
 
 layout: build/layout/mirror_bank.gds
@@ -43,10 +70,35 @@ tcltest:
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the mismatch runs simulate the extracted bank
-mismatch-corners: netlist layout
-
 test: tcltest signoff
+
+# longer runs, outside CI; their pages under doc/ are committed
+ramps: netlist layout
+	signoff sim signoff/calmbias.toml ramps --corner ss_cold,ff_rhigh -j 2 --out build/ramps
+	tclsh benches/record.tcl ramps build/ramps ss_cold ff_rhigh > build/ramps.md
+	mv build/ramps.md doc/ramps.md
+
+CROSSINGS := ss_cold_rtyp,ff_low_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,ss_rlow_cold,ff_rhigh_hot
+CROSSING_BENCHES := block_core block_ota block_vtoi block_bank trim noise gm loop startup
+
+# a bench that misses a row there still writes its figures, which the page shows;
+# block_bank probes the bank's devices by name, which only the schematic keeps
+crossings: netlist layout
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  view=; test $$bench = block_bank && view=--schematic; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 $$view \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+	    || echo "crossings: $$bench exited with an error, see build/crossings/$$bench.log"; \
+	done
+	tclsh benches/record.tcl crossings build/crossings $(subst $(comma), ,$(CROSSINGS)) > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+
+mismatch-corners: netlist layout
+	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch
+	tclsh benches/record.tcl mismatch build/mismatch tt ss_cold ff_rhigh > build/mismatch.md
+	mv build/mismatch.md doc/mismatch.md
 
 clean:
 	rm -rf build spec

@@ -45,9 +45,9 @@ At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and
 
 ![mirror bank](doc/mirror_bank.png)
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and every drain strap has the same length. A metal1 bus at the left joins the rows. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.3 um (9050 um2).
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and every drain strap has the same length. A metal1 bus at the left joins the rows. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.4 um (9058 um2).
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1394 fF of wiring. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) sinks 20 uA at iref and loads each output with the 20 pF line at 0.9 V. It gives this copy error against iref on the extracted bank:
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1395 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) sinks 20 uA at iref and loads each output with the 20 pF line at 0.9 V. It gives this copy error against iref on the extracted bank:
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ In `signoff/calmbias.toml` the extraction replaces the schematic bank in every r
 | `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/` |
 | `make layout` | draws the mirror bank into `build/layout/mirror_bank.gds` |
 | `make schematics` | types the leaf schematics out again from their device tables (`xschem/*.tcl`) |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit` |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic` |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -93,7 +93,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | path | content |
 |---|---|
-| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols; each is typed out from the device table in `xschem/NAME.tcl` by `xschem/typeout.tcl`, and the reason for each size is a text beside its device |
+| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
 | `spice/calmbias.spice` | the hand-written top, with estimated wire loads; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, and `benches/measure.tcl` holds the figures computed outside ngspice |
 | `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, and the kit's noise figures |
@@ -102,6 +102,6 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `doc/noise-budget.md` | the noise budget, written before the first schematic |
 | `doc/review.md` | the design review's findings and the runs that close them |
 | `doc/failures.md` | design failures met, with cause and fix |
-| `tests/` | tcltest suite for the measurement code and the typed-out schematics |
+| `tests/` | tcltest suite for the measurement code and the bank's typed-out schematic, and in `tests/cases/first_circuit/` the first circuit's device tables, against which `make compare-schematics` checks the drawn leaves with netgen |
 
 The Verilog-A model, the circuit faults and the datasheet are not built yet, and each stands in `signoff/pending`.
