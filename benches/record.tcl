@@ -27,15 +27,19 @@ proc record::sample_figures {out bench corner} {
     return [lmap log $logs {measure::figures [slurp $log]}]
 }
 
-# which view of each cell the run simulated, from the names of its netlists (CELL.VIEW.spice)
+# which view of each cell the run simulated, from the names of its netlists (CELL.VIEW.spice);
+# an extracted netlist is plain CELL.spice, so its first line has to say so
 proc record::views {out} {
     set views {}
     foreach path [lsort [glob -nocomplain -directory [file join $out netlists] *.spice]] {
         set parts [split [file rootname [file tail $path]] .]
-        if {[llength $parts] != 2} {
+        if {[llength $parts] == 2} {
+            lappend views "[lindex $parts 0] ([lindex $parts 1])"
+        } elseif {[llength $parts] == 1 && [regexp "^\\* [lindex $parts 0], extracted by Magic\n" [slurp $path]]} {
+            lappend views "[lindex $parts 0] (extracted)"
+        } else {
             error "unknown netlist name: $path"
         }
-        lappend views "[lindex $parts 0] ([lindex $parts 1])"
     }
     if {[llength $views] == 0} {
         error "no netlists under $out"

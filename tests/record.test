@@ -44,12 +44,17 @@ test record-6 {a missing figure fails} -body {
 
 test record-7 {the view of each cell from its netlist's name} -body {
     spill [file join $out netlists core.schematic.spice] ""
-    spill [file join $out netlists mirror_bank.extracted.spice] ""
+    spill [file join $out netlists mirror_bank.spice] "* mirror_bank, extracted by Magic\n.subckt mirror_bank vdd iref\n"
     record::views $out
 } -result {core (schematic), mirror_bank (extracted)}
 test record-8 {a run with no netlists fails} -body {
     record::views [file join $out spec]
 } -returnCodes error -match glob -result {no netlists under*}
+test record-7b {a plain netlist of another cell's extraction fails} -body {
+    set other [makeDirectory record_other]
+    spill [file join $other netlists vtoi.spice] "* core, extracted by Magic\n"
+    record::views $other
+} -returnCodes error -match glob -result {unknown netlist name*}
 test record-9 {a netlist name of another form fails} -body {
     spill [file join $out netlists ota.spice] ""
     record::views $out

@@ -45,3 +45,7 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Every device on the origin.** The kit's device generators draw at the origin whatever the box, so the first script stacked all 54 devices in one place. Each size is now drawn once in its own cell and placed with `getcell`.
 
 **Latch-up spacing.** With taps only in the guard ring, Magic's full rules flagged 80 p-diffusion areas more than 15 um from an n-tap (LU.3) in the 82 um wide array. A contacted n-tap strip now runs between every two rows and joins the ring at both ends.
+
+**Record pages stopped on the drawn bank.** `benches/record.tcl` took every netlist name as CELL.VIEW.spice, but signoff names an extracted netlist CELL.spice, so `make mismatch-corners` failed once the bank was drawn. A plain name now counts as extracted only when its first line is Magic's extraction header.
+
+**Device probes on the extracted bank.** `block_bank` reads Vdsat through `@m.xbank.xm1_1...`, and the extracted devices are renumbered, so the bench fails with the layout in place. It runs with `--schematic`, in the crossings target too, and the drawn bank's own row uses a deck without probes (`benches/blocks/mirror_bank_copy.sp`).
