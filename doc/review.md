@@ -12,3 +12,4 @@ The plan was reviewed before any circuit. The table keeps each finding, its seve
 | R6 | A dead or half-started core passes the noise rows, and relative figures pass a partly started core. | high | Every bench checks that the core runs (vr 0.06-0.25 V, outputs 8-45 uA) and prints no figure of its rows otherwise. | tcltest `running-*`, `pick-5` and `pick-6` in `tests/measure.test`: pass. The planted fault "injector never fires" is not written yet (`signoff/pending`), so this stays open. |
 | R7 | The core's PMOS-mirror noise gain was overstated 1.5-2.4x, skewing the ranking that .noise must match. | medium | Gains corrected to eps·sqrt(K)/(sqrt(K)-1) in strong and eps/ln K in weak inversion; core allocation re-split. | CI run, `noise` at tt: core 9.2, mirrors 8.1, OTA 4.9, string 1.6 pA/rtHz against the budget's 16.1, 10.8, 10.0, 1.6; ranking_match = 1 at every corner. Closed. |
 | R8 | An uncascoded core mirror sees the supply one-for-one and needs lambda <= 0.015/V. | medium | Core mirror pfet_01v8_lvt L = 8 with self-biased wide-swing cascodes. | CI run, `trim` at 1.62, 1.8 and 1.98 V at every corner: err_pct moves at most 0.25 points over supply. Block run `block_core`: vr moves 0.07-0.09% over 1.62-1.98 V at the five corners. Closed. |
+| D5 | Thirty samples understate the bank's mismatch: 300 samples give about 0.54% at tt and 0.7% at ss_cold and ff_rhigh on the schematic. | medium | The corner runs take 300 samples on the extracted bank, and the main devices grow if a cold corner reads above 0.8%. | `signoff sim signoff/calmbias.toml mismatch --corner ss_cold --samples 300 -j 2` on the extracted bank (2026-12-24): pair sigma 0.66 to 0.73% over the six pairs, worst 1-4, so the 18/4 units stay. The same at tt gives 0.50 to 0.56%. ff_rhigh and the recorded page (`make mismatch-corners`) are not run yet, so this stays open. |
