@@ -1,11 +1,16 @@
 mirror bank alone, schematic or extracted: copy error of each output at the 0.9 V load
-* the pass device is a 20 uA sink at iref; the core's icas is a 2 uA sink at pcas
 * no device probes, so the deck runs on the extracted netlist too
 
 vdd vdd 0 {vdd}
 xbank vdd iref pcas o1 o2 o3 o4 mirror_bank
-iref iref 0 20u
+
+* the pass device as a 20 uA sink with its output resistance, measured by va0;
+* the core's icas as a 2 uA sink with its own
+va0 iref sink 0
+isink sink 0 20u
+rsink sink 0 2meg
 icas pcas 0 2u
+rcas pcas 0 20meg
 
 .subckt line pin out
 r1 pin a 25
@@ -29,10 +34,11 @@ vload ld 0 0.9
 
 .control
 op
-let e1 = abs(i(va1)/20u - 1)*100
-let e2 = abs(i(va2)/20u - 1)*100
-let e3 = abs(i(va3)/20u - 1)*100
-let e4 = abs(i(va4)/20u - 1)*100
+let ir = i(va0)
+let e1 = abs(i(va1)/ir - 1)*100
+let e2 = abs(i(va2)/ir - 1)*100
+let e3 = abs(i(va3)/ir - 1)*100
+let e4 = abs(i(va4)/ir - 1)*100
 let worst = max(max(e1, e2), max(e3, e4))
 echo "copy_err_pct = $&worst"
 .endc
