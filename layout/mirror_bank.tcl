@@ -165,15 +165,27 @@ foreach branch $cascodes {
 }
 set top [expr {$y + $cascode_w / 2.0 + 1.5}]
 
-# bus: one metal1 line a net joins the rows
+# bus: one metal1 line a net joins the rows; the drain lines share one span, so that
+# every branch's drain wiring has the same length
+set drain_ys {}
+foreach net $bus_nets {
+    foreach segment [dict get $straps $net] {
+        dict lappend ys_of $net [lindex $segment 2]
+        if {[string match n* $net]} {
+            lappend drain_ys [lindex $segment 2]
+        }
+    }
+}
 set x [expr {$bus_left + 0.8}]
 foreach net $bus_nets {
-    set ys {}
-    foreach segment [dict get $straps $net] {
-        lappend ys [lindex $segment 2]
+    set ys [dict get $ys_of $net]
+    if {[string match n* $net]} {
+        set low [tcl::mathfunc::min {*}$drain_ys]
+        set high [tcl::mathfunc::max {*}$drain_ys]
+    } else {
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
     }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
     rect metal1 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
     foreach y $ys {
         via $x $y

@@ -45,9 +45,9 @@ At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and
 
 ![mirror bank](doc/mirror_bank.png)
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and every drain strap has the same length. A metal1 bus at the left joins the rows. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.4 um (9058 um2).
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths, and the extracted drain nodes carry 62 to 65 fF each. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.4 um (9058 um2).
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1395 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1403 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
