@@ -98,7 +98,7 @@ set offset [stripe $main_l]
 set gate_y [expr {$main_w / 2.0 + 0.32}]
 set track_step [expr {$main_w / [llength $main_tracks]}]
 foreach branch $main_tracks {
-    dict set main_track $branch [expr {([lsearch $main_tracks $branch] - 2.5) * $track_step}]
+    dict set main_track $branch [expr {([lsearch $main_tracks $branch] - ([llength $main_tracks] - 1) / 2.0) * $track_step}]
 }
 
 # main units and dummies
@@ -133,8 +133,7 @@ foreach row $rows {
 
 # cascodes and the pcas diode, centred over the array
 set y [expr {$y - $row_pitch + $main_w / 2.0 + 2.5 + $cascode_w / 2.0}]
-set track $cascode_tracks
-dict for {net offset_y} $track {
+dict for {net offset_y} $cascode_tracks {
     set left [expr {$net eq "vdd" ? $ring_left : $bus_left}]
     strap $net $left $array_right [expr {$y + $offset_y}]
 }
@@ -144,17 +143,17 @@ foreach branch $cascodes {
     if {$branch eq "diode"} {
         device sky130_fd_pr__pfet_01v8 $x $y $diode_w $diode_l
         set side [stripe $diode_l]
-        via [expr {$x - $side}] [expr {$y + [dict get $track vdd]}]
-        via [expr {$x + $side}] [expr {$y + [dict get $track pcas]}]
+        via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks vdd]}]
+        via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks pcas]}]
         rect metal1 [expr {$x + $side - 0.6}] [expr {$y + $diode_w / 2.0 - 0.6}] \
             [expr {$x + $side + 0.115}] [expr {$y + $diode_w / 2.0 + 0.44}]
     } else {
         device sky130_fd_pr__pfet_01v8_lvt $x $y $cascode_w $cascode_l
         set side [stripe $cascode_l]
-        via [expr {$x - $side}] [expr {$y + [dict get $track [branch_net $branch]]}]
+        via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks [branch_net $branch]]}]
         via $x [expr {$y + $cascode_w / 2.0 + 0.32}]
         if {$branch eq "ref"} {
-            via [expr {$x + $side}] [expr {$y + [dict get $track iref]}]
+            via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks iref]}]
         } else {
             rect metal1 [expr {$x + $side - 0.15}] [expr {$y - $cascode_w / 2.0 - 1.5}] \
                 [expr {$x + $side + 0.15}] [expr {$y - $cascode_w / 2.0}]
