@@ -296,3 +296,165 @@ proc measure::sigma {values} {
     }
     return [expr {sqrt($sum / ($count - 1))}]
 }
+
+# vectors as wrdata writes an ac plot: "freq re im" for each vector on every line
+proc measure::spectra {text count} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 * $count} {
+            error "garbled spectrum line: '$line'"
+        }
+        set values [lmap field $fields {number $field}]
+        set frequency [lindex $values 0]
+        set row [list $frequency]
+        foreach {scale real imaginary} $values {
+            if {$scale != $frequency} {
+                error "frequencies differ on one line: '$line'"
+            }
+            lappend row $real $imaginary
+        }
+        if {[llength $rows] > 0 && $frequency <= [lindex $rows end 0]} {
+            error "frequency does not rise at '$line'"
+        }
+        if {$frequency <= 0} {
+            error "frequency not positive at '$line'"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "spectrum has [llength $rows] points"
+    }
+    return $rows
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+# loop gain from double injection at one break, the injector between the driving side (fb)
+# and the load side (inn). voltage: rows "f fb inn" with the series source at 1 V; current:
+# rows "f ibreak" with 1 A into fb, where ibreak flows from inn to fb through the source
+proc measure::loop_gain {voltage current} {
+    if {[llength $voltage] != [llength $current]} {
+        error "the two injections have [llength $voltage] and [llength $current] points"
+    }
+    set gain {}
+    foreach vrow $voltage irow $current {
+        lassign $vrow frequency fb_re fb_im inn_re inn_im
+        lassign $irow ifrequency ib_re ib_im
+        if {$ifrequency != $frequency} {
+            error "the two injections differ in frequency at $frequency"
+        }
+        set tv [cdiv [list [expr {-$fb_re}] [expr {-$fb_im}]] [list $inn_re $inn_im]]
+        lassign [cdiv {-1.0 0.0} [list $ib_re $ib_im]] ti_re ti_im
+        set ti [list [expr {$ti_re - 1.0}] $ti_im]
+        lassign [cmul $tv $ti] numerator_re numerator_im
+        set numerator [list [expr {$numerator_re - 1.0}] $numerator_im]
+        set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] [expr {[lindex $tv 1] + [lindex $ti 1]}]]
+        lappend gain [list $frequency {*}[cdiv $numerator $denominator]]
+    }
+    return $gain
+}
+
+# magnitude in dB and phase in degrees, the phase unwrapped from the lowest frequency
+proc measure::bode {gain} {
+    set rows {}
+    set previous {}
+    foreach row $gain {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "loop gain is zero at $frequency"
+        }
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        set previous $phase
+        lappend rows [list [expr {log10($frequency)}] [expr {20.0 * log10($magnitude)}] $phase]
+    }
+    return $rows
+}
+
+# points where column crosses level, as {fraction index}, interpolated linearly in log f
+proc measure::crossings {rows column level} {
+    set found {}
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        set here [expr {[lindex $rows $index $column] - $level}]
+        set next [expr {[lindex $rows $index+1 $column] - $level}]
+        if {($here > 0 && $next <= 0) || ($here < 0 && $next >= 0)} {
+            lappend found [list [expr {$here / ($here - $next)}] $index]
+        }
+    }
+    return $found
+}
+
+proc measure::at {rows index fraction column} {
+    set here [lindex $rows $index $column]
+    return [expr {$here + $fraction * ([lindex $rows $index+1 $column] - $here)}]
+}
+
+# ugf is the highest frequency where the gain passes 0 dB, pm the worst margin over every
+# such point, gain margin the worst over every crossing of -180 + k*360 deg; a figure with
+# no crossing is left out
+proc measure::loop_figures {gain} {
+    set rows [bode $gain]
+    lassign [lindex $gain 0] frequency real
+    if {$real <= 0} {
+        error "loop gain is not negative feedback at $frequency Hz"
+    }
+    set figures [dict create dc_gain_db [lindex $rows 0 1]]
+
+    set unity [crossings $rows 1 0.0]
+    if {[llength $unity] > 0} {
+        set margins {}
+        foreach crossing $unity {
+            lassign $crossing fraction index
+            lappend margins [expr {180.0 + [at $rows $index $fraction 2]}]
+        }
+        lassign [lindex $unity end] fraction index
+        set ugf [expr {10 ** [at $rows $index $fraction 0]}]
+        dict set figures ugf_mhz [expr {$ugf / 1e6}]
+        dict set figures pm_deg [tcl::mathfunc::min {*}$margins]
+
+        set target [expr {log10(10.0 * $ugf)}]
+        for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+            set low [lindex $rows $index 0]
+            set high [lindex $rows $index+1 0]
+            if {$target >= $low && $target <= $high} {
+                set db [at $rows $index [expr {($target - $low) / ($high - $low)}] 1]
+                dict set figures atten_10x_db [expr {-$db}]
+                break
+            }
+        }
+    }
+
+    set phases [lmap row $rows {lindex $row 2}]
+    set lowest [expr {int(floor(([tcl::mathfunc::min {*}$phases] - 180.0) / 360.0))}]
+    set highest [expr {int(ceil(([tcl::mathfunc::max {*}$phases] - 180.0) / 360.0))}]
+    set margins {}
+    for {set turn $lowest} {$turn <= $highest} {incr turn} {
+        foreach crossing [crossings $rows 2 [expr {180.0 + 360.0 * $turn}]] {
+            lassign $crossing fraction index
+            lappend margins [expr {-[at $rows $index $fraction 1]}]
+        }
+    }
+    dict set figures crossings_180 [llength $margins]
+    if {[llength $margins] > 0} {
+        dict set figures gain_margin_db [tcl::mathfunc::min {*}$margins]
+    }
+    return $figures
+}

@@ -131,6 +131,18 @@ switch -- $post {
         }
         puts "settle_us = [expr {$settle * 1e6}]"
     }
+    loop {
+        if {[catch {
+            set voltage [measure::spectra [slurp voltage.txt] 2]
+            set current [measure::spectra [slurp current.txt] 1]
+            set loop [measure::loop_figures [measure::loop_gain $voltage $current]]
+        } message]} {
+            fail "loop gain: $message"
+        }
+        dict for {name value} $loop {
+            puts "$name = $value"
+        }
+    }
     ramps {
         if {[catch {
             set rows [measure::waveform [slurp outputs.txt]]

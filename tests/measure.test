@@ -256,4 +256,194 @@ test sigma-4 {a garbled value fails} -body {
     measure::sigma {1.0 x 2.0}
 } -returnCodes error -match glob -result {not a number*}
 
+# double injection
+proc spectrum_text {rows} {
+    set text ""
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        foreach {real imaginary} [lrange $row 1 end] {
+            append text "$frequency $real $imaginary "
+        }
+        append text \n
+    }
+    return $text
+}
+
+# a driver of open-circuit gain -a behind zs into a load zl: t = a·zl/(zs + zl),
+# tv = a + zs/zl and ti = (1 + a)·zl/zs, written as the bench's two runs would see them
+proc injections {frequencies gain source load} {
+    set voltage {}
+    set current {}
+    foreach frequency $frequencies {
+        set a [{*}$gain $frequency]
+        set zs [{*}$source $frequency]
+        set zl [{*}$load $frequency]
+        lassign [measure::cdiv $zs $zl] ratio_re ratio_im
+        set tv [list [expr {[lindex $a 0] + $ratio_re}] [expr {[lindex $a 1] + $ratio_im}]]
+        set inn [measure::cdiv {1.0 0.0} [list [expr {1.0 + [lindex $tv 0]}] [lindex $tv 1]]]
+        set fb [list [expr {[lindex $inn 0] - 1.0}] [lindex $inn 1]]
+        lappend voltage [list $frequency {*}$fb {*}$inn]
+        set ti [measure::cmul [list [expr {1.0 + [lindex $a 0]}] [lindex $a 1]] [measure::cdiv $zl $zs]]
+        set ib [measure::cdiv {-1.0 0.0} [list [expr {1.0 + [lindex $ti 0]}] [lindex $ti 1]]]
+        lappend current [list $frequency {*}$ib]
+    }
+    list [measure::spectra [spectrum_text $voltage] 2] [measure::spectra [spectrum_text $current] 1]
+}
+
+proc decades {from to {points 40}} {
+    set frequencies {}
+    for {set index [expr {$from * $points}]} {$index <= $to * $points} {incr index} {
+        lappend frequencies [expr {10.0 ** ($index / double($points))}]
+    }
+    return $frequencies
+}
+
+# single pole: a0 = 1000 at 1 kHz, so ugf 1 MHz and pm 90 deg
+proc one_pole {frequency} {
+    measure::cdiv {1000.0 0.0} [list 1.0 [expr {$frequency / 1e3}]]
+}
+# three equal poles at 1 MHz, a0 = 4: -180 deg at sqrt(3) MHz where the gain is 4/8
+proc three_poles {frequency} {
+    set pole [list 1.0 [expr {$frequency / 1e6}]]
+    measure::cdiv {4.0 0.0} [measure::cmul $pole [measure::cmul $pole $pole]]
+}
+proc resistor {value frequency} {
+    list $value 0.0
+}
+# a resistor in parallel with a capacitor
+proc shunt {resistance capacitance frequency} {
+    measure::cdiv [list $resistance 0.0] [list 1.0 [expr {2 * acos(-1) * $frequency * $resistance * $capacitance}]]
+}
+
+test spectra-1 {vectors of a wrdata ac file, frequency kept once} -body {
+    measure::spectra "1e3 1 2 1e3 3 4\n2e3 5 6 2e3 7 8\n" 2
+} -result {{1000.0 1.0 2.0 3.0 4.0} {2000.0 5.0 6.0 7.0 8.0}}
+test spectra-2 {a missing column fails} -body {
+    measure::spectra "1e3 1 2 1e3 3\n2e3 5 6 2e3 7 8\n" 2
+} -returnCodes error -match glob -result {garbled spectrum line*}
+test spectra-3 {a garbled value fails} -body {
+    measure::spectra "1e3 1 2\n2e3 nan 6\n" 1
+} -returnCodes error -match glob -result {not a number*}
+test spectra-4 {frequencies that differ on one line fail} -body {
+    measure::spectra "1e3 1 2 1e3 3 4\n2e3 5 6 3e3 7 8\n" 2
+} -returnCodes error -match glob -result {frequencies differ*}
+test spectra-5 {a falling frequency fails} -body {
+    measure::spectra "2e3 1 2\n1e3 5 6\n" 1
+} -returnCodes error -match glob -result {frequency does not rise*}
+test spectra-6 {an empty file fails} -body {
+    measure::spectra "" 1
+} -returnCodes error -result {spectrum has 0 points}
+
+test complex-1 {product and quotient} -body {
+    list [measure::cmul {1 2} {3 -1}] [measure::cdiv {5.0 5.0} {3.0 -1.0}]
+} -result {{5 5} {1.0 2.0}}
+test complex-2 {division by zero fails} -body {
+    measure::cdiv {1.0 0.0} {0.0 0.0}
+} -returnCodes error -result {division by zero}
+
+test inject-1 {middlebrook recovers t when neither side is ideal} -body {
+    lassign [injections {1e3 1e6 1e8} {resistor 100.0} {resistor 1e3} {shunt 1e4 1e-12}] voltage current
+    set results {}
+    foreach row [measure::loop_gain $voltage $current] frequency {1e3 1e6 1e8} {
+        set zl [shunt 1e4 1e-12 $frequency]
+        set t [measure::cdiv [measure::cmul {100.0 0.0} $zl] [list [expr {1e3 + [lindex $zl 0]}] [lindex $zl 1]]]
+        lappend results [near [lindex $row 1] [lindex $t 0]] [near [lindex $row 2] [lindex $t 1]]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+test inject-2 {the voltage run alone is far off there, so the current run counts} -body {
+    lassign [injections {1e7 1e8} {resistor 100.0} {resistor 1e4} {shunt 1e4 1e-12}] voltage current
+    lassign [lindex $voltage end] frequency fb_re fb_im inn_re inn_im
+    set tv [measure::cdiv [list [expr {-$fb_re}] [expr {-$fb_im}]] [list $inn_re $inn_im]]
+    set t [lrange [lindex [measure::loop_gain $voltage $current] end] 1 2]
+    set error [expr {hypot([lindex $tv 0] - [lindex $t 0], [lindex $tv 1] - [lindex $t 1])}]
+    expr {$error > 2 * hypot([lindex $t 0], [lindex $t 1])}
+} -result 1
+test inject-3 {runs of different length fail} -body {
+    lassign [injections [decades 3 5] {resistor 100.0} {resistor 1e3} {shunt 1e4 1e-12}] voltage current
+    measure::loop_gain $voltage [lrange $current 1 end]
+} -returnCodes error -match glob -result {the two injections have * points}
+test inject-4 {runs at different frequencies fail} -body {
+    lassign [injections {1e3 1e4} {resistor 100.0} {resistor 1e3} {shunt 1e4 1e-12}] voltage
+    lassign [injections {1e3 2e4} {resistor 100.0} {resistor 1e3} {shunt 1e4 1e-12}] - current
+    measure::loop_gain $voltage $current
+} -returnCodes error -match glob -result {the two injections differ in frequency*}
+
+proc figures_of {gain} {
+    lassign [injections [decades 0 9] $gain {resistor 1.0} {resistor 1e12}] voltage current
+    measure::loop_figures [measure::loop_gain $voltage $current]
+}
+test loop-1 {single pole: dc gain, ugf, pm, 20 dB at 10x ugf, no -180 deg crossing} -body {
+    set figures [figures_of one_pole]
+    list [format %.3f [dict get $figures dc_gain_db]] [format %.3f [dict get $figures ugf_mhz]] \
+        [format %.1f [dict get $figures pm_deg]] [format %.2f [dict get $figures atten_10x_db]] \
+        [dict get $figures crossings_180] [dict exists $figures gain_margin_db]
+} -result {60.000 1.000 90.1 20.00 0 0}
+test loop-2 {three poles: gain margin 6 dB at sqrt(3) MHz, pm from the crossover} -body {
+    set figures [figures_of three_poles]
+    set crossover [expr {sqrt(4.0 ** (2.0 / 3) - 1)}]
+    set pm [expr {180.0 - 3 * atan($crossover) * 180 / acos(-1)}]
+    list [expr {abs([dict get $figures gain_margin_db] - 20 * log10(2)) < 0.02}] [dict get $figures crossings_180] \
+        [expr {abs([dict get $figures ugf_mhz] - $crossover) < 0.002}] \
+        [expr {abs([dict get $figures pm_deg] - $pm) < 0.2}] [format %.3f [dict get $figures dc_gain_db]]
+} -result {1 1 1 1 12.041}
+test loop-3 {positive feedback at the lowest frequency fails} -body {
+    measure::loop_figures {{1.0 -10.0 0.0} {10.0 -1.0 -1.0}}
+} -returnCodes error -match glob -result {loop gain is not negative feedback*}
+
+# bode tables drawn as straight lines in log f through breakpoints {f db deg}, 40 points a decade
+proc drawn {breakpoints} {
+    set gain {}
+    foreach frequency [decades 0 9] {
+        set position [expr {log10($frequency)}]
+        for {set index 0} {$index < [llength $breakpoints] - 1} {incr index} {
+            lassign [lindex $breakpoints $index] f0 db0 deg0
+            lassign [lindex $breakpoints $index+1] f1 db1 deg1
+            if {$position <= log10($f1) + 1e-12} {
+                break
+            }
+        }
+        set share [expr {($position - log10($f0)) / (log10($f1) - log10($f0))}]
+        set db [expr {$db0 + $share * ($db1 - $db0)}]
+        set deg [expr {$deg0 + $share * ($deg1 - $deg0)}]
+        set magnitude [expr {10.0 ** ($db / 20.0)}]
+        set radians [expr {$deg * acos(-1) / 180.0}]
+        lappend gain [list $frequency [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    return $gain
+}
+# the gain falls through 0 dB at 1 MHz, the phase passes -180 deg at 10^7.5 and back at
+# 10^8.5 Hz, and the gain climbs past 0 dB again above the second crossing
+set climb {{1 60 0} {1e3 60 -45} {1e6 0 -90} {1e7 -20 -170} {1e8 -20 -190} {1e9 10 -170}}
+test loop-4 {every -180 deg crossing counts: the later, worse one wins} -body {
+    set figures [measure::loop_figures [drawn $climb]]
+    list [dict get $figures crossings_180] [format %.3f [dict get $figures gain_margin_db]]
+} -result {2 5.000}
+test loop-5 {the same with the worse crossing first} -body {
+    set early {{1 60 0} {1e3 60 -45} {1e6 0 -90} {1e7 -4 -170} {1e8 -4 -190} {1e9 -24 -170}}
+    set figures [measure::loop_figures [drawn $early]]
+    list [dict get $figures crossings_180] [format %.3f [dict get $figures gain_margin_db]]
+} -result {2 4.000}
+test loop-6 {a -180 deg crossing above 0 dB gives a negative margin} -body {
+    set above {{1 60 0} {1e3 60 -45} {1e6 0 -90} {1e7 -10 -170} {1e8 20 -190} {1e9 -30 -200}}
+    set figures [measure::loop_figures [drawn $above]]
+    format %.3f [dict get $figures gain_margin_db]
+} -result -5.000
+test loop-7 {ugf is the last 0 dB crossing and pm the worst over all of them} -body {
+    set figures [measure::loop_figures [drawn $climb]]
+    list [format %.3f [dict get $figures pm_deg]] [format %.2f [dict get $figures ugf_mhz]]
+} -result {3.333 464.16}
+test loop-8 {pm in the other order: the first crossing is the worse} -body {
+    set late {{1 60 0} {1e3 60 -45} {1e5 20 -160} {1e7 -20 -170} {1e8 10 -120} {1e9 -10 -160}}
+    set figures [measure::loop_figures [drawn $late]]
+    list [format %.3f [dict get $figures pm_deg]] [format %.2f [dict get $figures ugf_mhz]]
+} -result {15.000 316.23}
+test loop-9 {no 0 dB crossing leaves ugf, pm and the attenuation out} -body {
+    set figures [measure::loop_figures [drawn {{1 -10 0} {1e9 -40 -90}}]]
+    lsort [dict keys $figures]
+} -result {crossings_180 dc_gain_db}
+test loop-10 {a zero gain fails} -body {
+    measure::loop_figures {{1.0 10.0 0.0} {10.0 0.0 0.0}}
+} -returnCodes error -match glob -result {loop gain is zero*}
+
 cleanupTests
