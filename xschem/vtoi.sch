@@ -14,20 +14,20 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=trim1}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=trim2}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=trim3}
 T {typed out by xschem/vtoi.tcl} -400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=fb}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {pass: weak inversion, vdsat 55 mV at 26 uA and 85 C; cgg 0.2 pF beside cf} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=1.41 L=46.3 model=res_high_po mult=1 spiceprefix=X}
+T {pass: weak inversion, vdsat 55 mV at 26 uA and 85 C; its threshold lifts the gate into the ota's high-gain range} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=1.41 L=9.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l5 lab=gate}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l6 lab=rz}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l7 lab=vss}
-T {rz 10.7 kohm: zero near 1 MHz} 660 -10 0 0 0.2 0.2 {}
+T {rz 2.5 kohm: gm·rz·beta 0.23-0.28 over corners, so cf alone sets ugf and the zero sits 3-4x above it} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l8 lab=rz}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l9 lab=vss}

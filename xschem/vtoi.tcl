@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] typeout.tcl]
 
 puts -nonewline [typeout::schematic xschem/vtoi.tcl {vdd vss gate fb iref trim0 trim1 trim2 trim3} {
-    {M1 nfet_01v8_lvt 200 0.25 20 {iref gate fb vss} {pass: weak inversion, vdsat 55 mV at 26 uA and 85 C; cgg 0.2 pF beside cf}}
-    {R1 res_high_po 1.41 46.3 1 {gate rz vss} {rz 10.7 kohm: zero near 1 MHz}}
+    {M1 nfet_01v8 200 0.25 20 {iref gate fb vss} {pass: weak inversion, vdsat 55 mV at 26 uA and 85 C; its threshold lifts the gate into the ota's high-gain range}}
+    {R1 res_high_po 1.41 9.5 1 {gate rz vss} {rz 2.5 kohm: gm·rz·beta 0.23-0.28 over corners, so cf alone sets ugf and the zero sits 3-4x above it}}
     {C1 cap_mim_m3_1 30 30 1 {rz vss} {cf unit 1.8 pF, bottom plate on vss}}
     {C2 cap_mim_m3_1 30 30 1 {rz vss} {cf, 8 units make 14.5 pF}}
     {C3 cap_mim_m3_1 30 30 1 {rz vss} {cf unit, as c1}}
