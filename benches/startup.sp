@@ -17,7 +17,7 @@ va4 l4 ld 0
 vload ld 0 pwl(0 0 10u 0.9)
 
 .save i(vdd) i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.fb
-.save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
 
@@ -49,7 +49,7 @@ let e4 = abs(i4_ua - 20)
 let iout_err_pct = max(max(e1, e2), max(e3, e4))/20*100
 
 * the current that the core voltage sets across the string: i_pass * vr / v(fb)
-let ipass = @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ipass = @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
 let ideal_ua = ipass[last]*v(xdut.x1.vr)[last]/v(xdut.fb)[last]*1e6
 let t1 = abs(i1_ua/ideal_ua - 1)
 let t2 = abs(i2_ua/ideal_ua - 1)

@@ -22,10 +22,10 @@ vi1 vdd vdd1 0
 x1 vdd1 0 inp inn out pb nb ota
 
 * next stage: rz + cf on out, pass nfet with its source resistor on fb
-xrz out rzc 0 sky130_fd_pr__res_high_po w=1.41 l=42 mult=1
+xrz out rzc 0 sky130_fd_pr__res_high_po w=1.41 l=9.5 mult=1
 xcf rzc 0 sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 mult=1
 vpd vdd dpass 0
-xpass dpass out fb 0 sky130_fd_pr__nfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1
+xpass dpass out fb 0 sky130_fd_pr__nfet_01v8 l=0.25 w=200 nf=20 ad=29 as=31.9 pd=63.8 ps=70.18 mult=1
 xrs fb 0 0 sky130_fd_pr__res_high_po w=1.41 l=27 mult=1
 
 * x2: same cell, inputs both at vr, out held at x1's level by vo2

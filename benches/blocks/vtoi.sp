@@ -46,7 +46,7 @@ xo43 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36
 xo44 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
 
 .control
-save all @m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save all @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vnom = @vdd[dc]
 let rk = vector(16)
 let vfbmax = 0.15
@@ -113,7 +113,7 @@ foreach itest 26 20
   let ival = $itest*1e-6
   dc vg 0.3 1.6 0.002
   let vds = v(iref) - v(fb)
-  let vdsat = @m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vdsat = @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
   let below = i(vm) lt ival
   let n = floor(mean(below)*length(below) + 0.5)
   let frac = (ival - i(vm)[n-1])/(i(vm)[n] - i(vm)[n-1])
