@@ -39,3 +39,11 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **No per-device noise.** ngspice writes per-device noise vectors only when `.noise` is given its points-per-summary argument, and a single-point run makes no summary plot. The noise bench now runs the per-device point last with the argument and prints the plot that the run leaves current.
 
 **nan from an on switch.** At ff_rhigh the channel part of the fully-on trim switches reads -nan in the per-device report, while their totals are numbers. The contribution code skips the parts of a device before it reads a value.
+
+## V-to-I loop
+
+**Loop gain flat near 0 dB above the zero.** With Rz = 10.7 kOhm, gm_ota·Rz·β was about 1, so above the zero the loop gain lay along 0 dB and the crossover wandered from 1.05 MHz (ss_cold) to 3.4 MHz (ss_rlow), with only 6 dB below 0 dB at ten times the crossover at the cold corners. Rz is now 2.5 kOhm (W = 1.41, L = 9.5), gm_ota·Rz·β is 0.23-0.28 at the five corners, Cf alone sets the crossover (0.63-1.25 MHz), and the gain at ten times the crossover is 15.8 dB or more below 0 dB.
+
+**Loop gain climbing back at 100 MHz.** The first loop bench broke the loop with a lone series source and read the gain climbing back to -1.3 dB at 100 MHz at ss_rlow. The series source is exact only while the ota's input impedance stays far above the string's, and the pair's gate capacitance ends that above a few tens of MHz. Double injection at the same break (Middlebrook) shows the gain falling monotonically to -44 dB at 1 GHz, with one -180 deg crossing near 80 MHz.
+
+**DC loop gain of 45.8 dB at ff_hot.** The nfet_01v8_lvt pass device put its gate, the ota's output, at 0.55 V at ff_hot, 88 mV above the folding node, so the output n cascode (M7, Vdsat 72 mV) sat at the edge of triode. The pass device is now nfet_01v8 of the same size, its threshold lifts the gate to 0.67 V (M7 Vds 204 mV), and the DC loop gain is 62.0 dB at ff_hot and 66.5-68.0 dB at the other corners. Its Vds and Vdsat are unchanged, because the source sits at vr and the drain at the bank's reference node.
