@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 600 2370 0 1 {name=l131 lab=x}
 C {devices/lab_pin.sym} 600 2430 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l133 lab=vss}
 T {tracks rs: m2 vds about 1.4 vr} 660 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MIC L=8 W=5.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MIC L=8 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -314,4 +314,4 @@ C {devices/lab_pin.sym} 1220 2370 0 1 {name=l134 lab=icas}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l135 lab=nb}
 C {devices/lab_pin.sym} 1220 2430 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=l137 lab=vss}
-T {m1 density, 2 ua} 1260 2390 0 0 0.2 0.2 {}
+T {m1 density, 0.5 ua} 1260 2390 0 0 0.2 0.2 {}

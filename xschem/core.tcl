@@ -35,5 +35,5 @@ puts -nonewline [typeout::schematic xschem/core.tcl {vdd vss vr pb nb ncas icas}
     {MPC pfet_01v8_lvt 5.4 8 1 {ncas pb vdd vdd} {2 ua cascode bias}}
     {MNC nfet_01v8 5.33 1 1 {ncas ncas x vss} {mc density, sets ncas}}
     {RX res_high_po 0.35 150 1 {x vss vss} {tracks rs: m2 vds about 1.4 vr}}
-    {MIC nfet_01v8 5.6 8 1 {icas nb vss vss} {m1 density, 2 ua}}
+    {MIC nfet_01v8 1.4 8 1 {icas nb vss vss} {m1 density, 0.5 ua}}
 }]

@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l98 lab=pcas}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l99 lab=n4}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l100 lab=vdd}
 T {cascode of output 4, as mcref} 60 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MB L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MB L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -246,4 +246,4 @@ C {devices/lab_pin.sym} 620 1830 0 1 {name=l101 lab=pcas}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l102 lab=pcas}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l104 lab=vdd}
-T {bias diode W=8 L=4 at the core's 2 uA: vsg about 1.1 V, so the mains see about 0.35 V} 660 1790 0 0 0.2 0.2 {}
+T {bias diode W=2 L=4 at the core's 0.5 uA: vsg about 1.1 V, so the mains see about 0.35 V} 660 1790 0 0 0.2 0.2 {}

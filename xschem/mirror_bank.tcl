@@ -22,6 +22,6 @@ foreach branch {ref 1 2 3 4} {
     lappend devices [list MC$branch pfet_01v8_lvt 20 1 1 [list $drain pcas $source vdd] $note]
 }
 
-lappend devices {MB pfet_01v8 8 4 1 {pcas pcas vdd vdd} {bias diode W=8 L=4 at the core's 2 uA: vsg about 1.1 V, so the mains see about 0.35 V}}
+lappend devices {MB pfet_01v8 2 4 1 {pcas pcas vdd vdd} {bias diode W=2 L=4 at the core's 0.5 uA: vsg about 1.1 V, so the mains see about 0.35 V}}
 
 puts -nonewline [typeout::schematic xschem/mirror_bank.tcl {vdd vss iref pcas iout1 iout2 iout3 iout4} $devices]

@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=s3}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vss}
 T {sink replica, 1/4} 60 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=M14 L=8 W=5.333 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=M14 L=8 W=1.333 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 620 930 0 1 {name=l53 lab=vcn}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l54 lab=pb}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l56 lab=vdd}
-T {2 uA pb copy} 660 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=M15 L=4.5 W=2 nf=1 mult=1
+T {0.5 uA pb copy; bias branches at a quarter keep iq under 100 uA hot} 660 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=M15 L=4.5 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l59 lab=s4}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l60 lab=vss}
 T {vcn: r4 drop plus vgs puts f1, f2 near 0.38 V} 1260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M16 L=8 W=5.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M16 L=8 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 1820 870 0 1 {name=l61 lab=vcp}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l64 lab=vss}
-T {1.9 uA nb copy} 1860 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M17 L=8 W=1.6 nf=1 mult=1
+T {0.5 uA nb copy} 1860 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M17 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l65 lab=vcp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=vcp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
-T {vcp: w/l 1/5 keeps m8 and m10 saturated at ff and ss} 60 1190 0 0 0.2 0.2 {}
+T {vcp: w/l 1/19 at 0.5 uA keeps m8 and m10 saturated at ff and ss} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R1 W=1.41 L=110 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1170 0 1 {name=l69 lab=s1}
 C {devices/lab_pin.sym} 600 1230 0 1 {name=l70 lab=vss}
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 1800 1170 0 1 {name=l75 lab=s3}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l77 lab=vss}
 T {4x r1 length, sets the sink replica drop} 1860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R4 W=1.41 L=440 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R4 W=0.35 L=370 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l78 lab=s4}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l80 lab=vss}
-T {4x r1 length, tracks the sink drop} 60 1490 0 0 0.2 0.2 {}
+T {at a quarter of the current its drop tracks the sink drop} 60 1490 0 0 0.2 0.2 {}

@@ -14,12 +14,12 @@ puts -nonewline [typeout::schematic xschem/ota.tcl {vdd vss inp inn out pb nb} {
     {M11 pfet_01v8_lvt 2.5 5 1 {mr mg vdd vdd} {load mirror}}
     {M12 pfet_01v8_lvt 5.667 8 1 {vbn pb vdd vdd} {2.1 uA pb copy}}
     {M13 nfet_01v8_lvt 5 5 1 {vbn vbn s3 vss} {sink replica, 1/4}}
-    {M14 pfet_01v8_lvt 5.333 8 1 {vcn pb vdd vdd} {2 uA pb copy}}
-    {M15 nfet_01v8_lvt 2 4.5 1 {vcn vcn s4 vss} {vcn: r4 drop plus vgs puts f1, f2 near 0.38 V}}
-    {M16 nfet_01v8 5.6 8 1 {vcp nb vss vss} {1.9 uA nb copy}}
-    {M17 pfet_01v8_lvt 1.6 8 1 {vcp vcp vdd vdd} {vcp: w/l 1/5 keeps m8 and m10 saturated at ff and ss}}
+    {M14 pfet_01v8_lvt 1.333 8 1 {vcn pb vdd vdd} {0.5 uA pb copy; bias branches at a quarter keep iq under 100 uA hot}}
+    {M15 nfet_01v8_lvt 0.7 4.5 1 {vcn vcn s4 vss} {vcn: r4 drop plus vgs puts f1, f2 near 0.38 V}}
+    {M16 nfet_01v8 1.4 8 1 {vcp nb vss vss} {0.5 uA nb copy}}
+    {M17 pfet_01v8_lvt 0.42 8 1 {vcp vcp vdd vdd} {vcp: w/l 1/19 at 0.5 uA keeps m8 and m10 saturated at ff and ss}}
     {R1 res_high_po 1.41 110 1 {s1 vss vss} {0.2 V drop: its 4kT/R is below the sink channel noise}}
     {R2 res_high_po 1.41 110 1 {s2 vss vss} {sink degeneration}}
     {R3 res_high_po 1.41 440 1 {s3 vss vss} {4x r1 length, sets the sink replica drop}}
-    {R4 res_high_po 1.41 440 1 {s4 vss vss} {4x r1 length, tracks the sink drop}}
+    {R4 res_high_po 0.35 370 1 {s4 vss vss} {at a quarter of the current its drop tracks the sink drop}}
 }]

@@ -1,12 +1,12 @@
 mirror bank alone: copy error and headroom at the trimmed reference current
-* the pass device is a 20 uA sink at iref; the core's icas is a 2 uA sink at pcas
+* the pass device is a 20 uA sink at iref; the core's icas is a 0.5 uA sink at pcas
 * outputs drive the 20 pF line into the 0.9 V cascode load
 
 .param iref=20u
 vdd vdd 0 {vdd}
 xbank vdd 0 iref pcas o1 o2 o3 o4 mirror_bank
 iref iref 0 {iref}
-icas pcas 0 2u
+icas pcas 0 0.5u
 
 .subckt line pin out
 r1 pin a 25
