@@ -42,8 +42,14 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 ## V-to-I loop
 
-**Loop gain flat near 0 dB above the zero.** With Rz = 10.7 kOhm, gm_ota·Rz·β was about 1, so above the zero the loop gain lay along 0 dB and the crossover wandered from 1.05 MHz (ss_cold) to 3.4 MHz (ss_rlow), with only 6 dB below 0 dB at ten times the crossover at the cold corners. Rz is now 2.5 kOhm (W = 1.41, L = 9.5), gm_ota·Rz·β is 0.23-0.28 at the five corners, Cf alone sets the crossover (0.63-1.25 MHz), and the gain at ten times the crossover is 15.8 dB or more below 0 dB.
+**Loop gain flat near 0 dB above the zero.** With Rz = 10.7 kOhm, gm_ota·Rz·β was about 1, so above the zero the loop gain lay along 0 dB and the crossover wandered from 1.05 MHz (ss_cold) to 3.4 MHz (ss_rlow), with only 6 dB below 0 dB at ten times the crossover at the cold corners. Rz is now 2.5 kOhm (W = 1.41, L = 9.5), gm_ota·Rz·β is 0.23-0.28 at the five corners, Cf alone sets the crossover (0.62-1.21 MHz in the `loop` bench), and the gain at ten times the crossover is at least 15.7 dB below 0 dB.
 
 **Loop gain climbing back at 100 MHz.** The first loop bench broke the loop with a lone series source and read the gain climbing back to -1.3 dB at 100 MHz at ss_rlow. The series source is exact only while the ota's input impedance stays far above the string's, and the pair's gate capacitance ends that above a few tens of MHz. Double injection at the same break (Middlebrook) shows the gain falling monotonically to -44 dB at 1 GHz, with one -180 deg crossing near 80 MHz.
 
-**DC loop gain of 45.8 dB at ff_hot.** The nfet_01v8_lvt pass device put its gate, the ota's output, at 0.55 V at ff_hot, 88 mV above the folding node, so the output n cascode (M7, Vdsat 72 mV) sat at the edge of triode. The pass device is now nfet_01v8 of the same size, its threshold lifts the gate to 0.67 V (M7 Vds 204 mV), and the DC loop gain is 62.0 dB at ff_hot and 66.5-68.0 dB at the other corners. Its Vds and Vdsat are unchanged, because the source sits at vr and the drain at the bank's reference node.
+**DC loop gain of 45.8 dB at ff_hot.** The nfet_01v8_lvt pass device put its gate, the ota's output, at 0.55 V at ff_hot, 88 mV above the folding node, so the output n cascode (M7, Vdsat 72 mV) sat at the edge of triode. The pass device is now nfet_01v8 of the same size, its threshold lifts the gate to 0.67 V (M7 Vds 204 mV), and the `loop` bench gives a DC loop gain of 62.2 dB at ff_hot and 64.8-67.2 dB at the other corners. Its Vds and Vdsat are unchanged, because the source sits at vr and the drain at the bank's reference node.
+
+## Supply current
+
+**Over 100 uA at the hot corners.** Every bias branch is a copy of the core current, which rises by about 35% from tt to ss_rlow (vr up, Rs at its low corner), so the supply current less the outputs read 102.8 uA at ff_hot and 105.0 uA at ss_rlow against 78 uA at tt. The ota's vcn and vcp branches and the core's icas sink, with the bank's pcas diode, now run at a quarter of their current with their devices scaled to the same density. The `startup` bench gives 96.4 uA at ff_hot, 98.3 uA at ss_rlow and 73.3 uA at tt. pcas rose by about 35 mV, which moves about 30 mV of headroom from the bank's mains to its cascodes (`block_bank` at ss_rlow, 20 uA: mains 181 mV, output cascodes 158 mV).
+
+**Narrow bias devices moved vcn.** Scaled by width alone, the vcn diode (M15, W = 0.5) and R4 (W = 0.35) raised vcn by 93 mV at ff_hot, from the narrow device's higher threshold and a resistance more than four times R4's old value. The folding nodes rose with it, the output n cascode came close to triode, and the DC loop gain fell to 47.3 dB at ff_hot. M15 is now W = 0.7 and R4 is L = 370, which hold vcn within 20 mV of its old value at every corner.
