@@ -13,7 +13,7 @@ The plan was reviewed before any circuit. The table keeps each finding, its seve
 | R7 | The core's PMOS-mirror noise gain was overstated 1.5-2.4x, skewing the ranking that .noise must match. | medium | Gains corrected to eps·sqrt(K)/(sqrt(K)-1) in strong and eps/ln K in weak inversion; core allocation re-split. | CI run, `noise` at tt: core 9.2, mirrors 8.1, OTA 4.9, string 1.6 pA/rtHz against the budget's 16.1, 10.8, 10.0, 1.6; ranking_match = 1 at every corner. Closed. |
 | R8 | An uncascoded core mirror sees the supply one-for-one and needs lambda <= 0.015/V. | medium | Core mirror pfet_01v8_lvt L = 8 with self-biased wide-swing cascodes. | CI run, `trim` at 1.62, 1.8 and 1.98 V at every corner: err_pct moves at most 0.25 points over supply. Block run `block_core`: vr moves 0.07-0.09% over 1.62-1.98 V at the five corners. Closed. |
 | D2 | The loop gain lay flat near 0 dB above the Rz zero (gm_ota·Rz·β about 1), so the crossover wandered from 1.05 to 3.2 MHz. | high | Rz cut from 10.7 to 2.5 kOhm: gm_ota·Rz·β 0.23-0.28 at the five corners, the zero 3-4x above the crossover. | Bench runs, `loop` at five corners: crossover 0.62-1.21 MHz, gain at ten times the crossover 15.7-17.1 dB below 0 dB (row loop_atten). Closed. |
-| D3 | The lone series source read the loop wrong above about 30 MHz, and the gain margin came from the first -180 deg crossing only. | high | `loop` breaks the loop at the ota's inverting input by double injection (Middlebrook), and takes the gain margin as the worst over every -180 deg crossing up to 1 GHz; `closed_loop` measures the impedance at fb. | tcltest `inject-*` and `loop-*` in `tests/measure.test`. Bench runs, `loop` at five corners: one -180 deg crossing, gain margin 30.9-35.2 dB, phase margin 93.0-95.0 deg. `closed_loop` at ss_rlow: no impedance peak (1.41 kOhm at 17.8 MHz against 1.42 kOhm open-loop at DC), and \|zclosed/zopen\| peaks at +0.15 dB, against +0.26 dB for 1/\|1 + T\| from the `loop` bench, so both show no peaking. Closed. |
+| D3 | The lone series source read the loop wrong above about 30 MHz, and the gain margin came from the first -180 deg crossing only. | high | `loop` breaks the loop at the ota's inverting input by double injection (Middlebrook), and takes the gain margin as the worst over every -180 deg crossing up to 1 GHz; `closed_loop` measures the impedance at fb. | tcltest `inject-*` and `loop-*` in `tests/measure.test`. Bench runs, `loop` at five corners: one -180 deg crossing, gain margin 30.9-35.2 dB, phase margin 93.0-95.0 deg. `closed_loop` at ss_rlow: no impedance peak (1.41 kOhm at 17.8 MHz against 1.42 kOhm open-loop at DC), and \|zclosed/zopen\| peaks at +0.15 dB near 18 MHz, against +0.25 dB near 21 MHz for 1/\|1 + T\| from the `loop` bench at the same corner, so both show no peaking. Closed. |
 | D4 | The DC loop gain fell to 45.8 dB at ff_hot, the pass gate near the low end of the ota's output range. | medium | Pass device nfet_01v8 in place of nfet_01v8_lvt, same size: the gate rises about 0.12 V. | Bench runs, `loop` at five corners: DC gain 62.2 dB (ff_hot) to 67.2 dB (row loop_dc_gain). Closed. |
 | D7 | The supply current less the outputs passed 100 uA at ff_hot and ss_rlow (103-105 uA). | low | The ota's vcn and vcp branches and the core's pcas bias at a quarter of their current. | Bench runs, `startup` at five corners: 73.3 uA at tt, 96.4 uA at ff_hot, 98.3 uA at ss_rlow. Closed. |
 | P1 | Cf at a tenth need not fail phase_margin once the loop is repaired. | medium | Rows loop_ugf, loop_gain_margin, loop_dc_gain and loop_atten at every corner; fault `cf_tenth`. | Fault `cf_tenth` by hand at five corners: crossover 4.6-8.0 MHz misses loop_ugf everywhere, and the phase margin falls to 50.4 deg (ff_hot) and 45.9 deg (ss_rlow), so the fault names phase_margin (`signoff run ... --only faults`: caught). Closed. |
