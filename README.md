@@ -8,7 +8,7 @@ A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA an
  vdd ─┬──────────────┬──────────────────────┬───────────────────────────┐
  ┌────┴────┐    ┌────┴─────┐  pb, nb  ┌─────┴────────────┐  gate  ┌───┴──────────────────┐
  │ startup │─nb▶│  core    │─────────▶│ ota              │───────▶│ vtoi                 │
- │         │◀pb─│ K = 16   │── vr ───▶│ +:vr  -:fb       │        │ pass nfet_01v8_lvt   │
+ │         │◀pb─│ K = 16   │── vr ───▶│ +:vr  -:fb       │        │ pass nfet_01v8       │
  └─────────┘    │ Rs       │◀─ fb ────┼──────────────────┼────────│ Cf + Rz, trim string │
                 └────┬─────┘          └──────────────────┘        └───┬──────────┬───────┘
                      │ icas (sinks pcas)                        trim[3:0]   iref (pass drain)
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and fro
 | whole IP from power-up, error from vr/R_string | <= 2 % | 0.22 % | ff_hot | schematic |
 | model noise at 1 kHz against transistors | <= 2 dB | not measured | | model not built |
 
-At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.2, mirrors 8.1, OTA 4.9 and trim string 1.6 pA/rtHz, the order of `doc/noise-budget.md`. The loop's unity-gain frequency runs from 1.05 MHz (ss_cold) to 3.2 MHz (ss_rlow), with 19-24 dB of gain margin.
+At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.2, mirrors 8.1, OTA 4.9 and trim string 1.6 pA/rtHz, the order of `doc/noise-budget.md`. The V-to-I loop was repaired after that run (Rz, pass device, bias currents). Single bench runs on the schematic after the repair (`signoff sim signoff/calmbias.toml BENCH --corner CORNER`) give a loop unity-gain frequency of 0.62 MHz (ss_cold) to 1.21 MHz (ss_rlow), 93-95 deg of phase margin, 31-35 dB of gain margin over every -180 deg crossing, 62.2-67.2 dB of DC loop gain and 73.3 uA of supply current at tt (98.3 uA at ss_rlow).
 
 ## Commands
 
@@ -48,7 +48,7 @@ At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and
 | `make` | writes the leaf netlists from the schematics and runs the specification's rows at every corner (`signoff run ... --only spec`) |
 | `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/` |
 | `make schematics` | types the leaf schematics out again from their device tables (`xschem/*.tcl`) |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit` |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`, and `closed_loop` gives the impedance at fb with the loop closed and open |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -79,4 +79,4 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `doc/failures.md` | design failures met, with cause and fix |
 | `tests/` | tcltest suite for the measurement code and the typed-out schematics |
 
-The bank's layout, its kind-analog sign-off, the Verilog-A model, the planted faults and the datasheet are not built yet, and each stands in `signoff/pending`.
+The two circuit faults (`tests/faults/`) are planted. The bank's layout, its kind-analog sign-off, the Verilog-A model, the model and layout faults and the datasheet are not built yet, and each stands in `signoff/pending`.
