@@ -3,7 +3,7 @@ set main_w 18
 set main_l 4
 set cascode_w 20
 set cascode_l 1
-set diode_w 8
+set diode_w 2
 set diode_l 4
 
 # common centroid: each branch has two units a row, mirrored about the centre

@@ -5,7 +5,7 @@
 xcore vdd vss vr pb nb ncas pcas core
 xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
-xvtoi vdd vss gate fb iref trim0 trim1 trim2 trim3 vtoi
+xvtoi vss gate fb iref trim0 trim1 trim2 trim3 vtoi
 xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
@@ -19,7 +19,7 @@ cw_nb nb vss 35f
 cw_ncas ncas vss 25f
 * gate is short, cf sits beside the pass device
 cw_gate gate vss 10f
-* iref crosses from the v-to-i block and pcas from the core's icas sink to the bank, about 400 um
+* iref crosses from the v-to-i block and pcas from the core's sink to the bank, about 400 um
 cw_iref iref vss 45f
 cw_pcas pcas vss 45f
 * the bank is drawn and its extraction carries the outputs up to its edge; the short run on

@@ -34,10 +34,10 @@ T {5.33/1: MC1's current density,
 sets ncas} 3350 -410 0 0 0.2 0.2 {}
 T {0.35/150 hi-po: tracks Rs,
 M2's vds about 1.4 vr} 3350 -290 0 0 0.2 0.2 {}
-T {5.6/8, M1's density:
-2 uA icas sink} -590 -20 0 0 0.2 0.2 {}
-T {2 uA to the bank's pcas diode
-MIC : M1 = 5.6 : 42} -590 60 0 0 0.25 0.25 {}
+T {1.4/8, M1's density:
+0.5 uA sink for pcas} -590 -20 0 0 0.2 0.2 {}
+T {0.5 uA to the bank's pcas diode
+MIC : M1 = 1.4 : 42} -590 60 0 0 0.25 0.25 {}
 T {2 uA} 3270 -330 0 0 0.4 0.4 {}
 N -600 -640 3330 -640 {lab=vdd}
 N -600 150 3330 150 {lab=vss}
@@ -107,8 +107,8 @@ N -220 -40 -220 -350 {lab=nb}
 N -300 -10 -300 150 {lab=vss}
 N -300 -40 -380 -40 {lab=vss}
 N -380 -40 -380 150 {lab=vss}
-N -300 -70 -300 -120 {lab=icas}
-N -300 -120 -600 -120 {lab=icas}
+N -300 -70 -300 -120 {lab=pcas}
+N -300 -120 -600 -120 {lab=pcas}
 N 800 -390 800 -350 {lab=pb}
 N 800 -350 800 -320 {lab=pb}
 N 800 -350 1320 -350 {lab=pb}
@@ -228,7 +228,7 @@ C {devices/iopin.sym} 3100 20 0 0 {name=p3 lab=vr}
 C {devices/iopin.sym} -600 -510 0 1 {name=p4 lab=pb}
 C {devices/iopin.sym} -600 -350 0 1 {name=p5 lab=nb}
 C {devices/iopin.sym} 3420 -470 0 0 {name=p6 lab=ncas}
-C {devices/iopin.sym} -600 -120 0 1 {name=p7 lab=icas}
+C {devices/iopin.sym} -600 -120 0 1 {name=p7 lab=pcas}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -560 0 0 {name=MP1a L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -356,7 +356,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3250 -270 0 0 {name=RX W=0.35 L=150 model=res_high_po mult=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -280 -40 0 1 {name=MIC L=8 W=5.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -280 -40 0 1 {name=MIC L=8 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -20,8 +20,8 @@ T {8.4 uA} 830 40 0 0 0.3 0.3 {}
 T {mirror M10 : M11 = 1 : 1} 600 -465 0 0 0.25 0.25 {}
 T {M4, M5 : M13 = 4 : 1} -920 20 0 0 0.25 0.25 {}
 T {2.1 uA} -1110 -410 0 0 0.3 0.3 {}
-T {2 uA} -770 -410 0 0 0.3 0.3 {}
-T {1.9 uA} -370 -410 0 0 0.3 0.3 {}
+T {0.5 uA} -770 -410 0 0 0.3 0.3 {}
+T {0.5 uA} -370 -410 0 0 0.3 0.3 {}
 T {37.3/8 lvt: 14 uA tail (3.7 pb units),
 set by the pair's white noise} 530 -545 0 0 0.2 0.2 {}
 T {M1, M2: 300/1.5 lvt, nf = 15
@@ -45,13 +45,15 @@ T {5.67/8 lvt: pb copy} -1110 -490 0 0 0.2 0.2 {}
 T {5/5 lvt diode: replica
 of a sink at 1/4} -1110 -265 0 0 0.2 0.2 {}
 T {1.41/440 hi-po: 4x R1} -1110 -190 0 0 0.2 0.2 {}
-T {5.33/8 lvt: pb copy} -770 -490 0 0 0.2 0.2 {}
-T {2/4.5 lvt diode: its vgs plus
-the R4 drop sets f1, f2} -770 -265 0 0 0.2 0.2 {}
-T {1.41/440: tracks the sink drop} -770 -190 0 0 0.2 0.2 {}
-T {1.6/8 lvt diode: w/l 1/5 keeps
-M8 and M10 saturated at ff and ss} -370 -495 0 0 0.2 0.2 {}
-T {5.6/8: nb copy} -370 -262 0 0 0.2 0.2 {}
+T {1.33/8 lvt: pb copy at a quarter,
+so Iq stays under 100 uA hot} -770 -490 0 0 0.2 0.2 {}
+T {0.7/4.5 lvt diode: its vgs plus
+the R4 drop sets f1, f2 near 0.38 V} -770 -265 0 0 0.2 0.2 {}
+T {0.35/370: at a quarter of the
+current, tracks the sink drop} -770 -190 0 0 0.2 0.2 {}
+T {0.42/8 lvt diode: w/l 1/19 at 0.5 uA
+keeps M8 and M10 saturated at ff and ss} -370 -495 0 0 0.2 0.2 {}
+T {1.4/8: nb copy at a quarter} -370 -262 0 0 0.2 0.2 {}
 N -1400 -560 880 -560 {lab=vdd}
 N -1400 500 800 500 {lab=vss}
 N -1200 -450 -1200 -560 {lab=vdd}
@@ -208,26 +210,26 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -1220 -280 0 0 {name=M13 L=5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -420 0 0 {name=M14 L=8 W=5.333 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -420 0 0 {name=M14 L=8 W=1.333 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -880 -280 0 0 {name=M15 L=4.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -880 -280 0 0 {name=M15 L=4.5 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -480 -240 0 0 {name=M16 L=8 W=5.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -480 -240 0 0 {name=M16 L=8 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -420 0 0 {name=M17 L=8 W=1.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -420 0 0 {name=M17 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1 W=1.41 L=110 model=res_high_po mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 800 120 0 0 {name=R2 W=1.41 L=110 model=res_high_po mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -1200 -180 0 0 {name=R3 W=1.41 L=440 model=res_high_po mult=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -860 -180 0 0 {name=R4 W=1.41 L=440 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -860 -180 0 0 {name=R4 W=0.35 L=370 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1120 -280 0 1 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -1200 -120 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -1260 -180 0 0 {name=l3 lab=vss}

@@ -8,15 +8,16 @@ T {V-to-I converter and trim string} -1450 -330 0 0 0.6 0.6 {}
 T {The OTA drives gate until fb equals vr, so iref = vr / R(code), about 20 uA once trimmed.
 The string is a base of about 5 kohm and bits of about 2, 1, 0.5 and 0.25 kohm, each shorted by its switch
 while its trim pin is high, so a higher code gives more current.
-Cf (C1 to C8) with Rz in series is the OTA's only load: Cf sets the dominant pole and Rz adds the zero.
-vdd is a port of the block only and no device here uses it.} -1450 420 0 0 0.3 0.3 {}
+Cf (C1 to C8) with Rz in series is the OTA's only load: Cf sets the dominant pole and Rz adds the zero.} -1450 420 0 0 0.3 0.3 {}
 T {iref = vr / R(code)} 60 -210 0 0 0.3 0.3 {}
 T {fb = vr} 60 -30 0 0 0.3 0.3 {}
-T {200/0.25 lvt, nf = 20: pass device in weak
-inversion, vdsat 55 mV at 26 uA and 85 C,
-cgg 0.2 pF beside Cf} 130 -130 0 0 0.2 0.2 {}
-T {1.41/46.3 hi-po: Rz 10.7 kohm,
-zero near 1 MHz} -185 -40 0 0 0.2 0.2 {}
+T {200/0.25, nf = 20: pass device in weak
+inversion, vdsat 55 mV at 26 uA and 85 C;
+its threshold lifts gate into the OTA's
+high-gain range (not lvt)} 130 -130 0 0 0.2 0.2 {}
+T {1.41/9.5 hi-po: Rz 2.5 kohm,
+gm·Rz·beta 0.23-0.28, so Cf alone
+sets the UGF and the zero sits 3-4x above} -185 -40 0 0 0.2 0.2 {}
 T {C1 to C8: 30x30 mim units of 1.8 pF, Cf = 14.5 pF, bottom plates on vss} -1320 215 0 0 0.2 0.2 {}
 T {R2 to R6: 2.85/7.25 hi-po units of about 1 kohm,
 the base, and every string resistor is this unit} 110 220 0 0 0.2 0.2 {}
@@ -119,7 +120,6 @@ N 740 610 660 610 {lab=vss}
 N 740 760 660 760 {lab=vss}
 N 740 860 660 860 {lab=vss}
 N 740 960 660 960 {lab=vss}
-C {devices/iopin.sym} -1450 -200 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1450 190 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -1450 -60 0 1 {name=p3 lab=gate}
 C {devices/iopin.sym} 400 0 0 0 {name=p4 lab=fb}
@@ -128,11 +128,11 @@ C {devices/iopin.sym} 780 960 0 0 {name=p6 lab=trim0}
 C {devices/iopin.sym} 780 860 0 0 {name=p7 lab=trim1}
 C {devices/iopin.sym} 780 760 0 0 {name=p8 lab=trim2}
 C {devices/iopin.sym} 780 610 0 0 {name=p9 lab=trim3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -60 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -20 -60 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -200 20 0 0 {name=R1 W=1.41 L=46.3 model=res_high_po mult=1 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -200 20 0 0 {name=R1 W=1.41 L=9.5 model=res_high_po mult=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 130 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 130 0 0 {name=C2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -520 130 0 0 {name=C3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}

@@ -1,6 +1,6 @@
 core and startup from a dead supply, loaded by the ota and the bank
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-x1 vdd 0 vr pb nb ncas icas core
+x1 vdd 0 vr pb nb ncas pcas core
 x2 vdd 0 pb nb ncas startup
 
 * ota input gate on vr, its tail and bias pfets on pb
@@ -8,13 +8,13 @@ xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=1 ad=11.6 as=11.6 pd=8
 xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbias pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 rbias pbd 0 20k
-* bank pcas diode into icas
-xpcas icas icas vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bank pcas diode
+xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 save vr vdd @m.x1.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x2.xmi1.msky130_fd_pr__pfet_01v8[id]
 + @m.x2.xmi2.msky130_fd_pr__pfet_01v8[id] @m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[id]
-+ nb pb icas x1.n1 x1.n2 x1.pcg x1.a1 x1.a2
++ nb pb pcas x1.n1 x1.n2 x1.pcg x1.a1 x1.a2
 + @m.x1.xm2_0.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmq1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -71,8 +71,8 @@ let mc2_margin_mv = 1000*(v(x1.pcg) - v(x1.n2) - @m.x1.xmc2.msky130_fd_pr__nfet_
 let mp_margin_mv = 1000*(v(vdd) - v(x1.a2) - abs(@m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mq1_margin_mv = 1000*(v(x1.a1) - v(nb) - abs(@m.x1.xmq1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mq2_margin_mv = 1000*(v(x1.a2) - v(pb) - abs(@m.x1.xmq2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let icas_margin_mv = 1000*(v(icas) - @m.x1.xmic.msky130_fd_pr__nfet_01v8[vdsat])
-let icas_ua = 1e6*@m.x1.xmic.msky130_fd_pr__nfet_01v8[id]
+let sink_margin_mv = 1000*(v(pcas) - @m.x1.xmic.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_ua = 1e6*@m.x1.xmic.msky130_fd_pr__nfet_01v8[id]
 let op_running = 0
 if opvr > 0.06
   if opvr < 0.25
@@ -87,8 +87,8 @@ echo "mc2_margin_mv = $&mc2_margin_mv"
 echo "mp_margin_mv = $&mp_margin_mv"
 echo "mq1_margin_mv = $&mq1_margin_mv"
 echo "mq2_margin_mv = $&mq2_margin_mv"
-echo "icas_margin_mv = $&icas_margin_mv"
-echo "icas_ua = $&icas_ua"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "sink_ua = $&sink_ua"
 alter vdd dc = 1.62
 op
 let vlo = v(vr)

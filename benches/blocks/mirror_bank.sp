@@ -1,5 +1,5 @@
 mirror bank alone: copy error and headroom at the trimmed reference current
-* the pass device is a 20 uA sink at iref; the core's icas is a 0.5 uA sink at pcas
+* the pass device is a 20 uA sink at iref; the core's 0.5 uA sink at pcas
 * outputs drive the 20 pF line into the 0.9 V cascode load
 
 .param iref=20u

@@ -4,12 +4,12 @@ mirror bank alone, schematic or extracted: copy error of each output at the 0.9 
 vdd vdd 0 {vdd}
 xbank vdd iref pcas o1 o2 o3 o4 mirror_bank
 
-* the pass device and the core's icas as sinks with a finite resistance across them;
+* the pass device and the core's pcas sink as sinks with a finite resistance across them;
 * the copy error is taken against the current measured in va0
 va0 iref sink 0
 isink sink 0 20u
 rsink sink 0 2meg
-icas pcas 0 2u
+icas pcas 0 0.5u
 rcas pcas 0 20meg
 
 .subckt line pin out

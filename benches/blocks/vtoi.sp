@@ -1,7 +1,7 @@
 vtoi block bench: trim string per code, pass headroom, switch drift, cf/rz zero
 
 vdd vdd 0 {vdd}
-x1 vdd 0 gate fb iref t0 t1 t2 t3 vtoi
+x1 0 gate fb iref t0 t1 t2 t3 vtoi
 
 * gate drive through the ota's output resistance
 * rg is noiseless so that .noise shows the cell alone.
