@@ -88,6 +88,8 @@ Beside its five corners, each block's own bench and every row's bench except mis
 
 A figure shown as none was not printed, because the bench's running check found the part dead or a measurement did not complete.
 
+`signoff sim` judges every row at every crossing, also the three rows that the limits hold at tt only: supply_current, noise_ranking and function_typical. function_typical's 20 uA is the specification's current at 27 C, and a trimmed part follows vr/R over temperature (about 16.7 uA at -40 C, `doc/ramps.md`), so at a crossing its verdict is not a limit. The 26 uA columns of block_bank are the largest current a trimmed part carries, at 85 C with low resistors; at -40 C no trimmed part reaches it, so those columns at the cold crossings are outside the IP's use.
+
 @TABLE@
 
 Netlists as simulated: @VIEWS@.

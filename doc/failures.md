@@ -20,7 +20,7 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **White noise of a 10 uA pair.** pfet_01v8_lvt reaches only 18-19 gm/Id in weak inversion (slope factor about 2), so a 10 uA tail could not meet 16 nV/rtHz at 100 kHz. The tail is 14 uA with a pair of W/L = 200. The OTA's total current stays at 23 uA because the bias branches were trimmed.
 
-**Folding pole pulled down.** Large sinks (W = 60, L = 20) near the edge of saturation put the folding-node pole at 2.4 MHz through their Cgd. The sinks are now W = 20, L = 5.
+**Folding pole pulled down.** Large sinks (W = 60, L = 20) near the edge of saturation put the folding-node pole at 2.4 MHz through their Cgd. The sinks became W = 20, L = 5, and later W = 40 (see the DC loop gain at a crossing).
 
 **Output cascode in triode.** A 0.3 V degeneration drop lifted the folding nodes to 0.54 V, so the output cascode went triode at 0.65 V output (65 dB, lowest output 0.63 V). The drop is now 0.2 V, and vcn comes from R4 and M15, which track the sink drop, holding the folding nodes near 0.38 V.
 
@@ -57,6 +57,8 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Loop gain climbing back at 100 MHz.** The first loop bench broke the loop with a lone series source and read the gain climbing back to -1.3 dB at 100 MHz at ss_rlow. The series source is exact only while the ota's input impedance stays far above the string's, and the pair's gate capacitance ends that above a few tens of MHz. Double injection at the same break (Middlebrook) shows the gain falling monotonically to -44 dB at 1 GHz, with one -180 deg crossing near 80 MHz.
 
 **DC loop gain of 45.8 dB at ff_hot.** The nfet_01v8_lvt pass device put its gate, the ota's output, at 0.55 V at ff_hot, 88 mV above the folding node, so the output n cascode (M7, Vdsat 72 mV) sat at the edge of triode. The pass device is now nfet_01v8 of the same size, its threshold lifts the gate to 0.67 V (M7 Vds 204 mV), and the `loop` bench gives a DC loop gain of 62.2 dB at ff_hot and 64.8-67.2 dB at the other corners. Its Vds and Vdsat are unchanged, because the source sits at vr and the drain at the bank's reference node.
+
+**DC loop gain of 58.5 dB at a crossing.** At ff, 1.62 V, 85 C with low resistors, a crossing of `make crossings`, the `loop` bench read 58.5 dB of DC gain, against 62.2 dB at ff_hot (1.98 V). The pair's n-well is on vdd, so at 1.62 V its body bias is smaller, its Vsg lower and its source (the tail) only 0.66 V up. The pair (300/1.5) was left with 0.15 V of Vds and 9 uS of gds, the folding sinks were 20 mV beyond their Vdsat, and both loaded the folding nodes. The pair is now 300/3 (gds 3 uS), the sinks W = 40 with their replica M13 W = 10 (Vdsat 0.17 to 0.13 V, 40-60 mV to spare at the hot corners), and the n cascodes L = 3 for their gm/gds. The same crossing now gives 68.6 dB. A pfet_01v8 pair was tried first: it lifts the tail by 0.5 V and leaves the tail source 36 mV of margin at that crossing.
 
 ## Supply current
 
