@@ -1,0 +1,174 @@
+Design review
+=============
+
+Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7) and of
+the revised plan (P1 to P3), with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it with that run's result.
+
+"CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
+at the five corners, with the leaves from their schematics and the mirror bank from its
+extracted layout. "Bench runs" are ``signoff sim signoff/calmbias.toml BENCH --corner
+tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block_bank`` takes
+``--schematic``. The make targets write the pages named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R1
+     - Benches at the untrimmed mid code judge currents that a trimmed part never carries:
+       about 12 uA at ff_rhigh and 33 uA at ss_rlow, so noise at ss_rlow read over
+       40 pA/rtHz and the pass device and bank went triode.
+     - high
+     - Every bench but mismatch trims first at 27 C and 1.8 V (``benches/trimmed.tcl``), then
+       measures at its corner with that code.
+     - CI run: codes 9 at tt, 13 at ss_cold and ff_rhigh, 3 at ff_hot and ss_rlow; 1 kHz
+       noise at most 13.4 pA/rtHz (ff_hot). Closed.
+   * - R2
+     - K = 4 forces strong inversion, whose 2:1 spread the trim cannot reach: ss_rlow needs
+       R_trim x1.38 while the string reached x1.26-1.31.
+     - high
+     - K = 16; the string reaches x1.34 up and x1.29 down from code 9 in steps under 5%.
+     - CI run, ``trim``: worst error 1.30% (ff_rhigh, 1.62 V), codes 3 to 13. Bench runs,
+       ``block_vtoi``: x1.339-1.344 up and x1.289-1.296 down from code 9, largest step
+       4.85%. Closed.
+   * - R3
+     - pcas needs about 0 V at 1.62 V with pfet_01v8 cascodes, so the mains go triode; the
+       pass drain has 20-50 mV to spare.
+     - high
+     - Bank cascodes pfet_01v8_lvt; pass device in weak inversion (Vdsat <= 0.06 V);
+       vr <= 0.16 V.
+     - Bench runs at 20 uA, ss_cold / ss_rlow / ff_hot: ``block_bank`` mains 210 / 181 /
+       303 mV beyond Vdsat, output cascodes 222 / 158 / 386 mV; ``block_vtoi`` pass margin
+       at 26 uA 105 / 246 / 627 mV; ``block_core`` M2 106 / 143 / 167 mV. At ss_cold the
+       bank cannot carry 26 uA, which no trimmed part draws at -40 C (16.8 uA,
+       ``doc/ramps.md``). Closed.
+   * - R4
+     - The mismatch budget was a pair figure written as a device figure: 0.99% a pair at
+       tt, 1.4-1.5% cold.
+     - medium
+     - Each main device, the reference's too, 288 um2 in four units.
+     - CI run, ``mismatch`` at tt, 30 samples: 0.51%. ``make mismatch-corners``
+       (``doc/mismatch.md``): 0.49-0.53% at tt, 0.65-0.70% at ss_cold, 0.66-0.71% at
+       ff_rhigh over the six pairs. Closed.
+   * - R5
+     - An injector that senses nb can be fooled by a dead core and may stay partly on at
+       ff_rhigh.
+     - high
+     - The injector senses a pfet copy of the core current against a weak sink, kicks nb
+       and ncas, and ends fully off; locked row injector_off.
+     - CI run, ``startup``: injection at most 8e-5 nA (ff_hot), settling at most 7.55 us
+       (ss_cold). ``make ramps`` (``doc/ramps.md``), whole IP at ss_cold and ff_rhigh:
+       start 816 and 659 us into a 1 ms ramp, recovery 13.6 and 8.8 us after a 5 us dip to
+       0.8 V, injection at the end 2e-13 and 5e-10 nA. Closed.
+   * - R6
+     - A dead or half-started core passes the noise rows, and relative figures pass a
+       partly started core.
+     - high
+     - Every bench checks that the core runs (vr 0.06-0.25 V, outputs 8-45 uA) and prints
+       no figure of its rows otherwise.
+     - tcltest ``running-*``, ``pick-5``, ``pick-6`` in ``tests/measure.test``: pass. CI
+       run, fault ``injector_dead``: the core stays dead at every corner, ``startup``
+       prints no settling time, and settling fails: caught. Closed.
+   * - R7
+     - The core's PMOS-mirror noise gain was overstated 1.5-2.4x, skewing the ranking.
+     - medium
+     - Gains corrected; core allocation re-split.
+     - CI run, ``noise`` at tt: core 9.25, mirrors 7.99, OTA 3.83, string 1.62 pA/rtHz;
+       ranking_match 1. Closed.
+   * - R8
+     - An uncascoded core mirror sees the supply one-for-one and needs lambda <= 0.015/V.
+     - medium
+     - Core mirror pfet_01v8_lvt L = 8 with self-biased wide-swing cascodes.
+     - Bench runs, ``block_core``: vr moves 0.071-0.093% over 1.62-1.98 V. CI run,
+       ``trim`` at three supplies: worst 1.30%. Closed.
+   * - D1
+     - Four leaf sheets were typed out onto a grid joined by net labels only; the
+       cascodes, mirrors and loop could not be read.
+     - medium
+     - ``core``, ``startup``, ``ota`` and ``vtoi`` drawn by hand in xschem, wired, with
+       branch currents, ratios and each size's reason beside the device; the bank stays
+       typed out.
+     - Before any repair, netgen compared each drawn sheet's netlist with the first
+       circuit's (``make compare-schematics``): all four matched. The target and its first
+       circuit were dropped once the repairs changed the circuit. Closed.
+   * - D2
+     - The loop gain lay flat near 0 dB above the Rz zero (gm_ota·Rz·β about 1), so the
+       crossover wandered from 1.05 to 3.2 MHz.
+     - high
+     - Rz 10.7 to 2.5 kOhm: gm_ota·Rz·β 0.23-0.28, the zero 3-4x above the crossover.
+     - CI run, ``loop``: crossover 0.65-1.20 MHz (loop_ugf), gain at ten times the
+       crossover -16.5 dB or lower (loop_atten). Closed.
+   * - D3
+     - The lone series source read the loop wrong above about 30 MHz, and the gain margin
+       came from the first -180 deg crossing only.
+     - high
+     - ``loop`` breaks the loop at the OTA's inverting input by double injection
+       (Middlebrook) and takes the worst gain margin over every -180 deg crossing up to
+       1 GHz; ``closed_loop`` measures the impedance at fb.
+     - tcltest ``inject-*``, ``loop-*``: pass. CI run: one -180 deg crossing at each
+       corner, gain margin at least 30.2 dB (ff_hot). ``closed_loop`` at ss_rlow, the
+       corner of least phase margin (2026-12-25): no resonance, the largest
+       impedance 1.46 kOhm at 10.6 MHz against
+       1.42 kOhm open-loop at DC; \|zclosed/zopen\| peaks at +0.41 dB near 11 MHz, against
+       +0.56 dB near 13 MHz for 1/\|1 + T\| from ``loop``'s two injections at the same
+       corner (``measure::loop_gain``). Closed.
+   * - D4
+     - The DC loop gain fell to 45.8 dB at ff_hot, the pass gate at the low end of the
+       OTA's output range; later 58.5 dB at the crossing ff, 1.62 V, 85 C.
+     - medium
+     - Pass device nfet_01v8 (gate about 0.12 V higher); then the OTA pair 300/3, the
+       folding sinks W = 40 and the n cascodes L = 3, for the pair's gds and the sinks'
+       headroom at 1.62 V.
+     - CI run, ``loop``: DC gain 72.1 dB (ff_hot) to 76.2 dB (loop_dc_gain). ``make
+       crossings`` (``doc/crossings.md``): at least 68.6 dB. Closed.
+   * - D5
+     - Thirty samples understate the bank's mismatch: about 0.54% at tt and 0.7% cold with
+       300 samples on the schematic.
+     - medium
+     - The corner runs take 300 samples on the extracted bank; the mains grow if a cold
+       corner reads above 0.8%.
+     - ``make mismatch-corners``: at most 0.70% at ss_cold and 0.71% at ff_rhigh, so the
+       18/4 units stay. Closed.
+   * - D6
+     - The planned core-area fault (M1 and M2 at a tenth of their area) leaves the total
+       near 31 pA/rtHz, under every limit.
+     - medium
+     - The fault takes W and L both a tenth; the project's row on the model's own 1 kHz
+       noise catches it.
+     - Open: the fault comes with the Verilog-A model and that row
+       (``signoff/pending``: fault_core_area, model_noise_1k).
+   * - D7
+     - The supply current less the outputs passed 100 uA at ff_hot and ss_rlow
+       (103-105 uA).
+     - low
+     - The OTA's vcn and vcp branches and the core's pcas sink at a quarter of their
+       current.
+     - CI run, tt: 73.2 uA. Bench runs, ``startup``: 55.1-98.1 uA, highest at ss_rlow.
+       ``make crossings``: at most 97.0 uA. Closed.
+   * - P1
+     - Cf at a tenth need not fail phase_margin once the loop is repaired.
+     - medium
+     - Rows loop_ugf, loop_gain_margin, loop_dc_gain and loop_atten at every corner;
+       faults ``cf_tenth`` (phase_margin) and ``cf_tenth_ugf`` (loop_ugf).
+     - CI run: with Cf at a tenth the crossover is 4.4-7.4 MHz and the phase margin
+       28-49 deg at every corner; both caught. Closed.
+   * - P2
+     - The noise ranking has little room: core 9.2, mirrors 8.1 pA/rtHz at tt.
+     - medium
+     - No repair may flip the order; the split is shown beside the budget.
+     - CI run, ``noise`` at tt after every repair: core 9.25, mirrors 7.99, OTA 3.83,
+       string 1.62 pA/rtHz, ranking_match 1. The OTA repair for D4 lowered the OTA's share
+       from 4.9 and widened the gap. Closed.
+   * - P3
+     - The model had no data for its temperature and code sweeps.
+     - medium
+     - The model bench runs the core and the string alone at -40, 27 and 85 C, the string
+       at all 16 codes, and the model interpolates.
+     - Open: comes with the model bench (``signoff/pending``:
+       calmbias:spec:model_agreement).

@@ -11,7 +11,7 @@ A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA an
  │         │◀pb─│ K = 16   │── vr ───▶│ +:vr  -:fb       │        │ pass nfet_01v8       │
  └─────────┘    │ Rs       │◀─ fb ────┼──────────────────┼────────│ Cf + Rz, trim string │
                 └────┬─────┘          └──────────────────┘        └───┬──────────┬───────┘
-                     │ icas (sinks pcas)                        trim[3:0]   iref (pass drain)
+                     │ pcas (core sink)                         trim[3:0]   iref (pass drain)
                ┌─────┴────────────────────────────────────────────────────────┴──────┐
                │ mirror_bank: pfet_01v8 mains, pfet_01v8_lvt cascodes, ref + 4 outputs │
                └──┬───────────┬───────────┬───────────┬───────────────────────────────┘
@@ -20,26 +20,40 @@ A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA an
 
 ## Results
 
-Every figure below comes from the schematic, with the bank not yet drawn, and from one run, `signoff run signoff/calmbias.toml` of 2026-12-24 (signoff 1.6c, ngspice 45, sky130A), at the five corners of the locked limits. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, and the model row and the parts listed in `signoff/pending` are open.
+Every figure in this table comes from one run, `signoff run signoff/calmbias.toml` of 2026-12-25 (signoff 1.6c, ngspice 45, sky130A) on a clean clone, at the five corners of the locked limits. In every row the core, start-up, OTA and V-to-I leaves are simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"); signoff's status column calls this "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, the three planted circuit faults are caught, and only the model's items are open (`signoff/pending`).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 13.8 pA/rtHz | ss_rlow | schematic bank |
-| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 13.8 pA/rtHz | ss_rlow | schematic bank |
-| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.21 pA/rtHz | ss_rlow | schematic bank |
-| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.24 % | ff_rhigh, 1.62 V | schematic |
-| replica gm over -40 to 85 C | <= 15 % | 5.36 % | ff_rhigh, 1.98 V | schematic |
-| branch mismatch sigma, untrimmed | <= 1 % | 0.41 % | tt, 30 samples | schematic bank |
-| V-to-I loop phase margin | >= 55 deg | 133.6 deg | ss_cold | schematic |
-| settling after a 10 us supply ramp | <= 50 us | 6.79 us | ss_cold | schematic |
-| supply current less outputs | <= 100 uA | 78.0 uA | tt | schematic |
-| noise contributions rank as budgeted | = 1 | 1 | tt | schematic |
-| injection current once started | <= 20 nA | 8e-5 nA | ff_hot | schematic |
-| whole IP from power-up, error from 20 uA | <= 5 % | 0.33 % | tt | schematic |
-| whole IP from power-up, error from vr/R_string | <= 2 % | 0.22 % | ff_hot | schematic |
-| model noise at 1 kHz against transistors | <= 2 dB | not measured | | model not built |
+| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 13.4 pA/rtHz | ff_hot | schematic leaves, extracted bank |
+| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 13.4 pA/rtHz | ff_hot | schematic leaves, extracted bank |
+| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.28 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
+| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.30 % | ff_rhigh, 1.62 V | schematic leaves, extracted bank |
+| replica gm over -40 to 85 C | <= 15 % | 5.34 % | ss_cold, 1.98 V | schematic leaves, extracted bank |
+| branch mismatch sigma, untrimmed | <= 1 % | 0.51 % | tt, 30 samples | schematic leaves, extracted bank |
+| V-to-I loop phase margin | >= 55 deg | 89.3 deg | ss_rlow | schematic leaves, extracted bank |
+| V-to-I loop unity-gain frequency (project row) | 0.3 to 3 MHz | 0.65 to 1.20 MHz | ss_cold, ss_rlow | schematic leaves, extracted bank |
+| V-to-I loop gain margin over every -180 deg crossing (project row) | >= 10 dB | 30.2 dB | ff_hot | schematic leaves, extracted bank |
+| V-to-I loop DC gain (project row) | >= 60 dB | 72.1 dB | ff_hot | schematic leaves, extracted bank |
+| loop gain at ten times the crossover (project row) | <= -10 dB | -16.5 dB | ff_rhigh | schematic leaves, extracted bank |
+| settling after a 10 us supply ramp | <= 50 us | 7.55 us | ss_cold | schematic leaves, extracted bank |
+| supply current less outputs | <= 100 uA | 73.2 uA | tt | schematic leaves, extracted bank |
+| noise contributions rank as budgeted | = 1 | 1 | tt | schematic leaves, extracted bank |
+| injection current once started | <= 20 nA | 8e-5 nA | ff_hot | schematic leaves, extracted bank |
+| whole IP from power-up, error from 20 uA | <= 5 % | 0.39 % | tt | schematic leaves, extracted bank |
+| whole IP from power-up, error from vr/R_string | <= 2 % | 0.044 % | ff_rhigh | schematic leaves, extracted bank |
+| model noise at 1 kHz against transistors | <= 2 dB | not measured | | the model is not built yet |
 
-At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.2, mirrors 8.1, OTA 4.9 and trim string 1.6 pA/rtHz, the order of `doc/noise-budget.md`. The V-to-I loop was repaired after that run (Rz, pass device, bias currents). Single bench runs on the schematic after the repair (`signoff sim signoff/calmbias.toml BENCH --corner CORNER`) give a loop unity-gain frequency of 0.62 MHz (ss_cold) to 1.21 MHz (ss_rlow), 93-95 deg of phase margin, 31-35 dB of gain margin over every -180 deg crossing, 62.2-67.2 dB of DC loop gain and 73.3 uA of supply current at tt (98.3 uA at ss_rlow).
+The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 3.83 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md` (the same run). The supply-current row holds at tt only; the `startup` bench at the five corners (`signoff sim signoff/calmbias.toml startup --corner tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`, 2026-12-25) reads 73.2 uA at tt, 55.1 at ss_cold, 96.3 at ff_hot, 98.1 at ss_rlow and 54.5 uA at ff_rhigh, so the IP stays under 100 uA at every corner. In the same CI run, Cf at a tenth (`tests/faults/cf_tenth.patch`) moves the crossover to 4.4-7.4 MHz and the phase margin down to 28-49 deg at every corner, and the injector's sense node on vdd (`tests/faults/injector_dead.patch`) leaves the core dead at every corner; signoff reports all three fault entries caught.
+
+### Crossings, ramps and corner mismatch
+
+These runs are outside CI; each page is written by its make target and committed.
+
+| target | page | result |
+|---|---|---|
+| `make crossings` | `doc/crossings.md` | each block bench and every row's bench but mismatch at eight crossings of process, supply, temperature and passives, 2026-12-25: every row met but function_typical, whose 20 uA holds at 27 C only (12-17 % away from it at 85 and -40 C, as vr/R moves). DC loop gain at least 68.6 dB (ff, 1.62 V, 85 C, low resistors), phase margin at least 89.1 deg, 1 kHz noise at most 13.6 pA/rtHz, supply current at most 97.0 uA (tt, 1.62 V, 85 C, low resistors). |
+| `make ramps` | `doc/ramps.md` | whole IP on a 1 ms supply ramp and through a 5 us brown-out to 0.8 V, 2026-12-25: the outputs start 816 us (ss_cold) and 659 us (ff_rhigh) into the ramp, are settled when it ends, recover within 13.6 us of the supply's return, and the injectors end at 2e-13 and 5e-10 nA. |
+| `make mismatch-corners` | `doc/mismatch.md` | every pair, 300 samples, extracted bank, 2026-12-25: sigma 0.49-0.53 % at tt, 0.65-0.70 % at ss_cold and 0.66-0.71 % at ff_rhigh, under the 0.8 % at which the bank's main devices would grow. |
 
 ## Mirror bank layout
 
@@ -47,38 +61,35 @@ At tt the trimmed code is 9. The chosen codes are 13 at ss_cold and ff_rhigh and
 
 The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths, and the extracted drain nodes carry 62 to 65 fF each. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.4 um (9058 um2).
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the run of 2026-12-24 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1403 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the CI run of 2026-12-25 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1402 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| worst output, % (limit 0.5) | 0.0087 | 0.021 | 0.0011 | 0.024 | 0.0039 |
+| worst output, % (limit 0.5) | 0.0097 | 0.024 | 0.0011 | 0.027 | 0.0043 |
 
-The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. LVS refuses it (W = 54 against 72 um), and the copy error reads 25%.
+The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. In the same run LVS refused it (W = 54 against 72 um), and the copy error read 25.0%; the verdict was SIGNOFF PASS.
 
-In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row. These runs on the extracted bank were made with `signoff sim` on 2026-12-24:
-
-| bench | corner | result |
-|---|---|---|
-| `noise` | tt | 13.3 pA/rtHz at 1 kHz and 5.03 at 100 kHz, worst branch; core 9.2, mirrors 8.1, OTA 4.9, string 1.6; ranking_match 1 |
-| `mismatch`, 30 samples | tt | pair sigma 0.59% |
-| `mismatch`, 300 samples | tt | pair sigma 0.50-0.56% over the six pairs |
-| `mismatch`, 300 samples | ss_cold | pair sigma 0.66-0.73% over the six pairs |
+In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row (the results table above). The wire loads of the top that the extraction now carries, those of the four outputs, are dropped from `spice/calmbias.spice`; the estimated loads of the wiring between blocks, still not drawn, stay.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | writes the leaf netlists from the schematics and draws the bank, then runs the specification's rows at every corner (`signoff run ... --only spec`) |
-| `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/` |
+| `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/`; CI's command |
 | `make layout` | draws the mirror bank into `build/layout/mirror_bank.gds` |
-| `make schematics` | types the leaf schematics out again from their device tables (`xschem/*.tcl`) |
+| `make layout-png` | makes `doc/mirror_bank.png` from that GDS with the klayout module of `$PYTHON_EXE` |
+| `make schematics` | types the bank's sheet out again from its device table (`xschem/mirror_bank.tcl`); the other four sheets are drawn by hand |
+| `make crossings` | each block bench and every row's bench but mismatch at the crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
+| `make ramps` | the whole IP on a 1 ms supply ramp and through a brown-out at ss_cold and ff_rhigh, written to `doc/ramps.md` |
+| `make mismatch-corners` | every output pair, 300 samples at tt, ss_cold and ff_rhigh on the extracted bank, written to `doc/mismatch.md` |
 | `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, tclsh 8.6 with tcltest, make, and the sky130A kit under `$PDK_ROOT`. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, make, the sky130A kit under `$PDK_ROOT`, and for the layout picture only, a Python (`$PYTHON_EXE`) with the klayout module. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
 ## Ports
 
@@ -94,14 +105,17 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | path | content |
 |---|---|
 | `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
-| `spice/calmbias.spice` | the hand-written top, with estimated wire loads; `calmbias_open` has the loop broken for the loop bench |
-| `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, and `benches/measure.tcl` holds the figures computed outside ngspice |
-| `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, and the kit's noise figures |
+| `spice/calmbias.spice` | the hand-written top, with estimated loads of the wiring between blocks; `calmbias_open` has the loop broken for the loop bench |
+| `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, `benches/measure.tcl` holds the figures computed outside ngspice, and `benches/record.tcl` writes the pages of the longer runs |
+| `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, the bank's copy bench, and the kit's noise figures |
+| `benches/crossings.toml` | the crossings of the ranges, beside the five corners, for `make crossings` |
 | `layout/mirror_bank.tcl` | the Magic script that draws the bank; `layout/png.py` makes its picture |
-| `signoff/` | the configurations, the locked limits and the list of open items |
+| `signoff/` | the configurations (`calmbias.toml`, `mirror_bank.toml`), the locked limits and the list of open items |
 | `doc/noise-budget.md` | the noise budget, written before the first schematic |
-| `doc/review.md` | the design review's findings and the runs that close them |
+| `doc/design_review.rst` | every review finding, its fix and the run that covers it |
 | `doc/failures.md` | design failures met, with cause and fix |
-| `tests/` | tcltest suite for the measurement code and the bank's typed-out schematic, and in `tests/cases/first_circuit/` the first circuit's device tables, against which `make compare-schematics` checks the drawn leaves with netgen |
+| `doc/crossings.md`, `doc/ramps.md`, `doc/mismatch.md` | pages written by the longer runs' make targets |
+| `tests/*.test` | tcltest suite for the measurement and record code and the bank's typed-out schematic |
+| `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: Cf at a tenth, the injector's sense on vdd, one bank unit strapped from iout2 to iout3 |
 
-The Verilog-A model, the circuit faults and the datasheet are not built yet, and each stands in `signoff/pending`.
+The Verilog-A model, its bench, the core-area fault and the datasheet are not built yet, and each stands in `signoff/pending`.
