@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 comma    := ,
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout layout-png schematics test tcltest signoff ramps mismatch-corners crossings clean
+.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings clean
 
-all: netlist layout
+all: netlist layout model
 	signoff run signoff/calmbias.toml --only spec -v
 
 netlist: $(NETLISTS)
@@ -32,16 +32,23 @@ build/layout/mirror_bank.gds: layout/mirror_bank.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
+model: build/model/calmbias.osdi
+
+build/model/calmbias.osdi: model/calmbias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # the picture is committed; remake it after a change to the layout
 layout-png: doc/mirror_bank.png
 
 doc/mirror_bank.png: build/layout/mirror_bank.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 400
 
-tcltest:
+tcltest: model
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: tcltest signoff
