@@ -1,0 +1,31 @@
+model: the nominal part at code 8
+.control
+pre_osdi build/model/calmbias.osdi
+.endc
+.include benches/fixture.sp
+.param code=8
+.model calmbias_nominal calmbias
+
+vdd vdd 0 1.8
+n1 vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias_nominal
+xl1 iout1 l1 line
+xl2 iout2 l2 line
+xl3 iout3 l3 line
+xl4 iout4 l4 line
+va1 l1 ld 0
+va2 l2 ld 0
+va3 l3 ld 0
+va4 l4 ld 0
+vload ld 0 0.9
+
+.control
+set num_threads=1
+set numdgt=12
+op
+let i1 = i(va1)
+let i2 = i(va2)
+let i3 = i(va3)
+let i4 = i(va4)
+echo "point 8 27 $&i1 $&i2 $&i3 $&i4"
+.endc
+.end
