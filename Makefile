@@ -6,9 +6,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 comma    := ,
+empty    :=
+space    := $(empty) $(empty)
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings clean
+.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings curves clean
 
 all: netlist layout model
 	signoff run signoff/calmbias.toml --only spec -v
@@ -79,7 +81,28 @@ crossings: netlist layout
 mismatch-corners: netlist layout
 	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch
 	tclsh benches/record.tcl mismatch build/mismatch tt ss_cold ff_rhigh > build/mismatch.md
+	tclsh benches/curves.tcl pairs build/mismatch mismatch-corners tt ss_cold ff_rhigh > build/pairs.csv
 	mv build/mismatch.md doc/mismatch.md
+	@mkdir -p doc/sweeps
+	mv build/pairs.csv doc/sweeps/pairs.csv
+
+# transistor curves for the datasheet, on the extracted bank; noise at tt and the two corners
+# where a noise row is tightest, the loop and compliance at every corner, start-up at tt and ss_cold
+ALL_CORNERS   := tt,ss_cold,ff_hot,ss_rlow,ff_rhigh
+NOISE_CORNERS := tt ff_hot ss_rlow
+curves: netlist layout model
+	@rm -rf build/curves && mkdir -p build/curves doc/sweeps
+	signoff sim signoff/calmbias.toml spectrum --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) -j 2 --out build/curves/spectrum
+	signoff sim signoff/calmbias.toml compliance --corner $(ALL_CORNERS) -j 2 --out build/curves/compliance
+	signoff sim signoff/calmbias.toml loop --corner $(ALL_CORNERS) -j 2 --out build/curves/loop
+	signoff sim signoff/calmbias.toml startup --corner tt,ss_cold -j 2 --out build/curves/startup
+	tclsh benches/curves.tcl spectrum build/curves/spectrum curves $(NOISE_CORNERS) > build/curves/spectrum.csv
+	tclsh benches/curves.tcl integrated build/curves/spectrum curves $(NOISE_CORNERS) > build/curves/noise_integrated.csv
+	tclsh benches/curves.tcl compliance build/curves/compliance curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/compliance.csv
+	tclsh benches/curves.tcl zout build/curves/compliance curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/zout.csv
+	tclsh benches/curves.tcl loop build/curves/loop curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/loop.csv
+	tclsh benches/curves.tcl startup build/curves/startup curves tt ss_cold > build/curves/startup.csv
+	cp build/curves/*.csv doc/sweeps/
 
 clean:
 	rm -rf build spec

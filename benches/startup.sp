@@ -16,7 +16,7 @@ va3 l3 ld 0
 va4 l4 ld 0
 vload ld 0 pwl(0 0 10u 0.9)
 
-.save i(vdd) i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.fb
+.save vdd i(vdd) i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.fb
 .save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
@@ -24,6 +24,7 @@ vload ld 0 pwl(0 0 10u 0.9)
 .control
 tran 20n 200u
 wrdata outputs.txt i(va1) i(va2) i(va3) i(va4)
+wrdata supply.txt v(vdd)
 
 let last = length(time) - 1
 let vr_mv = v(xdut.x1.vr)[last]*1000
