@@ -1,59 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] measure.tcl]
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fail {message} {
-    puts stderr "trimmed.tcl: $message"
-    exit 1
-}
-
-# a deck as signoff would run it: title, corner header, cells, then the body with rooted includes
-proc compose {deck header netlist code} {
-    global root
-    set lines [split [slurp $deck] \n]
-    set body {}
-    set coded 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        } elseif {[regexp {^\.param\s+code\s*=} $line]} {
-            set line ".param code=$code"
-            incr coded
-        }
-        lappend body $line
-    }
-    if {$coded != 1} {
-        fail "$deck needs exactly one '.param code=' line"
-    }
-    return "[lindex $lines 0]\n$header\n.include $netlist\n[join $body \n]\n"
-}
-
-proc simulate {name text} {
-    global dir
-    spill [file join $dir $name.sp] $text
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set log [slurp [file join $dir $name.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
-            fail "$name.sp: $line"
-        }
-    }
-    return $log
-}
+source [file join [file dirname [info script]] decks.tcl]
 
 lassign $argv deck post
 if {$deck eq "" || ![file readable $deck]} {
@@ -73,7 +20,7 @@ cd $dir
 # trim point: the corner's process and passives, at 27 C and 1.8 V
 set trim_header [regsub -all -line {^\.temp .*$} $header ".temp 27"]
 set trim_header [regsub -all -line {^\.param vdd\s*=.*$} $trim_header ".param vdd=1.8"]
-set log [simulate search [compose [file join $root benches/search.sp] $trim_header $env(SIGNOFF_NETLIST) 0]]
+set log [simulate search [compose [file join $root benches/search.sp] $trim_header $env(SIGNOFF_NETLIST) [dict create code 0]]]
 if {[catch {measure::search_rows $log} rows]} {
     fail "search: $rows"
 }
@@ -84,7 +31,7 @@ if {$code < 0} {
 }
 puts "code = $code"
 
-set log [simulate run [compose $deck $header $env(SIGNOFF_NETLIST) $code]]
+set log [simulate run [compose $deck $header $env(SIGNOFF_NETLIST) [dict create code $code]]]
 if {[catch {measure::figures $log} figures]} {
     fail "run: $figures"
 }

@@ -1,0 +1,56 @@
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fail {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    exit 1
+}
+
+# a deck as signoff would run it: title, corner header, cells, then the body with rooted includes;
+# each name of values replaces the value of its one '.param NAME=' line
+proc compose {deck header netlist {values {}}} {
+    global root
+    set lines [split [slurp $deck] \n]
+    set body {}
+    set seen [dict map {name value} $values {string cat 0}]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        } elseif {[regexp {^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] && [dict exists $values $name]} {
+            set line ".param $name=[dict get $values $name]"
+            dict incr seen $name
+        }
+        lappend body $line
+    }
+    dict for {name count} $seen {
+        if {$count != 1} {
+            fail "$deck needs exactly one '.param $name=' line"
+        }
+    }
+    return "[lindex $lines 0]\n$header\n.include $netlist\n[join $body \n]\n"
+}
+
+proc simulate {name text} {
+    global dir
+    spill [file join $dir $name.sp] $text
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        fail "ngspice failed on $name.sp: $message"
+    }
+    set log [slurp [file join $dir $name.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
+            fail "$name.sp: $line"
+        }
+    }
+    return $log
+}
