@@ -17,14 +17,15 @@ proc fail {message} {
 }
 
 # a deck as signoff would run it: title, corner header, cells, then the body with rooted includes;
-# each name of values replaces the value of its one '.param NAME=' line
+# each name of values replaces the value of its one '.param NAME=' line. A file written into the
+# run folder (a model card) is included from there.
 proc compose {deck header netlist {values {}}} {
-    global root
+    global root dir
     set lines [split [slurp $deck] \n]
     set body {}
     set seen [dict map {name value} $values {string cat 0}]
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative" && ![file exists [file join $dir $path]]} {
             set line ".include [file join $root $path]"
         } elseif {[regexp {^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] && [dict exists $values $name]} {
             set line ".param $name=[dict get $values $name]"
