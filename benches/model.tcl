@@ -84,7 +84,10 @@ set points {}
 foreach t $fit_temps {
     lappend points [list $t $vr($t)]
 }
-lassign [modelfit::quadratic $points] value tc1 tc2
+if {[catch {modelfit::quadratic $points} fit]} {
+    fail "core: $fit"
+}
+lassign $fit value tc1 tc2
 dict set parameters vr $value
 dict set parameters vr_tc1 $tc1
 dict set parameters vr_tc2 $tc2
@@ -106,21 +109,29 @@ set iref_measured [dict get $bank iref_a]
 set frequencies {1e3 1e5}
 foreach branch {1 2 3 4} {
     set m($branch) [expr {[dict get $bank i${branch}_a] / $iref_measured}]
-    dict set parameters m$branch $m($branch)
-    set densities {}
-    foreach frequency $frequencies suffix {1k 100k} {
-        lappend densities $frequency [modelfit::density $m($branch) \
-            [dict get $core($temp) vn_$suffix] [dict get $ota vn_$suffix] $rtrim \
-            [dict get $string($temp) in_$suffix] [dict get $bank in_${suffix}_$branch]]
+    if {$m($branch) <= 0} {
+        fail "bank: output $branch delivers no current"
     }
-    if {[catch {modelfit::flicker_white {*}$densities} fit]} {
+    dict set parameters m$branch $m($branch)
+    if {[catch {
+        set densities {}
+        foreach frequency $frequencies suffix {1k 100k} {
+            lappend densities $frequency [modelfit::density $m($branch) \
+                [dict get $core($temp) vn_$suffix] [dict get $ota vn_$suffix] $rtrim \
+                [dict get $string($temp) in_$suffix] [dict get $bank in_${suffix}_$branch]]
+        }
+        modelfit::flicker_white {*}$densities
+    } fit]} {
         fail "branch $branch: $fit"
     }
     lassign $fit kf sw
     dict set parameters kf$branch $kf
     dict set parameters sw$branch $sw
 }
-spill model.inc [modelfit::card $corner $parameters]
+if {[catch {modelfit::card $corner $parameters} card]} {
+    fail "model card: $card"
+}
+spill model.inc $card
 
 # the model at the corner
 set model_names {rep_ua gm_us}
@@ -138,7 +149,10 @@ foreach branch {1 2 3 4} {
 if {[catch {modelfit::figures $log $noise_names} noise]} {
     fail "noise: $noise"
 }
-vr_running noise [expr {[dict get $noise vr_mv] / 1000.0}]
+set currents [lmap branch {1 2 3 4} {dict get $noise i${branch}_ua}]
+if {![measure::running [expr {[dict get $noise vr_mv] / 1000.0}] $currents]} {
+    fail "noise: the transistors are not running at code $code, vr [dict get $noise vr_mv] mV, outputs $currents uA"
+}
 if {[catch {measure::contributions [slurp contributions.txt]} contributions]} {
     fail "noise contributions: $contributions"
 }
@@ -146,60 +160,61 @@ set replica [block replica replica $header [dict create code $code] {vr_mv i1_ua
 vr_running replica [expr {[dict get $replica vr_mv] / 1000.0}]
 
 # figures
-set out [dict create code $code]
-foreach t $fit_temps {
-    dict set out vr_mv_[string map {- m} $t] [expr {$vr($t) * 1e3}]
-}
-dict set out r_trim_kohm [expr {$rtrim / 1e3}]
-dict set out iref_ua [expr {$iref * 1e6}]
-foreach suffix {1k 100k} {
-    dict set out core_vn_${suffix}_nv [expr {[dict get $core($temp) vn_$suffix] * 1e9}]
-    dict set out ota_vn_${suffix}_nv [expr {[dict get $ota vn_$suffix] * 1e9}]
-    dict set out string_in_${suffix}_pa [expr {[dict get $string($temp) in_$suffix] * 1e12}]
-    foreach branch {1 2 3 4} {
-        dict set out bank_in_${suffix}_pa_$branch [expr {[dict get $bank in_${suffix}_$branch] * 1e12}]
+if {[catch {
+    set out [dict create code $code]
+    foreach t $fit_temps {
+        dict set out vr_mv_[string map {- m} $t] [expr {$vr($t) * 1e3}]
     }
-}
-foreach branch {1 2 3 4} {
-    dict set out m$branch $m($branch)
-}
+    dict set out r_trim_kohm [expr {$rtrim / 1e3}]
+    dict set out iref_ua [expr {$iref * 1e6}]
+    foreach suffix {1k 100k} {
+        dict set out core_vn_${suffix}_nv [expr {[dict get $core($temp) vn_$suffix] * 1e9}]
+        dict set out ota_vn_${suffix}_nv [expr {[dict get $ota vn_$suffix] * 1e9}]
+        dict set out string_in_${suffix}_pa [expr {[dict get $string($temp) in_$suffix] * 1e12}]
+        foreach branch {1 2 3 4} {
+            dict set out bank_in_${suffix}_pa_$branch [expr {[dict get $bank in_${suffix}_$branch] * 1e12}]
+        }
+    }
+    foreach branch {1 2 3 4} {
+        dict set out m$branch $m($branch)
+    }
 
-set model_1k {}
-set tran_1k {}
-set model_100k {}
-set tran_100k {}
-foreach branch {1 2 3 4} {
-    lappend model_1k [dict get $model in_1k_pa_$branch]
-    lappend tran_1k [dict get $noise in_1k_pa_$branch]
-    lappend model_100k [dict get $model in_100k_pa_$branch]
-    lappend tran_100k [dict get $noise in_100k_pa_$branch]
-    dict set out model_in_1k_pa_$branch [dict get $model in_1k_pa_$branch]
-    dict set out tran_in_1k_pa_$branch [dict get $noise in_1k_pa_$branch]
+    set model_1k {}
+    set tran_1k {}
+    set model_100k {}
+    set tran_100k {}
+    foreach branch {1 2 3 4} {
+        lappend model_1k [dict get $model in_1k_pa_$branch]
+        lappend tran_1k [dict get $noise in_1k_pa_$branch]
+        lappend model_100k [dict get $model in_100k_pa_$branch]
+        lappend tran_100k [dict get $noise in_100k_pa_$branch]
+        dict set out model_in_1k_pa_$branch [dict get $model in_1k_pa_$branch]
+        dict set out tran_in_1k_pa_$branch [dict get $noise in_1k_pa_$branch]
+    }
+    dict set out model_in_1k_pa [lindex [modelfit::worst $model_1k] 1]
+    dict set out tran_in_1k_pa [lindex [modelfit::worst $tran_1k] 1]
+    dict set out model_in_100k_pa [lindex [modelfit::worst $model_100k] 1]
+    dict set out tran_in_100k_pa [lindex [modelfit::worst $tran_100k] 1]
+    dict set out noise_err_db [modelfit::error_db $model_1k $tran_1k]
+
+    # block shares of branch 1 at 1 kHz, beside the transistors' split of the same branch
+    dict set out core_share_pa [expr {$m(1) * [dict get $core($temp) vn_1k] / $rtrim * 1e12}]
+    dict set out ota_share_pa [expr {$m(1) * [dict get $ota vn_1k] / $rtrim * 1e12}]
+    dict set out string_share_pa [expr {$m(1) * [dict get $string($temp) in_1k] * 1e12}]
+    dict set out bank_share_pa [expr {[dict get $bank in_1k_1] * 1e12}]
+    dict for {group density} $contributions {
+        dict set out tran_${group}_pa [expr {$density * 1e12}]
+    }
+
+    dict set out model_i_ua [dict get $model rep_ua]
+    dict set out tran_i_ua [dict get $replica i1_ua]
+    dict set out i_err_pct [modelfit::error_pct [dict get $model rep_ua] [dict get $replica i1_ua]]
+    dict set out model_gm_us [dict get $model gm_us]
+    dict set out tran_gm_us [dict get $replica gm_us]
+    dict set out gm_err_pct [modelfit::error_pct [dict get $model gm_us] [dict get $replica gm_us]]
+} message]} {
+    fail "figures: $message"
 }
-lassign [modelfit::worst $model_1k] worst_branch model_worst
-dict set out model_in_1k_pa $model_worst
-dict set out tran_in_1k_pa [lindex [modelfit::worst $tran_1k] 1]
-dict set out model_in_100k_pa [lindex [modelfit::worst $model_100k] 1]
-dict set out tran_in_100k_pa [lindex [modelfit::worst $tran_100k] 1]
-dict set out noise_err_db [modelfit::error_db $model_1k $tran_1k]
-
-# block shares of the model's worst branch at 1 kHz, beside the transistors' own split
-set share $m($worst_branch)
-dict set out core_share_pa [expr {$share * [dict get $core($temp) vn_1k] / $rtrim * 1e12}]
-dict set out ota_share_pa [expr {$share * [dict get $ota vn_1k] / $rtrim * 1e12}]
-dict set out string_share_pa [expr {$share * [dict get $string($temp) in_1k] * 1e12}]
-dict set out bank_share_pa [expr {[dict get $bank in_1k_$worst_branch] * 1e12}]
-dict for {group density} $contributions {
-    dict set out tran_${group}_pa [expr {$density * 1e12}]
-}
-
-dict set out model_i_ua [dict get $model rep_ua]
-dict set out tran_i_ua [dict get $replica i1_ua]
-dict set out i_err_pct [modelfit::error_pct [dict get $model rep_ua] [dict get $replica i1_ua]]
-dict set out model_gm_us [dict get $model gm_us]
-dict set out tran_gm_us [dict get $replica gm_us]
-dict set out gm_err_pct [modelfit::error_pct [dict get $model gm_us] [dict get $replica gm_us]]
-
 dict for {name value} $out {
     puts "$name = [format %.6g $value]"
 }
