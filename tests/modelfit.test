@@ -21,16 +21,16 @@ proc all_near {values expected {tolerance 1e-9}} {
 
 # block logs
 test figures-1 {a core log gives its named figures} -body {
-    set figures [modelfit::figures [case modelfit_core.log] {vr_v pcas_v vn_1k vn_100k}]
+    set figures [modelfit::figures [case modelfit_core.txt] {vr_v pcas_v vn_1k vn_100k}]
     list [dict keys $figures] [near [dict get $figures vr_v] 0.15640026919] \
         [near [dict get $figures vn_1k] 6.6204557854e-08]
 } -result {{vr_v pcas_v vn_1k vn_100k} 1 1}
 test figures-2 {a figure the log lacks fails} -body {
-    set text [regsub -line {^vn_100k = .*$} [case modelfit_core.log] {}]
+    set text [regsub -line {^vn_100k = .*$} [case modelfit_core.txt] {}]
     modelfit::figures $text {vr_v vn_1k vn_100k}
 } -returnCodes error -result {no figure vn_100k}
 test figures-3 {a garbled figure fails} -body {
-    modelfit::figures [case modelfit_core_garbled.log] {vr_v vn_1k}
+    modelfit::figures [case modelfit_core_garbled.txt] {vr_v vn_1k}
 } -returnCodes error -match glob -result {not a number*}
 test figures-4 {a figure left empty by a failed let fails} -body {
     modelfit::figures "vr_v = 0.13\nvn_1k = \n" {vr_v vn_1k}
