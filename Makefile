@@ -8,7 +8,8 @@ PYTHON_EXE ?= python3
 comma    := ,
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings clean
+.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings \
+        codes model-sweeps record datasheet clean
 
 all: netlist layout model
 	signoff run signoff/calmbias.toml --only spec -v
@@ -80,6 +81,32 @@ mismatch-corners: netlist layout
 	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch
 	tclsh benches/record.tcl mismatch build/mismatch tt ss_cold ff_rhigh > build/mismatch.md
 	mv build/mismatch.md doc/mismatch.md
+
+# datasheet sweeps and records, outside CI; their files under doc/ are committed
+SWEEP_CORNERS := tt,ss_cold,ff_hot,ss_rlow,ff_rhigh
+
+codes: netlist layout model
+	signoff sim benches/sweeps/sweeps.toml codes --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps/codes
+	tclsh benches/sweeps/sweeps.tcl codes build/sweeps/codes
+
+# signoff empties its run folder first, so the model bench must not run in build/model,
+# which holds the compiled model
+model-sweeps: codes
+	signoff sim signoff/calmbias.toml model --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps/model
+	signoff sim benches/sweeps/sweeps.toml points --corner $(SWEEP_CORNERS) -j 2 --out build/sweeps/points
+	tclsh benches/sweeps/sweeps.tcl model build/sweeps/model build/sweeps/points build/sweeps/decks
+
+# a run that misses a row exits 1 and still leaves its values, which the datasheet shows
+record: netlist layout model
+	signoff run signoff/calmbias.toml --only spec -j 2 --out build/record/extracted || test $$? -eq 1
+	signoff sim signoff/calmbias.toml $$(tclsh doc/datasheet.tcl benches) --schematic -j 2 \
+	  --out build/record/schematic || test $$? -eq 1
+	tclsh benches/sweeps/sweeps.tcl record build/record/extracted extracted
+	tclsh benches/sweeps/sweeps.tcl record build/record/schematic schematic
+
+datasheet:
+	@command -v gnuplot >/dev/null || apt-get install -y --no-install-recommends gnuplot-nox
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build spec
