@@ -1,4 +1,7 @@
 model: the Verilog-A model's output against temperature, supply and code, and the replica's gm
+.control
+pre_osdi build/model/calmbias.osdi
+.endc
 .include benches/fixture.sp
 .param code=8
 
@@ -21,12 +24,12 @@ xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=56 l=8 nf=1 ad=16.24 as=16.24 pd=112.
 * current as the mean of the three outputs at the 0.9 V load, output 1 feeds the replica
 foreach supply 1.62 1.8 1.98
   alter vdd dc = $supply
-  foreach temp -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
-    option temp=$temp
+  foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
+    option temp=$celsius
     op
     let current = (i(va2) + i(va3) + i(va4))/3*1e6
     let gm = @m.xrep.msky130_fd_pr__nfet_01v8[gm]*1e6
-    echo "sweep $supply $temp $&current $&gm"
+    echo "sweep $supply $celsius $&current $&gm"
   end
 end
 

@@ -36,15 +36,15 @@ echo "i4_ua = $&i4_ua"
 foreach supply 162 180 198
   let volts = $supply/100
   alter vdd dc = $&volts
-  foreach temp -40 27 85
+  foreach celsius -40 27 85
     set tag = room_v
-    if $temp < 0
+    if $celsius < 0
       set tag = cold_v
     end
-    if $temp > 50
+    if $celsius > 50
       set tag = hot_v
     end
-    option temp=$temp
+    option temp=$celsius
     op
     let current = (i(va2) + i(va3) + i(va4))/3*1e6
     let gm = @m.xrep.msky130_fd_pr__nfet_01v8[gm]*1e6

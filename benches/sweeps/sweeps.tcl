@@ -244,7 +244,7 @@ proc sweeps::mean {values} {
 }
 
 # codes_transistor.csv and its page from a codes run
-proc sweeps::codes {out commit} {
+proc sweeps::codes {out commit dest} {
     set source [source_of $out]
     set rows {}
     set summary {}
@@ -256,9 +256,9 @@ proc sweeps::codes {out commit} {
         set figures [code_figures [lmap row $table {mean [lrange $row 1 end]}]]
         lappend summary [list $corner $trimmed $figures]
     }
-    write_table [file join $sweeps::root doc sweeps codes_transistor.csv] codes $commit [list $source] \
+    write_table [file join $dest codes_transistor.csv] codes $commit [list $source] \
         {corner code i1_ua i2_ua i3_ua i4_ua} $rows
-    spill [file join $sweeps::root doc sweeps codes.md] [codes_page $summary $commit $source]
+    spill [file join $dest codes.md] [codes_page $summary $commit $source]
 }
 
 proc sweeps::format {value} {
@@ -293,8 +293,8 @@ proc sweeps::compose {deck header card code} {
     set body {}
     set coded 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
+        if {[regexp {^(\.include|pre_osdi)\s+(\S+)} $line -> command path] && [file pathtype $path] eq "relative"} {
+            set line "$command [file join $root $path]"
         } elseif {[regexp {^\.param\s+code\s*=} $line]} {
             set line ".param code=$code"
             incr coded
@@ -307,9 +307,9 @@ proc sweeps::compose {deck header card code} {
     return "[lindex $lines 0]\n.include $header\n.include $card\n[join $body \n]\n"
 }
 
-# the start-up file of signoff's own runs, with the model loaded before the deck is read
-proc sweeps::spiceinit {osdi} {
-    return "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nosdi '$osdi'\n"
+# the settings of signoff's own runs; the deck loads the model itself
+proc sweeps::spiceinit {} {
+    return "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 }
 
 proc sweeps::simulate {dir name text} {
@@ -426,7 +426,7 @@ proc sweeps::model_first {rows column} {
     return [concat $model $transistors]
 }
 
-proc sweeps::model_sweeps {model_out points_out work commit} {
+proc sweeps::model_sweeps {model_out points_out work commit dest} {
     variable root
     variable corners
     set osdi [file join $root build model calmbias.osdi]
@@ -434,7 +434,7 @@ proc sweeps::model_sweeps {model_out points_out work commit} {
         error "no compiled model $osdi"
     }
     set points_source [source_of $points_out]
-    set codes_path [file join $root doc sweeps codes_transistor.csv]
+    set codes_path [file join $dest codes_transistor.csv]
     set codes_table [read_table $codes_path {corner code i1_ua i2_ua i3_ua i4_ua} {code i1_ua i2_ua i3_ua i4_ua}]
     set codes_source [lindex [dict get $codes_table sources] 0]
 
@@ -448,7 +448,7 @@ proc sweeps::model_sweeps {model_out points_out work commit} {
         lassign [model_run $model_out $corner] card header code
         set dir [file join $work $corner]
         file mkdir $dir
-        spill [file join $dir .spiceinit] [spiceinit $osdi]
+        spill [file join $dir .spiceinit] [spiceinit]
         set log [simulate $dir model [compose [file join $root benches sweeps model.sp] $header $card $code]]
         lassign [model_lines $log] sweep model_codes
 
@@ -488,18 +488,16 @@ proc sweeps::model_sweeps {model_out points_out work commit} {
     }
 
     set sources [list model $points_source]
-    set directory [file join $root doc sweeps]
-    write_table [file join $directory temperature.csv] model-sweeps $commit $sources \
+    write_table [file join $dest temperature.csv] model-sweeps $commit $sources \
         {corner vdd temp_c source i_ua} $temperature
-    write_table [file join $directory gm.csv] model-sweeps $commit $sources \
+    write_table [file join $dest gm.csv] model-sweeps $commit $sources \
         {corner temp_c source gm_us} $gm
-    write_table [file join $directory codes.csv] model-sweeps $commit [list model $codes_source] \
+    write_table [file join $dest codes.csv] model-sweeps $commit [list model $codes_source] \
         {corner code source i_ua} $codes
 }
 
 # a recorded run: signoff's values.csv as it is, and every figure that its command benches printed
-proc sweeps::record {out name commit} {
-    variable root
+proc sweeps::record {out name commit dest} {
     set values [file join $out spec values.csv]
     if {![file readable $values]} {
         error "no values of the run: $values"
@@ -517,7 +515,7 @@ proc sweeps::record {out name commit} {
         }
     }
     set source [source_of $out]
-    spill [file join $root doc runs $name.csv] "[first_line record $commit [list $source]]\n[join $lines \n]\n"
+    spill [file join $dest $name.csv] "[first_line record $commit [list $source]]\n[join $lines \n]\n"
 
     set rows {}
     foreach log [lsort -dictionary [glob -nocomplain -directory [file join $out spec] */*/command.log]] {
@@ -530,7 +528,7 @@ proc sweeps::record {out name commit} {
     if {[llength $rows] == 0} {
         error "no command bench logs under [file join $out spec]"
     }
-    write_table [file join $root doc runs ${name}_figures.csv] record $commit [list $source] \
+    write_table [file join $dest ${name}_figures.csv] record $commit [list $source] \
         {bench where figure value} $rows
 }
 
@@ -543,19 +541,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {[llength $argv] != 2} {
                     error $usage
                 }
-                sweeps::codes [lindex $argv 1] $commit
+                sweeps::codes [lindex $argv 1] $commit [file join $sweeps::root doc sweeps]
             }
             model {
                 if {[llength $argv] != 4} {
                     error $usage
                 }
-                sweeps::model_sweeps {*}[lrange $argv 1 end] $commit
+                sweeps::model_sweeps {*}[lrange $argv 1 end] $commit [file join $sweeps::root doc sweeps]
             }
             record {
                 if {[llength $argv] != 3} {
                     error $usage
                 }
-                sweeps::record [lindex $argv 1] [lindex $argv 2] $commit
+                sweeps::record [lindex $argv 1] [lindex $argv 2] $commit [file join $sweeps::root doc runs]
             }
             default {
                 error $usage
