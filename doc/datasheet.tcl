@@ -4,6 +4,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 namespace eval sheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/calmbias.toml
+    variable sweeps_dir doc/sweeps
+    variable output_dir doc
     # the model's noise at 1 kHz is noted where it is this far from the transistors'
     variable model_note_db 1.0
     # compliance: every output within this fraction of its current at the 0.9 V load
@@ -342,11 +344,11 @@ proc sheet::limit_text {spec} {
     return $text
 }
 
-proc sheet::number {value} {
+proc sheet::number {value {digits 3}} {
     if {$value != 0 && (abs($value) < 1e-3 || abs($value) >= 1e5)} {
         return [format %.2g $value]
     }
-    return [format %.3g $value]
+    return [format %.${digits}g $value]
 }
 
 proc sheet::table {header rows} {
@@ -370,7 +372,8 @@ proc sheet::missing {what} {
 # a sweep file of doc/sweeps, or "" when it is not there yet
 proc sheet::sweep {name columns numeric} {
     variable root
-    set path [file join $root doc sweeps $name]
+    variable sweeps_dir
+    set path [file join $root $sweeps_dir $name]
     if {![file exists $path]} {
         missing "doc/sweeps/$name is missing"
         return ""
@@ -626,7 +629,7 @@ proc sheet::section_noise {integrated spectrum} {
         append text "Integrated noise: [not_recorded noise_integrated.csv].\n\n"
     }
     if {$spectrum ne ""} {
-        append text "The spectrum shows the worst output at each frequency.\n\n![output noise spectrum](plots/spectrum.png)\n\n"
+        append text "The spectrum shows the worst output at each frequency.\n\n!\[output noise spectrum\](plots/spectrum.png)\n\n"
         append text "Source: [source_text $spectrum doc/sweeps/spectrum.csv].\n\n"
     } else {
         append text "Spectrum: [not_recorded spectrum.csv].\n\n"
@@ -691,7 +694,7 @@ proc sheet::section_pairs {config pairs} {
             expr {[dict exists $values $name] ? [number [dict get $values $name]] : "none"}
         }] "[number $worst] ([number [expr {3 * $worst}]])" [number [margin $spec $worst]]]
     }
-    append text "Sigma of the difference of each pair of outputs, 100·(Ia - Ib)/mean in %, untrimmed, over fixed-seed mismatch samples. The specification's limit is a sigma [limit_text $spec].\n\n"
+    append text "Sigma of the difference of each pair of outputs, 100·(Ia - Ib)/mean in %, untrimmed, over fixed-seed mismatch samples. The specification's limit is [limit_text $spec].\n\n"
     append text [table [list corner samples {*}$names {worst (3σ)} margin] $rows]
     append text "\n\nSource: [source_text $pairs doc/sweeps/pairs.csv].\n\n"
     return $text
@@ -715,7 +718,7 @@ proc sheet::section_codes {codes_transistor codes_model figures} {
         dict set means $corner $currents
         set figures_of [sweeps::code_figures $currents]
         set trimmed [trimmed_code $figures $corner]
-        set row [list $corner $trimmed [number [dict get $figures_of low]] [number [dict get $figures_of high]] \
+        set row [list $corner $trimmed [number [dict get $figures_of low] 4] [number [dict get $figures_of high] 4] \
             [number [dict get $figures_of smallest_step_pct]] [number [dict get $figures_of largest_step_pct]] \
             [expr {[dict get $figures_of monotonic] ? "yes" : "no"}]]
         if {$codes_model ne ""} {
@@ -744,7 +747,7 @@ proc sheet::section_codes {codes_transistor codes_model figures} {
     for {set code 0} {$code < 16} {incr code} {
         set row [list $code]
         foreach corner $corners {
-            set value [number [lindex [dict get $means $corner] $code]]
+            set value [number [lindex [dict get $means $corner] $code] 4]
             if {$code == [trimmed_code $figures $corner]} {
                 set value "**$value**"
             }
@@ -755,7 +758,7 @@ proc sheet::section_codes {codes_transistor codes_model figures} {
     append text "Mean output current in uA at every code, 27 C and 1.8 V; the trimmed code is in bold.\n\n"
     append text "[table [list code {*}$corners] $table_rows]\n\n"
     if {$codes_model ne ""} {
-        append text "![output current against code](plots/codes.png)\n\n"
+        append text "!\[output current against code\](plots/codes.png)\n\n"
     }
     append text "Source: [source_text $codes_transistor doc/sweeps/codes_transistor.csv]"
     if {$codes_model ne ""} {
@@ -790,10 +793,10 @@ proc sheet::section_temperature {temperature gm} {
             foreach temp {-40 27 85} {
                 set row [list $corner $temp]
                 set key [list $corner 1.80 $temp]
-                lappend row [expr {[dict exists $model $key] ? [number [dict get $model $key]] : "none"}]
+                lappend row [expr {[dict exists $model $key] ? [number [dict get $model $key] 4] : "none"}]
                 foreach vdd {1.62 1.80 1.98} {
                     set other [list $corner $vdd $temp]
-                    lappend row [expr {[dict exists $points $other] ? [number [dict get $points $other]] : "none"}]
+                    lappend row [expr {[dict exists $points $other] ? [number [dict get $points $other] 4] : "none"}]
                 }
                 if {[dict exists $model $key] && [dict exists $points $key]} {
                     lappend row [number [expr {100.0 * ([dict get $model $key] / [dict get $points $key] - 1.0)}]]
@@ -811,7 +814,7 @@ proc sheet::section_temperature {temperature gm} {
             append text " At -40 C and 1.8 V a trimmed part carries [number [tcl::mathfunc::min {*}$cold]] to [number [tcl::mathfunc::max {*}$cold]] uA over the corners."
         }
         append text " The model has no supply dependence, so its curves at 1.62 and 1.98 V equal the one at 1.8 V and only the transistor points check the supply.\n\n"
-        append text "![output current against temperature](plots/temperature.png)\n\n"
+        append text "!\[output current against temperature\](plots/temperature.png)\n\n"
         append text "Mean output current in uA, at the trimmed code:\n\n"
         append text "[table {corner {temperature, C} {model, 1.8 V} {transistors, 1.62 V} {transistors, 1.8 V} {transistors, 1.98 V} {model against transistors at 1.8 V, %}} $table_rows]\n\n"
         append text "Source: [source_text $temperature doc/sweeps/temperature.csv].\n\n"
@@ -834,7 +837,7 @@ proc sheet::section_temperature {temperature gm} {
                 set room [list $corner $kind 27]
                 if {[dict exists $values $key] && [dict exists $values $room]} {
                     set value [dict get $values $key]
-                    lappend row [number $value] [number [expr {100.0 * ($value / [dict get $values $room] - 1.0)}]]
+                    lappend row [number $value 4] [number [expr {100.0 * ($value / [dict get $values $room] - 1.0)}]]
                 } else {
                     lappend row none none
                 }
@@ -854,18 +857,19 @@ proc sheet::section_loop {loop} {
         return "$text[string totitle [not_recorded loop.csv]].\n\n"
     }
     append text "Loop gain and phase with the output lines attached, broken at the OTA's inverting input by double injection. The phase margin, crossover and gain margin at every corner are rows of the figures table.\n\n"
-    append text "![loop gain and phase](plots/loop.png)\n\n"
+    append text "!\[loop gain and phase\](plots/loop.png)\n\n"
     append text "Source: [source_text $loop doc/sweeps/loop.csv].\n\n"
     return $text
 }
 
-proc sheet::section_startup {config startup figures} {
+proc sheet::section_startup {config startup views} {
+    set figures [dict get $views extracted_figures]
     set text "## Start-up and supply current\n\n"
     if {$startup eq ""} {
         append text "Start-up waveform: [not_recorded startup.csv].\n\n"
     } else {
         append text "Each output from power-up on a 10 us supply ramp at [join [corners_in [dict get $startup rows]] {, }], with no help from outside the IP.\n\n"
-        append text "![start-up](plots/startup.png)\n\n"
+        append text "!\[start-up\](plots/startup.png)\n\n"
         append text "Source: [source_text $startup doc/sweeps/startup.csv].\n\n"
     }
     set rows {}
@@ -884,19 +888,20 @@ proc sheet::section_startup {config startup figures} {
         lappend rows [list $folder [expr {int([dict get $names code])}] [number [dict get $names iq_ua]] \
             [number [dict get $names settle_us]] [number [dict get $names inject_na]]]
     }
-    append text "The supply current less the four outputs, from the same transient, at every corner. The specification states it at typical only; the hot corners draw more.\n\n"
+    append text "The startup bench of the record gives the supply current less the four outputs at every corner, from the same transient as its settling time. The specification states the supply current at typical only, and the hot corners draw more.\n\n"
     append text "[table {corner code {supply current, uA} {settling after the ramp, us} {injection at the end, nA}} $rows]\n\n"
+    append text "Source: [join [dict get $views extracted_table sources] { and }], [dict get $views run_text] (`doc/runs/extracted_figures.csv`).\n\n"
     return $text
 }
 
 # plots: data files and gnuplot scripts under build/datasheet, pictures under doc/plots
-proc sheet::gnuplot {name script} {
+proc sheet::gnuplot {name key script} {
     variable root
     set work [file join $root build datasheet]
     set path [file join $work $name.gp]
-    set picture [file join $root doc plots $name.png]
+    set picture [file join $root $sheet::output_dir plots $name.png]
     file mkdir [file dirname $picture]
-    sweeps::spill $path "set terminal pngcairo size 640,400 font 'sans,9'\nset output '$picture'\nset grid\nset key outside right top\n$script"
+    sweeps::spill $path "set terminal pngcairo size 640,400 font 'sans,9'\nset output '$picture'\nset grid\nset key inside $key box opaque\n$script"
     if {[catch {exec gnuplot $path 2>@1} message]} {
         error "gnuplot failed on $path: $message"
     }
@@ -930,10 +935,10 @@ proc sheet::plot_temperature {temperature} {
                 lappend points [list $temp $current]
             }
         }
-        lappend series "'[data temperature_model_$corner $model]' with lines linecolor $index title '$corner, model'"
-        lappend series "'[data temperature_points_$corner $points]' with points linecolor $index pointtype 7 title '$corner, transistors'"
+        lappend series "'[data temperature_model_$corner $model]' with lines linecolor $index title '$corner' noenhanced"
+        lappend series "'[data temperature_points_$corner $points]' with points linecolor $index pointtype 7 notitle"
     }
-    gnuplot temperature "set xlabel 'temperature, C'\nset ylabel 'output current, uA'\nset title 'trimmed output current at 1.8 V'\nplot [join $series {, }]\n"
+    gnuplot temperature {left top} "set xrange \[-45:90\]\nset xlabel 'temperature, C'\nset ylabel 'output current, uA'\nset title 'trimmed output current at 1.8 V (lines: model, points: transistors)'\nplot [join $series {, }]\n"
 }
 
 proc sheet::plot_codes {codes} {
@@ -951,10 +956,10 @@ proc sheet::plot_codes {codes} {
                 lappend points [list $code $current]
             }
         }
-        lappend series "'[data codes_model_$corner $model]' with lines linecolor $index title '$corner, model'"
-        lappend series "'[data codes_points_$corner $points]' with points linecolor $index pointtype 7 title '$corner, transistors'"
+        lappend series "'[data codes_model_$corner $model]' with lines linecolor $index title '$corner' noenhanced"
+        lappend series "'[data codes_points_$corner $points]' with points linecolor $index pointtype 7 notitle"
     }
-    gnuplot codes "set xlabel 'trim code'\nset ylabel 'output current, uA'\nset title 'output current at 27 C and 1.8 V'\nset xrange \[-0.5:15.5\]\nplot [join $series {, }]\n"
+    gnuplot codes {left top} "set xlabel 'trim code'\nset ylabel 'output current, uA'\nset title 'output current at 27 C and 1.8 V (lines: model, points: transistors)'\nset xrange \[-0.5:15.5\]\nplot [join $series {, }]\n"
 }
 
 proc sheet::plot_spectrum {spectrum} {
@@ -965,9 +970,9 @@ proc sheet::plot_spectrum {spectrum} {
         set rows [lmap row [at_corner [dict get $spectrum rows] $corner] {
             list [lindex $row 1] [tcl::mathfunc::max {*}[lrange $row 2 end]]
         }]
-        lappend series "'[data spectrum_$corner [lsort -real -index 0 $rows]]' with lines linecolor $index title '$corner'"
+        lappend series "'[data spectrum_$corner [lsort -real -index 0 $rows]]' with lines linecolor $index title '$corner' noenhanced"
     }
-    gnuplot spectrum "set logscale xy\nset format x '10^{%T}'\nset xlabel 'frequency, Hz'\nset ylabel 'output noise, pA/rtHz'\nset title 'worst output current noise'\nplot [join $series {, }]\n"
+    gnuplot spectrum {right top} "set logscale xy\nset format x '10^{%T}'\nset xlabel 'frequency, Hz'\nset ylabel 'output noise, pA/rtHz'\nset title 'worst output current noise'\nplot [join $series {, }]\n"
 }
 
 proc sheet::plot_loop {loop} {
@@ -977,10 +982,10 @@ proc sheet::plot_loop {loop} {
     foreach corner [corners_in [dict get $loop rows]] {
         incr index
         set path [data loop_$corner [lmap row [lsort -real -index 1 [at_corner [dict get $loop rows] $corner]] {lrange $row 1 end}]]
-        lappend gains "'$path' using 1:2 with lines linecolor $index title '$corner'"
+        lappend gains "'$path' using 1:2 with lines linecolor $index title '$corner' noenhanced"
         lappend phases "'$path' using 1:3 with lines linecolor $index notitle"
     }
-    gnuplot loop "set multiplot layout 2,1\nset logscale x\nset format x '10^{%T}'\nset ylabel 'gain, dB'\nset title 'V-to-I loop gain'\nplot [join $gains {, }]\nset xlabel 'frequency, Hz'\nset ylabel 'phase, deg'\nunset title\nplot [join $phases {, }]\nunset multiplot\n"
+    gnuplot loop {right top} "set multiplot layout 2,1\nset logscale x\nset format x '10^{%T}'\nset ylabel 'gain, dB'\nset title 'V-to-I loop gain and phase'\nplot [join $gains {, }]\nset xlabel 'frequency, Hz'\nset ylabel 'phase, deg'\nunset title\nunset key\nplot [join $phases {, }]\nunset multiplot\n"
 }
 
 proc sheet::plot_startup {startup} {
@@ -988,11 +993,11 @@ proc sheet::plot_startup {startup} {
     foreach corner [corners_in [dict get $startup rows]] {
         set path [data startup_$corner [lmap row [at_corner [dict get $startup rows] $corner] {lrange $row 1 end}]]
         foreach column {3 4 5 6} output {1 2 3 4} {
-            lappend series "'$path' using 1:$column with lines title '$corner, iout$output'"
+            lappend series "'$path' using 1:$column with lines title '$corner, iout$output' noenhanced"
         }
-        lappend series "'$path' using 1:2 axes x1y2 with lines dashtype 2 linecolor 'black' title '$corner, vdd'"
+        lappend series "'$path' using 1:2 axes x1y2 with lines dashtype 2 linecolor 'black' title '$corner, vdd' noenhanced"
     }
-    gnuplot startup "set xlabel 'time, us'\nset ylabel 'output current, uA'\nset y2label 'vdd, V'\nset y2tics\nset title 'start-up on a 10 us supply ramp'\nplot [join $series {, }]\n"
+    gnuplot startup {right bottom} "set xlabel 'time, us'\nset ylabel 'output current, uA'\nset y2label 'vdd, V'\nset y2tics\nset title 'start-up on a 10 us supply ramp'\nplot [join $series {, }]\n"
 }
 
 proc sheet::supply_range {config} {
@@ -1195,7 +1200,7 @@ proc sheet::generate {} {
     append page [section_codes [dict get $tables codes_transistor.csv] [dict get $tables codes.csv] $extracted_figures]
     append page [section_temperature [dict get $tables temperature.csv] [dict get $tables gm.csv]]
     append page [section_loop [dict get $tables loop.csv]]
-    append page [section_startup $settings [dict get $tables startup.csv] $extracted_figures]
+    append page [section_startup $settings [dict get $tables startup.csv] $views]
     append page [section_limits $settings $views [dict get $tables temperature.csv] [dict get $tables pairs.csv]]
     append page [section_sources $views $tables]
 
@@ -1209,7 +1214,7 @@ proc sheet::generate {} {
     }
 
     set first "<!-- generated by make datasheet (tclsh doc/datasheet.tcl) on commit [sweeps::commit] from doc/runs and doc/sweeps; do not edit by hand -->"
-    sweeps::spill [file join $root doc datasheet.md] "$first\n$page"
+    sweeps::spill [file join $root $sheet::output_dir datasheet.md] "$first\n$page"
     return $missing
 }
 

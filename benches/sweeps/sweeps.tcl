@@ -429,6 +429,8 @@ proc sweeps::model_first {rows column} {
 proc sweeps::model_sweeps {model_out points_out work commit dest} {
     variable root
     variable corners
+    set model_out [file normalize $model_out]
+    set work [file normalize $work]
     set osdi [file join $root build model calmbias.osdi]
     if {![file readable $osdi]} {
         error "no compiled model $osdi"
