@@ -522,12 +522,12 @@ proc sheet::figures_table {config views} {
         } else {
             lappend row "" ""
         }
-        if {$bench eq "noise" || $name eq "model_agreement"} {
+        if {$bench in {noise model}} {
             if {[llength $differences] > 0} {
                 lappend notes "the model's 1 kHz noise differs from the transistors' by more than $model_note_db dB at [join $differences {, }]"
             }
         }
-        set what [expr {$bench eq "model" ? "model against transistors, " : ""}]
+        set what [expr {$bench eq "model" ? "model, " : ""}]
         lappend row "$what[dict get $views run_text]"
         lappend row [join $notes "; "]
         lappend rows $row

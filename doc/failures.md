@@ -65,3 +65,7 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Over 100 uA at the hot corners.** Every bias branch is a copy of the core current, which rises by about 35% from tt to ss_rlow (vr up, Rs at its low corner), so the supply current less the outputs read 102.8 uA at ff_hot and 105.0 uA at ss_rlow against 78 uA at tt. The ota's vcn and vcp branches and the core's icas sink, with the bank's pcas diode, now run at a quarter of their current with their devices scaled to the same density. The `startup` bench gives 96.4 uA at ff_hot, 98.3 uA at ss_rlow and 73.3 uA at tt. pcas rose by about 35 mV, which moves about 30 mV of headroom from the bank's mains to its cascodes (`block_bank` at ss_rlow, 20 uA: mains 181 mV, output cascodes 158 mV).
 
 **Narrow bias devices moved vcn.** Scaled by width alone, the vcn diode (M15, W = 0.5) and R4 (W = 0.35) raised vcn by 93 mV at ff_hot, from the narrow device's higher threshold and a resistance more than four times R4's old value. The folding nodes rose with it, the output n cascode came close to triode, and the DC loop gain fell to 47.3 dB at ff_hot. M15 is now W = 0.7 and R4 is L = 370, which hold vcn within 20 mV of its old value at every corner.
+
+## Datasheet sweeps
+
+**A temperature loop that voided its run.** A `.control` loop whose variable was named `temp` set the temperature with `option temp=$temp`. Every pass printed "bad type given for option temp", although the operating points came out at the right temperature, and the error voided the sweep. The loop variable of the sweep decks is now `celsius`.
