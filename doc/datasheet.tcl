@@ -11,7 +11,6 @@ namespace eval sheet {
     # compliance: every output within this fraction of its current at the 0.9 V load
     variable compliance_tolerance 0.01
     variable load_v 0.9
-    variable nominal_ua 20.0
     variable missing {}
     # benches that sweep temperature themselves, so their figures span the whole range
     variable temperature_sweeps {gm}
@@ -478,7 +477,7 @@ proc sheet::figures_table {config views} {
         set name [dict get $spec name]
         set bench [lindex [split [dict get $spec figure] .] 0]
         set expected [row_corners $config $spec]
-        set row [list $name [dict get $spec about] [limit_text $spec]]
+        set typicals {}
         set worsts {}
         set notes {}
         foreach view {schematic extracted} {
@@ -492,20 +491,18 @@ proc sheet::figures_table {config views} {
             }
             set at_typical [lmap entry $entries {expr {[dict get $entry corner] eq $typical ? $entry : [continue]}}]
             if {[llength $at_typical] > 0} {
-                lappend row [cell $spec [worst $spec $at_typical] 0]
+                lappend typicals [cell $spec [worst $spec $at_typical] 0]
             } else {
-                lappend row "none"
+                lappend typicals none
             }
             if {[llength $entries] > 0} {
-                set worst [worst $spec $entries]
-                dict set worsts $view $worst
-                lappend row [cell $spec $worst 1]
-            } else {
-                lappend row "none"
+                dict set worsts $view [worst $spec $entries]
             }
         }
-        # reorder: typical schematic, typical extracted, worst schematic, worst extracted
-        set row [list {*}[lrange $row 0 2] [lindex $row 3] [lindex $row 5] [lindex $row 4] [lindex $row 6]]
+        set row [list $name [dict get $spec about] [limit_text $spec] {*}$typicals]
+        foreach view {schematic extracted} {
+            lappend row [expr {[dict exists $worsts $view] ? [cell $spec [dict get $worsts $view] 1] : "none"}]
+        }
         if {[dict exists $worsts extracted]} {
             set worst [dict get $worsts extracted]
             set code [code_at $config [dict get $views extracted_figures] $bench [dict get $worst folder]]
