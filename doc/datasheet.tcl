@@ -987,14 +987,25 @@ proc sheet::plot_loop {loop} {
 
 proc sheet::plot_startup {startup} {
     set series {}
+    set index 0
     foreach corner [corners_in [dict get $startup rows]] {
+        incr index
         set path [data startup_$corner [lmap row [at_corner [dict get $startup rows] $corner] {lrange $row 1 end}]]
-        foreach column {3 4 5 6} output {1 2 3 4} {
-            lappend series "'$path' using 1:$column with lines title '$corner, iout$output' noenhanced"
+        foreach column {3 4 5 6} {
+            set title [expr {$column == 3 ? "title '$corner, outputs' noenhanced" : "notitle"}]
+            lappend series "'$path' using 1:$column with lines linecolor $index $title"
         }
-        lappend series "'$path' using 1:2 axes x1y2 with lines dashtype 2 linecolor 'black' title '$corner, vdd' noenhanced"
+        lappend series "'$path' using 1:2 axes x1y2 with lines dashtype 2 linecolor $index title '$corner, vdd' noenhanced"
     }
     gnuplot startup {right bottom} "set xlabel 'time, us'\nset ylabel 'output current, uA'\nset y2label 'vdd, V'\nset y2tics\nset title 'start-up on a 10 us supply ramp'\nplot [join $series {, }]\n"
+}
+
+# a, b and c
+proc sheet::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 proc sheet::supply_range {config} {
@@ -1050,7 +1061,7 @@ The Verilog-A model (`model/calmbias.va`) gives each output I_k = m_k·vr(T)/R(c
 
 ## Operating conditions
 
-The IP runs from [format %g $low] to [format %g $high] V over [format %g $cold] to [format %g $hot] C. Each output drives 20 pF of line (four sections of 25 ohm and 5 pF) into a cascode load held at $sheet::load_v V, and every figure below is taken with that load. The trim pins are driven from the supply through 1 kohm. The figures are held at five corners:
+The IP runs from [format %g $low] to [format %g $high] V over [format %g $cold] to [format %g $hot] C. Each output drives 20 pF of line (four sections of 25 ohm and 5 pF) into a cascode load held at $sheet::load_v V, and every figure below is taken with that load unless its section says otherwise. The trim pins are driven from the supply through 1 kohm. The figures are held at five corners:
 
 "
     set rows {}
@@ -1074,12 +1085,9 @@ proc sheet::section_limits {config views temperature pairs} {
 - Only the mirror bank is drawn. Its extraction carries capacitance only, and the core, start-up, OTA and V-to-I blocks are simulated from their schematics. The wiring between blocks is estimated in `spice/calmbias.spice` ($loads).
 - Mismatch is sampled at [join [row_corners $config $spec] {, }] in CI ([dict get $spec samples] samples)"
     if {$pairs ne ""} {
-        set groups {}
-        foreach corner [corners_in [dict get $pairs rows]] {
-            set samples [lsort -unique [lmap entry [at_corner [dict get $pairs rows] $corner] {expr {int([lindex $entry 3])}}]]
-            lappend groups "$corner ([join $samples /] samples)"
-        }
-        append text " and for every pair at [join $groups {, }] by `make mismatch-corners` (`doc/mismatch.md`)"
+        set corners [corners_in [dict get $pairs rows]]
+        set samples [lsort -unique [lmap entry [dict get $pairs rows] {expr {int([lindex $entry 3])}}]]
+        append text " and for every pair at [words $corners] with [join $samples /] samples by `make mismatch-corners` (`doc/mismatch.md`)"
     } else {
         append text " and for every pair by `make mismatch-corners` (`doc/mismatch.md`)"
     }
@@ -1104,10 +1112,10 @@ proc sheet::section_limits {config views temperature pairs} {
     return $text
 }
 
-proc sheet::section_sources {views tables} {
+proc sheet::section_sources {config views tables} {
     set rows {}
     foreach view {schematic extracted} command [list \
-            "signoff sim signoff/calmbias.toml BENCHES --schematic" \
+            "signoff sim signoff/calmbias.toml [join [row_benches $config] { }] --schematic" \
             "signoff run signoff/calmbias.toml --only spec"] {
         set table [dict get $views ${view}_table]
         lappend rows [list "`doc/runs/$view.csv`" "`make record` (`$command`)" [dict get $table commit] [join [dict get $table sources] { and }]]
@@ -1199,7 +1207,7 @@ proc sheet::generate {} {
     append page [section_loop [dict get $tables loop.csv]]
     append page [section_startup $settings [dict get $tables startup.csv] $views]
     append page [section_limits $settings $views [dict get $tables temperature.csv] [dict get $tables pairs.csv]]
-    append page [section_sources $views $tables]
+    append page [section_sources $settings $views $tables]
 
     foreach {name plot} {
         temperature.csv plot_temperature codes.csv plot_codes spectrum.csv plot_spectrum
