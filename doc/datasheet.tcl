@@ -603,24 +603,32 @@ proc sheet::trimmed_code {figures corner} {
     return [lindex $codes 0]
 }
 
+# a branch as its pin: 1 or iout1 is iout1
+proc sheet::output_name {branch} {
+    return [expr {[string is integer -strict $branch] ? "iout$branch" : $branch}]
+}
+
+# rows {corner branch value} as a table of corners against branches
+proc sheet::branch_table {rows} {
+    set branches [lsort -dictionary -unique [lmap entry $rows {lindex $entry 1}]]
+    set lines {}
+    foreach corner [corners_in $rows] {
+        set values [dict create]
+        foreach entry [at_corner $rows $corner] {
+            dict set values [lindex $entry 1] [number [lindex $entry 2]]
+        }
+        lappend lines [list $corner {*}[lmap branch $branches {
+            expr {[dict exists $values $branch] ? [dict get $values $branch] : "none"}
+        }]]
+    }
+    return [table [list corner {*}[lmap branch $branches {output_name $branch}]] $lines]
+}
+
 proc sheet::section_noise {integrated spectrum} {
     set text "## Output noise\n\n"
     if {$integrated ne ""} {
-        set rows {}
-        foreach corner [corners_in [dict get $integrated rows]] {
-            set row [list $corner]
-            set values [dict create]
-            foreach entry [at_corner [dict get $integrated rows] $corner] {
-                dict set values [lindex $entry 1] [lindex $entry 2]
-            }
-            foreach branch [lsort [dict keys $values]] {
-                lappend row [number [dict get $values $branch]]
-            }
-            lappend rows $row
-        }
-        set branches [lsort [lsort -unique [lmap entry [dict get $integrated rows] {lindex $entry 1}]]]
         append text "The noise current of each output, integrated from 10 Hz to 1 MHz, is given in nA rms.\n\n"
-        append text [table [list corner {*}$branches] $rows]
+        append text [branch_table [dict get $integrated rows]]
         append text "\n\nSource: [source_text $integrated doc/sweeps/noise_integrated.csv].\n\n"
     } else {
         append text "Integrated noise: [not_recorded noise_integrated.csv].\n\n"
@@ -639,18 +647,7 @@ proc sheet::section_output {zout compliance} {
     variable load_v
     set text "## Output impedance and compliance\n\n"
     if {$zout ne ""} {
-        set rows {}
-        set branches [lsort -unique [lmap entry [dict get $zout rows] {lindex $entry 1}]]
-        foreach corner [corners_in [dict get $zout rows]] {
-            set values [dict create]
-            foreach entry [at_corner [dict get $zout rows] $corner] {
-                dict set values [lindex $entry 1] [number [lindex $entry 2]]
-            }
-            lappend rows [list $corner {*}[lmap branch $branches {
-                expr {[dict exists $values $branch] ? [dict get $values $branch] : "none"}
-            }]]
-        }
-        append text "Output impedance of each branch, in Mohm:\n\n[table [list corner {*}$branches] $rows]\n\n"
+        append text "Output impedance of each branch, in Mohm:\n\n[branch_table [dict get $zout rows]]\n\n"
         append text "Source: [source_text $zout doc/sweeps/zout.csv].\n\n"
     } else {
         append text "Output impedance: [not_recorded zout.csv].\n\n"
@@ -659,8 +656,13 @@ proc sheet::section_output {zout compliance} {
         set rows {}
         foreach corner [corners_in [dict get $compliance rows]] {
             set points [lmap entry [at_corner [dict get $compliance rows] $corner] {lrange $entry 1 end}]
-            lassign [compliance $points] low high
-            lappend rows [list $corner [number $low] [number $high]]
+            set swept [lmap point $points {lindex $point 0}]
+            set ends [list [tcl::mathfunc::min {*}$swept] [tcl::mathfunc::max {*}$swept]]
+            set row [list $corner]
+            foreach value [compliance $points] end $ends {
+                lappend row [expr {$value == $end ? "[number $value] (end of the sweep)" : [number $value]}]
+            }
+            lappend rows $row
         }
         append text "The compliance range is the span of output voltage over which every output stays within [number [expr {100 * $compliance_tolerance}]] % of its current at $load_v V.\n\n"
         append text "[table {corner {lowest output, V} {highest output, V}} $rows]\n\n"
@@ -997,7 +999,7 @@ proc sheet::plot_startup {startup} {
         }
         lappend series "'$path' using 1:2 axes x1y2 with lines dashtype 2 linecolor $index title '$corner, vdd' noenhanced"
     }
-    gnuplot startup {right bottom} "set xlabel 'time, us'\nset ylabel 'output current, uA'\nset y2label 'vdd, V'\nset y2tics\nset title 'start-up on a 10 us supply ramp'\nplot [join $series {, }]\n"
+    gnuplot startup {right bottom} "set xlabel 'time, us'\nset ylabel 'output current, uA'\nset y2label 'vdd, V'\nset y2tics\nset y2range \[0:2\]\nset xrange \[0:60\]\nset title 'start-up on a 10 us supply ramp'\nplot [join $series {, }]\n"
 }
 
 # a, b and c
