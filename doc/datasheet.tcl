@@ -1063,7 +1063,7 @@ The Verilog-A model (`model/calmbias.va`) gives each output I_k = m_k·vr(T)/R(c
 
 ## Operating conditions
 
-The IP runs from [format %g $low] to [format %g $high] V over [format %g $cold] to [format %g $hot] C. Each output drives 20 pF of line (four sections of 25 ohm and 5 pF) into a cascode load held at $sheet::load_v V, and every figure below is taken with that load unless its section says otherwise. The trim pins are driven from the supply through 1 kohm. The figures are held at five corners:
+The IP runs from [format %g $low] to [format %g $high] V over [format %g $cold] to [format %g $hot] C. Each output drives 20 pF of line (four sections of 25 ohm and 5 pF) into a cascode load held at $sheet::load_v V, and every figure below is taken with that load unless its section says otherwise. The trim pins are driven from the supply through 1 kohm. The figures are held at these corners:
 
 "
     set rows {}
