@@ -8,9 +8,11 @@ PYTHON_EXE ?= python3
 comma    := ,
 empty    :=
 space    := $(empty) $(empty)
+ALL_CORNERS := tt,ss_cold,ff_hot,ss_rlow,ff_rhigh
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings curves clean
+.PHONY: all netlist layout model layout-png schematics test tcltest signoff ramps mismatch-corners crossings \
+        curves codes model-sweeps record datasheet clean
 
 all: netlist layout model
 	signoff run signoff/calmbias.toml --only spec -v
@@ -87,15 +89,16 @@ mismatch-corners: netlist layout
 	mv build/pairs.csv doc/sweeps/pairs.csv
 
 # transistor curves for the datasheet, on the extracted bank; noise at tt and the two corners
-# where a noise row is tightest, the loop and compliance at every corner, start-up at tt and ss_cold
-ALL_CORNERS   := tt,ss_cold,ff_hot,ss_rlow,ff_rhigh
+# where a noise row is tightest, the loop and compliance at every corner, start-up at tt and ss_cold.
+# signoff sim judges the tt-only rows of the startup bench at ss_cold too and exits 1; a run
+# that crashed leaves no waveform, which curves.tcl refuses
 NOISE_CORNERS := tt ff_hot ss_rlow
 curves: netlist layout model
 	@rm -rf build/curves && mkdir -p build/curves doc/sweeps
 	signoff sim signoff/calmbias.toml spectrum --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) -j 2 --out build/curves/spectrum
 	signoff sim signoff/calmbias.toml compliance --corner $(ALL_CORNERS) -j 2 --out build/curves/compliance
 	signoff sim signoff/calmbias.toml loop --corner $(ALL_CORNERS) -j 2 --out build/curves/loop
-	signoff sim signoff/calmbias.toml startup --corner tt,ss_cold -j 2 --out build/curves/startup
+	signoff sim signoff/calmbias.toml startup --corner tt,ss_cold -j 2 --out build/curves/startup || test $$? -eq 1
 	tclsh benches/curves.tcl spectrum build/curves/spectrum curves $(NOISE_CORNERS) > build/curves/spectrum.csv
 	tclsh benches/curves.tcl integrated build/curves/spectrum curves $(NOISE_CORNERS) > build/curves/noise_integrated.csv
 	tclsh benches/curves.tcl compliance build/curves/compliance curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/compliance.csv
@@ -103,6 +106,30 @@ curves: netlist layout model
 	tclsh benches/curves.tcl loop build/curves/loop curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/loop.csv
 	tclsh benches/curves.tcl startup build/curves/startup curves tt ss_cold > build/curves/startup.csv
 	cp build/curves/*.csv doc/sweeps/
+
+# datasheet sweeps and records, outside CI; their files under doc/ are committed
+codes: netlist layout model
+	signoff sim benches/sweeps/sweeps.toml codes --corner $(ALL_CORNERS) -j 2 --out build/sweeps/codes
+	tclsh benches/sweeps/sweeps.tcl codes build/sweeps/codes
+
+# signoff empties its run folder first, so the model bench must not run in build/model,
+# which holds the compiled model
+model-sweeps: codes
+	signoff sim signoff/calmbias.toml model --corner $(ALL_CORNERS) -j 2 --out build/sweeps/model
+	signoff sim benches/sweeps/sweeps.toml points --corner $(ALL_CORNERS) -j 2 --out build/sweeps/points
+	tclsh benches/sweeps/sweeps.tcl model build/sweeps/model build/sweeps/points build/sweeps/decks
+
+# a run that misses a row exits 1 and still leaves its values, which the datasheet shows
+record: netlist layout model
+	signoff run signoff/calmbias.toml --only spec -j 2 --out build/record/extracted || test $$? -eq 1
+	signoff sim signoff/calmbias.toml $$(tclsh doc/datasheet.tcl benches) --schematic -j 2 \
+	  --out build/record/schematic || test $$? -eq 1
+	tclsh benches/sweeps/sweeps.tcl record build/record/extracted extracted
+	tclsh benches/sweeps/sweeps.tcl record build/record/schematic schematic
+
+datasheet:
+	@command -v gnuplot >/dev/null || apt-get install -y --no-install-recommends gnuplot-nox
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build spec
