@@ -67,18 +67,23 @@ proc curves::spectrum {out corners} {
     return [csv $rows]
 }
 
-proc curves::integrated {out corners} {
-    set rows [list {corner branch in_rms_na}]
+# one figure a branch, NAME_1 to NAME_4, as a bench printed it at each corner
+proc curves::branch_figures {out bench name corners} {
+    set rows [list [list corner branch $name]]
     foreach corner $corners {
-        set figures [record::corner_figures $out spectrum $corner]
+        set figures [record::corner_figures $out $bench $corner]
         foreach branch {1 2 3 4} {
-            if {![dict exists $figures in_rms_na_$branch]} {
-                error "spectrum at $corner printed no in_rms_na_$branch"
+            if {![dict exists $figures ${name}_$branch]} {
+                error "$bench at $corner printed no ${name}_$branch"
             }
-            lappend rows [list $corner $branch [format [dict get $figures in_rms_na_$branch]]]
+            lappend rows [list $corner $branch [format [dict get $figures ${name}_$branch]]]
         }
     }
     return [csv $rows]
+}
+
+proc curves::integrated {out corners} {
+    return [branch_figures $out spectrum in_rms_na $corners]
 }
 
 proc curves::loop {out corners} {
@@ -133,17 +138,7 @@ proc curves::compliance {out corners} {
 }
 
 proc curves::zout {out corners} {
-    set rows [list {corner branch zout_mohm}]
-    foreach corner $corners {
-        set figures [record::corner_figures $out compliance $corner]
-        foreach branch {1 2 3 4} {
-            if {![dict exists $figures zout_mohm_$branch]} {
-                error "compliance at $corner printed no zout_mohm_$branch"
-            }
-            lappend rows [list $corner $branch [format [dict get $figures zout_mohm_$branch]]]
-        }
-    }
-    return [csv $rows]
+    return [branch_figures $out compliance zout_mohm $corners]
 }
 
 proc curves::pairs {out corners} {

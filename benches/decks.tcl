@@ -41,17 +41,29 @@ proc compose {deck header netlist {values {}}} {
     return "[lindex $lines 0]\n$header\n.include $netlist\n[join $body \n]\n"
 }
 
-proc simulate {name text} {
-    global dir
+# ngspice in dir, where the deck writes its files; any error line voids the run
+proc ngspice_run {dir name text} {
     spill [file join $dir $name.sp] $text
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        fail "ngspice failed on $name.sp: $message"
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on [file join $dir $name.sp]: $message"
     }
     set log [slurp [file join $dir $name.log]]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
-            fail "$name.sp: $line"
+            error "[file join $dir $name.sp]: $line"
         }
+    }
+    return $log
+}
+
+proc simulate {name text} {
+    global dir
+    if {[catch {ngspice_run $dir $name $text} log]} {
+        fail $log
     }
     return $log
 }

@@ -916,49 +916,42 @@ proc sheet::data {name rows} {
     return $path
 }
 
-proc sheet::plot_temperature {temperature} {
+# the model as a line and the transistor points on it, a colour a corner, from rows
+# {corner x source y}
+proc sheet::model_series {rows name} {
     set series {}
     set index 0
-    foreach corner [corners_in [dict get $temperature rows]] {
+    foreach corner [corners_in $rows] {
         incr index
         set model {}
         set points {}
-        foreach row [at_corner [dict get $temperature rows] $corner] {
-            lassign $row - vdd temp source current
-            if {abs($vdd - 1.8) > 1e-6} {
-                continue
-            }
+        foreach row [at_corner $rows $corner] {
+            lassign $row - x source y
             if {$source eq "model"} {
-                lappend model [list $temp $current]
+                lappend model [list $x $y]
             } else {
-                lappend points [list $temp $current]
+                lappend points [list $x $y]
             }
         }
-        lappend series "'[data temperature_model_$corner $model]' with lines linecolor $index title '$corner' noenhanced"
-        lappend series "'[data temperature_points_$corner $points]' with points linecolor $index pointtype 7 notitle"
+        lappend series "'[data ${name}_model_$corner $model]' with lines linecolor $index title '$corner' noenhanced"
+        lappend series "'[data ${name}_points_$corner $points]' with points linecolor $index pointtype 7 notitle"
     }
-    gnuplot temperature {left top} "set xrange \[-45:90\]\nset xlabel 'temperature, C'\nset ylabel 'output current, uA'\nset title 'trimmed output current at 1.8 V (lines: model, points: transistors)'\nplot [join $series {, }]\n"
+    return [join $series {, }]
+}
+
+proc sheet::plot_temperature {temperature} {
+    set rows {}
+    foreach row [dict get $temperature rows] {
+        lassign $row corner vdd temp source current
+        if {abs($vdd - 1.8) < 1e-6} {
+            lappend rows [list $corner $temp $source $current]
+        }
+    }
+    gnuplot temperature {left top} "set xrange \[-45:90\]\nset xlabel 'temperature, C'\nset ylabel 'output current, uA'\nset title 'trimmed output current at 1.8 V (lines: model, points: transistors)'\nplot [model_series $rows temperature]\n"
 }
 
 proc sheet::plot_codes {codes} {
-    set series {}
-    set index 0
-    foreach corner [corners_in [dict get $codes rows]] {
-        incr index
-        set model {}
-        set points {}
-        foreach row [at_corner [dict get $codes rows] $corner] {
-            lassign $row - code source current
-            if {$source eq "model"} {
-                lappend model [list $code $current]
-            } else {
-                lappend points [list $code $current]
-            }
-        }
-        lappend series "'[data codes_model_$corner $model]' with lines linecolor $index title '$corner' noenhanced"
-        lappend series "'[data codes_points_$corner $points]' with points linecolor $index pointtype 7 notitle"
-    }
-    gnuplot codes {left top} "set xlabel 'trim code'\nset ylabel 'output current, uA'\nset title 'output current at 27 C and 1.8 V (lines: model, points: transistors)'\nset xrange \[-0.5:15.5\]\nplot [join $series {, }]\n"
+    gnuplot codes {left top} "set xlabel 'trim code'\nset ylabel 'output current, uA'\nset title 'output current at 27 C and 1.8 V (lines: model, points: transistors)'\nset xrange \[-0.5:15.5\]\nplot [model_series [dict get $codes rows] codes]\n"
 }
 
 proc sheet::plot_spectrum {spectrum} {

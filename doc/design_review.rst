@@ -141,8 +141,10 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
      - medium
      - The fault takes W and L both a tenth; the project's row on the model's own 1 kHz
        noise catches it.
-     - Open: the fault comes with the Verilog-A model and that row
-       (``signoff/pending``: fault_core_area, model_noise_1k).
+     - CI run, fault ``core_area`` (``tests/faults/core_area.patch``): the core's noise on vr
+       rises from 58.5 to 538 nV/rtHz at 1 kHz (tt), and the model bench, which takes it from
+       the core's block run, reads 75.8-80.9 pA/rtHz at every corner against the
+       model_noise_1k row's 40; caught. Closed.
    * - D7
      - The supply current less the outputs passed 100 uA at ff_hot and ss_rlow
        (103-105 uA).
@@ -150,7 +152,8 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
      - The OTA's vcn and vcp branches and the core's pcas sink at a quarter of their
        current.
      - CI run, tt: 73.2 uA. Bench runs, ``startup``: 55.1-98.1 uA, highest at ss_rlow.
-       ``make crossings``: at most 97.0 uA. Closed.
+       ``make crossings``: at most 97.0 uA. ``doc/datasheet.md`` gives it at every corner
+       from ``make record`` (commit 974b2e4). Closed.
    * - P1
      - Cf at a tenth need not fail phase_margin once the loop is repaired.
      - medium
@@ -170,5 +173,8 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
      - medium
      - The model bench runs the core and the string alone at -40, 27 and 85 C, the string
        at all 16 codes, and the model interpolates.
-     - Open: comes with the model bench (``signoff/pending``:
-       calmbias:spec:model_agreement).
+     - CI run, ``model`` at the five corners: the model's 1 kHz noise within 0.0034 dB of
+       the transistors' (ff_rhigh), its current within 0.053% and the replica's gm within
+       0.034%. ``make model-sweeps`` (``doc/sweeps/temperature.csv``, ``codes.csv``,
+       ``gm.csv``, commit 974b2e4): the model's curves from the block tables lie within 0.15%
+       of the transistor points at -40, 27 and 85 C and at all 16 codes. Closed.

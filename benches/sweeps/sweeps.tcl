@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] decks.tcl]
 
 namespace eval sweeps {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -313,17 +314,7 @@ proc sweeps::spiceinit {} {
 
 proc sweeps::simulate {dir name text} {
     file mkdir $dir
-    spill [file join $dir $name.sp] $text
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        error "ngspice failed on [file join $dir $name.sp]: $message"
-    }
-    set log [slurp [file join $dir $name.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
-            error "[file join $dir $name.sp]: $line"
-        }
-    }
-    return $log
+    return [ngspice_run $dir $name $text]
 }
 
 # "sweep VDD TEMP I_UA GM_US" and "code CODE I_UA" lines of a model run, each point once

@@ -4,6 +4,8 @@ libcalmbias is a low-noise constant-gm bias IP for the LNA and VCO of a SKY130 2
 
 A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA and an nfet pass device force vr across a 4-bit trimmed res_high_po string, and a wide-swing cascoded pfet_01v8 bank copies that reference current 1:1 to the four outputs. The OTA's only load is a MIM capacitor with a series resistor on the pass gate. That capacitor sets the loop's dominant pole and filters the OTA's output noise (capacitive-load compensation).
 
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions, limit, margin and source, on the schematic and on the extracted bank, with the main curves. A Verilog-A model of the whole IP (`model/calmbias.va`, compiled by OpenVAF) gives each output I_k = m_k·vr(T)/R(code, T) with its 1/f and white noise, from parameters that the `model` bench takes from block runs at each corner.
+
 ```
  vdd ─┬──────────────┬──────────────────────┬───────────────────────────┐
  ┌────┴────┐    ┌────┴─────┐  pb, nb  ┌─────┴────────────┐  gate  ┌───┴──────────────────┐
@@ -20,7 +22,7 @@ A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA an
 
 ## Results
 
-Every figure in this table comes from one run, `signoff run signoff/calmbias.toml` of 2026-12-25 (signoff 1.6c, ngspice 45, sky130A) on a clean clone, at the five corners of the locked limits. In every row the core, start-up, OTA and V-to-I leaves are simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"); signoff's status column calls this "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF OPEN: every row below is met, the three planted circuit faults are caught, and only the model's items are open (`signoff/pending`).
+Every figure in this table comes from one run, `signoff run signoff/calmbias.toml` of 2026-12-25 (signoff 1.6c, ngspice 45, OpenVAF, sky130A) on a clean clone, at the five corners of the locked limits. In every row the core, start-up, OTA and V-to-I leaves are simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"); signoff's status column calls this "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. The verdict of that run is SIGNOFF PASS: every row below is met and the four planted circuit faults are caught. `signoff/pending` is empty, and `signoff run --release` ends SIGNOFF PASS on both configurations.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -41,19 +43,26 @@ Every figure in this table comes from one run, `signoff run signoff/calmbias.tom
 | injection current once started | <= 20 nA | 8e-5 nA | ff_hot | schematic leaves, extracted bank |
 | whole IP from power-up, error from 20 uA | <= 5 % | 0.39 % | tt | schematic leaves, extracted bank |
 | whole IP from power-up, error from vr/R_string | <= 2 % | 0.044 % | ff_rhigh | schematic leaves, extracted bank |
-| model noise at 1 kHz against transistors | <= 2 dB | not measured | | the model is not built yet |
+| model noise at 1 kHz against transistors, worst branch | <= 2 dB | 0.0034 dB | ff_rhigh | model against schematic leaves, extracted bank |
+| model's own noise at 1 kHz, worst branch (project row) | <= 40 pA/rtHz | 13.4 pA/rtHz | ff_hot | model from block runs |
+| model's output current against transistors (project row) | <= 1 % | 0.053 % | ff_rhigh | model against schematic leaves, extracted bank |
+| replica gm on the model's output against transistors (project row) | <= 1 % | 0.034 % | ff_rhigh | model against schematic leaves, extracted bank |
 
-The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 3.83 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md` (the same run). The supply-current row holds at tt only; the `startup` bench at the five corners (`signoff sim signoff/calmbias.toml startup --corner tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`, 2026-12-25) reads 73.2 uA at tt, 55.1 at ss_cold, 96.3 at ff_hot, 98.1 at ss_rlow and 54.5 uA at ff_rhigh, so the IP stays under 100 uA at every corner. In the same CI run, Cf at a tenth (`tests/faults/cf_tenth.patch`) moves the crossover to 4.4-7.4 MHz and the phase margin down to 28-49 deg at every corner, and the injector's sense node on vdd (`tests/faults/injector_dead.patch`) leaves the core dead at every corner; signoff reports all three fault entries caught.
+The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 3.83 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md` (the same run). The supply-current row holds at tt only; the `startup` bench at the five corners (`signoff sim signoff/calmbias.toml startup --corner tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`, 2026-12-25) reads 73.2 uA at tt, 55.1 at ss_cold, 96.3 at ff_hot, 98.1 at ss_rlow and 54.5 uA at ff_rhigh, so the IP stays under 100 uA at every corner. In the same CI run, Cf at a tenth (`tests/faults/cf_tenth.patch`) moves the crossover to 4.4-7.4 MHz and the phase margin down to 28-49 deg at every corner, the injector's sense node on vdd (`tests/faults/injector_dead.patch`) leaves the core dead at every corner, and core M1 and M2 at a tenth of W and L (`tests/faults/core_area.patch`) raise the model's own 1 kHz noise to 75.8-80.9 pA/rtHz, because the model bench takes the core's noise from its block run; signoff reports all four fault entries caught.
 
-### Crossings, ramps and corner mismatch
+### Longer runs
 
-These runs are outside CI; each page is written by its make target and committed.
+These runs are outside CI; each page or file is written by its make target and committed, and `doc/datasheet.md` is generated from them and from the records in `doc/runs/`.
 
 | target | page | result |
 |---|---|---|
 | `make crossings` | `doc/crossings.md` | each block bench and every row's bench but mismatch at eight crossings of process, supply, temperature and passives, 2026-12-25: every row met but function_typical, whose 20 uA holds at 27 C only (12-17 % away from it at 85 and -40 C, as vr/R moves). DC loop gain at least 68.6 dB (ff, 1.62 V, 85 C, low resistors), phase margin at least 89.1 deg, 1 kHz noise at most 13.6 pA/rtHz, supply current at most 97.0 uA (tt, 1.62 V, 85 C, low resistors). |
 | `make ramps` | `doc/ramps.md` | whole IP on a 1 ms supply ramp and through a 5 us brown-out to 0.8 V, 2026-12-25: the outputs start 816 us (ss_cold) and 659 us (ff_rhigh) into the ramp, are settled when it ends, recover within 13.6 us of the supply's return, and the injectors end at 2e-13 and 5e-10 nA. |
-| `make mismatch-corners` | `doc/mismatch.md` | every pair, 300 samples, extracted bank, 2026-12-25: sigma 0.49-0.53 % at tt, 0.65-0.70 % at ss_cold and 0.66-0.71 % at ff_rhigh, under the 0.8 % at which the bank's main devices would grow. |
+| `make mismatch-corners` | `doc/mismatch.md`, `doc/sweeps/pairs.csv` | every pair, 300 samples, extracted bank, 2026-12-25: sigma 0.49-0.53 % at tt, 0.65-0.70 % at ss_cold and 0.66-0.71 % at ff_rhigh, under the 0.8 % at which the bank's main devices would grow. |
+| `make curves` | `doc/sweeps/spectrum.csv`, `noise_integrated.csv`, `loop.csv`, `startup.csv`, `compliance.csv`, `zout.csv` | transistors with the extracted bank, on commit 974b2e4: noise from 10 Hz to 1 MHz integrates to 4.63 nA rms at tt and 4.92 nA at ss_rlow, output resistance 30 Mohm (ss_rlow) to 274 Mohm (ff_rhigh) at 0.9 V, every output within 1 % of its 0.9 V current up to 1.27 V (ss_rlow) or more. |
+| `make codes` | `doc/sweeps/codes_transistor.csv`, `doc/sweeps/codes.md` | all 16 codes at every corner, 27 C, 1.8 V, on commit 974b2e4: monotonic at every corner, steps 2.78-4.79 %, code 0 to 15 spanning 12.48-18.50 uA to 21.68-32.0 uA. |
+| `make model-sweeps` | `doc/sweeps/temperature.csv`, `codes.csv`, `gm.csv` | the model from -40 to 85 C and at all 16 codes at every corner, with the transistor points that check it, on commit 974b2e4: the model is within 0.15 % of the transistors in current and 0.05 % in the replica's gm change. |
+| `make record` | `doc/runs/extracted.csv`, `doc/runs/schematic.csv` | every row's bench at every corner with the extracted bank (`signoff run --only spec`) and on the schematic, on commit 974b2e4, for the datasheet's side-by-side columns. |
 
 ## Mirror bank layout
 
@@ -82,14 +91,20 @@ In `signoff/calmbias.toml` the extraction replaces the schematic bank in every r
 | `make schematics` | types the bank's sheet out again from its device table (`xschem/mirror_bank.tcl`); the other four sheets are drawn by hand |
 | `make crossings` | each block bench and every row's bench but mismatch at the crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
 | `make ramps` | the whole IP on a 1 ms supply ramp and through a brown-out at ss_cold and ff_rhigh, written to `doc/ramps.md` |
-| `make mismatch-corners` | every output pair, 300 samples at tt, ss_cold and ff_rhigh on the extracted bank, written to `doc/mismatch.md` |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open |
+| `make mismatch-corners` | every output pair, 300 samples at tt, ss_cold and ff_rhigh on the extracted bank, written to `doc/mismatch.md` and `doc/sweeps/pairs.csv` |
+| `make model` | compiles `model/calmbias.va` with OpenVAF into `build/model/calmbias.osdi`, which signoff loads for every simulation |
+| `make curves` | the transistor curves of the datasheet (noise spectra and their integral, loop gain, start-up, compliance, output resistance) into `doc/sweeps/` |
+| `make codes` | all 16 codes at every corner on the transistors, into `doc/sweeps/codes_transistor.csv` and `doc/sweeps/codes.md` |
+| `make model-sweeps` | the model bench at every corner, then the model against temperature and code, with its transistor points, into `doc/sweeps/` |
+| `make record` | the rows' benches at every corner on the extracted bank and on the schematic, into `doc/runs/` |
+| `make datasheet` | writes `doc/datasheet.md` and `doc/plots/*.png` from `doc/runs/` and `doc/sweeps/` (installs Debian's gnuplot-nox when missing) |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open; `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, make, the sky130A kit under `$PDK_ROOT`, and for the layout picture only, a Python (`$PYTHON_EXE`) with the klayout module. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, make, the sky130A kit under `$PDK_ROOT`, for the layout picture only a Python (`$PYTHON_EXE`) with the klayout module, and for the datasheet's plots Debian's gnuplot-nox. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
 ## Ports
 
@@ -105,17 +120,21 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | path | content |
 |---|---|
 | `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
+| `model/calmbias.va` | the Verilog-A model of the whole IP, with the IP's ports |
 | `spice/calmbias.spice` | the hand-written top, with estimated loads of the wiring between blocks; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, `benches/measure.tcl` holds the figures computed outside ngspice, and `benches/record.tcl` writes the pages of the longer runs |
 | `benches/blocks/*.sp` | each leaf alone, loaded by its next stage, the bank's copy bench, and the kit's noise figures |
+| `benches/model.tcl`, `benches/modelfit.tcl`, `benches/model/*.sp` | the model bench: block runs, parameter extraction and noise composition, the model's and the transistors' decks |
+| `benches/curves/*.sp`, `benches/curves.tcl` | the transistor curves of the datasheet and the code that writes them as CSV |
+| `benches/sweeps/` | the model sweeps' decks, their side configuration (16 codes, trimmed points) and `sweeps.tcl`, which writes their CSV and the records |
 | `benches/crossings.toml` | the crossings of the ranges, beside the five corners, for `make crossings` |
 | `layout/mirror_bank.tcl` | the Magic script that draws the bank; `layout/png.py` makes its picture |
 | `signoff/` | the configurations (`calmbias.toml`, `mirror_bank.toml`), the locked limits and the list of open items |
 | `doc/noise-budget.md` | the noise budget, written before the first schematic |
 | `doc/design_review.rst` | every review finding, its fix and the run that covers it |
 | `doc/failures.md` | design failures met, with cause and fix |
-| `doc/crossings.md`, `doc/ramps.md`, `doc/mismatch.md` | pages written by the longer runs' make targets |
-| `tests/*.test` | tcltest suite for the measurement and record code and the bank's typed-out schematic |
-| `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: Cf at a tenth, the injector's sense on vdd, one bank unit strapped from iout2 to iout3 |
+| `doc/datasheet.md`, `doc/datasheet.tcl`, `doc/plots/` | the datasheet, its generator and its plots |
+| `doc/crossings.md`, `doc/ramps.md`, `doc/mismatch.md`, `doc/sweeps/`, `doc/runs/` | pages and files written by the longer runs' make targets, each naming the commit it ran on |
+| `tests/*.test` | tcltest suite for the measurement, model-fit, curve, sweep and datasheet code, the compiled model's known answers, and the bank's typed-out schematic |
+| `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: Cf at a tenth, the injector's sense on vdd, core M1 and M2 at a tenth of W and L, one bank unit strapped from iout2 to iout3 |
 
-The Verilog-A model, its bench, the core-area fault and the datasheet are not built yet, and each stands in `signoff/pending`.
