@@ -43,6 +43,7 @@ proc compose {deck header netlist {values {}}} {
 
 # ngspice in dir, where the deck writes its files; any error line voids the run
 proc ngspice_run {dir name text} {
+    set dir [file normalize $dir]
     spill [file join $dir $name.sp] $text
     set here [pwd]
     cd $dir
