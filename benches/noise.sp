@@ -4,15 +4,20 @@ noise: output current noise of each branch at the trimmed code
 .param code=8
 
 vdd vdd 0 {vdd} ac 1
-xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
+xen vdd en pin
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line
 xl4 iout4 l4 line
+xl5 imix l5 line
+xl6 iptat l6 line
 va1 l1 ld 0
 va2 l2 ld 0
 va3 l3 ld 0
 va4 l4 ld 0
+va5 l5 ld 0
+va6 l6 ld 0
 vload ld 0 0.9
 
 * each output current read as a voltage, 1 V/A

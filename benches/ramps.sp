@@ -8,15 +8,20 @@ ramps: power-up on a 1 ms supply ramp, then a brown-out to 0.8 V for 5 us
 .param dip=1.4m
 vdd vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} 0.8 {dip+6u} 0.8 {dip+7u} {vdd})
 vload ld 0 pwl(0 0 {ramp} 0.9 {dip} 0.9 {dip+1u} 0.4 {dip+6u} 0.4 {dip+7u} 0.9)
-xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
+xen vdd en pin
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line
 xl4 iout4 l4 line
+xl5 imix l5 line
+xl6 iptat l6 line
 va1 l1 ld 0
 va2 l2 ld 0
 va3 l3 ld 0
 va4 l4 ld 0
+va5 l5 ld 0
+va6 l6 ld 0
 
 .save i(va1) i(va2) i(va3) i(va4) xdut.x1.vr
 .save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]

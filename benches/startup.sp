@@ -5,18 +5,23 @@ startup: power-up on a 10 us supply ramp, 200 us run
 
 * supply and the cascode load ramp together; the trim pins follow the supply
 vdd vdd 0 pwl(0 0 10u {vdd})
-xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
+xen vdd en pin
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line
 xl4 iout4 l4 line
+xl5 imix l5 line
+xl6 iptat l6 line
 va1 l1 ld 0
 va2 l2 ld 0
 va3 l3 ld 0
 va4 l4 ld 0
+va5 l5 ld 0
+va6 l6 ld 0
 vload ld 0 pwl(0 0 10u 0.9)
 
-.save vdd i(vdd) i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.fb
+.save vdd i(vdd) i(va1) i(va2) i(va3) i(va4) i(va5) i(va6) xdut.x1.vr xdut.fb
 .save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
@@ -38,8 +43,8 @@ echo "i2_ua = $&i2_ua"
 echo "i3_ua = $&i3_ua"
 echo "i4_ua = $&i4_ua"
 
-* supply current less the delivered outputs, over the last 10 us
-let quiescent = -i(vdd) - i(va1) - i(va2) - i(va3) - i(va4)
+* supply current less the six delivered outputs, over the last 10 us
+let quiescent = -i(vdd) - i(va1) - i(va2) - i(va3) - i(va4) - i(va5) - i(va6)
 meas tran iq_avg avg quiescent from=190u to=200u
 let iq_ua = iq_avg*1e6
 

@@ -1,7 +1,7 @@
-* libcalmbias top: five leaves and their estimated wire loads
+* libcalmbias top: the leaves and their estimated wire loads
 
 * the loop is open between the ota's inverting input (inn) and the pass source (fb)
-.subckt calmbias_open vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 inn fb
+.subckt calmbias_open vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat inn fb
 xcore vdd vss vr pb nb ncas pcas core
 xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
@@ -26,6 +26,6 @@ cw_pcas pcas vss 45f
 * to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open
 
-.subckt calmbias vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4
-x1 vdd vss trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 fb fb calmbias_open
+.subckt calmbias vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat
+x1 vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat fb fb calmbias_open
 .ends calmbias

@@ -4,11 +4,14 @@ compliance: output current against output voltage, all four outputs swept togeth
 .param code=8
 
 vdd vdd 0 {vdd}
-xdut vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias
+xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
+xen vdd en pin
 va1 iout1 ld 0
 va2 iout2 ld 0
 va3 iout3 ld 0
 va4 iout4 ld 0
+va5 imix ld 0
+va6 iptat ld 0
 vload ld 0 0.9
 
 .control
