@@ -32,11 +32,8 @@ e1 s 0 vdd 0 {level}
 r1 s out 1k
 .ends pin
 
-* mixer code (mix1 mix0), 11 unless a deck alters it: the heaviest case for iref and the supply
+* mixer code (mix1 mix0) for the pins mix1 and mix0, 11 unless a deck alters it: the heaviest case
+* for iref and the supply
 .param mix = 3
 .param mixbit0 = 'mix - 2*floor(mix/2)'
 .param mixbit1 = 'floor(mix/2) - 2*floor(mix/4)'
-em0 m0 0 vdd 0 {mixbit0}
-em1 m1 0 vdd 0 {mixbit1}
-rm0 m0 mix0 1k
-rm1 m1 mix1 1k

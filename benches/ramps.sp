@@ -10,6 +10,8 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} 0.8 {dip+6u} 0.8 {dip+7u} {v
 vload ld 0 pwl(0 0 {ramp} 0.9 {dip} 0.9 {dip+1u} 0.4 {dip+6u} 0.4 {dip+7u} 0.9)
 xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
 xen vdd en pin
+xmix0 vdd mix0 pin level={mixbit0}
+xmix1 vdd mix1 pin level={mixbit1}
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line

@@ -6,6 +6,8 @@ search: output currents at each of the 16 trim codes
 vdd vdd 0 {vdd}
 xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
 xen vdd en pin
+xmix0 vdd mix0 pin level={mixbit0}
+xmix1 vdd mix1 pin level={mixbit1}
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line

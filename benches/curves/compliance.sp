@@ -6,6 +6,8 @@ compliance: output current against output voltage, all four outputs swept togeth
 vdd vdd 0 {vdd}
 xdut vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias
 xen vdd en pin
+xmix0 vdd mix0 pin level={mixbit0}
+xmix1 vdd mix1 pin level={mixbit1}
 va1 iout1 ld 0
 va2 iout2 ld 0
 va3 iout3 ld 0
