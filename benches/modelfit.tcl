@@ -81,19 +81,17 @@ proc modelfit::evaluate {fit temp {tnom 27}} {
     return [expr {$value * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt)}]
 }
 
-# one branch's output density in A^2/Hz from the block densities (V/rtHz and A/rtHz):
-# core and ota noise on vr through the string, the string's own current, all copied by m,
-# and the branch's own bank noise
-proc modelfit::density {m vn_core vn_ota r in_string in_bank} {
-    foreach value [list $m $vn_core $vn_ota $r $in_string $in_bank] {
-        if {[measure::number $value] < 0} {
-            error "negative input $value"
+# the power-law exponent of a density that goes from s1 to s2 when the current grows by ratio
+proc modelfit::exponent {s1 s2 ratio} {
+    foreach value [list $s1 $s2 $ratio] {
+        if {[measure::number $value] <= 0} {
+            error "not positive: $value"
         }
     }
-    if {$r == 0} {
-        error "zero string resistance"
+    if {$ratio == 1} {
+        error "two runs at one current"
     }
-    return [expr {$m * $m * (($vn_core ** 2 + $vn_ota ** 2) / ($r * $r) + $in_string ** 2) + $in_bank ** 2}]
+    return [expr {log($s2 / $s1) / log($ratio)}]
 }
 
 # kf and sw of kf/f + sw through two densities in A^2/Hz
@@ -160,17 +158,25 @@ proc modelfit::error_pct {value reference} {
 proc modelfit::parameter_names {} {
     variable codes
     variable branches
-    set names {tnom vr vr_tc1 vr_tc2}
+    set names {tnom vfit vr vr_tc1 vr_tc2 vr_sv}
     foreach prefix {r rtc1_ rtc2_} {
         for {set code 0} {$code < $codes} {incr code} {
             lappend names $prefix$code
         }
     }
-    foreach prefix {m kf sw} {
+    for {set branch 1} {$branch <= $branches} {incr branch} {
+        lappend names m$branch
+    }
+    lappend names mix_0 mix_1 mix_2 mix_3
+    lappend names kv kv_tc1 kv_tc2 wv wv_tc1 wv_tc2
+    lappend names ifit bank_af bank_aw bank_tc1 bank_tc2
+    foreach prefix {kb wb} {
         for {set branch 1} {$branch <= $branches} {incr branch} {
             lappend names $prefix$branch
         }
+        lappend names ${prefix}m_0 ${prefix}m_1 ${prefix}m_2 ${prefix}m_3
     }
+    lappend names iptat0 iptat_tc1 iptat_tc2 kp wp
     return $names
 }
 

@@ -4,8 +4,9 @@ trim string alone: resistance at every code with fb forced to vr, and its curren
 .param vfb=0.13
 
 vdd vdd 0 {vdd}
-* gate on vss holds the pass device off
-x1 0 0 fb vdd trim0 trim1 trim2 trim3 vtoi
+* gate on vss holds the pass device off, enb low as in a running part
+renb enb 0 1k
+x1 0 0 fb vdd trim0 trim1 trim2 trim3 enb vtoi
 vfb fbs 0 dc {vfb} ac 1
 vm fbs fb 0
 hout nout 0 vm 1

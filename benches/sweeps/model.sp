@@ -6,15 +6,22 @@ pre_osdi build/model/calmbias.osdi
 .param code=8
 
 vdd vdd 0 {vdd}
-n1 vdd 0 trim0 trim1 trim2 trim3 iout1 iout2 iout3 iout4 calmbias_fit
+n1 vdd 0 en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat calmbias_fit
+xen vdd en pin
+xmix0 vdd mix0 pin level={mixbit0}
+xmix1 vdd mix1 pin level={mixbit1}
 xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line
 xl4 iout4 l4 line
+xl5 imix l5 line
+xl6 iptat l6 line
 va1 l1 rep 0
 va2 l2 ld 0
 va3 l3 ld 0
 va4 l4 ld 0
+va5 l5 ld 0
+va6 l6 ld 0
 vload ld 0 0.9
 
 * replica diode as in the gm bench: w=56 l=8, the density of core m1

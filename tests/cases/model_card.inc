@@ -1,6 +1,6 @@
-* test parameters, every code, branch and noise term distinct
-.model calmbias_fit calmbias tnom=25
-+ vr=0.125 vr_tc1=-3e-4 vr_tc2=2e-6
+* test parameters, every code, branch, mixer code and noise term distinct
+.model calmbias_fit calmbias tnom=25 vfit=1.8
++ vr=0.125 vr_tc1=-3e-4 vr_tc2=2e-6 vr_sv=0.02
 + r0=9000 rtc1_0=0.0002 rtc2_0=1e-06
 + r1=8750 rtc1_1=0.0003 rtc2_1=1.5e-06
 + r2=8500 rtc1_2=0.0004 rtc2_2=2e-06
@@ -18,5 +18,9 @@
 + r14=5500 rtc1_14=0.0016 rtc2_14=8e-06
 + r15=5250 rtc1_15=0.0017 rtc2_15=8.5e-06
 + m1=1 m2=1.25 m3=0.8 m4=1.5
-+ kf1=2e-19 kf2=5e-19 kf3=1e-19 kf4=8e-19
-+ sw1=1e-23 sw2=3e-23 sw3=6e-23 sw4=2e-23
++ mix_0=0.51 mix_1=0.99 mix_2=1.52 mix_3=2.03
++ kv=4e-13 kv_tc1=1e-3 kv_tc2=1e-6 wv=1e-16 wv_tc1=2e-3 wv_tc2=-2e-6
++ ifit=18e-6 bank_af=1.2 bank_aw=0.9 bank_tc1=2e-3 bank_tc2=-1e-6
++ kb1=2e-19 kb2=5e-19 kb3=1e-19 kb4=8e-19 kbm_0=3e-19 kbm_1=4e-19 kbm_2=6e-19 kbm_3=7e-19
++ wb1=1e-23 wb2=3e-23 wb3=6e-23 wb4=2e-23 wbm_0=4e-23 wbm_1=5e-23 wbm_2=7e-23 wbm_3=8e-23
++ iptat0=10e-6 iptat_tc1=3.4e-3 iptat_tc2=-1e-6 kp=9e-20 wp=9e-24
