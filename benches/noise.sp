@@ -65,9 +65,12 @@ echo "in_1k_pa = $worst_1k"
 echo "in_100k_pa = $worst_100k"
 echo "worst_branch = $worst_branch"
 
-* per-device contributions to branch 1 at 1 kHz, for the ranking
+* per-device contributions to branch 1 at 1 kHz, for the ranking, and at 100 kHz
 * a single point makes no summary plot, so the spectrum is the current plot
 noise v(n1) vdd lin 1 1k 1k 1
 print all > contributions.txt
+destroy all
+noise v(n1) vdd lin 1 100k 100k 1
+print all > contributions_100k.txt
 .endc
 .end

@@ -60,12 +60,16 @@ switch -- $post {
     noise {
         if {[catch {
             set sums [measure::contributions [slurp contributions.txt]]
+            set sums_100k [measure::contributions [slurp contributions_100k.txt]]
             set budget [measure::budget_ranking [slurp [file join $root doc/noise-budget.md]]]
         } message]} {
             fail "noise contributions: $message"
         }
         dict for {block density} $sums {
             puts "contrib_${block}_pa = [expr {$density * 1e12}]"
+        }
+        dict for {block density} $sums_100k {
+            puts "contrib_${block}_100k_pa = [expr {$density * 1e12}]"
         }
         puts "ranking_match = [measure::ranking_match $budget $sums]"
     }
