@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {folded-cascode OTA} -1400 -800 0 0 0.6 0.6 {}
-T {The pair's 7 uA a side folds into the 8.4 uA sinks, so each cascode branch carries 1.4 uA.
+T {The pair's 5 uA a side folds into the 6.7 uA sinks, so each cascode branch carries 1.7 uA.
 The only load at out is the pass gate with Cf in vtoi, so Cf sets the loop's dominant pole.
 The sinks and the n cascodes take their gates from replicas of their own kind (M13 with R3, M15 with R4),
-so f1 and f2 follow the sink drop: 0.37 V at tt, 0.29 to 0.45 V over corners.} -1400 560 0 0 0.3 0.3 {}
-T {tail 14 uA} 450 -412 0 0 0.3 0.3 {}
-T {M3 : core mirror = 37.3 : 40} 530 -500 0 0 0.25 0.25 {}
-T {7 uA} 250 -200 0 0 0.3 0.3 {}
-T {7 uA} 580 -200 0 0 0.3 0.3 {}
-T {1.4 uA} 140 -225 0 0 0.3 0.3 {}
-T {1.4 uA} 830 -228 0 0 0.3 0.3 {}
-T {8.4 uA} 100 30 0 0 0.3 0.3 {}
-T {8.4 uA} 830 40 0 0 0.3 0.3 {}
+so f1 and f2 follow the sink drop: 0.36 V at tt, 0.35 to 0.39 V over corners.} -1400 560 0 0 0.3 0.3 {}
+T {tail 10 uA} 450 -412 0 0 0.3 0.3 {}
+T {M3 : core mirror = 26.7 : 40} 530 -500 0 0 0.25 0.25 {}
+T {5 uA} 250 -200 0 0 0.3 0.3 {}
+T {5 uA} 580 -200 0 0 0.3 0.3 {}
+T {1.7 uA} 140 -225 0 0 0.3 0.3 {}
+T {1.7 uA} 830 -228 0 0 0.3 0.3 {}
+T {6.7 uA} 100 30 0 0 0.3 0.3 {}
+T {6.7 uA} 830 40 0 0 0.3 0.3 {}
 T {mirror M10 : M11 = 1 : 1} 600 -465 0 0 0.25 0.25 {}
 T {M4, M5 : M13 = 4 : 1} -920 20 0 0 0.25 0.25 {}
-T {2.1 uA} -1110 -410 0 0 0.3 0.3 {}
+T {1.7 uA} -1110 -410 0 0 0.3 0.3 {}
 T {0.5 uA} -770 -410 0 0 0.3 0.3 {}
 T {0.5 uA} -370 -410 0 0 0.3 0.3 {}
-T {37.3/8 lvt: 14 uA tail (3.7 pb units),
-set by the pair's white noise} 530 -545 0 0 0.2 0.2 {}
+T {26.7/8 lvt: 10 uA tail (2.7 pb units),
+the pair's white noise against supply current} 530 -545 0 0 0.2 0.2 {}
 T {M1, M2: 300/3 lvt, nf = 15
 w/l 100, weak inversion; 900 um2
 for 1/f; L = 3 for low gds with
@@ -38,13 +38,13 @@ T {20/3 lvt n cascode, weak inversion,
 L = 3 for gm/gds: DC gain hot} -245 -197 0 0 0.2 0.2 {}
 T {n cascode, as M6} 950 -170 0 0 0.2 0.2 {}
 T {40/5 lvt sink: R1 takes its noise;
-W = 40 for vdsat 0.13 V (50 mV spare
+W = 40 for vdsat 0.09 V (100 mV spare
 hot), short L keeps cgd off f1} 130 -40 0 0 0.2 0.2 {}
 T {folding sink, as M4} 950 -10 0 0 0.2 0.2 {}
-T {1.41/110 hi-po: a 0.2 V drop, whose
+T {1.41/110 hi-po: a 0.17 V drop, whose
 4kT/R is under the sink's channel noise} 100 100 0 0 0.2 0.2 {}
 T {degeneration, as R1} 900 100 0 0 0.2 0.2 {}
-T {5.67/8 lvt: pb copy} -1110 -490 0 0 0.2 0.2 {}
+T {4.33/8 lvt: pb copy} -1110 -490 0 0 0.2 0.2 {}
 T {10/5 lvt diode: replica
 of a sink at 1/4} -1110 -265 0 0 0.2 0.2 {}
 T {1.41/440 hi-po: 4x R1} -1110 -190 0 0 0.2 0.2 {}
@@ -169,7 +169,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -300 0 1 {name=M2 L=3 W=300 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -490 0 0 {name=M3 L=8 W=37.333 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -490 0 0 {name=M3 L=8 W=26.667 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -205,7 +205,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -420 0 0 {name=M11 L=5 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1220 -420 0 0 {name=M12 L=8 W=5.667 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1220 -420 0 0 {name=M12 L=8 W=4.333 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

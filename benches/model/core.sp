@@ -9,7 +9,7 @@ x2 vdd 0 pb nb ncas en enb startup
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
-xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.333 L=8 nf=1 ad=10.83 as=10.83 pd=75.25 ps=75.25
+xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.667 L=8 nf=1 ad=7.73 as=7.73 pd=53.91 ps=53.91
 xbias pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 rbias pbd 0 20k
 * bank pcas diode

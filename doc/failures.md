@@ -69,3 +69,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 ## Datasheet sweeps
 
 **A temperature loop that voided its run.** A `.control` loop whose variable was named `temp` set the temperature with `option temp=$temp`. Every pass printed "bad type given for option temp", although the operating points came out at the right temperature, and the error voided the sweep. The loop variable of the sweep decks is now `celsius`.
+
+**No room for the modes in the supply current.** The supply current less the outputs read 98.1 uA at ss_rlow and 96.3 uA at ff_hot, and the PTAT generator and the mixer's pcas sink were to add several microamps at every corner. Cutting the OTA's tail alone (14 to 10 uA) saved 0.26 uA, because the folding sinks set the OTA's total: the load mirror simply took what the pair gave up. The tail is now 10 uA (M3 W = 26.7) and the sinks 6.7 uA (M12 W = 4.33, so the replica M13 and the sinks scale with it). At ss_rlow the IP without the modes now draws 92.0 uA, at ff_hot 90.4 uA and at tt 68.9 uA. The sinks keep 100 mV beyond Vdsat at the hot corners (40 mV before), the DC loop gain is at least 72.8 dB, the crossover 0.48 to 0.91 MHz, and the OTA's share of the 1 kHz noise at tt rose from 3.8 to 4.4 pA/rtHz, still third in the ranking.
