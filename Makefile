@@ -119,10 +119,12 @@ model-sweeps: codes
 	signoff sim benches/sweeps/sweeps.toml points --corner $(ALL_CORNERS) -j 2 --out build/sweeps/points
 	tclsh benches/sweeps/sweeps.tcl model build/sweeps/model build/sweeps/points build/sweeps/decks
 
-# a run that misses a row exits 1 and still leaves its values, which the datasheet shows
+# a run that misses a row exits 1 and still leaves its values, which the datasheet shows;
+# the schematic run takes every bench that a row of signoff/calmbias.toml reads
+ROW_BENCHES := trim noise gm mismatch loop startup model pd mix mix_noise mix_step mix_mismatch ptat
 record: netlist layout model
 	signoff run signoff/calmbias.toml --only spec -j 2 --out build/record/extracted || test $$? -eq 1
-	signoff sim signoff/calmbias.toml $$(tclsh doc/datasheet.tcl benches) --schematic -j 2 \
+	signoff sim signoff/calmbias.toml $(ROW_BENCHES) --schematic -j 2 \
 	  --out build/record/schematic || test $$? -eq 1
 	tclsh benches/sweeps/sweeps.tcl record build/record/extracted extracted
 	tclsh benches/sweeps/sweeps.tcl record build/record/schematic schematic

@@ -15,77 +15,107 @@ set work [makeDirectory datasheet_work]
 
 proc near {a b} {expr {abs($a - $b) < 1e-9 * max(1.0, abs($b))}}
 
-proc entries {spec values} {
-    lmap value $values {dict create value $value corner c$value at {} statistic "" folder c$value}
+# limits as signoff's table writes them
+test limit-1 {an upper, a lower and a two-sided limit} -body {
+    list [sheet::parse_limit "at most 40"] [sheet::parse_limit "at least 55"] [sheet::parse_limit "at least 0.3, at most 3"]
+} -result {{{} 40.0} {55.0 {}} {0.3 3.0}}
+test limit-2 {a garbled limit fails} -body {
+    sheet::parse_limit "below 40"
+} -returnCodes error -result {garbled limit 'below 40'}
+test limit-3 {a garbled bound fails} -body {
+    sheet::parse_limit "at most forty"
+} -returnCodes error -match glob -result {not a number*}
+test limit-4 {two upper bounds fail} -body {
+    sheet::parse_limit "at most 3, at most 4"
+} -returnCodes error -result {garbled limit 'at most 3, at most 4'}
+test margin-1 {max row: limit less value} -body {
+    sheet::margin "at most 40" 13.5
+} -result 26.5
+test margin-2 {min row: value less limit} -body {
+    sheet::margin "at least 55" 91.0
+} -result 36.0
+test margin-3 {a missed max row is negative} -body {
+    sheet::margin "at most 1" 1.5
+} -result -0.5
+test margin-4 {two bounds: the nearer one, either side} -body {
+    list [sheet::margin "at least 0.3, at most 3" 2.5] [sheet::margin "at least 0.3, at most 3" 0.5]
+} -result {0.5 0.2}
+
+# the figures table from two recorded runs
+proc rows_table {rows} {
+    dict create target record commit 1a2b3c4 sources {schematic} rows $rows
 }
+set rows_a {{{noise at 1 kHz} {at most 40} 13.5 pA/rtHz ff_hot 12.4 13.5 {met}}
+            {{phase margin} {at least 55} 91.2 deg ss_rlow 91.2 93.2 {met}}
+            {{model noise} {at most 2} {} dB {} {} {} {not measured}}}
+set rows_b {{{noise at 1 kHz} {at most 40} 14.0 pA/rtHz ss_rlow 12.9 14.0 {met}}
+            {{phase margin} {at least 55} 54.0 deg ff_hot 54.0 92.0 {missed}}
+            {{model noise} {at most 2} 0.5 dB tt 0.1 0.5 {met}}}
+test table-1 {worst of each run, the smaller margin, the extracted range} -body {
+    set text [sheet::figures_table [rows_table $rows_a] [rows_table $rows_b]]
+    lrange [split $text \n] 2 end
+} -result {{| noise at 1 kHz | at most 40 | pA/rtHz | 13.5 (ff_hot) | 14 (ss_rlow) | 12.9 to 14 | 26 | met |} {| phase margin | at least 55 | deg | 91.2 (ss_rlow) | 54 (ff_hot) | 54 to 92 | -1 (missed) | missed |} {| model noise | at most 2 | dB | none | 0.5 (tt) | 0.1 to 0.5 | 1.5 | met |}}
+test table-2 {the same runs the other way round give the same margins} -body {
+    set text [sheet::figures_table [rows_table $rows_b] [rows_table $rows_a]]
+    lmap line [lrange [split $text \n] 2 end] {lindex [split $line |] 7}
+} -result {{ 26 } { -1 (missed) } { 1.5 }}
+test table-3 {runs with other rows fail} -body {
+    sheet::figures_table [rows_table $rows_a] [rows_table [lrange $rows_b 0 1]]
+} -returnCodes error -result {the schematic run has 3 rows and the extracted run 2}
+test table-4 {runs whose rows differ fail} -body {
+    sheet::figures_table [rows_table $rows_a] [rows_table [lreplace $rows_b 1 1 {{gain margin} {at least 10} 30 dB tt 30 31 met}]]
+} -returnCodes error -result {the runs' rows differ: 'phase margin' against 'gain margin'}
 
-# configuration
-test toml-1 {tables, arrays of tables, inline tables and comments} -body {
-    set parsed [sheet::toml_parse [sweeps::slurp [file join $cases datasheet_limits.toml]]]
-    set corners [dict get $parsed arrays corner]
-    set trim [lindex [dict get $parsed arrays spec] 1]
-    list [llength $corners] [dict get [lindex $corners 1] temp] [dict get [lindex $corners 1] res] \
-        [dict get $trim at vdd] [dict get $trim about] [dict get $parsed top models.no_liberty]
-} -result {2 -40 high {1.62 1.80 1.98} {worst output's error from 20 uA, "after trim"} {no timing arcs}}
-test toml-2 {an included file comes first and its rows add up} -body {
-    set config [sheet::read_config tests/cases/datasheet_config.toml]
-    list [lmap spec [sheet::array_of $config spec] {dict get $spec name}] \
-        [llength [sheet::array_of $config corner]] [dict get [sheet::named $config bench mismatch] deck]
-} -result {{noise_1k trim_accuracy mismatch supply_current loop_ugf phase_margin} 2 tests/cases/datasheet_deck.sp}
-test toml-3 {a garbled line fails} -body {
-    sheet::toml_parse "\[\[spec\]\]\nname = \"a\"\nmax 40\n"
-} -returnCodes error -result {line 3: garbled line 'max 40'}
-test toml-4 {an unclosed string fails} -body {
-    sheet::toml_parse "name = \"noise\n"
-} -returnCodes error -match glob -result {line 1: unclosed string*}
-test toml-5 {text after a value fails} -body {
-    sheet::toml_parse "max = 40 pA\n"
-} -returnCodes error -match glob -result {line 1: garbled line*}
-test toml-6 {a word that is no value fails} -body {
-    sheet::toml_parse "max = forty\n"
-} -returnCodes error -match glob -result {line 1: not a value*}
-test toml-7 {a missing configuration fails} -body {
-    sheet::read_config tests/cases/datasheet_nothing.toml
-} -returnCodes error -result {no configuration tests/cases/datasheet_nothing.toml}
-test toml-8 {row corners: all, the row's own, and the typical one for sampled rows} -body {
-    set config [sheet::read_config tests/cases/datasheet_config.toml]
-    lmap name {noise_1k supply_current mismatch} {sheet::row_corners $config [sheet::named $config spec $name]}
-} -result {{tt ss_cold} tt tt}
+# signoff's table and corner headers
+test spec-1 {signoff's table as rows of eight fields, empty ones kept} -body {
+    set rows [sweeps::spec_table [file join $cases datasheet_table.md]]
+    list [llength $rows] [lindex $rows 0] [lindex $rows 2 2]
+} -result {3 {{output current noise at 1 kHz, worst branch} {at most 40} 13.557 pA/rtHz ff_hot 12.386 13.557 {met on the schematic}} {}}
+test spec-2 {another header fails} -body {
+    set path [file join $work table_header.md]
+    spill $path "| Row | Limit |\n|---|---|\n| a | at most 1 |\n"
+    sweeps::spec_table $path
+} -returnCodes error -match glob -result {*is not signoff's}
+test spec-3 {a short line fails} -body {
+    set path [file join $work table_short.md]
+    spill $path "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n| a | at most 1 | 0.5 |\n"
+    sweeps::spec_table $path
+} -returnCodes error -match glob -result {*garbled line*}
+test spec-4 {a missing table fails} -body {
+    sweeps::spec_table [file join $work no_table.md]
+} -returnCodes error -match glob -result {no table of the run*}
+proc header {corner lines} {
+    return "* $corner\n.include /kit/combined/corners/[lindex $lines 0].spice\n.include /kit/combined/rescap/res_[lindex $lines 1]__cap_[lindex $lines 1].spice\n.temp [lindex $lines 2]\n.param vdd=[lindex $lines 3]\n"
+}
+test corners-1 {each plain corner once, at-conditions and samples left out} -body {
+    set spec [file join $work corners_run]
+    spill [file join $spec noise tt header.spice] [header tt {tt typical 27 1.8}]
+    spill [file join $spec noise ss_cold header.spice] [header ss_cold {ss high -40 1.62}]
+    spill [file join $spec trim tt_temp_27_vdd_1.62 header.spice] "* tt temp=27 vdd=1.62\n[header tt {tt typical 27 1.62}]"
+    spill [file join $spec loop ss_cold header.spice] [header ss_cold {ss high -40 1.62}]
+    sweeps::corner_headers $spec
+} -result {{ss_cold ss 1.62 -40.0 {high resistors, high capacitors}} {tt tt 1.8 27.0 typical}}
+test corners-2 {a header without its supply fails} -body {
+    set spec [file join $work corners_garbled]
+    spill [file join $spec noise tt header.spice] [string map {".param vdd=1.8\n" ""} [header tt {tt typical 27 1.8}]]
+    sweeps::corner_headers $spec
+} -returnCodes error -match glob -result {*no process, passives, temperature or supply}
+test corners-3 {no header fails} -body {
+    sweeps::corner_headers [file join $work corners_none]
+} -returnCodes error -match glob -result {no corner header under*}
 
-# recorded values
-test values-1 {values with corner, conditions and statistic} -body {
-    set table [sheet::read_values [file join $cases datasheet_values.csv]]
-    set values [dict get $table values]
-    list [dict get $table commit] [dict get $table sources] [llength $values] \
-        [dict get [lindex $values 2] corner] [dict get [lindex $values 2] at] [dict get [lindex $values 2] folder] \
-        [dict get [lindex $values 5] statistic] [dict get [lindex $values 5] value]
-} -result {1a2b3c4 {{extracted bank}} 10 tt {temp 27 vdd 1.62} tt_temp_27_vdd_1.62 {sigma of 30 samples} 0.5}
-test values-2 {a garbled value fails} -body {
-    sheet::read_values [file join $cases datasheet_garbled.csv]
-} -returnCodes error -match glob -result {*garbled row 'noise_1k,ss_cold,1x3.5*}
-test values-3 {a missing file fails} -body {
-    sheet::read_values [file join $cases datasheet_nothing.csv]
-} -returnCodes error -match glob -result {no file *datasheet_nothing.csv}
-test values-4 {a file without the generated first line fails} -body {
-    set path [file join $work values_plain.csv]
-    spill $path "row,where,value,unit,netlist\nnoise_1k,tt,12.5,pA/rtHz,schematic\nnoise_1k,ss_cold,13.5,pA/rtHz,schematic\n"
-    sheet::read_values $path
-} -returnCodes error -match glob -result {*not a generated first line*}
-test values-5 {another header fails} -body {
-    set path [file join $work values_header.csv]
-    spill $path "# generated by make record on commit 1a2b3c4 (source: schematic)\nrow,where,value\nnoise_1k,tt,12.5\n"
-    sheet::read_values $path
-} -returnCodes error -match glob -result {*header 'row,where,value' is not*}
-test values-6 {a where with a stray word fails} -body {
-    sheet::parse_where "tt hot"
-} -returnCodes error -result {garbled where 'tt hot'}
-test values-7 {an unknown source in the first line fails} -body {
-    sweeps::parse_first_line "# generated by make record on commit 1a2b3c4 (source: guess)"
-} -returnCodes error -match glob -result {unknown source 'guess'*}
-test figures-1 {bench figures by folder} -body {
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
-    list [dict get $figures trim ss_cold_temp_27_vdd_1.62 code] [dict get $figures startup tt iq_ua]
-} -result {13.0 73.0}
+# bench figures of the modes
+set printed [dict create pd [dict create tt [dict create pd_supply_ua 0.012 wake_us 6.5] ss_cold [dict create pd_supply_ua 0.004]]]
+test modes-1 {a row a corner, in the order given} -body {
+    sheet::figure_rows $printed pd {ss_cold tt} {pd_supply_ua}
+} -result {{ss_cold 0.004} {tt 0.012}}
+test modes-2 {a figure a corner did not print fails} -body {
+    sheet::figure_rows $printed pd {tt ss_cold} {pd_supply_ua wake_us}
+} -returnCodes error -result {the pd bench at ss_cold printed no wake_us}
+test modes-3 {a corner that is not recorded is noted, not skipped} -body {
+    set sheet::missing {}
+    list [sheet::figure_rows $printed pd {ff_hot} {wake_us}] $sheet::missing
+} -result {{{ff_hot {not recorded (pd figures at ff_hot)}}} {{pd figures at ff_hot}}}
 
 # sweep files
 test sweep-1 {a sweep file with mixed sources} -body {
@@ -109,94 +139,10 @@ test sweep-4 {written and read back, quotes and all} -body {
 test sweep-5 {a missing sweep is noted, not skipped} -body {
     set sheet::missing {}
     list [sheet::sweep datasheet_nothing.csv {corner} {}] $sheet::missing
-} -result {{} {{doc/sweeps/datasheet_nothing.csv is missing}}}
+} -result {{} {{`doc/sweeps/datasheet_nothing.csv` is missing}}}
 test sweep-6 {an unclosed quote fails} -body {
     sweeps::csv_split {tt,"a,b}
 } -returnCodes error -match glob -result {unclosed quote*}
-
-# margins and worst picks
-set noise [dict create name noise max 40]
-set margin [dict create name pm min 55]
-set band [dict create name ugf min 0.3 max 3]
-test margin-1 {max row: limit less value} -body {
-    sheet::margin $noise 13.5
-} -result 26.5
-test margin-2 {min row: value less limit} -body {
-    sheet::margin $margin 89.25
-} -result 34.25
-test margin-3 {a missed max row is negative} -body {
-    sheet::margin $noise 42.5
-} -result -2.5
-test margin-4 {two bounds: the nearer one} -body {
-    list [near [sheet::margin $band 0.65] 0.35] [near [sheet::margin $band 2.5] 0.5]
-} -result {1 1}
-test margin-5 {a row with no limit fails} -body {
-    sheet::margin [dict create name open] 1.0
-} -returnCodes error -result {row open has no limit}
-test worst-1 {max row, larger value first} -body {
-    dict get [sheet::worst $noise [entries $noise {13.5 12.5}]] value
-} -result 13.5
-test worst-2 {max row, larger value last} -body {
-    dict get [sheet::worst $noise [entries $noise {12.5 13.5}]] value
-} -result 13.5
-test worst-3 {min row, smaller value first} -body {
-    dict get [sheet::worst $margin [entries $margin {89 93}]] value
-} -result 89
-test worst-4 {min row, smaller value last} -body {
-    dict get [sheet::worst $margin [entries $margin {93 89}]] value
-} -result 89
-test worst-5 {two bounds: nearest the upper one, in both orders} -body {
-    list [dict get [sheet::worst $band [entries $band {0.85 2.9}]] value] \
-        [dict get [sheet::worst $band [entries $band {2.9 0.85}]] value]
-} -result {2.9 2.9}
-test worst-6 {two bounds: nearest the lower one, in both orders} -body {
-    list [dict get [sheet::worst $band [entries $band {0.35 2.5}]] value] \
-        [dict get [sheet::worst $band [entries $band {2.5 0.35}]] value]
-} -result {0.35 0.35}
-test worst-7 {nothing to pick fails} -body {
-    sheet::worst $noise {}
-} -returnCodes error -result {worst of nothing}
-test limit-1 {limit text of each kind} -body {
-    list [sheet::limit_text [dict create max 40 unit pA/rtHz]] [sheet::limit_text [dict create min 55 unit deg stretch true]] \
-        [sheet::limit_text [dict create min 0.3 max 3 unit MHz]] [sheet::limit_text [dict create max 1 unit % statistic sigma]]
-} -result {{<= 40 pA/rtHz} {>= 55 deg (stretch)} {0.3 to 3 MHz} {sigma <= 1 %}}
-
-# the figures table from a recorded pair of runs
-proc views {} {
-    global cases
-    set table [sheet::read_values [file join $cases datasheet_values.csv]]
-    set schematic $table
-    dict set schematic values [lmap entry [dict get $table values] {
-        dict set entry value [expr {[dict get $entry value] * 2}]
-    }]
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
-    return [dict create schematic $schematic extracted $table schematic_table $schematic extracted_table $table \
-        schematic_figures $figures extracted_figures $figures run_text "`make record` on 1a2b3c4"]
-}
-proc table_row {name} {
-    set config [sheet::read_config tests/cases/datasheet_config.toml]
-    foreach line [split [sheet::figures_table $config [views]] \n] {
-        if {[string match "| $name |*" $line]} {
-            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        }
-    }
-    error "no row $name"
-}
-test table-1 {typical and worst of both views, conditions with the trimmed code} -body {
-    set row [table_row trim_accuracy]
-    lrange $row 3 8
-} -result {{1 (27 C, 1.62 V)} {0.5 (27 C, 1.62 V)} {2.5 (ss_cold, 27 C, 1.62 V)} {1.25 (ss_cold, 27 C, 1.62 V)} {ss_cold, 1.62 V, 27 C, code 13} 2.5}
-test table-2 {mismatch as 3 sigma, at the deck's own code} -body {
-    set row [table_row mismatch]
-    list [lindex $row 4] [lindex $row 7]
-} -result {{0.5 (3σ 1.5)} {tt, 1.8 V, 27 C, code 8, sigma of 30 samples}}
-test table-3 {a missed limit shows as missed} -body {
-    set row [table_row loop_ugf]
-    list [lindex $row 5] [lindex $row 8]
-} -result {{5.8 (ss_cold)} {-2.8 (missed)}}
-test table-4 {a corner with no value is noted} -body {
-    lindex [table_row phase_margin] 10
-} -match glob -result {not recorded (phase_margin on the schematic at ss_cold); not recorded (phase_margin on the extracted bank at ss_cold)}
 
 # code tables
 set ramp {}
@@ -235,16 +181,16 @@ test codes-7 {a flat table has no range} -body {
     sweeps::code_figures [lrepeat 16 20.0]
 } -returnCodes error -match glob -result {no trim range*}
 test codes-8 {trimmed code from the trim bench, the same at every supply} -body {
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
+    set figures [sheet::bench_figures [sweeps::read_table [file join $cases datasheet_figures.csv] {bench where figure value} {value}]]
     list [sheet::trimmed_code $figures tt] [sheet::trimmed_code $figures ss_cold]
 } -result {9 13}
 test codes-9 {two codes at one corner fail} -body {
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
+    set figures [sheet::bench_figures [sweeps::read_table [file join $cases datasheet_figures.csv] {bench where figure value} {value}]]
     dict set figures trim tt_temp_27_vdd_1.8 code 10.0
     sheet::trimmed_code $figures tt
 } -returnCodes error -result {the trim bench at tt trimmed to '9 10'}
 test codes-10 {a corner the trim bench never ran at fails} -body {
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
+    set figures [sheet::bench_figures [sweeps::read_table [file join $cases datasheet_figures.csv] {bench where figure value} {value}]]
     sheet::trimmed_code $figures ff_hot
 } -returnCodes error -result {the trim bench at ff_hot trimmed to ''}
 
@@ -362,16 +308,15 @@ proc line_of {text pattern} {
 test section-1 {integrated noise of each branch} -body {
     set text [sheet::section_noise [case noise_integrated {corner branch in_rms_na} {in_rms_na}] ""]
     list [line_of $text "| ss_rlow |*"] [line_of $text "Spectrum:*"]
-} -result {{| ss_rlow | 5.6 | 5.7 | 5.8 | 5.9 |} {Spectrum: not recorded, `doc/sweeps/spectrum.csv` is missing.}}
+} -result {{| ss_rlow | 5.6 | 5.7 | 5.8 | 5.9 |} {Spectrum: not recorded (`spectrum.csv` is missing).}}
 test section-2 {compliance span of each corner} -body {
     set text [sheet::section_output "" [case compliance {corner vout_v i1_ua i2_ua i3_ua i4_ua} {vout_v i1_ua i2_ua i3_ua i4_ua}]]
     list [line_of $text "| tt |*"] [line_of $text "| ss_rlow |*"]
 } -result {{| tt | 0 (end of the sweep) | 1.2 |} {| ss_rlow | 0.3 | 0.9 |}}
 test section-3 {worst pair and its 3 sigma, worst second at tt and first at ss_cold} -body {
-    set config [sheet::read_config tests/cases/datasheet_config.toml]
-    set text [sheet::section_pairs $config [case pairs {corner pair sigma_pct samples} {sigma_pct samples}]]
+    set text [sheet::section_pairs [case pairs {corner pair sigma_pct samples} {sigma_pct samples}]]
     list [line_of $text "| tt |*"] [line_of $text "| ss_cold |*"]
-} -result {{| tt | 300 | 0.5 | 0.53 | 0.49 | 0.53 (1.59) | 0.47 |} {| ss_cold | 300 | 0.7 | 0.65 | 0.68 | 0.7 (2.1) | 0.3 |}}
+} -result {{| tt | 300 | 0.5 | 0.53 | 0.49 | 0.53 (1.59) |} {| ss_cold | 300 | 0.7 | 0.65 | 0.68 | 0.7 (2.1) |}}
 test section-4 {code table with the trimmed code in bold} -body {
     set out [file join $work section_codes]
     set dest [file join $work section_codes_dest]
@@ -383,7 +328,7 @@ test section-4 {code table with the trimmed code in bold} -body {
         set sweeps::corners {tt ss_cold ff_hot ss_rlow ff_rhigh}
     }
     set table [sweeps::read_table [file join $dest codes_transistor.csv] {corner code i1_ua i2_ua i3_ua i4_ua} {code i1_ua i2_ua i3_ua i4_ua}]
-    set figures [dict get [sheet::read_figures [file join $cases datasheet_figures.csv]] figures]
+    set figures [sheet::bench_figures [sweeps::read_table [file join $cases datasheet_figures.csv] {bench where figure value} {value}]]
     set text [sheet::section_codes $table "" $figures]
     list [line_of $text "| ss_cold | 13 |*"] [line_of $text "| 9 |*"] [line_of $text "| 13 |*"]
 } -result {{| ss_cold | 13 | 14.03 | 29.02 | 3.57 | 7.13 | yes |} {| 9 | **23.02** | 23.02 |} {| 13 | 27.02 | **27.02** |}}
@@ -393,26 +338,22 @@ test section-5 {model and transistor points side by side} -body {
 } -result {{| tt | -40 | 16.5 | none | 16.7 | none | -1.2 |} 1}
 test section-6 {a missing sweep file makes no figure} -body {
     sheet::section_loop ""
-} -result "## V-to-I loop\n\nNot recorded, `doc/sweeps/loop.csv` is missing.\n\n"
-
-# model note
-test note-1 {only corners beyond the threshold are noted} -body {
-    set values [list [dict create row model_agreement corner tt value 0.5] [dict create row model_agreement corner ss_rlow value 1.25] \
-        [dict create row noise_1k corner tt value 13]]
-    sheet::model_differences $values
-} -result {{ss_rlow 1.25 dB}}
+} -result "## V-to-I loop\n\nNot recorded (`loop.csv` is missing).\n\n"
 
 # recorded runs
-test record-1 {values copied with the first line, and every command figure} -body {
+test record-1 {values, rows and corners copied with the first line, and every command figure} -body {
     set out [file join $work record_run]
     set dest [file join $work record_dest]
     codes_run $out tt
     spill [file join $out spec values.csv] "row,where,value,unit,netlist\nnoise_1k,tt,12.9,pA/rtHz,schematic\nmismatch,\"tt, sigma of 30 samples\",0.5,%,schematic\n"
+    spill [file join $out spec table.md] [sweeps::slurp [file join $cases datasheet_table.md]]
+    spill [file join $out spec codes tt header.spice] [header tt {tt typical 27 1.8}]
     sweeps::record $out extracted 1a2b3c4 $dest
-    set values [sheet::read_values [file join $dest extracted.csv]]
-    set figures [sheet::read_figures [file join $dest extracted_figures.csv]]
-    list [dict get $values sources] [llength [dict get $values values]] [dict get $figures figures codes tt i2_ua_code3]
-} -result {{{extracted bank}} 2 17.02}
+    set rows [sweeps::read_table [file join $dest extracted_rows.csv] {about limit worst unit where least greatest status} {}]
+    set corners [sweeps::read_table [file join $dest corners.csv] {corner process vdd temp_c passives} {vdd temp_c}]
+    set figures [sheet::bench_figures [sweeps::read_table [file join $dest extracted_figures.csv] {bench where figure value} {value}]]
+    list [dict get $rows sources] [llength [dict get $rows rows]] [dict get $corners rows] [dict get $figures codes tt i2_ua_code3]
+} -result {{{extracted bank}} 3 {{tt tt 1.8 27.0 typical}} 17.02}
 test record-2 {no values.csv fails} -body {
     sweeps::record [file join $work codes_odd] extracted 1a2b3c4 [file join $work record_none]
 } -returnCodes error -match glob -result {no values of the run*}

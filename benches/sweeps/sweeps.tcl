@@ -522,6 +522,62 @@ proc sweeps::record {out name commit dest} {
     }
     write_table [file join $dest ${name}_figures.csv] record $commit [list $source] \
         {bench where figure value} $rows
+    write_table [file join $dest ${name}_rows.csv] record $commit [list $source] \
+        {about limit worst unit where least greatest status} [spec_table [file join $out spec table.md]]
+    write_table [file join $dest corners.csv] record $commit [list $source] \
+        {corner process vdd temp_c passives} [corner_headers [file join $out spec]]
+}
+
+# signoff's table.md of a run as rows of its eight columns
+proc sweeps::spec_table {path} {
+    if {![file readable $path]} {
+        error "no table of the run: $path"
+    }
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        error "$path: header '[lindex $lines 0]' is not signoff's"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        if {![regexp {^\|(.*)\|$} $line -> inner]} {
+            error "$path: garbled line '$line'"
+        }
+        set fields [lmap field [split $inner |] {string trim $field}]
+        if {[llength $fields] != 8} {
+            error "$path: garbled line '$line'"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# each plain corner of a run, from the header signoff wrote for it: process, supply,
+# temperature and passives
+proc sweeps::corner_headers {spec} {
+    set rows {}
+    set seen {}
+    foreach path [lsort [glob -nocomplain -directory $spec */*/header.spice]] {
+        set text [slurp $path]
+        if {![regexp {^\* (\S+)\n} $text -> corner] || $corner in $seen} {
+            continue
+        }
+        if {![regexp -line {/corners/(\w+)\.spice$} $text -> process]
+                || ![regexp -line {/rescap/res_(\w+)__cap_(\w+)\.spice$} $text -> res cap]
+                || ![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp]
+                || ![regexp -line {^\.param vdd\s*=\s*(\S+)\s*$} $text -> vdd]} {
+            error "$path: no process, passives, temperature or supply"
+        }
+        set passives [expr {$res eq "typical" && $cap eq "typical" ? "typical" : "$res resistors, $cap capacitors"}]
+        lappend rows [list $corner $process [measure::number $vdd] [measure::number $temp] $passives]
+        lappend seen $corner
+    }
+    if {[llength $rows] == 0} {
+        error "no corner header under $spec"
+    }
+    return $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
