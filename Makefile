@@ -1,4 +1,4 @@
-CELLS    := core startup ota vtoi mirror_bank
+CELLS    := control core startup ota vtoi mirror_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)

@@ -2,6 +2,7 @@
 
 * the loop is open between the ota's inverting input (inn) and the pass source (fb)
 .subckt calmbias_open vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat inn fb
+xctl vdd vss en mix0 mix1 enb mix0b mix1b control
 xcore vdd vss vr pb nb ncas pcas core
 xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
@@ -22,6 +23,11 @@ cw_gate gate vss 10f
 * iref crosses from the v-to-i block and pcas from the core's sink to the bank, about 400 um
 cw_iref iref vss 45f
 cw_pcas pcas vss 45f
+* enb runs from the pin inverters to the core, start-up, v-to-i and ptat blocks, about 500 um;
+* mix0b and mix1b to the bank, about 300 um
+cw_enb enb vss 55f
+cw_mix0b mix0b vss 35f
+cw_mix1b mix1b vss 35f
 * the bank is drawn and its extraction carries the outputs up to its edge; the short run on
 * to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open
