@@ -116,6 +116,32 @@ switch -- $post {
         puts "inject_held_na = [expr {$inject_held * 1e9}]"
         puts "inject_na = [expr {$inject_end * 1e9}]"
     }
+    pd {
+        if {[catch {
+            foreach name {vr_on_mv i1_on_ua i2_on_ua i3_on_ua i4_on_ua supply_off_ua outputs_off_na en_low_mv en_rise_us} {
+                if {![dict exists $figures $name]} {
+                    error "run printed no $name"
+                }
+            }
+            set currents [lmap name {i1_on_ua i2_on_ua i3_on_ua i4_on_ua} {dict get $figures $name}]
+            set before [measure::running [expr {[dict get $figures vr_on_mv] / 1000.0}] $currents]
+            set rise [expr {[dict get $figures en_rise_us] * 1e-6}]
+            set rows [measure::waveform [slurp wake.txt]]
+            set rows [measure::window $rows $rise [lindex $rows end 0]]
+            set wake [measure::settle_time $rows $rise 0.01]
+        } message]} {
+            fail "pd waveform: $message"
+        }
+        # en low figures stand only for a core that ran before en fell, with en really low
+        if {!$before || [dict get $figures en_low_mv] > 100} {
+            puts "running_before = 0"
+            exit 0
+        }
+        puts "running_before = 1"
+        puts "pd_supply_ua = [dict get $figures supply_off_ua]"
+        puts "pd_outputs_na = [dict get $figures outputs_off_na]"
+        puts "wake_us = [expr {$wake * 1e6}]"
+    }
     default {
         fail "unknown post step '$post'"
     }

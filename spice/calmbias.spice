@@ -3,10 +3,10 @@
 * the loop is open between the ota's inverting input (inn) and the pass source (fb)
 .subckt calmbias_open vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat inn fb
 xctl vdd vss en mix0 mix1 enb mix0b mix1b control
-xcore vdd vss vr pb nb ncas pcas core
-xstart vdd vss pb nb ncas startup
+xcore vdd vss vr pb nb ncas pcas en enb core
+xstart vdd vss pb nb ncas en enb startup
 xota vdd vss vr inn gate pb nb ota
-xvtoi vss gate fb iref trim0 trim1 trim2 trim3 vtoi
+xvtoi vss gate fb iref trim0 trim1 trim2 trim3 enb vtoi
 xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks

@@ -39,6 +39,27 @@ T {1.4/8, M1's density:
 T {0.5 uA to the bank's pcas diode
 MIC : M1 = 1.4 : 42} -590 60 0 0 0.25 0.25 {}
 T {2 uA} 3270 -330 0 0 0.4 0.4 {}
+T {power-down: while en is low MPD holds pb at vdd and MDN, MDC hold nb and ncas at vss,
+so the core, the OTA and the pcas sink carry no current} -600 -1000 0 0 0.25 0.25 {}
+T {1/1 pfet_01v8: high vt,
+pA off at ff_hot} -600 -700 0 0 0.2 0.2 {}
+T {1/1 nfet_01v8,
+pA off} -760 -290 0 0 0.2 0.2 {}
+T {1/1 nfet_01v8, as MDN} 3560 -450 0 0 0.2 0.2 {}
+N -500 -590 -500 -640 {lab=vdd}
+N -500 -530 -500 -510 {lab=pb}
+N -500 -560 -460 -560 {lab=vdd}
+N -460 -560 -460 -640 {lab=vdd}
+N -520 -330 -520 -350 {lab=nb}
+N -520 -270 -520 150 {lab=vss}
+N -520 -300 -480 -300 {lab=vss}
+N -480 -300 -480 150 {lab=vss}
+N 3420 -470 3500 -470 {lab=ncas}
+N 3500 -470 3500 -440 {lab=ncas}
+N 3500 -380 3500 150 {lab=vss}
+N 3330 150 3540 150 {lab=vss}
+N 3500 -410 3540 -410 {lab=vss}
+N 3540 -410 3540 150 {lab=vss}
 N -600 -640 3330 -640 {lab=vdd}
 N -600 150 3330 150 {lab=vss}
 N -380 -590 -380 -640 {lab=vdd}
@@ -229,6 +250,8 @@ C {devices/iopin.sym} -600 -510 0 1 {name=p4 lab=pb}
 C {devices/iopin.sym} -600 -350 0 1 {name=p5 lab=nb}
 C {devices/iopin.sym} 3420 -470 0 0 {name=p6 lab=ncas}
 C {devices/iopin.sym} -600 -120 0 1 {name=p7 lab=pcas}
+C {devices/iopin.sym} -600 -800 0 1 {name=p8 lab=en}
+C {devices/iopin.sym} -600 -760 0 1 {name=p9 lab=enb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -560 0 0 {name=MP1a L=8 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -373,3 +396,18 @@ C {devices/lab_wire.sym} 400 -420 0 0 {name=l10 lab=pcg}
 C {devices/lab_wire.sym} 0 -100 0 0 {name=l11 lab=n1}
 C {devices/lab_wire.sym} 2700 -120 0 0 {name=l12 lab=n2}
 C {devices/lab_wire.sym} 3250 -320 0 0 {name=l13 lab=x}
+C {sky130_fd_pr/pfet_01v8.sym} -520 -560 0 0 {name=MPD L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -540 -300 0 0 {name=MDN L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 -410 0 0 {name=MDC L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -540 -560 0 0 {name=l14 lab=en}
+C {devices/lab_pin.sym} -560 -300 0 0 {name=l15 lab=enb}
+C {devices/lab_pin.sym} 3460 -410 0 0 {name=l16 lab=enb}

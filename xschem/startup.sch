@@ -4,13 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {start-up injector} -200 -380 0 0 0.6 0.6 {}
+T {start-up injector} -200 -460 0 0 0.6 0.6 {}
 T {While the core is dead, pb sits near vdd, MS is off and the weak sink holds sns low,
 so MI1 and MI2 pull nb and ncas up. Once the core runs, MS pulls sns to vdd and both
-injectors end fully off (under 20 nA at every corner).} -200 300 0 0 0.3 0.3 {}
-T {sense 0.56 uA
-MS : core mirror = 1.5 : 40} 30 -110 0 0 0.25 0.25 {}
-T {1.5/8 lvt: a pb copy, so it
+injectors end fully off (under 20 nA at every corner).
+While en is low MEN opens the injectors' supply, so they stay off against the nb and ncas
+that the core holds at vss, and MEA empties sns, so they fire at full drive as soon as en rises.
+The weak sink alone leaves sns near 0.5 V at ss_cold, where the injectors would barely conduct.} -200 300 0 0 0.3 0.3 {}
+T {sense 1.1 uA
+MS : core mirror = 3 : 40} 30 -110 0 0 0.25 0.25 {}
+T {3/8 lvt: a pb copy, so it
 sees current, not a voltage} 110 -210 0 0 0.2 0.2 {}
 T {0.5/20, gate on vdd: weak sink,
 0.06 to 0.4 uA over corners} 110 20 0 0 0.2 0.2 {}
@@ -19,11 +22,22 @@ sink's drive} 110 150 0 0 0.2 0.2 {}
 T {10x10 mim, 0.2 pF:
 holds sns low on a ramp} 340 80 0 0 0.2 0.2 {}
 T {1/1 pfet_01v8: high vt
-for a clean off} 610 -220 0 0 0.2 0.2 {}
+for a clean off} 610 -200 0 0 0.2 0.2 {}
 T {1/1: kicks ncas,
-as MI1} 950 -220 0 0 0.2 0.2 {}
+as MI1} 950 -200 0 0 0.2 0.2 {}
+T {4/0.5 pfet_01v8: injectors' supply,
+open while en is low} 790 -350 0 0 0.2 0.2 {}
+T {1/1 nfet_01v8: empties sns
+while en is low} 460 190 0 0 0.2 0.2 {}
 T {injection <= 20 nA once started} 540 90 0 0 0.25 0.25 {}
-N -200 -240 940 -240 {lab=vdd}
+N -200 -240 440 -240 {lab=vdd}
+N 440 -240 440 -380 {lab=vdd}
+N 440 -380 760 -380 {lab=vdd}
+N 700 -340 700 -380 {lab=vdd}
+N 700 -310 760 -310 {lab=vdd}
+N 760 -310 760 -380 {lab=vdd}
+N 700 -280 700 -240 {lab=inj}
+N 520 -240 940 -240 {lab=inj}
 N 20 -190 20 -240 {lab=vdd}
 N 20 -160 100 -160 {lab=vdd}
 N 100 -160 100 -240 {lab=vdd}
@@ -51,14 +65,19 @@ N 100 40 100 160 {lab=vss}
 N 20 160 100 160 {lab=vss}
 N 100 160 100 240 {lab=vss}
 N 320 70 320 240 {lab=vss}
-N 520 -190 520 -240 {lab=vdd}
-N 520 -160 600 -160 {lab=vdd}
-N 600 -160 600 -240 {lab=vdd}
+N 400 130 400 -60 {lab=sns}
+N 320 240 440 240 {lab=vss}
+N 400 190 400 240 {lab=vss}
+N 400 160 440 160 {lab=vss}
+N 440 160 440 240 {lab=vss}
+N 520 -190 520 -240 {lab=inj}
+N 520 -160 600 -160 {lab=inj}
+N 600 -160 600 -240 {lab=inj}
 N 520 -130 520 40 {lab=nb}
 N 520 40 1000 40 {lab=nb}
-N 860 -190 860 -240 {lab=vdd}
-N 860 -160 940 -160 {lab=vdd}
-N 940 -160 940 -240 {lab=vdd}
+N 860 -190 860 -240 {lab=inj}
+N 860 -160 940 -160 {lab=inj}
+N 940 -160 940 -240 {lab=inj}
 N 860 -130 860 -20 {lab=ncas}
 N 860 -20 1000 -20 {lab=ncas}
 C {devices/iopin.sym} -200 -240 0 1 {name=p1 lab=vdd}
@@ -66,7 +85,9 @@ C {devices/iopin.sym} -200 240 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -160 0 1 {name=p3 lab=pb}
 C {devices/iopin.sym} 1000 40 0 0 {name=p4 lab=nb}
 C {devices/iopin.sym} 1000 -20 0 0 {name=p5 lab=ncas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=8 W=1.5 nf=1 mult=1
+C {devices/iopin.sym} -200 -340 0 1 {name=p6 lab=en}
+C {devices/iopin.sym} -200 -300 0 1 {name=p7 lab=enb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=8 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -90,3 +111,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 40 0 0 {name=l1 lab=vdd}
 C {devices/lab_wire.sym} 240 -60 0 0 {name=l2 lab=sns}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l3 lab=snk}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -310 0 0 {name=MEN L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -310 0 0 {name=l4 lab=enb}
+C {devices/lab_wire.sym} 800 -240 0 0 {name=l5 lab=inj}
+C {sky130_fd_pr/nfet_01v8.sym} 380 160 0 0 {name=MEA L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 160 0 0 {name=l6 lab=enb}

@@ -8,7 +8,8 @@ T {V-to-I converter and trim string} -1450 -330 0 0 0.6 0.6 {}
 T {The OTA drives gate until fb equals vr, so iref = vr / R(code), about 20 uA once trimmed.
 The string is a base of about 5 kohm and bits of about 2, 1, 0.5 and 0.25 kohm, each shorted by its switch
 while its trim pin is high, so a higher code gives more current.
-Cf (C1 to C8) with Rz in series is the OTA's only load: Cf sets the dominant pole and Rz adds the zero.} -1450 420 0 0 0.3 0.3 {}
+Cf (C1 to C8) with Rz in series is the OTA's only load: Cf sets the dominant pole and Rz adds the zero.
+While en is low MDG holds gate at vss, so the pass device is off and Cf is empty when en rises.} -1450 420 0 0 0.3 0.3 {}
 T {iref = vr / R(code)} 60 -210 0 0 0.3 0.3 {}
 T {fb = vr} 60 -30 0 0 0.3 0.3 {}
 T {200/0.25, nf = 20: pass device in weak
@@ -18,6 +19,8 @@ high-gain range (not lvt)} 130 -130 0 0 0.2 0.2 {}
 T {1.41/9.5 hi-po: Rz 2.5 kohm,
 gm·Rz·beta 0.23-0.28, so Cf alone
 sets the UGF and the zero sits 3-4x above} -185 -40 0 0 0.2 0.2 {}
+T {1/1 nfet_01v8: empties Cf
+while en is low, pA off} -1370 -20 0 0 0.2 0.2 {}
 T {C1 to C8: 30x30 mim units of 1.8 pF, Cf = 14.5 pF, bottom plates on vss} -1320 215 0 0 0.2 0.2 {}
 T {R2 to R6: 2.85/7.25 hi-po units of about 1 kohm,
 the base, and every string resistor is this unit} 110 220 0 0 0.2 0.2 {}
@@ -33,6 +36,10 @@ T {bit 1 switch, as M2} 420 860 0 0 0.2 0.2 {}
 T {bit 0 switch, as M2: the bits sit at the vss end
 of the string, so switch sources stay under 70 mV} 380 1050 0 0 0.2 0.2 {}
 N -1450 -60 -200 -60 {lab=gate}
+N -1400 -30 -1400 -60 {lab=gate}
+N -1400 30 -1400 190 {lab=vss}
+N -1400 0 -1360 0 {lab=vss}
+N -1360 0 -1360 190 {lab=vss}
 N -200 -60 -40 -60 {lab=gate}
 N -200 -60 -200 -10 {lab=gate}
 N -200 50 -200 100 {lab=rz}
@@ -128,6 +135,7 @@ C {devices/iopin.sym} 780 960 0 0 {name=p6 lab=trim0}
 C {devices/iopin.sym} 780 860 0 0 {name=p7 lab=trim1}
 C {devices/iopin.sym} 780 760 0 0 {name=p8 lab=trim2}
 C {devices/iopin.sym} 780 610 0 0 {name=p9 lab=trim3}
+C {devices/iopin.sym} -1450 -160 0 1 {name=p10 lab=enb}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -60 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -188,3 +196,8 @@ C {devices/lab_wire.sym} 0 620 0 0 {name=l14 lab=m3}
 C {devices/lab_wire.sym} 400 710 0 0 {name=l15 lab=n2}
 C {devices/lab_wire.sym} 600 830 0 0 {name=l16 lab=n1}
 C {devices/lab_wire.sym} 600 930 0 0 {name=l17 lab=n0}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 0 0 0 {name=MDG L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1440 0 0 0 {name=l8 lab=enb}

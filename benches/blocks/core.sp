@@ -1,7 +1,12 @@
 core and startup from a dead supply, loaded by the ota and the bank
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-x1 vdd 0 vr pb nb ncas pcas core
-x2 vdd 0 pb nb ncas startup
+x1 vdd 0 vr pb nb ncas pcas en enb core
+x2 vdd 0 pb nb ncas en enb startup
+
+* en high from the supply through 1 kohm; the pin inverters make enb
+een ens 0 vdd 0 1
+ren ens en 1k
+xctl vdd 0 en 0 0 enb mix0b mix1b control
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
@@ -19,7 +24,10 @@ save vr vdd @m.x1.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x2.xmi1.msky130_fd_pr__pf
 + @m.x1.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmq1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.x1.xmq2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmic.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.x1.xmic.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmic.msky130_fd_pr__nfet_01v8[id] @m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
++ @m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
 tran 20n 200u
 let vdd_v = v(vdd)[length(v(vr))-1]
 set vddv = $&vdd_v
@@ -89,6 +97,16 @@ echo "mq1_margin_mv = $&mq1_margin_mv"
 echo "mq2_margin_mv = $&mq2_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "sink_ua = $&sink_ua"
+
+* start-up sense margin: the pb copy's current in saturation, scaled from the core branch by
+* width, against the weak sink's; MS itself sits in triode once the core runs
+let mirror_w = @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
+let sense_ua = 1e6*@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]*@m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w]/mirror_w
+let weak_sink_ua = 1e6*@m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
+let sense_margin = sense_ua/weak_sink_ua
+echo "sense_ua = $&sense_ua"
+echo "weak_sink_ua = $&weak_sink_ua"
+echo "sense_margin = $&sense_margin"
 alter vdd dc = 1.62
 op
 let vlo = v(vr)

@@ -1,7 +1,12 @@
 core alone: vr, the bias voltages and the noise on vr, loaded by the ota and the bank
 vdd vdd 0 {vdd} ac 1
-x1 vdd 0 vr pb nb ncas pcas core
-x2 vdd 0 pb nb ncas startup
+x1 vdd 0 vr pb nb ncas pcas en enb core
+x2 vdd 0 pb nb ncas en enb startup
+
+* en high from the supply through 1 kohm; the pin inverters make enb
+een ens 0 vdd 0 1
+ren ens en 1k
+xctl vdd 0 en 0 0 enb mix0b mix1b control
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
