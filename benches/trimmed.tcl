@@ -129,6 +129,10 @@ switch -- $post {
             set rows [measure::waveform [slurp wake.txt]]
             set rows [measure::window $rows $rise [lindex $rows end 0]]
             set wake [measure::settle_time $rows $rise 0.01]
+            set finals [lrange [lindex $rows end] 1 end]
+            if {[llength $finals] != 6} {
+                error "wake waveform has [llength $finals] outputs, not 6"
+            }
         } message]} {
             fail "pd waveform: $message"
         }
@@ -140,7 +144,17 @@ switch -- $post {
         puts "running_before = 1"
         puts "pd_supply_ua = [dict get $figures supply_off_ua]"
         puts "pd_outputs_na = [dict get $figures outputs_off_na]"
-        puts "wake_us = [expr {$wake * 1e6}]"
+        # a dead output settles at once, so wake stands only when all six deliver current
+        set live 1
+        foreach current $finals {
+            if {abs($current) < 1e-6} {
+                set live 0
+            }
+        }
+        puts "outputs_live = $live"
+        if {$live} {
+            puts "wake_us = [expr {$wake * 1e6}]"
+        }
     }
     default {
         fail "unknown post step '$post'"
