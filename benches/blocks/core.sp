@@ -28,6 +28,8 @@ save vr vdd @m.x1.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x2.xmi1.msky130_fd_pr__pf
 + @m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w]
 + @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w]
 + @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmpd.msky130_fd_pr__pfet_01v8[id] @m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmdc.msky130_fd_pr__nfet_01v8[id] @m.x2.xmea.msky130_fd_pr__nfet_01v8[id]
 tran 20n 200u
 let vdd_v = v(vdd)[length(v(vr))-1]
 set vddv = $&vdd_v
@@ -101,12 +103,22 @@ echo "sink_ua = $&sink_ua"
 * start-up sense margin: the pb copy's current in saturation, scaled from the core branch by
 * width, against the weak sink's; MS itself sits in triode once the core runs
 let mirror_w = @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmpd.msky130_fd_pr__pfet_01v8[id] @m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmdc.msky130_fd_pr__nfet_01v8[id] @m.x2.xmea.msky130_fd_pr__nfet_01v8[id]
 let sense_ua = 1e6*@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]*@m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w]/mirror_w
 let weak_sink_ua = 1e6*@m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
 let sense_margin = sense_ua/weak_sink_ua
 echo "sense_ua = $&sense_ua"
 echo "weak_sink_ua = $&weak_sink_ua"
 echo "sense_margin = $&sense_margin"
+
+* power-down switches off, en high: leakage against the core branch current
+let core_switch_na = 1e9*(abs(@m.x1.xmpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xmdc.msky130_fd_pr__nfet_01v8[id]))
+let core_switch_pct = 100*core_switch_na*1e-9/@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]
+let sense_switch_na = 1e9*abs(@m.x2.xmea.msky130_fd_pr__nfet_01v8[id])
+echo "core_switch_na = $&core_switch_na"
+echo "core_switch_pct = $&core_switch_pct"
+echo "sense_switch_na = $&sense_switch_na"
 alter vdd dc = 1.62
 op
 let vlo = v(vr)

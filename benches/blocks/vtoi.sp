@@ -51,7 +51,7 @@ xo43 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36
 xo44 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
 
 .control
-save all @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmdg.msky130_fd_pr__nfet_01v8[id]
 let vnom = @vdd[dc]
 let rk = vector(16)
 let vfbmax = 0.15
@@ -177,6 +177,9 @@ destroy dc1
 op
 let iop = i(vm)*1e6
 echo "op_current_ua = $&iop"
+* off-leakage of the power-down switch on gate, en high
+let gate_switch_na = 1e9*abs(@m.x1.xmdg.msky130_fd_pr__nfet_01v8[id])
+echo "gate_switch_na = $&gate_switch_na"
 ac dec 50 1k 100meg
 let zg = v(gate)/((v(gs) - v(gate))/1meg)
 let phz = 180/pi*cph(zg)

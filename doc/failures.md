@@ -14,6 +14,10 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Slow start at ss_cold.** During the ramp the sense node coupled up to 0.5-0.6 V while the weak sink could not hold it, so the high-threshold injector barely conducted and the core took 37 us to settle. A 200 fF MIM capacitor from the sense node to vss holds it low, and the core now settles in 3 us.
 
+**Thin start-up sense margin.** With MS at W = 1.5 its saturated current was only 1.37 times the weak sink's at ff, 1.98 V, 85 C with high resistors, and 0.96 times at ff_rhigh (cold), because the sink's gate sits on vdd and its current grows with the supply. MS is now W = 4, and the margin is 2.55 at ff_rhigh and 3.65 at that crossing. MS runs in triode once the core starts and then carries the sink's current, so the supply current is unchanged.
+
+**Slow wake at ss_cold.** In the first power-down circuit the sense node was left to the weak sink while en was low. The sink's diode stops conducting near its threshold, so sns stayed at 0.51 V at ss_cold. When en rose the injectors had 1.1 V of Vsg, about their threshold, and the core took 35 us to start (wake 40 us on iout1..4). MEA now holds sns at vss while en is low, so the injectors fire at full drive when en rises, and the outputs are within 1% in 6.2 us at ss_cold.
+
 ## OTA
 
 **Sink noise at 100 kHz.** Undegenerated nfet folding sinks, even large long-L lvt ones, gave 15.9 nV/rtHz each at 100 kHz. The kit's nfet channel noise is about twice the textbook value, and the headroom keeps gm/Id near 10. The sinks now have res_high_po source degeneration with a 0.2 V drop.
