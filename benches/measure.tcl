@@ -232,6 +232,21 @@ proc measure::settle_time {rows start tolerance} {
     return [expr {max(0.0, $settled - $start)}]
 }
 
+# time after start until every output stays within tolerance of its final current, from the
+# points after start; -1 when an output ends under floor, since a dead output settles at once
+proc measure::wake_time {rows start tolerance floor} {
+    set final [lrange [lindex $rows end] 1 end]
+    if {[llength $final] == 0} {
+        error "no output columns"
+    }
+    foreach current $final {
+        if {abs($current) < $floor} {
+            return -1
+        }
+    }
+    return [settle_time [window $rows $start [lindex $rows end 0]] $start $tolerance]
+}
+
 # rows with from <= time <= to
 proc measure::window {rows from to} {
     set kept {}

@@ -127,12 +127,10 @@ switch -- $post {
             set before [measure::running [expr {[dict get $figures vr_on_mv] / 1000.0}] $currents]
             set rise [expr {[dict get $figures en_rise_us] * 1e-6}]
             set rows [measure::waveform [slurp wake.txt]]
-            set rows [measure::window $rows $rise [lindex $rows end 0]]
-            set wake [measure::settle_time $rows $rise 0.01]
-            set finals [lrange [lindex $rows end] 1 end]
-            if {[llength $finals] != 6} {
-                error "wake waveform has [llength $finals] outputs, not 6"
+            if {[llength [lindex $rows end]] != 7} {
+                error "wake waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 6"
             }
+            set wake [measure::wake_time $rows $rise 0.01 1e-6]
         } message]} {
             fail "pd waveform: $message"
         }
@@ -145,14 +143,8 @@ switch -- $post {
         puts "pd_supply_ua = [dict get $figures supply_off_ua]"
         puts "pd_outputs_na = [dict get $figures outputs_off_na]"
         # a dead output settles at once, so wake stands only when all six deliver current
-        set live 1
-        foreach current $finals {
-            if {abs($current) < 1e-6} {
-                set live 0
-            }
-        }
-        puts "outputs_live = $live"
-        if {$live} {
+        puts "outputs_live = [expr {$wake >= 0}]"
+        if {$wake >= 0} {
             puts "wake_us = [expr {$wake * 1e6}]"
         }
     }

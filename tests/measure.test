@@ -203,6 +203,50 @@ test settle-4 {settled before the start gives zero} -body {
     measure::settle_time $rows 1e-6 0.01
 } -result 0.0
 
+# wake after en rises: start 2 us, the first output within 1% from 6 us, the second from 9 us
+proc wake_wave {} {
+    set text ""
+    foreach time {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6} \
+            first {20 20 0 10 18 19.7 19.9 20 20 20 20} \
+            second {20 20 0 5 10 15 18 19 19.7 20 20} {
+        append text "$time [expr {$first * 1e-6}] $time [expr {$second * 1e-6}]\n"
+    }
+    return [measure::waveform $text]
+}
+test wake-1 {the slower output decides} -body {
+    near [measure::wake_time [wake_wave] 2e-6 0.01 1e-6] 7e-6
+} -result 1
+test wake-2 {the same with the columns swapped} -body {
+    set swapped [lmap row [wake_wave] {list [lindex $row 0] [lindex $row 2] [lindex $row 1]}]
+    near [measure::wake_time $swapped 2e-6 0.01 1e-6] 7e-6
+} -result 1
+test wake-3 {1.5% off counts as outside at 1%} -body {
+    set first [lmap row [wake_wave] {lrange $row 0 1}]
+    near [measure::wake_time $first 2e-6 0.01 1e-6] 4e-6
+} -result 1
+test wake-4 {the same column at 2% settles a point earlier} -body {
+    set first [lmap row [wake_wave] {lrange $row 0 1}]
+    near [measure::wake_time $first 2e-6 0.02 1e-6] 3e-6
+} -result 1
+test wake-5 {outputs of either sign are judged by magnitude} -body {
+    set negative [lmap row [wake_wave] {list [lindex $row 0] [expr {-[lindex $row 1]}] [expr {-[lindex $row 2]}]}]
+    near [measure::wake_time $negative 2e-6 0.01 1e-6] 7e-6
+} -result 1
+test wake-6 {the points before start do not count} -body {
+    set late [lmap row [wake_wave] {list [lindex $row 0] [lindex $row 1]}]
+    near [measure::wake_time $late 5e-6 0.01 1e-6] 1e-6
+} -result 1
+test wake-7 {an output that ends dead gives -1} -body {
+    set dead [lmap row [wake_wave] {list {*}$row 2e-17}]
+    measure::wake_time $dead 2e-6 0.01 1e-6
+} -result -1
+test wake-8 {no output column fails} -body {
+    measure::wake_time {{0.0} {1e-6}} 0 0.01 1e-6
+} -returnCodes error -result {no output columns}
+test wake-9 {a start after the last point fails} -body {
+    measure::wake_time [wake_wave] 11e-6 0.01 1e-6
+} -returnCodes error -match glob -result {window * holds 0 points}
+
 # windows and reach
 proc ramp_wave {} {
     set text ""

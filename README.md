@@ -80,6 +80,21 @@ The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/
 
 In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row (the results table above). The wire loads of the top that the extraction now carries, those of the four outputs, are dropped from `spice/calmbias.spice`; the estimated loads of the wiring between blocks, still not drawn, stay.
 
+## Power-down
+
+While en is low the IP carries no current. The pin inverters (`control`) make enb from en. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sink are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss. The injectors therefore stay off against the held-down nb and ncas, and they fire at full drive as soon as en rises, so the core starts as on a supply ramp. The switches that are off while the IP runs are 1/1 devices, and their leakage is a few pA at ff_hot (under 1e-4 % of the core branch current). The pin inverters leak 15 pA at most.
+
+The `pd` bench powers the IP up on the 10 us ramp with en high, pulls en low at 40 us and high again at 80 us, with 10 ns edges through 1 kohm. It checks that the core runs before en falls and at the end, and prints the supply current and the worst output current averaged over 70-80 us, and the time from en rising until all six outputs stay within 1% of their final currents. A run takes about 15 s.
+
+| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|
+| pd_supply_ua (limit 1) | 0.032 | 0.029 | 0.043 | 0.036 | 0.029 |
+| pd_outputs_na (limit 10) | 4.39 | 4.42 | 5.09 | 4.89 | 4.38 |
+| pd_outputs_na, iref pulled up | 0.012 | 0.012 | 0.018 | 0.019 | 0.013 |
+| wake_us over iout1..4, iref pulled up (limit 20) | 3.56 | 6.23 | 2.16 | 3.00 | 4.84 |
+
+The first two lines come from `signoff sim signoff/calmbias.toml pd --corner CORNER`, on schematic leaves with the extracted bank. The bank does not yet pull iref to vdd while en is low, so the reference node decays slowly and every output still copies 4.4-5.1 nA. imix and iptat are not yet driven, and the bench prints no wake_us, because a dead output would settle at once (`measure::wake_time` returns -1). The last two lines come from a copy of the deck with a 1/1 pfet from vdd to iref on en and with iout1 and iout2 written in the imix and iptat columns of the wake waveform. The planted fault `tests/faults/injector_en.patch` ties MEN's gate to vss, so the injectors fire into the held-down core while en is low. The supply current then reads 19-57 uA at the five corners and pd_supply fails.
+
 ## Commands
 
 | command | what it does |
@@ -98,7 +113,7 @@ In `signoff/calmbias.toml` the extraction replaces the schematic bank in every r
 | `make model-sweeps` | the model bench at every corner, then the model against temperature and code, with its transistor points, into `doc/sweeps/` |
 | `make record` | the rows' benches at every corner on the extracted bank and on the schematic, into `doc/runs/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/*.png` from `doc/runs/` and `doc/sweeps/` (installs Debian's gnuplot-nox when missing) |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open; `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_control`, `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open; `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -112,6 +127,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
+| en | input | static level, high to run; low powers the IP down |
 | trim0 .. trim3 | input | static trim code, trim3 the most significant bit; a higher code gives more current |
 | iout1 .. iout4 | output | 20 uA sourced into a load near 0.9 V |
 
@@ -119,7 +135,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | path | content |
 |---|---|
-| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
+| `xschem/NAME.sch` | the leaves (control, core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The control, core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
 | `model/calmbias.va` | the Verilog-A model of the whole IP, with the IP's ports |
 | `spice/calmbias.spice` | the hand-written top, with estimated loads of the wiring between blocks; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, `benches/measure.tcl` holds the figures computed outside ngspice, and `benches/record.tcl` writes the pages of the longer runs |
@@ -136,5 +152,5 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `doc/datasheet.md`, `doc/datasheet.tcl`, `doc/plots/` | the datasheet, its generator and its plots |
 | `doc/crossings.md`, `doc/ramps.md`, `doc/mismatch.md`, `doc/sweeps/`, `doc/runs/` | pages and files written by the longer runs' make targets, each naming the commit it ran on |
 | `tests/*.test` | tcltest suite for the measurement, model-fit, curve, sweep and datasheet code, the compiled model's known answers, and the bank's typed-out schematic |
-| `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: Cf at a tenth, the injector's sense on vdd, core M1 and M2 at a tenth of W and L, one bank unit strapped from iout2 to iout3 |
+| `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: Cf at a tenth, the injector's sense on vdd, the injector's enable on vss, core M1 and M2 at a tenth of W and L, one bank unit strapped from iout2 to iout3 |
 
