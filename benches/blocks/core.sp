@@ -1,11 +1,16 @@
 core and startup from a dead supply, loaded by the ota and the bank
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-x1 vdd 0 vr pb nb ncas pcas core
-x2 vdd 0 pb nb ncas startup
+x1 vdd 0 vr pb nb ncas pcas en enb core
+x2 vdd 0 pb nb ncas en enb startup
+
+* en high from the supply through 1 kohm; the pin inverters make enb
+een ens 0 vdd 0 1
+ren ens en 1k
+xctl vdd 0 en 0 0 enb mix0b mix1b control
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
-xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.333 L=8 nf=1 ad=10.83 as=10.83 pd=75.25 ps=75.25
+xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.667 L=8 nf=1 ad=7.73 as=7.73 pd=53.91 ps=53.91
 xbias pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 rbias pbd 0 20k
 * bank pcas diode
@@ -19,7 +24,12 @@ save vr vdd @m.x1.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x2.xmi1.msky130_fd_pr__pf
 + @m.x1.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmq1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.x1.xmq2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmic.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.x1.xmic.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmic.msky130_fd_pr__nfet_01v8[id] @m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
++ @m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmpd.msky130_fd_pr__pfet_01v8[id] @m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmdc.msky130_fd_pr__nfet_01v8[id] @m.x2.xmea.msky130_fd_pr__nfet_01v8[id]
 tran 20n 200u
 let vdd_v = v(vdd)[length(v(vr))-1]
 set vddv = $&vdd_v
@@ -89,6 +99,26 @@ echo "mq1_margin_mv = $&mq1_margin_mv"
 echo "mq2_margin_mv = $&mq2_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "sink_ua = $&sink_ua"
+
+* start-up sense margin: the pb copy's current in saturation, scaled from the core branch by
+* width, against the weak sink's; MS itself sits in triode once the core runs
+let mirror_w = @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
++ @m.x1.xmpd.msky130_fd_pr__pfet_01v8[id] @m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmdc.msky130_fd_pr__nfet_01v8[id] @m.x2.xmea.msky130_fd_pr__nfet_01v8[id]
+let sense_ua = 1e6*@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]*@m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w]/mirror_w
+let weak_sink_ua = 1e6*@m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
+let sense_margin = sense_ua/weak_sink_ua
+echo "sense_ua = $&sense_ua"
+echo "weak_sink_ua = $&weak_sink_ua"
+echo "sense_margin = $&sense_margin"
+
+* power-down switches off, en high: leakage against the core branch current
+let core_switch_na = 1e9*(abs(@m.x1.xmpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xmdc.msky130_fd_pr__nfet_01v8[id]))
+let core_switch_pct = 100*core_switch_na*1e-9/@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]
+let sense_switch_na = 1e9*abs(@m.x2.xmea.msky130_fd_pr__nfet_01v8[id])
+echo "core_switch_na = $&core_switch_na"
+echo "core_switch_pct = $&core_switch_pct"
+echo "sense_switch_na = $&sense_switch_na"
 alter vdd dc = 1.62
 op
 let vlo = v(vr)
