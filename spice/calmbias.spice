@@ -4,7 +4,7 @@
 .subckt calmbias_open vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat inn fb
 xctl vdd vss en mix0 mix1 enb mix0b mix1b control
 xcore vdd vss vr pb nb ncas pcas en enb core
-xstart vdd vss pb nb ncas en enb startup
+xstart vdd vss pb nb ncas enb startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vss gate fb iref trim0 trim1 trim2 trim3 enb vtoi
 xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank

@@ -85,7 +85,6 @@ C {devices/iopin.sym} -200 240 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -160 0 1 {name=p3 lab=pb}
 C {devices/iopin.sym} 1000 40 0 0 {name=p4 lab=nb}
 C {devices/iopin.sym} 1000 -20 0 0 {name=p5 lab=ncas}
-C {devices/iopin.sym} -200 -340 0 1 {name=p6 lab=en}
 C {devices/iopin.sym} -200 -300 0 1 {name=p7 lab=enb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

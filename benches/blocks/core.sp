@@ -1,7 +1,7 @@
 core and startup from a dead supply, loaded by the ota and the bank
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 x1 vdd 0 vr pb nb ncas pcas en enb core
-x2 vdd 0 pb nb ncas en enb startup
+x2 vdd 0 pb nb ncas enb startup
 
 * en high from the supply through 1 kohm; the pin inverters make enb
 een ens 0 vdd 0 1

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd} ac 1
 xen vdd en pin
 xcontrol vdd 0 en 0 0 enb mix0b mix1b control
 x1 vdd 0 vr pb nb ncas pcas en enb core
-x2 vdd 0 pb nb ncas en enb startup
+x2 vdd 0 pb nb ncas enb startup
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
