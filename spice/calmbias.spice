@@ -6,7 +6,7 @@ xcore vdd vss vr pb nb ncas pcas core
 xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vss gate fb iref trim0 trim1 trim2 trim3 vtoi
-xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
+xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b mirror_bank
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
 * vr and fb run 150 um from the core and the string to the ota
@@ -22,6 +22,14 @@ cw_gate gate vss 10f
 * iref crosses from the v-to-i block and pcas from the core's sink to the bank, about 400 um
 cw_iref iref vss 45f
 cw_pcas pcas vss 45f
+* nb runs on from the core to the mixer's sink in the bank, about 150 um
+cw_nbm nb vss 15f
+* the mixer pins and their inverses cross to the bank, about 300 um each, and en's branch into it
+cw_mix0 mix0 vss 30f
+cw_mix1 mix1 vss 30f
+cw_mix0b mix0b vss 30f
+cw_mix1b mix1b vss 30f
+cw_en_bank en vss 30f
 * the bank is drawn and its extraction carries the outputs up to its edge; the short run on
 * to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open

@@ -5,12 +5,20 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=iref}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=pcas}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=iout1}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=iout2}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=iout3}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=iout4}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=iref}
+C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=pcas}
+C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=nb}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=iout1}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=iout2}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=iout3}
+C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=iout4}
+C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=imix}
+C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=en}
+C {devices/iopin.sym} -400 40 0 0 {name=p12 lab=mix0}
+C {devices/iopin.sym} -400 80 0 0 {name=p13 lab=mix0b}
+C {devices/iopin.sym} -400 120 0 0 {name=p14 lab=mix1}
+C {devices/iopin.sym} -400 160 0 0 {name=p15 lab=mix1b}
 T {typed out by xschem/mirror_bank.tcl} -400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref_1 L=4 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,3 +254,191 @@ C {devices/lab_pin.sym} 580 1800 0 0 {name=l102 lab=pcas}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l104 lab=vdd}
 T {bias diode W=2 L=4 at the core's 0.5 uA: vsg about 1.1 V, so the mains see about 0.35 V} 660 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mmixa_1 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l105 lab=nmixa}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l106 lab=iref}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l108 lab=vdd}
+T {mixer unit of group a, as mref_1} 1260 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=Mmixa_2 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l109 lab=nmixa}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l110 lab=iref}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l112 lab=vdd}
+T {mixer unit of group a, as mref_1} 1860 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mmix0_1 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l113 lab=nmix0}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l114 lab=iref}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l116 lab=vdd}
+T {mixer unit of group 0, as mref_1} 60 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mmix0_2 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2130 0 1 {name=l117 lab=nmix0}
+C {devices/lab_pin.sym} 580 2100 0 0 {name=l118 lab=iref}
+C {devices/lab_pin.sym} 620 2070 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 620 2100 0 1 {name=l120 lab=vdd}
+T {mixer unit of group 0, as mref_1} 660 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=Mmix1_1 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2130 0 1 {name=l121 lab=nmix1}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l122 lab=iref}
+C {devices/lab_pin.sym} 1220 2070 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 1220 2100 0 1 {name=l124 lab=vdd}
+T {mixer unit of group 1, as mref_1} 1260 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2100 0 0 {name=Mmix1_2 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2130 0 1 {name=l125 lab=nmix1}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=l126 lab=iref}
+C {devices/lab_pin.sym} 1820 2070 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 1820 2100 0 1 {name=l128 lab=vdd}
+T {mixer unit of group 1, as mref_1} 1860 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mmix1_3 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l129 lab=nmix1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l130 lab=iref}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l132 lab=vdd}
+T {mixer unit of group 1, as mref_1} 60 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=Mmix1_4 L=4 W=18 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2430 0 1 {name=l133 lab=nmix1}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l134 lab=iref}
+C {devices/lab_pin.sym} 620 2370 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 620 2400 0 1 {name=l136 lab=vdd}
+T {mixer unit of group 1, as mref_1} 660 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MCmixa L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=l137 lab=imix}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l138 lab=pcasm}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=l139 lab=nmixa}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=l140 lab=vdd}
+T {base cascode W=10 L=1: half of mcref for two units} 1260 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2400 0 0 {name=MCmix0 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l141 lab=imix}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l142 lab=gmix0}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l143 lab=nmix0}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l144 lab=vdd}
+T {group 0 cascode, as mcmixa; off with its gate at vdd} 1860 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2700 0 0 {name=MCmix1 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l145 lab=imix}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l146 lab=gmix1}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l147 lab=nmix1}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l148 lab=vdd}
+T {group 1 cascode, as mcref for four units} 60 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=MBM L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2730 0 1 {name=l149 lab=pcasm}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l150 lab=pcasm}
+C {devices/lab_pin.sym} 620 2670 0 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 620 2700 0 1 {name=l152 lab=vdd}
+T {pcasm diode, as mb} 660 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MIS L=8 W=1.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l153 lab=pcasm}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l154 lab=nb}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l156 lab=vss}
+T {sink W=1.4 L=8 on nb, as the core's mic: 0.5 uA} 1260 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2700 0 0 {name=MPU0 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2730 0 1 {name=l157 lab=gmix0}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l158 lab=mix0}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 1820 2700 0 1 {name=l160 lab=vdd}
+T {pull-up to vdd while mix0 is low, W=0.5 L=20: a small current} 1860 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MSN0 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l161 lab=gmix0}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l162 lab=mix0}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l163 lab=pcasm}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l164 lab=vss}
+T {switch to pcasm, W=0.5 L=20: a small current} 60 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3000 0 0 {name=MSP0 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=l165 lab=pcasm}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l166 lab=mix0b}
+C {devices/lab_pin.sym} 620 2970 0 1 {name=l167 lab=gmix0}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=l168 lab=vdd}
+T {switch to pcasm, p half, as msn0} 660 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3000 0 0 {name=CR0 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2970 0 1 {name=l169 lab=gmix0}
+C {devices/lab_pin.sym} 1200 3030 0 1 {name=l170 lab=vdd}
+T {ramp capacitor 20x20 um, about 0.8 pF} 1260 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3000 0 0 {name=MPU1 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3030 0 1 {name=l171 lab=gmix1}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=l172 lab=mix1}
+C {devices/lab_pin.sym} 1820 2970 0 1 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1820 3000 0 1 {name=l174 lab=vdd}
+T {pull-up to vdd while mix1 is low, W=0.5 L=20: a small current} 1860 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MSN1 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l175 lab=gmix1}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l176 lab=mix1}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l177 lab=pcasm}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l178 lab=vss}
+T {switch to pcasm, W=0.5 L=20: a small current} 60 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3300 0 0 {name=MSP1 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3330 0 1 {name=l179 lab=pcasm}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l180 lab=mix1b}
+C {devices/lab_pin.sym} 620 3270 0 1 {name=l181 lab=gmix1}
+C {devices/lab_pin.sym} 620 3300 0 1 {name=l182 lab=vdd}
+T {switch to pcasm, p half, as msn1} 660 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3270 0 1 {name=l183 lab=gmix1}
+C {devices/lab_pin.sym} 1200 3330 0 1 {name=l184 lab=vdd}
+T {ramp capacitor 20x20 um, about 0.8 pF} 1260 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MPD L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l185 lab=iref}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l186 lab=en}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l188 lab=vdd}
+T {pull-up of iref while en is low} 1860 3290 0 0 0.2 0.2 {}

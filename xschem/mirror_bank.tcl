@@ -24,4 +24,33 @@ foreach branch {ref 1 2 3 4} {
 
 lappend devices {MB pfet_01v8 2 4 1 {pcas pcas vdd vdd} {bias diode W=2 L=4 at the core's 0.5 uA: vsg about 1.1 V, so the mains see about 0.35 V}}
 
-puts -nonewline [typeout::schematic xschem/mirror_bank.tcl {vdd iref pcas iout1 iout2 iout3 iout4} $devices]
+# mixer units on the reference's gate line: base group always on, group 0 with mix0, group 1 with mix1
+foreach {group count} {a 2 0 2 1 4} {
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        set note "mixer unit of group $group, as mref_1"
+        lappend devices [list Mmix${group}_$unit pfet_01v8 18 4 1 [list nmix$group iref vdd vdd] $note]
+    }
+}
+
+# mixer cascodes at the outputs' current density; a switched group's gate rides its own line
+lappend devices {MCmixa pfet_01v8_lvt 10 1 1 {imix pcasm nmixa vdd} {base cascode W=10 L=1: half of mcref for two units}}
+lappend devices {MCmix0 pfet_01v8_lvt 10 1 1 {imix gmix0 nmix0 vdd} {group 0 cascode, as mcmixa; off with its gate at vdd}}
+lappend devices {MCmix1 pfet_01v8_lvt 20 1 1 {imix gmix1 nmix1 vdd} {group 1 cascode, as mcref for four units}}
+
+# the mixer's own pcas: a copy of the core's sink into a copy of mb
+lappend devices {MBM pfet_01v8 2 4 1 {pcasm pcasm vdd vdd} {pcasm diode, as mb}}
+lappend devices {MIS nfet_01v8 1.4 8 1 {pcasm nb vss vss} {sink W=1.4 L=8 on nb, as the core's mic: 0.5 uA}}
+
+# gate-line switches: long devices and a mim capacitor make the ramp, so the units' switching
+# charge reaches iref slowly enough to move the outputs by under 0.5%
+foreach bit {0 1} {
+    lappend devices [list MPU$bit pfet_01v8 0.5 20 1 [list gmix$bit mix$bit vdd vdd] "pull-up to vdd while mix$bit is low, W=0.5 L=20: a small current"]
+    lappend devices [list MSN$bit nfet_01v8 0.5 20 1 [list gmix$bit mix$bit pcasm vss] "switch to pcasm, W=0.5 L=20: a small current"]
+    lappend devices [list MSP$bit pfet_01v8 0.5 20 1 [list pcasm mix${bit}b gmix$bit vdd] "switch to pcasm, p half, as msn$bit"]
+    lappend devices [list CR$bit cap_mim_m3_1 20 20 1 [list gmix$bit vdd] "ramp capacitor 20x20 um, about 0.8 pF"]
+}
+
+# power-down: iref at vdd, so no output copies the pass device's leakage
+lappend devices {MPD pfet_01v8 1 1 1 {iref en vdd vdd} {pull-up of iref while en is low}}
+
+puts -nonewline [typeout::schematic xschem/mirror_bank.tcl {vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b} $devices]
