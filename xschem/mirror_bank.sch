@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} -20 2700 0 0 {name=l146 lab=gmix1}
 C {devices/lab_pin.sym} 20 2670 0 1 {name=l147 lab=nmix1}
 C {devices/lab_pin.sym} 20 2700 0 1 {name=l148 lab=vdd}
 T {group 1 cascode, as mcref for four units} 60 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=MBM L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=MBM L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -361,8 +361,8 @@ C {devices/lab_pin.sym} 620 2730 0 1 {name=l149 lab=pcasm}
 C {devices/lab_pin.sym} 580 2700 0 0 {name=l150 lab=pcasm}
 C {devices/lab_pin.sym} 620 2670 0 1 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 620 2700 0 1 {name=l152 lab=vdd}
-T {pcasm diode W=1 L=4: mb's density at 0.25 uA, so pcasm sits at pcas} 660 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MIS L=8 W=0.7 nf=1 mult=1
+T {pcasm diode W=2 L=8: mb's width at twice its length, 0.25 uA, so pcasm sits at pcas} 660 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MIS L=16 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -370,8 +370,8 @@ C {devices/lab_pin.sym} 1220 2670 0 1 {name=l153 lab=pcasm}
 C {devices/lab_pin.sym} 1180 2700 0 0 {name=l154 lab=nb}
 C {devices/lab_pin.sym} 1220 2730 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1220 2700 0 1 {name=l156 lab=vss}
-T {sink W=0.7 L=8 on nb: half of the core's mic, 0.25 uA} 1260 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2700 0 0 {name=MD0 L=4 W=1 nf=1 mult=1
+T {sink W=1.4 L=16 on nb: the core's mic at twice its length, 0.25 uA} 1260 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2700 0 0 {name=MD0 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 1780 2700 0 0 {name=l158 lab=gmix0}
 C {devices/lab_pin.sym} 1820 2670 0 1 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 1820 2700 0 1 {name=l160 lab=vdd}
 T {group 0 gate diode, as mbm} 1860 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MSK0 L=8 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MSK0 L=16 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 1780 3000 0 0 {name=l174 lab=mix0}
 C {devices/lab_pin.sym} 1820 2970 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 1820 3000 0 1 {name=l176 lab=vdd}
 T {pull-up switch, on while mix0 is low} 1860 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MPC0 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MPC0 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -424,12 +424,12 @@ C {devices/lab_pin.sym} 20 3330 0 1 {name=l177 lab=gmix0}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l178 lab=pcasm}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l179 lab=pull0}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l180 lab=vdd}
-T {pull-up source W=1 L=4 on pcasm: 0.25 uA} 60 3290 0 0 0.2 0.2 {}
+T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3270 0 1 {name=l181 lab=gmix0}
 C {devices/lab_pin.sym} 600 3330 0 1 {name=l182 lab=vdd}
 T {ramp capacitor 34x34 um, about 2.4 pF: 0.25 uA moves the line 1.1 V in about 10 us} 660 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=MD1 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=MD1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -438,7 +438,7 @@ C {devices/lab_pin.sym} 1180 3300 0 0 {name=l184 lab=gmix1}
 C {devices/lab_pin.sym} 1220 3270 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1220 3300 0 1 {name=l186 lab=vdd}
 T {group 1 gate diode, as mbm} 1260 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=MSK1 L=8 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=MSK1 L=16 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -474,7 +474,7 @@ C {devices/lab_pin.sym} 1180 3600 0 0 {name=l200 lab=mix1}
 C {devices/lab_pin.sym} 1220 3570 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 1220 3600 0 1 {name=l202 lab=vdd}
 T {pull-up switch, on while mix1 is low} 1260 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MPC1 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MPC1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 1820 3630 0 1 {name=l203 lab=gmix1}
 C {devices/lab_pin.sym} 1780 3600 0 0 {name=l204 lab=pcasm}
 C {devices/lab_pin.sym} 1820 3570 0 1 {name=l205 lab=pull1}
 C {devices/lab_pin.sym} 1820 3600 0 1 {name=l206 lab=vdd}
-T {pull-up source W=1 L=4 on pcasm: 0.25 uA} 1860 3590 0 0 0.2 0.2 {}
+T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 1860 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3900 0 0 {name=CR1 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3870 0 1 {name=l207 lab=gmix1}
 C {devices/lab_pin.sym} 0 3930 0 1 {name=l208 lab=vdd}

@@ -37,21 +37,21 @@ lappend devices {MCmixa pfet_01v8_lvt 10 1 1 {imix pcasm nmixa vdd} {base cascod
 lappend devices {MCmix0 pfet_01v8_lvt 10 1 1 {imix gmix0 nmix0 vdd} {group 0 cascode, as mcmixa; off with its gate at vdd}}
 lappend devices {MCmix1 pfet_01v8_lvt 20 1 1 {imix gmix1 nmix1 vdd} {group 1 cascode, as mcref for four units}}
 
-# the mixer's own pcas: a diode at mb's density on a sink at half the core's mic
-lappend devices {MBM pfet_01v8 1 4 1 {pcasm pcasm vdd vdd} {pcasm diode W=1 L=4: mb's density at 0.25 uA, so pcasm sits at pcas}}
-lappend devices {MIS nfet_01v8 0.7 8 1 {pcasm nb vss vss} {sink W=0.7 L=8 on nb: half of the core's mic, 0.25 uA}}
+# the mixer's own pcas: mb and the core's mic at twice their length, half the current
+lappend devices {MBM pfet_01v8 2 8 1 {pcasm pcasm vdd vdd} {pcasm diode W=2 L=8: mb's width at twice its length, 0.25 uA, so pcasm sits at pcas}}
+lappend devices {MIS nfet_01v8 1.4 16 1 {pcasm nb vss vss} {sink W=1.4 L=16 on nb: the core's mic at twice its length, 0.25 uA}}
 
 # each switched group's cascode gate has a diode of its own: on, its sink pulls the line down
 # to pcasm's level; off, a 0.25 uA copy pulls it up to vdd. The sink and the pull-up charge the
 # mim capacitor, so the line ramps over a few us and the units' switching charge reaches iref
 # slowly enough to move the outputs by under 0.5%. The ramp current never passes through pcasm.
 foreach bit {0 1} {
-    lappend devices [list MD$bit pfet_01v8 1 4 1 [list gmix$bit gmix$bit vdd vdd] "group $bit gate diode, as mbm"]
-    lappend devices [list MSK$bit nfet_01v8 0.7 8 1 [list sink$bit nb vss vss] "group $bit sink, as mis"]
+    lappend devices [list MD$bit pfet_01v8 2 8 1 [list gmix$bit gmix$bit vdd vdd] "group $bit gate diode, as mbm"]
+    lappend devices [list MSK$bit nfet_01v8 1.4 16 1 [list sink$bit nb vss vss] "group $bit sink, as mis"]
     lappend devices [list MTN$bit nfet_01v8 1 0.5 1 [list gmix$bit mix$bit sink$bit vss] "switch to the sink, n half"]
     lappend devices [list MTP$bit pfet_01v8 1 0.5 1 [list sink$bit mix${bit}b gmix$bit vdd] "switch to the sink, p half"]
     lappend devices [list MPS$bit pfet_01v8 1 0.5 1 [list pull$bit mix$bit vdd vdd] "pull-up switch, on while mix$bit is low"]
-    lappend devices [list MPC$bit pfet_01v8 1 4 1 [list gmix$bit pcasm pull$bit vdd] "pull-up source W=1 L=4 on pcasm: 0.25 uA"]
+    lappend devices [list MPC$bit pfet_01v8 2 8 1 [list gmix$bit pcasm pull$bit vdd] "pull-up source W=2 L=8 on pcasm: 0.25 uA"]
     lappend devices [list CR$bit cap_mim_m3_1 34 34 1 [list gmix$bit vdd] "ramp capacitor 34x34 um, about 2.4 pF: 0.25 uA moves the line 1.1 V in about 10 us"]
 }
 
