@@ -6,23 +6,24 @@ set cascode_l 1
 set diode_w 2
 set diode_l 4
 
-# common centroid: each branch has two units a row, mirrored about the centre
+# common centroid: each branch and mixer group 1 have two units a row, mirrored about the
+# centre; mixer groups a and 0 have one unit a row, at mirrored places in the two rows
 set rows {
-    {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy}
-    {dummy 1 2 3 4 ref ref 4 3 2 1 dummy}
-    {dummy ref 4 3 2 1 1 2 3 4 ref dummy}
-    {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy}
+    {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy}
+    {dummy mixa mix1 1 2 3 4 ref ref 4 3 2 1 mix1 mix0 dummy}
+    {dummy mix0 mix1 ref 4 3 2 1 1 2 3 4 ref mix1 mixa dummy}
+    {dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy}
 }
 set cascodes {1 2 ref diode 3 4}
 
 # metal2 tracks over each row, from the bottom; the cascode row's suit W = 20 and 8
-set main_tracks {vdd ref 1 2 3 4}
+set main_tracks {vdd ref 1 2 3 4 mixa mix0 mix1}
 set cascode_tracks [dict create n1 -9 n2 -7 n3 -5 n4 -3 vdd -1 pcas 1 nref 3 iref 5]
 
 set pitch 6.0
 set row_pitch [expr {$main_w + 3.0}]
 set bus_pitch 1.2
-set bus_nets {iref pcas nref n1 n2 n3 n4}
+set bus_nets {iref pcas nref n1 n2 n3 n4 nmixa nmix0 nmix1}
 set ring_width 0.6
 
 proc grid {value} {
@@ -162,7 +163,156 @@ foreach branch $cascodes {
     }
     set x [expr {$x + $pitch}]
 }
-set top [expr {$y + $cascode_w / 2.0 + 1.5}]
+
+# mixer row above the cascodes: the mixer's cascodes, its pcas diode, the gate-line diodes,
+# switches and pull-ups, and the power-down pull-up; its nfets sit right of the well
+set lower_nets {vss sink1 sink0 pull1 pull0 gmix1 gmix0 pcasm iref nmix1 nmix0 nmixa imix vdd}
+set upper_nets {pcasm gmix0 gmix1 mix0 mix1 mix0b mix1b en nb vdd}
+set mixer_p {
+    {MCmixa sky130_fd_pr__pfet_01v8_lvt 10 1 imix pcasm nmixa}
+    {MCmix1 sky130_fd_pr__pfet_01v8_lvt 20 1 imix gmix1 nmix1}
+    {MCmix0 sky130_fd_pr__pfet_01v8_lvt 10 1 imix gmix0 nmix0}
+    {MBM sky130_fd_pr__pfet_01v8 2 8 pcasm pcasm vdd}
+    {MD0 sky130_fd_pr__pfet_01v8 2 8 gmix0 gmix0 vdd}
+    {MPC0 sky130_fd_pr__pfet_01v8 2 8 gmix0 pcasm pull0}
+    {MPS0 sky130_fd_pr__pfet_01v8 1 0.5 pull0 mix0 vdd}
+    {MTP0 sky130_fd_pr__pfet_01v8 1 0.5 sink0 mix0b gmix0}
+    {MD1 sky130_fd_pr__pfet_01v8 2 8 gmix1 gmix1 vdd}
+    {MPC1 sky130_fd_pr__pfet_01v8 2 8 gmix1 pcasm pull1}
+    {MPS1 sky130_fd_pr__pfet_01v8 1 0.5 pull1 mix1 vdd}
+    {MTP1 sky130_fd_pr__pfet_01v8 1 0.5 sink1 mix1b gmix1}
+    {MPD sky130_fd_pr__pfet_01v8 1 1 iref en vdd}
+}
+set mixer_n {
+    {MIS sky130_fd_pr__nfet_01v8 1.4 16 pcasm nb vss}
+    {MSK0 sky130_fd_pr__nfet_01v8 1.4 16 sink0 nb vss}
+    {MTN0 sky130_fd_pr__nfet_01v8 1 0.5 gmix0 mix0 sink0}
+    {MSK1 sky130_fd_pr__nfet_01v8 1.4 16 sink1 nb vss}
+    {MTN1 sky130_fd_pr__nfet_01v8 1 0.5 gmix1 mix1 sink1}
+}
+set track_pitch 1.0
+taps $ring_left $ring_right [expr {$y + $cascode_w / 2.0 + 1.0}]
+set lower_y [expr {$y + $cascode_w / 2.0 + 2.0}]
+set mixer_y [expr {$lower_y + [llength $lower_nets] * $track_pitch + 1.5 + 10.5}]
+set upper_y [expr {$mixer_y + 12.0}]
+set mixer_right [expr {$ring_right + 3.0}]
+foreach device $mixer_n {
+    set mixer_right [expr {$mixer_right + [lindex $device 3] + 5.0}]
+}
+set track_right [expr {$mixer_right + 3.0}]
+foreach net $lower_nets {
+    set track_y [expr {$lower_y + [lsearch $lower_nets $net] * $track_pitch}]
+    dict set lower_track $net $track_y
+    set left [expr {$net eq "vdd" ? $ring_left : $bus_left}]
+    strap $net $left $track_right $track_y
+}
+foreach net $upper_nets {
+    set track_y [expr {$upper_y + [lsearch $upper_nets $net] * $track_pitch}]
+    dict set upper_track $net $track_y
+    set left [expr {$net eq "vdd" ? $ring_left : $array_left}]
+    strap $net $left $track_right $track_y
+}
+taps $ring_left $ring_right [expr {$mixer_y - 11.0}]
+taps $ring_left $ring_right [expr {$mixer_y + 11.0}]
+
+# each terminal runs on metal1 straight to its track: drain and source down, gate up
+proc terminals {x w l nfet drain gate source} {
+    set side [stripe $l]
+    set bottom [expr {-$w / 2.0 - ($nfet ? 0.155 : 0.18)}]
+    set gate_y [expr {$::mixer_y + $w / 2.0 + 0.12}]
+    foreach net [list $drain $source] dx [list $side -$side] {
+        set track_y [dict get $::lower_track $net]
+        rect metal1 [expr {$x + $dx - 0.115}] [expr {$track_y - 0.13}] [expr {$x + $dx + 0.115}] [expr {$::mixer_y + $bottom + 0.3}]
+        via [expr {$x + $dx}] $track_y
+    }
+    set track_y [dict get $::upper_track $gate]
+    rect metal1 [expr {$x - 0.13}] [expr {$gate_y - 0.1}] [expr {$x + 0.13}] [expr {$track_y + 0.13}]
+    via $x $track_y
+}
+
+set x [expr {$array_left + 2.0}]
+foreach device $mixer_p {
+    lassign $device name model w l drain gate source
+    set x [expr {$x + $l / 2.0 + 1.5}]
+    device $model $x $mixer_y $w $l
+    terminals $x $w $l 0 $drain $gate $source
+    set x [expr {$x + $l / 2.0 + 1.5}]
+}
+
+# nfets on the substrate, each with a tap strip on its left tied to the vss track
+set x [expr {$ring_right + 3.0}]
+foreach device $mixer_n {
+    lassign $device name model w l drain gate source
+    set tap_x [expr {$x + 0.4}]
+    rect psubdiff [expr {$tap_x - 0.3}] [expr {$mixer_y - 1.5}] [expr {$tap_x + 0.3}] [expr {$mixer_y + 1.5}]
+    rect locali [expr {$tap_x - 0.2}] [expr {$mixer_y - 1.4}] [expr {$tap_x + 0.2}] [expr {$mixer_y + 1.4}]
+    rect psc [expr {$tap_x - 0.085}] [expr {$mixer_y - 1.2}] [expr {$tap_x + 0.085}] [expr {$mixer_y + 1.2}]
+    rect mcon [expr {$tap_x - 0.085}] [expr {$mixer_y - 1.2}] [expr {$tap_x + 0.085}] [expr {$mixer_y + 1.2}]
+    set vss_y [dict get $lower_track vss]
+    rect metal1 [expr {$tap_x - 0.15}] [expr {$vss_y - 0.13}] [expr {$tap_x + 0.15}] [expr {$mixer_y + 1.3}]
+    via $tap_x $vss_y
+    set x [expr {$x + 2.0 + $l / 2.0}]
+    device $model $x $mixer_y $w $l
+    terminals $x $w $l 1 $drain $gate $source
+    set x [expr {$x + $l / 2.0 + 2.5}]
+}
+
+# gate lines that also reach a drain or source join their two tracks right of the nfets
+set x [expr {$mixer_right + 0.5}]
+foreach net {pcasm gmix0 gmix1} {
+    set y1 [dict get $lower_track $net]
+    set y2 [dict get $upper_track $net]
+    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.13}] [expr {$x + 0.15}] [expr {$y2 + 0.13}]
+    via $x $y1
+    via $x $y2
+    set x [expr {$x + 0.8}]
+}
+
+# ramp capacitors: bottom plate on vdd through a via2 beside the mim layer onto the vdd track
+# under it, top plate
+# brought down on metal4 to an island on its gate line
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+set vdd_y [dict get $upper_track vdd]
+set cap_y [expr {$vdd_y + 11.7}]
+set x [expr {$array_left + 14.0}]
+foreach net {gmix0 gmix0 gmix1 gmix1} {
+    load mim_24_24 -silent
+    if {![dict exists $drawn mim_24_24]} {
+        set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+        dict set p w 24
+        dict set p l 24
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+        dict set drawn mim_24_24 1
+    }
+    load mirror_bank -silent
+    box [grid $x]um [grid $cap_y]um [grid $x]um [grid $cap_y]um
+    getcell mim_24_24 child 0 0
+    via2 [expr {$x + 12.1}] $vdd_y
+    set tab_x [expr {$x - 10.0}]
+    set net_y [dict get $upper_track $net]
+    rect metal4 [expr {$tab_x - 0.3}] [expr {$net_y - 0.3}] [expr {$tab_x + 0.3}] [expr {$cap_y - 11.0}]
+    via3 $tab_x $net_y
+    via2 $tab_x $net_y
+    set x [expr {$x + 29.0}]
+}
+set top [expr {$cap_y + 12.2 + 1.5}]
+
+# ports of the mixer and power-down on metal1 stubs at the right ends of their tracks
+foreach {net bank} {vss lower nb upper imix lower en upper mix0 upper mix0b upper mix1 upper mix1b upper} {
+    set track_y [dict get [set ${bank}_track] $net]
+    via [expr {$track_right - 0.3}] $track_y
+    rect metal1 [expr {$track_right - 0.48}] [expr {$track_y - 0.13}] [expr {$track_right + 1.5}] [expr {$track_y + 0.13}]
+    pin $net [expr {$track_right + 1.2}] $track_y
+}
 
 # bus: one metal1 line a net joins the rows; the drain lines share one span, so that
 # every branch's drain wiring has the same length
@@ -222,7 +372,7 @@ foreach net {iref pcas} {
     pin $net $x $y
 }
 set index 0
-foreach name {vdd iref pcas iout1 iout2 iout3 iout4} {
+foreach name {vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b} {
     lassign [dict get $pins $name] x y
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c metal1

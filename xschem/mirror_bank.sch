@@ -425,74 +425,82 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=l178 lab=pcasm}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l179 lab=pull0}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l180 lab=vdd}
 T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3270 0 1 {name=l181 lab=gmix0}
 C {devices/lab_pin.sym} 600 3330 0 1 {name=l182 lab=vdd}
-T {ramp capacitor 34x34 um, about 2.4 pF: 0.25 uA moves the line 1.1 V in about 10 us} 660 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=MD1 L=8 W=2 nf=1 mult=1
+T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 660 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR0b W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3270 0 1 {name=l183 lab=gmix0}
+C {devices/lab_pin.sym} 1200 3330 0 1 {name=l184 lab=vdd}
+T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 1260 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MD1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3330 0 1 {name=l183 lab=gmix1}
-C {devices/lab_pin.sym} 1180 3300 0 0 {name=l184 lab=gmix1}
-C {devices/lab_pin.sym} 1220 3270 0 1 {name=l185 lab=vdd}
-C {devices/lab_pin.sym} 1220 3300 0 1 {name=l186 lab=vdd}
-T {group 1 gate diode, as mbm} 1260 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=MSK1 L=16 W=1.4 nf=1 mult=1
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l185 lab=gmix1}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l186 lab=gmix1}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l188 lab=vdd}
+T {group 1 gate diode, as mbm} 1860 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MSK1 L=16 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3270 0 1 {name=l187 lab=sink1}
-C {devices/lab_pin.sym} 1780 3300 0 0 {name=l188 lab=nb}
-C {devices/lab_pin.sym} 1820 3330 0 1 {name=l189 lab=vss}
-C {devices/lab_pin.sym} 1820 3300 0 1 {name=l190 lab=vss}
-T {group 1 sink, as mis} 1860 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MTN1 L=0.5 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l189 lab=sink1}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l190 lab=nb}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l192 lab=vss}
+T {group 1 sink, as mis} 60 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3600 0 0 {name=MTN1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l191 lab=gmix1}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l192 lab=mix1}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l193 lab=sink1}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=l194 lab=vss}
-T {switch to the sink, n half} 60 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3600 0 0 {name=MTP1 L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3570 0 1 {name=l193 lab=gmix1}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l194 lab=mix1}
 C {devices/lab_pin.sym} 620 3630 0 1 {name=l195 lab=sink1}
-C {devices/lab_pin.sym} 580 3600 0 0 {name=l196 lab=mix1b}
-C {devices/lab_pin.sym} 620 3570 0 1 {name=l197 lab=gmix1}
-C {devices/lab_pin.sym} 620 3600 0 1 {name=l198 lab=vdd}
-T {switch to the sink, p half} 660 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3600 0 0 {name=MPS1 L=0.5 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 620 3600 0 1 {name=l196 lab=vss}
+T {switch to the sink, n half} 660 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3600 0 0 {name=MTP1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3630 0 1 {name=l199 lab=pull1}
-C {devices/lab_pin.sym} 1180 3600 0 0 {name=l200 lab=mix1}
-C {devices/lab_pin.sym} 1220 3570 0 1 {name=l201 lab=vdd}
-C {devices/lab_pin.sym} 1220 3600 0 1 {name=l202 lab=vdd}
-T {pull-up switch, on while mix1 is low} 1260 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MPC1 L=8 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 1220 3630 0 1 {name=l197 lab=sink1}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=l198 lab=mix1b}
+C {devices/lab_pin.sym} 1220 3570 0 1 {name=l199 lab=gmix1}
+C {devices/lab_pin.sym} 1220 3600 0 1 {name=l200 lab=vdd}
+T {switch to the sink, p half} 1260 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MPS1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3630 0 1 {name=l203 lab=gmix1}
-C {devices/lab_pin.sym} 1780 3600 0 0 {name=l204 lab=pcasm}
-C {devices/lab_pin.sym} 1820 3570 0 1 {name=l205 lab=pull1}
-C {devices/lab_pin.sym} 1820 3600 0 1 {name=l206 lab=vdd}
-T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 1860 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3900 0 0 {name=CR1 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3870 0 1 {name=l207 lab=gmix1}
-C {devices/lab_pin.sym} 0 3930 0 1 {name=l208 lab=vdd}
-T {ramp capacitor 34x34 um, about 2.4 pF: 0.25 uA moves the line 1.1 V in about 10 us} 60 3890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3900 0 0 {name=MPD L=1 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 1820 3630 0 1 {name=l201 lab=pull1}
+C {devices/lab_pin.sym} 1780 3600 0 0 {name=l202 lab=mix1}
+C {devices/lab_pin.sym} 1820 3570 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 1820 3600 0 1 {name=l204 lab=vdd}
+T {pull-up switch, on while mix1 is low} 1860 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3900 0 0 {name=MPC1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 3930 0 1 {name=l209 lab=iref}
-C {devices/lab_pin.sym} 580 3900 0 0 {name=l210 lab=en}
-C {devices/lab_pin.sym} 620 3870 0 1 {name=l211 lab=vdd}
-C {devices/lab_pin.sym} 620 3900 0 1 {name=l212 lab=vdd}
-T {pull-up of iref while en is low} 660 3890 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=l205 lab=gmix1}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l206 lab=pcasm}
+C {devices/lab_pin.sym} 20 3870 0 1 {name=l207 lab=pull1}
+C {devices/lab_pin.sym} 20 3900 0 1 {name=l208 lab=vdd}
+T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3900 0 0 {name=CR1a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 3870 0 1 {name=l209 lab=gmix1}
+C {devices/lab_pin.sym} 600 3930 0 1 {name=l210 lab=vdd}
+T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 660 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3900 0 0 {name=CR1b W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3870 0 1 {name=l211 lab=gmix1}
+C {devices/lab_pin.sym} 1200 3930 0 1 {name=l212 lab=vdd}
+T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 1260 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3900 0 0 {name=MPD L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3930 0 1 {name=l213 lab=iref}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=l214 lab=en}
+C {devices/lab_pin.sym} 1820 3870 0 1 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} 1820 3900 0 1 {name=l216 lab=vdd}
+T {pull-up of iref while en is low} 1860 3890 0 0 0.2 0.2 {}

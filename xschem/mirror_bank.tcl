@@ -52,7 +52,9 @@ foreach bit {0 1} {
     lappend devices [list MTP$bit pfet_01v8 1 0.5 1 [list sink$bit mix${bit}b gmix$bit vdd] "switch to the sink, p half"]
     lappend devices [list MPS$bit pfet_01v8 1 0.5 1 [list pull$bit mix$bit vdd vdd] "pull-up switch, on while mix$bit is low"]
     lappend devices [list MPC$bit pfet_01v8 2 8 1 [list gmix$bit pcasm pull$bit vdd] "pull-up source W=2 L=8 on pcasm: 0.25 uA"]
-    lappend devices [list CR$bit cap_mim_m3_1 34 34 1 [list gmix$bit vdd] "ramp capacitor 34x34 um, about 2.4 pF: 0.25 uA moves the line 1.1 V in about 10 us"]
+    foreach half {a b} {
+        lappend devices [list CR$bit$half cap_mim_m3_1 24 24 1 [list gmix$bit vdd] "ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us"]
+    }
 }
 
 # power-down: iref at vdd, so no output copies the pass device's leakage
