@@ -69,3 +69,17 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 ## Datasheet sweeps
 
 **A temperature loop that voided its run.** A `.control` loop whose variable was named `temp` set the temperature with `option temp=$temp`. Every pass printed "bad type given for option temp", although the operating points came out at the right temperature, and the error voided the sweep. The loop variable of the sweep decks is now `celsius`.
+
+## Mixer output
+
+**Switching charge pushed into the shared pcasm.** The first gate-line switch joined each group's cascode gate to pcasm through a long transmission gate, with a 0.8 pF MIM capacitor on the line. When a group turned on, the capacitor's charge flowed into pcasm faster than its 0.5 uA sink could take it, pcasm rose from 0.66 to 1.55 V in 0.1 us, the base group's cascode turned off, and its mains' drains rose into triode and drew charge from iref. `mix_step` read 3.2% at tt. Each switched line now has a diode and sink of its own, so its ramp current never passes through pcasm, and a 0.25 uA pull-up copy takes it back to vdd.
+
+**Ramp too fast at ff_hot.** With 1.2 pF a line, the group's current rose within 2 us at ff_hot, where the sinks carry the most current, and `mix_step` read 0.68% against 0.39% at tt. Two 24 x 24 um MIM capacitors a line (2.3 pF) slow the ramp to about 10 us, and the worst corner now reads 0.36%.
+
+**pcasm away from pcas.** A pcasm diode of W/L = 1/4 on a 0.7/8 sink, each at half the width of the core's mb and mic, set pcasm apart from pcas by the narrow devices' threshold shift. The mixer's mains then sat at another Vds than the outputs' mains, and imix read 0.12% high at every code on the schematic. The diode and sinks are now mb and mic at twice their length (2/8 and 1.4/16), and the bank alone reads 0.005% at tt.
+
+**Leakage of the off cascodes at ff_hot.** An off group's lvt cascode has its gate and source both at vdd, and at ff_hot its subthreshold current reaches imix. The bank alone reads 0.28% high at code 00 on the extracted bank at ff_hot, against under 0.01% at the other corners, inside the 0.5% of `mix_copy`.
+
+## Bank headroom bench
+
+**A 26 uA point that never converged.** `block_bank` stepped its ideal reference sink from 20 to 26 uA with `alterparam` and `reset`, so each point started from zero. At ss_cold the 26 uA point landed on a false solution and printed iref_mv_26 = -1.25e6 mV, which stood as a figure. The bench now sweeps the sink from 20 to 30 uA with `dc`, each point starting from the one before, takes nb and pcas from the core and start-up leaves (pcas then carries the core's own sink, 0.26 uA at ss_cold instead of an ideal 0.5 uA), and prints no figure for a point with a node outside the rails or a core that is not running. At ss_cold the mains keep 169, 132 and 110 mV beyond Vdsat at 20, 26 and 30 uA.
