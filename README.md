@@ -70,13 +70,14 @@ These runs are outside CI; each page or file is written by its make target and c
 
 The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 18, L = 4) sit in two rows of fourteen, in the order `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` over `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa`, with y rising upwards. The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre; the mixer's base group and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets (the pcasm sink, the two gate-line sinks and the n halves of the switches) sit on the substrate right of the well, each with a tap strip. The four ramp capacitors (MIM, 24 x 24 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip between every two rows tie the well to vdd. Every port is labelled on metal1 in the top cell, the mixer's and the power-down's at the right ends of their tracks. The cell is 34910 um2.
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the CI run of 2026-12-25 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1402 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. On the drawn bank with the mixer, `signoff run signoff/mirror_bank.toml --only drc,lvs,pex` found no DRC error (KLayout deck and Magic's full rules), and LVS matched 49 devices and 15 ports. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, drives en high and the mixer pins through 1 kohm, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11, and the error of imix against (N/4)·iref at each of the four codes (N = 2, 4, 6, 8 units), on the extracted bank (`signoff sim signoff/mirror_bank.toml copy --corner CORNER`):
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| worst output, % (limit 0.5) | 0.0097 | 0.024 | 0.0011 | 0.027 | 0.0043 |
+| worst output, % (limit 0.5) | 0.011 | 0.029 | 0.0012 | 0.034 | 0.0046 |
+| imix, worst code, % (limit 0.5) | 0.0048 | 0.0095 | 0.28 | 0.0070 | 0.0064 |
 
-The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. In the same run LVS refused it (W = 54 against 72 um), and the copy error read 25.0%; the verdict was SIGNOFF PASS.
+The 0.5% limit is the bank's share of the trim budget. At ff_hot the worst code is 00, where the off groups' lvt cascodes leak into imix. The bench also prints imix/iref at each code (`mix_ratio_2` to `mix_ratio_8`) for the model. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. On the redrawn bank LVS refused it (W = 54 against 72 um, and 90 against 72 um), and the copy error read 25.0% at tt.
 
 In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row (the results table above). The wire loads of the top that the extraction now carries, those of the four outputs, are dropped from `spice/calmbias.spice`; the estimated loads of the wiring between blocks, still not drawn, stay.
 
