@@ -1,8 +1,8 @@
 Design review
 =============
 
-Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7) and of
-the revised plan (P1 to P3), with its failing case, its severity, the fix or the reason for
+Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7), of
+the revised plan (P1 to P3) and of the signed-off IP and the modes plan (E1, M1), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it with that run's result.
 
 "CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
@@ -43,11 +43,11 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
      - high
      - Bank cascodes pfet_01v8_lvt; pass device in weak inversion (Vdsat <= 0.06 V);
        vr <= 0.16 V.
-     - Bench runs at 20 uA, ss_cold / ss_rlow / ff_hot: ``block_bank`` mains 210 / 181 /
-       303 mV beyond Vdsat, output cascodes 222 / 158 / 386 mV; ``block_vtoi`` pass margin
-       at 26 uA 105 / 246 / 627 mV; ``block_core`` M2 106 / 143 / 167 mV. At ss_cold the
-       bank cannot carry 26 uA, which no trimmed part draws at -40 C (16.8 uA,
-       ``doc/ramps.md``). Closed.
+     - Bench runs at 20 uA, ss_cold / ss_rlow / ff_hot: ``block_bank`` (pcas from the
+       core's own sink, reference swept up from 20 uA, mixer code 11) mains 169 / 188 /
+       321 mV beyond Vdsat, output cascodes 264 / 150 / 369 mV; at 26 uA the mains keep
+       132 / 141 / 273 mV and at 30 uA 110 / 113 / 244 mV. ``block_vtoi`` pass margin at
+       26 uA 105 / 246 / 627 mV; ``block_core`` M2 106 / 143 / 167 mV. Closed.
    * - R4
      - The mismatch budget was a pair figure written as a device figure: 0.99% a pair at
        tt, 1.4-1.5% cold.
@@ -178,3 +178,22 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
        0.034%. ``make model-sweeps`` (``doc/sweeps/temperature.csv``, ``codes.csv``,
        ``gm.csv``, commit 974b2e4): the model's curves from the block tables lie within 0.15%
        of the transistor points at -40, 27 and 85 C and at all 16 codes. Closed.
+   * - E1
+     - ``block_bank`` printed iref_mv_26 = -1.25e6 mV at ss_cold, a 26 uA point that never
+       converged, and biased pcas from an ideal 0.5 uA where the IP's sink carries 0.26 uA.
+     - medium
+     - The reference sink is swept up from 20 uA with ``dc``, so each point starts from the
+       one before; nb and pcas come from the core and start-up leaves; a point with a node
+       outside the rails or a core that is not running prints no figure.
+     - ``signoff sim signoff/calmbias.toml block_bank --corner ss_cold --schematic``: copy
+       error 0.034 / 0.053 / 0.072% and mains 169 / 132 / 110 mV beyond Vdsat at 20 / 26 /
+       30 uA, pcas sink 0.256 uA. ``doc/crossings.md`` still holds the old figures until
+       ``make crossings`` is run again. Open.
+   * - M1
+     - A hard mixer code change kicks iout1..4 by 15-20% for about 0.2 us.
+     - high
+     - Each switched group's cascode gate ramps on its own diode, 0.25 uA sink and 0.25 uA
+       pull-up with 2.3 pF of MIM capacitance (about 10 us), and the mixer's cascodes take
+       their gate from a pcasm line of their own.
+     - ``mix_step`` (00 to 11 and back, 10 ns time step), schematic bank: 0.22 / 0.16 /
+       0.36 / 0.33 / 0.15% of 20 uA at tt / ss_cold / ff_hot / ss_rlow / ff_rhigh. Closed.
