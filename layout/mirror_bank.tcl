@@ -17,13 +17,13 @@ set rows {
 set cascodes {1 2 ref diode 3 4}
 
 # metal2 tracks over each row, from the bottom; the cascode row's suit W = 20 and 8
-set main_tracks {vdd ref 1 2 3 4 mixa mix0 mix1}
+set main_tracks {mix1 mix0 mixa vdd ref 1 2 3 4}
 set cascode_tracks [dict create n1 -9 n2 -7 n3 -5 n4 -3 vdd -1 pcas 1 nref 3 iref 5]
 
 set pitch 6.0
 set row_pitch [expr {$main_w + 3.0}]
 set bus_pitch 1.2
-set bus_nets {iref pcas nref n1 n2 n3 n4 nmixa nmix0 nmix1}
+set bus_nets {nmix1 nmix0 nmixa vdd iref pcas nref n1 n2 n3 n4}
 set ring_width 0.6
 
 proc grid {value} {
@@ -108,7 +108,7 @@ foreach row $rows {
     set vdd_y [expr {$y + [dict get $main_track vdd]}]
     strap vdd $ring_left $array_right $vdd_y
     if {[lsearch -exact $row ref] >= 0} {
-        foreach branch [lrange $main_tracks 1 end] {
+        foreach branch [lsearch -all -inline -not -exact $main_tracks vdd] {
             strap [branch_net $branch] $bus_left $array_right [expr {$y + [dict get $main_track $branch]}]
         }
         strap iref $bus_left $array_right [expr {$y + $gate_y}]
@@ -166,8 +166,11 @@ foreach branch $cascodes {
 
 # mixer row above the cascodes: the mixer's cascodes, its pcas diode, the gate-line diodes,
 # switches and pull-ups, and the power-down pull-up; its nfets sit right of the well
-set lower_nets {vss sink1 sink0 pull1 pull0 gmix1 gmix0 pcasm iref nmix1 nmix0 nmixa imix vdd}
-set upper_nets {pcasm gmix0 gmix1 mix0 mix1 mix0b mix1b en nb vdd}
+# the switched lines run farthest from the cascode row and its pcas strap, and vdd tracks
+# shield the quiet ones (pcasm, iref, the mixer's drains) from them; 1 fF from a sink line
+# to pcas moved iout1..4 by 0.5% at a code step
+set lower_nets {vss vdd iref vdd nmix1 nmix0 nmixa imix vdd pcasm vdd gmix1 gmix0 pull1 pull0 sink1 sink0}
+set upper_nets {pcasm vdd gmix0 gmix1 vdd mix0 mix1 mix0b mix1b vdd en vdd nb vdd}
 set mixer_p {
     {MCmixa sky130_fd_pr__pfet_01v8_lvt 10 1 imix pcasm nmixa}
     {MCmix1 sky130_fd_pr__pfet_01v8_lvt 20 1 imix gmix1 nmix1}
@@ -193,6 +196,9 @@ set mixer_n {
 set track_pitch 1.0
 taps $ring_left $ring_right [expr {$y + $cascode_w / 2.0 + 1.0}]
 set lower_y [expr {$y + $cascode_w / 2.0 + 2.0}]
+set upper_y 0
+set lower_track {}
+set upper_track {}
 set mixer_y [expr {$lower_y + [llength $lower_nets] * $track_pitch + 1.5 + 10.5}]
 set upper_y [expr {$mixer_y + 12.0}]
 set mixer_right [expr {$ring_right + 3.0}]
@@ -200,17 +206,26 @@ foreach device $mixer_n {
     set mixer_right [expr {$mixer_right + [lindex $device 3] + 5.0}]
 }
 set track_right [expr {$mixer_right + 3.0}]
-foreach net $lower_nets {
-    set track_y [expr {$lower_y + [lsearch $lower_nets $net] * $track_pitch}]
-    dict set lower_track $net $track_y
-    set left [expr {$net eq "vdd" ? $ring_left : $bus_left}]
-    strap $net $left $track_right $track_y
+set shields {}
+foreach bank {lower upper} {
+    set track_y [set ${bank}_y]
+    foreach net [set ${bank}_nets] {
+        if {$net eq "vdd"} {
+            lappend shields $track_y
+        }
+        if {![dict exists [set ${bank}_track] $net] || $net eq "vdd"} {
+            dict set ${bank}_track $net $track_y
+        }
+        set track_y [expr {$track_y + $track_pitch}]
+    }
 }
-foreach net $upper_nets {
-    set track_y [expr {$upper_y + [lsearch $upper_nets $net] * $track_pitch}]
-    dict set upper_track $net $track_y
-    set left [expr {$net eq "vdd" ? $ring_left : $array_left}]
-    strap $net $left $track_right $track_y
+set reach {}
+
+# a via onto a track, whose strap is drawn later to span its vias
+proc track_via {bank net x} {
+    set y [dict get [set ::${bank}_track] $net]
+    via $x $y
+    dict lappend ::reach "$bank $net" $x
 }
 taps $ring_left $ring_right [expr {$mixer_y - 11.0}]
 taps $ring_left $ring_right [expr {$mixer_y + 11.0}]
@@ -223,11 +238,11 @@ proc terminals {x w l nfet drain gate source} {
     foreach net [list $drain $source] dx [list $side -$side] {
         set track_y [dict get $::lower_track $net]
         rect metal1 [expr {$x + $dx - 0.115}] [expr {$track_y - 0.13}] [expr {$x + $dx + 0.115}] [expr {$::mixer_y + $bottom + 0.3}]
-        via [expr {$x + $dx}] $track_y
+        track_via lower $net [expr {$x + $dx}]
     }
     set track_y [dict get $::upper_track $gate]
     rect metal1 [expr {$x - 0.13}] [expr {$gate_y - 0.1}] [expr {$x + 0.13}] [expr {$track_y + 0.13}]
-    via $x $track_y
+    track_via upper $gate $x
 }
 
 set x [expr {$array_left + 2.0}]
@@ -250,7 +265,7 @@ foreach device $mixer_n {
     rect mcon [expr {$tap_x - 0.085}] [expr {$mixer_y - 1.2}] [expr {$tap_x + 0.085}] [expr {$mixer_y + 1.2}]
     set vss_y [dict get $lower_track vss]
     rect metal1 [expr {$tap_x - 0.15}] [expr {$vss_y - 0.13}] [expr {$tap_x + 0.15}] [expr {$mixer_y + 1.3}]
-    via $tap_x $vss_y
+    track_via lower vss $tap_x
     set x [expr {$x + 2.0 + $l / 2.0}]
     device $model $x $mixer_y $w $l
     terminals $x $w $l 1 $drain $gate $source
@@ -263,8 +278,8 @@ foreach net {pcasm gmix0 gmix1} {
     set y1 [dict get $lower_track $net]
     set y2 [dict get $upper_track $net]
     rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.13}] [expr {$x + 0.15}] [expr {$y2 + 0.13}]
-    via $x $y1
-    via $x $y2
+    track_via lower $net $x
+    track_via upper $net $x
     set x [expr {$x + 0.8}]
 }
 
@@ -302,6 +317,7 @@ foreach net {gmix0 gmix0 gmix1 gmix1} {
     rect metal4 [expr {$tab_x - 0.3}] [expr {$net_y - 0.3}] [expr {$tab_x + 0.3}] [expr {$cap_y - 11.0}]
     via3 $tab_x $net_y
     via2 $tab_x $net_y
+    dict lappend reach "upper $net" $tab_x
     set x [expr {$x + 29.0}]
 }
 set top [expr {$cap_y + 12.2 + 1.5}]
@@ -309,9 +325,23 @@ set top [expr {$cap_y + 12.2 + 1.5}]
 # ports of the mixer and power-down on metal1 stubs at the right ends of their tracks
 foreach {net bank} {vss lower nb upper imix lower en upper mix0 upper mix0b upper mix1 upper mix1b upper} {
     set track_y [dict get [set ${bank}_track] $net]
-    via [expr {$track_right - 0.3}] $track_y
+    track_via $bank $net [expr {$track_right - 0.3}]
     rect metal1 [expr {$track_right - 0.48}] [expr {$track_y - 0.13}] [expr {$track_right + 1.5}] [expr {$track_y + 0.13}]
     pin $net [expr {$track_right + 1.2}] $track_y
+}
+
+# each track spans its own vias, from the bus where the net comes up it; the shields run
+# the whole width from the ring
+dict for {key xs} $reach {
+    lassign $key bank net
+    if {$net eq "vdd"} {
+        continue
+    }
+    set left [expr {[lsearch -exact $bus_nets $net] >= 0 ? $bus_left : [tcl::mathfunc::min {*}$xs] - 0.5}]
+    strap $net $left [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [dict get [set ${bank}_track] $net]
+}
+foreach track_y $shields {
+    strap vdd $ring_left $track_right $track_y
 }
 
 # bus: one metal1 line a net joins the rows; the drain lines share one span, so that
