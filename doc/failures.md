@@ -80,6 +80,8 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Leakage of the off cascodes at ff_hot.** An off group's lvt cascode has its gate and source both at vdd, and at ff_hot its subthreshold current reaches imix. The bank alone reads 0.28% high at code 00 on the extracted bank at ff_hot, against under 0.01% at the other corners, inside the 0.5% of `mix_copy`.
 
+**Layout coupling into pcas and the outputs' drains.** The first drawing of the mixer's row read 1.25% in `mix_step` at tt on the extracted bank, against 0.22% on the schematic, as a spike of about 10 ns at each code edge. The mixer's drain tracks lay beside iout4's drain track in the main rows (11.6 fF), and the gate-line sink tracks ran next to the cascode row's pcas strap across the whole cell. When a switch closed, a sink line jumped from 0 to 1.8 V and lifted pcas by 4 mV, and every output's cascode source followed it. Removing the pcas couplings from the extracted netlist removed the spike. The mixer's drain tracks now sit at the bottom of each row with a vdd track between them and the reference, the switched lines run at the far side of the mixer's track bank with vdd tracks between them and the quiet lines, and each track spans only its own vias. The extracted bank now reads 0.21% at tt.
+
 ## Bank headroom bench
 
 **A 26 uA point that never converged.** `block_bank` stepped its ideal reference sink from 20 to 26 uA with `alterparam` and `reset`, so each point started from zero. At ss_cold the 26 uA point landed on a false solution and printed iref_mv_26 = -1.25e6 mV, which stood as a figure. The bench now sweeps the sink from 20 to 30 uA with `dc`, each point starting from the one before, takes nb and pcas from the core and start-up leaves (pcas then carries the core's own sink, 0.26 uA at ss_cold instead of an ideal 0.5 uA), and prints no figure for a point with a node outside the rails or a core that is not running. At ss_cold the mains keep 169, 132 and 110 mV beyond Vdsat at 20, 26 and 30 uA.
