@@ -66,7 +66,7 @@ These runs are outside CI; each page or file is written by its make target and c
 
 ## Mixer output
 
-imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 18, L = 4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1, so imix is (N/4) times each output's current. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a sink of W/L = 1.4/16 on nb, mb and the core's mic at twice their length, 0.25 uA). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 2.3 pF of MIM capacitance. The line therefore ramps over about 10 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. A pfet pulls iref to vdd while en is low, so that no output copies the pass device's leakage in power-down. The mixer adds 0.75 uA of bias at code 11 (typical).
+imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 18, L = 4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1, so imix is (N/4) times each output's current. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a sink of W/L = 1.4/16 on nb, mb and the core's mic at twice their length, 0.25 uA). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 2.3 pF of MIM capacitance. The line therefore ramps over about 10 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. A pfet pulls iref to vdd while en is low, so that no output copies the pass device's leakage in power-down. At code 11 the mixer's bias raises the supply current by about 0.6 uA at tt (73.8 against 73.2 uA) and 0.9 uA at ss_rlow (99.0 against 98.1 uA).
 
 The rows of the mixer are in `signoff/calmbias.toml`. These figures come from `signoff sim` with the mirror bank extracted and the other leaves from their schematics, on 2026-12-25:
 
@@ -82,7 +82,7 @@ mix_mismatch (sigma of imix/2 against iout1 at code 11, untrimmed at code 8, 30 
 
 ![mirror bank](doc/mirror_bank.png)
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 18, L = 4) sit in two rows of fourteen, in the order `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` over `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa`, with y rising upwards. The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre; the mixer's base group and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets (the pcasm sink, the two gate-line sinks and the n halves of the switches) sit on the substrate right of the well, each with a tap strip. The four ramp capacitors (MIM, 24 x 24 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip between every two rows tie the well to vdd. Every port is labelled on metal1 in the top cell, the mixer's and the power-down's at the right ends of their tracks. The cell is 36478 um2.
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 18, L = 4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre; the mixer's base group and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets (the pcasm sink, the two gate-line sinks and the n halves of the switches) sit on the substrate right of the well, each with a tap strip. The four ramp capacitors (MIM, 24 x 24 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip between every two rows tie the well to vdd. Every port is labelled on metal1 in the top cell, the mixer's and the power-down's at the right ends of their tracks. The cell is 36478 um2.
 
 `signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. On the drawn bank with the mixer, `signoff run signoff/mirror_bank.toml --only drc,lvs,pex` found no DRC error (KLayout deck and Magic's full rules), and LVS matched 49 devices and 15 ports. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, drives en high and the mixer pins through 1 kohm, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11, and the error of imix against (N/4)·iref at each of the four codes (N = 2, 4, 6, 8 units), on the extracted bank (`signoff sim signoff/mirror_bank.toml copy --corner CORNER`):
 
