@@ -76,7 +76,8 @@ set bank_names {iref_a}
 foreach branch {1 2 3 4} {
     lappend bank_names i${branch}_a in_1k_$branch in_100k_$branch
 }
-set bank [block bank bank $header [dict create iset $iref vpcas [dict get $core($temp) pcas_v]] $bank_names]
+set bank [block bank bank $header [dict create iset $iref vpcas [dict get $core($temp) pcas_v] \
+    vnb [dict get $core($temp) nb_v]] $bank_names]
 
 # parameters
 set parameters [dict create tnom 27]

@@ -1,12 +1,15 @@
 mirror bank alone: copy ratios and output noise from a noiseless reference current
 .param iset=20u
 .param vpcas=0.5
+.param vnb=0.7
 
 vdd vdd 0 {vdd}
-xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
+* en high and mixer code 11, as in every bench of the whole IP
+xbank vdd 0 iref pcas nb iout1 iout2 iout3 iout4 imix vdd vdd 0 vdd 0 mirror_bank
 va0 iref sink 0
 iref sink 0 dc {iset} ac 1
 vpcas pcas 0 {vpcas}
+vnb nb 0 {vnb}
 
 * 20 pF of line as four sections of 25 ohm and 5 pF
 .subckt line pin far
@@ -23,10 +26,12 @@ xl1 iout1 l1 line
 xl2 iout2 l2 line
 xl3 iout3 l3 line
 xl4 iout4 l4 line
+xl5 imix l5 line
 va1 l1 ld 0
 va2 l2 ld 0
 va3 l3 ld 0
 va4 l4 ld 0
+va5 l5 ld 0
 vload ld 0 0.9
 
 * each output current read as a voltage, 1 V/A
