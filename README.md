@@ -64,19 +64,34 @@ These runs are outside CI; each page or file is written by its make target and c
 | `make model-sweeps` | `doc/sweeps/temperature.csv`, `codes.csv`, `gm.csv` | the model from -40 to 85 C and at all 16 codes at every corner, with the transistor points that check it, on commit 974b2e4: the model is within 0.15 % of the transistors in current and 0.05 % in the replica's gm change. |
 | `make record` | `doc/runs/extracted.csv`, `doc/runs/schematic.csv` | every row's bench at every corner with the extracted bank (`signoff run --only spec`) and on the schematic, on commit 974b2e4, for the datasheet's side-by-side columns. |
 
+## Mixer output
+
+imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 18, L = 4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1, so imix is (N/4) times each output's current. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a sink of W/L = 1.4/16 on nb, mb and the core's mic at twice their length, 0.25 uA). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 2.3 pF of MIM capacitance. The line therefore ramps over about 10 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. A pfet pulls iref to vdd while en is low, so that no output copies the pass device's leakage in power-down. At code 11 the mixer's bias raises the supply current by about 0.6 uA at tt (73.8 against 73.2 uA) and 0.9 uA at ss_rlow (99.0 against 98.1 uA).
+
+The rows of the mixer are in `signoff/calmbias.toml`. These figures come from `signoff sim` with the mirror bank extracted and the other leaves from their schematics, on 2026-12-25:
+
+| row | limit | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|---|
+| mix_ratio: imix against (N/4)·mean(iout1..4), worst code, % | <= 1 | 0.015 | 0.022 | 0.26 | 0.029 | 0.011 |
+| mix_step: iout1..4 while the code steps 00 to 11 and back, % of 20 uA | <= 1 | 0.21 | 0.17 | 0.34 | 0.31 | 0.15 |
+| mix_noise: imix at 1 kHz, worst code, pA/rtHz | <= 40 | 24.6 | 23.2 | 25.4 | 25.5 | 23.2 |
+
+mix_mismatch (sigma of imix/2 against iout1 at code 11, untrimmed at code 8, 30 samples at tt) reads 0.53% (limit 1%). At ff_hot the off groups' lvt cascodes, whose gate and source are both at vdd, leak into imix, which sets that corner's ratio at code 00. `mix_step` drives mix0 and mix1 together from the supply through 1 kohm with 10 ns edges, steps the code from 00 to 11 at 10 us and back at 80 us, and runs with a time step of at most 10 ns. The planted fault `tests/faults/mix_bit1.patch` wires group 1 to two units in the device table and the layout; `mix_ratio` then reads 33.3% at tt (code 10). The control leaf that makes mix0b and mix1b is not yet in the top, so the mixer's benches drive those two nets from the supply through 1 kohm, as inverses of mix0 and mix1.
+
 ## Mirror bank layout
 
 ![mirror bank](doc/mirror_bank.png)
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 20 main units (pfet_01v8, W = 18, L = 4) sit in two rows of ten, in the order `1 2 3 4 R R 4 3 2 1` over `R 4 3 2 1 1 2 3 4 R`, so the centroid of every branch is the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths, and the extracted drain nodes carry 62 to 65 fF each. An n-well guard ring and a tap strip between every two rows tie the well to vdd. The cell is 82.8 x 109.4 um (9058 um2).
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 18, L = 4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre; the mixer's base group and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below. The dummies have gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets (the pcasm sink, the two gate-line sinks and the n halves of the switches) sit on the substrate right of the well, each with a tap strip. The four ramp capacitors (MIM, 24 x 24 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, and a metal1 bus at the left joins the rows. Every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip between every two rows tie the well to vdd. Every port is labelled on metal1 in the top cell, the mixer's and the power-down's at the right ends of their tracks. The cell is 36478 um2.
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. In the CI run of 2026-12-25 DRC (KLayout deck and Magic's full rules) found no error, LVS matched 26 devices and 7 ports, and extraction gave 1402 fF of wiring, most of it the n-well's capacitance to the substrate. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, and loads each output with the 20 pF line at 0.9 V. It gives this copy error against the measured iref on the extracted bank:
+`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone. On the drawn bank with the mixer, `signoff run signoff/mirror_bank.toml --only drc,lvs,pex` found no DRC error (KLayout deck and Magic's full rules), and LVS matched 49 devices and 15 ports. The bank's bench (`benches/blocks/mirror_bank_copy.sp`) stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, drives en high and the mixer pins through 1 kohm, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11, and the error of imix against (N/4)·iref at each of the four codes (N = 2, 4, 6, 8 units), on the extracted bank (`signoff sim signoff/mirror_bank.toml copy --corner CORNER`):
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| worst output, % (limit 0.5) | 0.0097 | 0.024 | 0.0011 | 0.027 | 0.0043 |
+| worst output, % (limit 0.5) | 0.011 | 0.029 | 0.0012 | 0.034 | 0.0046 |
+| imix, worst code, % (limit 0.5) | 0.0048 | 0.0095 | 0.28 | 0.0070 | 0.0064 |
 
-The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. In the same run LVS refused it (W = 54 against 72 um), and the copy error read 25.0%; the verdict was SIGNOFF PASS.
+The 0.5% limit is the bank's share of the trim budget. At ff_hot the worst code is 00, where the off groups' lvt cascodes leak into imix. The bench also prints imix/iref at each code (`mix_ratio_2` to `mix_ratio_8`) for the model. The planted fault `tests/faults/bank_strap.patch` straps one unit of iout2 to iout3. On the redrawn bank LVS refused it (W = 54 against 72 um, and 90 against 72 um), and the copy error read 25.0% at tt.
 
 In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row (the results table above). The wire loads of the top that the extraction now carries, those of the four outputs, are dropped from `spice/calmbias.spice`; the estimated loads of the wiring between blocks, still not drawn, stay.
 
@@ -130,6 +145,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | en | input | static level, high to run; low powers the IP down |
 | trim0 .. trim3 | input | static trim code, trim3 the most significant bit; a higher code gives more current |
 | iout1 .. iout4 | output | 20 uA sourced into a load near 0.9 V |
+| mix0, mix1 | input | static mixer code (mix1 the more significant bit): 00, 01, 10 and 11 give 10, 20, 30 and 40 uA on imix |
+| imix | output | mixer current, (N/4) times the mean of iout1 .. iout4 with N = 2, 4, 6 or 8 units, into a load near 0.9 V |
 
 ## Files
 

@@ -75,3 +75,19 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **A temperature loop that voided its run.** A `.control` loop whose variable was named `temp` set the temperature with `option temp=$temp`. Every pass printed "bad type given for option temp", although the operating points came out at the right temperature, and the error voided the sweep. The loop variable of the sweep decks is now `celsius`.
 
 **No room for the modes in the supply current.** The supply current less the outputs read 98.1 uA at ss_rlow and 96.3 uA at ff_hot, and the PTAT generator and the mixer's pcas sink were to add several microamps at every corner. Cutting the OTA's tail alone (14 to 10 uA) saved 0.26 uA, because the folding sinks set the OTA's total: the load mirror simply took what the pair gave up. The tail is now 10 uA (M3 W = 26.7) and the sinks 6.7 uA (M12 W = 4.33, so the replica M13 and the sinks scale with it). At ss_rlow the IP without the modes now draws 92.0 uA, at ff_hot 90.4 uA and at tt 68.9 uA. The sinks keep 100 mV beyond Vdsat at the hot corners (40 mV before), the DC loop gain is at least 72.8 dB, the crossover 0.48 to 0.91 MHz, and the OTA's share of the 1 kHz noise at tt rose from 3.8 to 4.4 pA/rtHz, still third in the ranking.
+
+## Mixer output
+
+**Switching charge pushed into the shared pcasm.** The first gate-line switch joined each group's cascode gate to pcasm through a long transmission gate, with a 0.8 pF MIM capacitor on the line. When a group turned on, the capacitor's charge flowed into pcasm faster than its 0.5 uA sink could take it, pcasm rose from 0.66 to 1.55 V in 0.1 us, the base group's cascode turned off, and its mains' drains rose into triode and drew charge from iref. `mix_step` read 3.2% at tt. Each switched line now has a diode and sink of its own, so its ramp current never passes through pcasm, and a 0.25 uA pull-up copy takes it back to vdd.
+
+**Ramp too fast at ff_hot.** With 1.2 pF a line, the group's current rose within 2 us at ff_hot, where the sinks carry the most current, and `mix_step` read 0.68% against 0.39% at tt. Two 24 x 24 um MIM capacitors a line (2.3 pF) slow the ramp to about 10 us, and the worst corner now reads 0.36%.
+
+**pcasm away from pcas.** A pcasm diode of W/L = 1/4 on a 0.7/8 sink, each at half the width of the core's mb and mic, set pcasm apart from pcas by the narrow devices' threshold shift. The mixer's mains then sat at another Vds than the outputs' mains, and imix read 0.12% high at every code on the schematic. The diode and sinks are now mb and mic at twice their length (2/8 and 1.4/16), and the bank alone reads 0.005% at tt.
+
+**Leakage of the off cascodes at ff_hot.** An off group's lvt cascode has its gate and source both at vdd, and at ff_hot its subthreshold current reaches imix. The bank alone reads 0.28% high at code 00 on the extracted bank at ff_hot, against under 0.01% at the other corners, inside the 0.5% of `mix_copy`.
+
+**Layout coupling into pcas and the outputs' drains.** The first drawing of the mixer's row read 1.25% in `mix_step` at tt on the extracted bank, against 0.22% on the schematic, as a spike of about 10 ns at each code edge. The mixer's drain tracks lay beside iout4's drain track in the main rows (11.6 fF), and the gate-line sink tracks ran next to the cascode row's pcas strap across the whole cell. When a switch closed, a sink line jumped from 0 to 1.8 V and lifted pcas by 4 mV, and every output's cascode source followed it. Removing the pcas couplings from the extracted netlist removed the spike. The mixer's drain tracks now sit at the bottom of each row with a vdd track between them and the reference, the switched lines run at the far side of the mixer's track bank with vdd tracks between them and the quiet lines, and each track spans only its own vias. The extracted bank now reads 0.21% at tt.
+
+## Bank headroom bench
+
+**A 26 uA point that never converged.** `block_bank` stepped its ideal reference sink from 20 to 26 uA with `alterparam` and `reset`, so each point started from zero. At ss_cold the 26 uA point landed on a false solution and printed iref_mv_26 = -1.25e6 mV, which stood as a figure. The bench now sweeps the sink from 20 to 30 uA with `dc`, each point starting from the one before, takes nb and pcas from the core and start-up leaves (pcas then carries the core's own sink, 0.26 uA at ss_cold instead of an ideal 0.5 uA), and prints no figure for a point with a node outside the rails or a core that is not running. At ss_cold the mains keep 169, 132 and 110 mV beyond Vdsat at 20, 26 and 30 uA.
