@@ -1,4 +1,4 @@
-CELLS    := core startup ota vtoi mirror_bank
+CELLS    := core startup ota vtoi mirror_bank ptat
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)

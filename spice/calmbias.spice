@@ -7,6 +7,7 @@ xstart vdd vss pb nb ncas startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vss gate fb iref trim0 trim1 trim2 trim3 vtoi
 xbank vdd iref pcas iout1 iout2 iout3 iout4 mirror_bank
+xptat vdd vss en enb iptat ptat
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
 * vr and fb run 150 um from the core and the string to the ota
@@ -22,6 +23,10 @@ cw_gate gate vss 10f
 * iref crosses from the v-to-i block and pcas from the core's sink to the bank, about 400 um
 cw_iref iref vss 45f
 cw_pcas pcas vss 45f
+* the ptat generator sits by its pin; en and enb reach it over about 100 um
+cw_en_ptat en vss 10f
+cw_enb_ptat enb vss 10f
+cw_iptat iptat vss 5f
 * the bank is drawn and its extraction carries the outputs up to its edge; the short run on
 * to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open
