@@ -5,48 +5,51 @@ V {}
 S {}
 E {}
 T {ptat generator, K = 8 in weak inversion} -1000 -1000 0 0 0.6 0.6 {}
-T {M1 and the eight M2 units work in weak inversion with their bulks on vss, so vr = UT ln 8 times the pair's
-slope factor ratio (about 1.23 in the kit's models), 66 mV at 27 C, and each branch carries vr / Rs, 1.25 uA at tt.
-The mirror, its cascodes and the ncas replica follow the core's circuit. iptat is eight mirror units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
-T {Rs is 36 short segments (0.35/0.5), so the heads make half of its resistance. The kit's simulation card gives the heads
-no temperature coefficient, so they halve the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP), enb holds nb
-and ncas at vss (MEN1, MEN2) and opens the injector's supply (MEI). With en high the injector fires at once.} -1000 700 0 0 0.3 0.3 {}
-T {4/8 lvt, mirror 1 : 1:
-1.25 uA a unit} 60 -680 0 0 0.2 0.2 {}
+T {M1 and the eight M2 units work in weak inversion with their bulks on vss, so vr = UT ln 8 times the ratio of the
+slope factor to the body factor (about 1.17 in the kit's models), 63 mV at 27 C, and each branch carries vr / Rs, 0.39 uA at tt.
+The mirror, its cascodes and the ncas replica follow the core's circuit. iptat is 26 mirror units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
+T {Rs is 48 short segments (0.35/0.5) and a body (0.35/90), 160 kOhm, with a fifth of it in the heads. The kit's simulation card
+gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
+enb holds nb, ncas and sns at vss (MEN1, MEN2, MES) and opens the injectors' supply (MEI), so they fire as soon as en rises.} -1000 860 0 0 0.3 0.3 {}
+T {4/8 lvt, mirror 1 : 1,
+0.39 uA a unit} 60 -680 0 0 0.2 0.2 {}
 T {8/1 lvt cascodes,
 weak inversion} 60 -480 0 0 0.2 0.2 {}
-T {0.35/140 hi-po: I RC = 0.17 V
+T {0.35/425 hi-po: I RC = 0.17 V
 keeps the mains saturated} 460 -350 0 0 0.2 0.2 {}
 T {8/1 cascodes: Vds of
 the pair held alike} 60 -230 0 0 0.2 0.2 {}
-T {80/2: inversion coefficient under 0.1,
-so vr stays near UT ln K} 40 -100 0 0 0.2 0.2 {}
+T {80/2: inversion coefficient
+about 0.03, vr near UT ln K} 40 -100 0 0 0.2 0.2 {}
 T {M2_0 to M2_7: eight units of M1 (K = 8), each its own device} 440 -40 0 0 0.2 0.2 {}
-T {Rs: 36 x 0.35/0.5 hi-po, 52 kOhm,
-heads half of it} 1340 100 0 0 0.2 0.2 {}
-T {1/8 lvt: ncas
-replica, 0.35 uA} 1660 -680 0 0 0.2 0.2 {}
-T {0.5/8 diode: ncas about
-0.25 V over M1's Vgs} 1660 -320 0 0 0.2 0.2 {}
-T {MO1 to MO8: 4/8 lvt, eight mirror units, 10 uA} 1800 -680 0 0 0.2 0.2 {}
-T {64/1 lvt cascode,
-MQ's density} 2360 -430 0 0 0.2 0.2 {}
-T {2/8 lvt sense:
-a pb copy} -860 -680 0 0 0.2 0.2 {}
+T {RS0 to RS47: 0.35/0.5 hi-po,
+head-dominated, 70 kOhm} 1340 100 0 0 0.2 0.2 {}
+T {RB 0.35/90 hi-po: body,
+90 kOhm} 1340 280 0 0 0.2 0.2 {}
+T {0.5/8 lvt: ncas
+replica, 0.06 uA} 1660 -680 0 0 0.2 0.2 {}
+T {0.5/20 diode: holds the
+pair 30-60 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
+T {MO1 to MO13: 8/8 lvt in two fingers of 4, so each is two mirror units: 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
+T {64/1 lvt cascode} 2360 -430 0 0 0.2 0.2 {}
+T {12/8 lvt sense:
+three pb units} -860 -680 0 0 0.2 0.2 {}
 T {0.5/20 weak sink,
 gate on vdd} -860 -230 0 0 0.2 0.2 {}
 T {0.5/20 diode: halves
 the sink's drive} -860 -60 0 0 0.2 0.2 {}
 T {10x10 mim: holds
-sns low on a ramp} -720 -320 0 0 0.2 0.2 {}
+sns low on a ramp} -800 -380 0 0 0.2 0.2 {}
+T {1/0.5: sns low
+while en is low} -600 -250 0 0 0.2 0.2 {}
 T {1/1 injectors into
 nb and ncas} -500 -420 0 0 0.2 0.2 {}
 T {1/1: injector supply,
 off while en is low} -500 -640 0 0 0.2 0.2 {}
 T {1/0.5 pull-ups and
 pull-downs for power-down} -220 -680 0 0 0.2 0.2 {}
-N -1000 -700 2800 -700 {lab=vdd}
-N -1000 600 2800 600 {lab=vss}
+N -1000 -700 3560 -700 {lab=vdd}
+N -1000 760 3560 760 {lab=vss}
 N -880 -630 -880 -700 {lab=vdd}
 N -880 -600 -850 -600 {lab=vdd}
 N -920 -600 -960 -600 {lab=pb}
@@ -59,9 +62,9 @@ N -920 -50 -940 -50 {lab=snk}
 N -940 -50 -940 -120 {lab=snk}
 N -940 -120 -880 -120 {lab=snk}
 N -880 -50 -850 -50 {lab=vss}
-N -880 -20 -880 600 {lab=vss}
+N -880 -20 -880 760 {lab=vss}
 N -750 -330 -750 -400 {lab=sns}
-N -750 -270 -750 600 {lab=vss}
+N -750 -270 -750 760 {lab=vss}
 N -880 -400 -440 -400 {lab=sns}
 N -530 -630 -530 -700 {lab=vdd}
 N -530 -600 -500 -600 {lab=vdd}
@@ -77,19 +80,23 @@ N -420 -450 -440 -450 {lab=sns}
 N -440 -450 -440 -400 {lab=sns}
 N -530 -420 -530 -330 {lab=nb}
 N -380 -420 -380 -160 {lab=ncas}
+N -630 -300 -600 -300 {lab=vss}
+N -670 -300 -700 -300 {lab=enb}
+N -630 -330 -630 -400 {lab=sns}
+N -630 -270 -630 760 {lab=vss}
 N -130 -630 -130 -700 {lab=vdd}
 N -130 -600 -100 -600 {lab=vdd}
 N -170 -600 -210 -600 {lab=en}
 N -130 -570 -130 -520 {lab=pb}
 N -470 -50 -510 -50 {lab=enb}
 N -430 -50 -400 -50 {lab=vss}
-N -430 -20 -430 600 {lab=vss}
+N -430 -20 -430 760 {lab=vss}
 N -270 -50 -310 -50 {lab=enb}
 N -230 -50 -200 -50 {lab=vss}
-N -230 -20 -230 600 {lab=vss}
+N -230 -20 -230 760 {lab=vss}
 N -430 -80 -430 -160 {lab=ncas}
 N -230 -80 -230 -120 {lab=nb}
-N -960 -520 2740 -520 {lab=pb}
+N -960 -520 3440 -520 {lab=pb}
 N 20 -630 20 -700 {lab=vdd}
 N 20 -600 50 -600 {lab=vdd}
 N -20 -600 -40 -600 {lab=pb}
@@ -131,7 +138,7 @@ N 420 20 1400 20 {lab=vr}
 N 20 -50 50 -50 {lab=vss}
 N -20 -50 -40 -50 {lab=nb}
 N -40 -50 -40 -120 {lab=nb}
-N 20 -20 20 600 {lab=vss}
+N 20 -20 20 760 {lab=vss}
 N 420 -50 450 -50 {lab=vss}
 N 380 -50 360 -50 {lab=nb}
 N 360 -50 360 -120 {lab=nb}
@@ -177,12 +184,18 @@ N 480 100 460 100 {lab=vss}
 N 480 180 460 180 {lab=vss}
 N 480 260 460 260 {lab=vss}
 N 480 340 460 340 {lab=vss}
+N 480 420 460 420 {lab=vss}
+N 480 500 460 500 {lab=vss}
 N 500 130 500 150 {lab=s0_0}
 N 500 210 500 230 {lab=s0_1}
 N 500 290 500 310 {lab=s0_2}
-N 500 370 500 400 {lab=b0}
-N 500 400 600 400 {lab=b0}
-N 600 400 600 370 {lab=b0}
+N 500 370 500 390 {lab=s0_3}
+N 500 450 500 470 {lab=s0_4}
+N 500 530 500 560 {lab=b0}
+N 500 560 600 560 {lab=b0}
+N 600 560 600 530 {lab=b0}
+N 580 500 560 500 {lab=vss}
+N 580 420 560 420 {lab=vss}
 N 580 340 560 340 {lab=vss}
 N 580 260 560 260 {lab=vss}
 N 580 180 560 180 {lab=vss}
@@ -190,6 +203,8 @@ N 580 100 560 100 {lab=vss}
 N 600 130 600 150 {lab=s1_0}
 N 600 210 600 230 {lab=s1_1}
 N 600 290 600 310 {lab=s1_2}
+N 600 370 600 390 {lab=s1_3}
+N 600 450 600 470 {lab=s1_4}
 N 600 70 600 40 {lab=t1}
 N 600 40 700 40 {lab=t1}
 N 700 40 700 70 {lab=t1}
@@ -197,12 +212,18 @@ N 680 100 660 100 {lab=vss}
 N 680 180 660 180 {lab=vss}
 N 680 260 660 260 {lab=vss}
 N 680 340 660 340 {lab=vss}
+N 680 420 660 420 {lab=vss}
+N 680 500 660 500 {lab=vss}
 N 700 130 700 150 {lab=s2_0}
 N 700 210 700 230 {lab=s2_1}
 N 700 290 700 310 {lab=s2_2}
-N 700 370 700 400 {lab=b2}
-N 700 400 800 400 {lab=b2}
-N 800 400 800 370 {lab=b2}
+N 700 370 700 390 {lab=s2_3}
+N 700 450 700 470 {lab=s2_4}
+N 700 530 700 560 {lab=b2}
+N 700 560 800 560 {lab=b2}
+N 800 560 800 530 {lab=b2}
+N 780 500 760 500 {lab=vss}
+N 780 420 760 420 {lab=vss}
 N 780 340 760 340 {lab=vss}
 N 780 260 760 260 {lab=vss}
 N 780 180 760 180 {lab=vss}
@@ -210,6 +231,8 @@ N 780 100 760 100 {lab=vss}
 N 800 130 800 150 {lab=s3_0}
 N 800 210 800 230 {lab=s3_1}
 N 800 290 800 310 {lab=s3_2}
+N 800 370 800 390 {lab=s3_3}
+N 800 450 800 470 {lab=s3_4}
 N 800 70 800 40 {lab=t3}
 N 800 40 900 40 {lab=t3}
 N 900 40 900 70 {lab=t3}
@@ -217,12 +240,18 @@ N 880 100 860 100 {lab=vss}
 N 880 180 860 180 {lab=vss}
 N 880 260 860 260 {lab=vss}
 N 880 340 860 340 {lab=vss}
+N 880 420 860 420 {lab=vss}
+N 880 500 860 500 {lab=vss}
 N 900 130 900 150 {lab=s4_0}
 N 900 210 900 230 {lab=s4_1}
 N 900 290 900 310 {lab=s4_2}
-N 900 370 900 400 {lab=b4}
-N 900 400 1000 400 {lab=b4}
-N 1000 400 1000 370 {lab=b4}
+N 900 370 900 390 {lab=s4_3}
+N 900 450 900 470 {lab=s4_4}
+N 900 530 900 560 {lab=b4}
+N 900 560 1000 560 {lab=b4}
+N 1000 560 1000 530 {lab=b4}
+N 980 500 960 500 {lab=vss}
+N 980 420 960 420 {lab=vss}
 N 980 340 960 340 {lab=vss}
 N 980 260 960 260 {lab=vss}
 N 980 180 960 180 {lab=vss}
@@ -230,6 +259,8 @@ N 980 100 960 100 {lab=vss}
 N 1000 130 1000 150 {lab=s5_0}
 N 1000 210 1000 230 {lab=s5_1}
 N 1000 290 1000 310 {lab=s5_2}
+N 1000 370 1000 390 {lab=s5_3}
+N 1000 450 1000 470 {lab=s5_4}
 N 1000 70 1000 40 {lab=t5}
 N 1000 40 1100 40 {lab=t5}
 N 1100 40 1100 70 {lab=t5}
@@ -237,12 +268,18 @@ N 1080 100 1060 100 {lab=vss}
 N 1080 180 1060 180 {lab=vss}
 N 1080 260 1060 260 {lab=vss}
 N 1080 340 1060 340 {lab=vss}
+N 1080 420 1060 420 {lab=vss}
+N 1080 500 1060 500 {lab=vss}
 N 1100 130 1100 150 {lab=s6_0}
 N 1100 210 1100 230 {lab=s6_1}
 N 1100 290 1100 310 {lab=s6_2}
-N 1100 370 1100 400 {lab=b6}
-N 1100 400 1200 400 {lab=b6}
-N 1200 400 1200 370 {lab=b6}
+N 1100 370 1100 390 {lab=s6_3}
+N 1100 450 1100 470 {lab=s6_4}
+N 1100 530 1100 560 {lab=b6}
+N 1100 560 1200 560 {lab=b6}
+N 1200 560 1200 530 {lab=b6}
+N 1180 500 1160 500 {lab=vss}
+N 1180 420 1160 420 {lab=vss}
 N 1180 340 1160 340 {lab=vss}
 N 1180 260 1160 260 {lab=vss}
 N 1180 180 1160 180 {lab=vss}
@@ -250,17 +287,13 @@ N 1180 100 1160 100 {lab=vss}
 N 1200 130 1200 150 {lab=s7_0}
 N 1200 210 1200 230 {lab=s7_1}
 N 1200 290 1200 310 {lab=s7_2}
+N 1200 370 1200 390 {lab=s7_3}
+N 1200 450 1200 470 {lab=s7_4}
 N 1200 70 1200 40 {lab=t7}
 N 1200 40 1300 40 {lab=t7}
-N 1300 40 1300 70 {lab=t7}
-N 1280 100 1260 100 {lab=vss}
-N 1280 180 1260 180 {lab=vss}
-N 1280 260 1260 260 {lab=vss}
-N 1280 340 1260 340 {lab=vss}
-N 1300 130 1300 150 {lab=s8_0}
-N 1300 210 1300 230 {lab=s8_1}
-N 1300 290 1300 310 {lab=s8_2}
-N 1300 370 1300 600 {lab=vss}
+N 1300 40 1300 270 {lab=t7}
+N 1280 300 1260 300 {lab=vss}
+N 1300 330 1300 760 {lab=vss}
 N 1620 -630 1620 -700 {lab=vdd}
 N 1620 -600 1650 -600 {lab=vdd}
 N 1580 -600 1560 -600 {lab=pb}
@@ -270,7 +303,7 @@ N 1620 -300 1650 -300 {lab=vss}
 N 1580 -300 1560 -300 {lab=ncas}
 N 1560 -300 1560 -360 {lab=ncas}
 N 1560 -360 1620 -360 {lab=ncas}
-N 1620 -270 1620 600 {lab=vss}
+N 1620 -270 1620 760 {lab=vss}
 N 1540 -160 1540 -450 {lab=ncas}
 N 1540 -450 1620 -450 {lab=ncas}
 N 1820 -630 1820 -700 {lab=vdd}
@@ -313,7 +346,32 @@ N 2800 -600 2830 -600 {lab=vdd}
 N 2760 -600 2740 -600 {lab=pb}
 N 2740 -600 2740 -520 {lab=pb}
 N 2800 -570 2800 -480 {lab=ao}
-N 1820 -480 2800 -480 {lab=ao}
+N 2940 -630 2940 -700 {lab=vdd}
+N 2940 -600 2970 -600 {lab=vdd}
+N 2900 -600 2880 -600 {lab=pb}
+N 2880 -600 2880 -520 {lab=pb}
+N 2940 -570 2940 -480 {lab=ao}
+N 3080 -630 3080 -700 {lab=vdd}
+N 3080 -600 3110 -600 {lab=vdd}
+N 3040 -600 3020 -600 {lab=pb}
+N 3020 -600 3020 -520 {lab=pb}
+N 3080 -570 3080 -480 {lab=ao}
+N 3220 -630 3220 -700 {lab=vdd}
+N 3220 -600 3250 -600 {lab=vdd}
+N 3180 -600 3160 -600 {lab=pb}
+N 3160 -600 3160 -520 {lab=pb}
+N 3220 -570 3220 -480 {lab=ao}
+N 3360 -630 3360 -700 {lab=vdd}
+N 3360 -600 3390 -600 {lab=vdd}
+N 3320 -600 3300 -600 {lab=pb}
+N 3300 -600 3300 -520 {lab=pb}
+N 3360 -570 3360 -480 {lab=ao}
+N 3500 -630 3500 -700 {lab=vdd}
+N 3500 -600 3530 -600 {lab=vdd}
+N 3460 -600 3440 -600 {lab=pb}
+N 3440 -600 3440 -520 {lab=pb}
+N 3500 -570 3500 -480 {lab=ao}
+N 1820 -480 3500 -480 {lab=ao}
 N 2320 -400 2350 -400 {lab=vdd}
 N 2320 -480 2320 -430 {lab=ao}
 N 2280 -400 2240 -400 {lab=pcg}
@@ -322,7 +380,7 @@ N 2320 -370 2320 -300 {lab=iptat}
 N 2320 -300 2500 -300 {lab=iptat}
 N -1000 -780 -940 -780 {lab=en}
 N -1000 -820 -940 -820 {lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=8 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -355,243 +413,300 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -350 -450 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -650 -300 0 0 {name=MES L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -600 -300 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} -700 -300 0 0 {name=l10 lab=enb}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -600 0 0 {name=MEP L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 -600 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} -210 -600 0 0 {name=l10 lab=en}
+C {devices/lab_pin.sym} -100 -600 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} -210 -600 0 0 {name=l12 lab=en}
 C {sky130_fd_pr/nfet_01v8.sym} -450 -50 0 0 {name=MEN2 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -510 -50 0 0 {name=l11 lab=enb}
-C {devices/lab_pin.sym} -400 -50 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -510 -50 0 0 {name=l13 lab=enb}
+C {devices/lab_pin.sym} -400 -50 0 1 {name=l14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -50 0 0 {name=MEN1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -310 -50 0 0 {name=l13 lab=enb}
-C {devices/lab_pin.sym} -200 -50 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} -310 -50 0 0 {name=l15 lab=enb}
+C {devices/lab_pin.sym} -200 -50 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 50 -600 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 50 -600 0 1 {name=l17 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 450 -600 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 450 -600 0 1 {name=l18 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MQ1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 50 -450 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 50 -450 0 1 {name=l19 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MQ2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 450 -450 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 420 -330 0 0 {name=RC W=0.35 L=140 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -330 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 450 -450 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 420 -330 0 0 {name=RC W=0.35 L=425 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -330 0 0 {name=l21 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 50 -200 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 50 -200 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MC2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 450 -200 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 450 -200 0 1 {name=l23 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 50 -50 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 50 -50 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=M2_0 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 450 -50 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 450 -50 0 1 {name=l25 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -50 0 0 {name=M2_1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 590 -50 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 590 -50 0 1 {name=l26 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -50 0 0 {name=M2_2 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 730 -50 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 730 -50 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -50 0 0 {name=M2_3 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 -50 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 870 -50 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -50 0 0 {name=M2_4 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1010 -50 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1010 -50 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M2_5 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 -50 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 1150 -50 0 1 {name=l30 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -50 0 0 {name=M2_6 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1290 -50 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1290 -50 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -50 0 0 {name=M2_7 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1430 -50 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1430 -50 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 100 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 460 100 0 0 {name=l33 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 180 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 460 180 0 0 {name=l34 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 260 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 460 260 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 340 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS4 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 340 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS5 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 260 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS6 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 180 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS7 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 100 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS8 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 100 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS9 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 180 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS10 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 260 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS11 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 340 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS12 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 340 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS13 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 260 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS14 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 180 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS15 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS16 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 100 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS17 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 180 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS18 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 260 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS19 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 340 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS20 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 340 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS21 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 260 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS22 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 180 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS23 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 100 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS24 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS25 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 180 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS26 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 260 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS27 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 340 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS28 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 340 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS29 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS30 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 180 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS31 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 100 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 100 0 0 {name=RS32 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 100 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 180 0 0 {name=RS33 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 180 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 260 0 0 {name=RS34 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 260 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 340 0 0 {name=RS35 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 340 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 460 340 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 420 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 500 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 420 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 340 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 260 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 180 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 100 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 100 0 0 {name=l45 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 180 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 340 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 420 0 0 {name=l49 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 500 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 500 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 420 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 340 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 180 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 100 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 100 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 180 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l59 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 340 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 420 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 500 0 0 {name=l63 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 420 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 340 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 260 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 180 0 0 {name=l67 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 100 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 260 0 0 {name=l71 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 340 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 420 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 500 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 500 0 0 {name=l75 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 420 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 340 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 260 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 180 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=0.35 L=90 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -600 0 1 {name=l67 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MNC L=8 W=0.5 nf=1 mult=1
+C {devices/lab_pin.sym} 1650 -600 0 1 {name=l82 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MNC L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -300 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 1650 -300 0 1 {name=l83 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1850 -600 0 1 {name=l69 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 1850 -600 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1990 -600 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 1990 -600 0 1 {name=l85 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2130 -600 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2130 -600 0 1 {name=l86 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -600 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2270 -600 0 1 {name=l87 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2410 -600 0 1 {name=l73 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2410 -600 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2550 -600 0 1 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2550 -600 0 1 {name=l89 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2690 -600 0 1 {name=l75 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=8 W=4 nf=1 mult=1
+C {devices/lab_pin.sym} 2690 -600 0 1 {name=l90 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=8 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2830 -600 0 1 {name=l76 lab=vdd}
+C {devices/lab_pin.sym} 2830 -600 0 1 {name=l91 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -600 0 0 {name=MO9 L=8 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2970 -600 0 1 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -600 0 0 {name=MO10 L=8 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3110 -600 0 1 {name=l93 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -600 0 0 {name=MO11 L=8 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3250 -600 0 1 {name=l94 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -600 0 0 {name=MO12 L=8 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3390 -600 0 1 {name=l95 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -600 0 0 {name=MO13 L=8 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3530 -600 0 1 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -400 0 0 {name=MQO L=1 W=64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2350 -400 0 1 {name=l77 lab=vdd}
-C {devices/lab_wire.sym} 1000 -520 0 0 {name=l78 lab=pb}
-C {devices/lab_wire.sym} 1000 -260 0 0 {name=l79 lab=pcg}
-C {devices/lab_wire.sym} 200 -120 0 0 {name=l80 lab=nb}
-C {devices/lab_wire.sym} 200 -160 0 0 {name=l81 lab=ncas}
-C {devices/lab_wire.sym} 1330 -140 0 0 {name=l82 lab=n2}
-C {devices/lab_wire.sym} 20 -100 0 0 {name=l83 lab=n1}
-C {devices/lab_wire.sym} 1200 20 0 0 {name=l84 lab=vr}
-C {devices/lab_wire.sym} 20 -500 0 0 {name=l85 lab=a1}
-C {devices/lab_wire.sym} 420 -500 0 0 {name=l86 lab=a2}
-C {devices/lab_wire.sym} 2600 -480 0 0 {name=l87 lab=ao}
-C {devices/lab_wire.sym} -700 -400 0 0 {name=l88 lab=sns}
-C {devices/lab_wire.sym} -880 -140 0 0 {name=l89 lab=snk}
-C {devices/lab_wire.sym} -450 -500 0 0 {name=l90 lab=inj}
+C {devices/lab_pin.sym} 2350 -400 0 1 {name=l97 lab=vdd}
+C {devices/lab_wire.sym} 1000 -520 0 0 {name=l98 lab=pb}
+C {devices/lab_wire.sym} 1000 -260 0 0 {name=l99 lab=pcg}
+C {devices/lab_wire.sym} 200 -120 0 0 {name=l100 lab=nb}
+C {devices/lab_wire.sym} 200 -160 0 0 {name=l101 lab=ncas}
+C {devices/lab_wire.sym} 1330 -140 0 0 {name=l102 lab=n2}
+C {devices/lab_wire.sym} 20 -100 0 0 {name=l103 lab=n1}
+C {devices/lab_wire.sym} 1200 20 0 0 {name=l104 lab=vr}
+C {devices/lab_wire.sym} 20 -500 0 0 {name=l105 lab=a1}
+C {devices/lab_wire.sym} 420 -500 0 0 {name=l106 lab=a2}
+C {devices/lab_wire.sym} 2600 -480 0 0 {name=l107 lab=ao}
+C {devices/lab_wire.sym} -700 -400 0 0 {name=l108 lab=sns}
+C {devices/lab_wire.sym} -880 -140 0 0 {name=l109 lab=snk}
+C {devices/lab_wire.sym} -450 -500 0 0 {name=l110 lab=inj}
 C {devices/iopin.sym} -1000 -700 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -1000 600 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -1000 760 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 -780 0 1 {name=p3 lab=en}
 C {devices/iopin.sym} -1000 -820 0 1 {name=p4 lab=enb}
 C {devices/iopin.sym} 2500 -300 0 0 {name=p5 lab=iptat}

@@ -69,3 +69,21 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 ## Datasheet sweeps
 
 **A temperature loop that voided its run.** A `.control` loop whose variable was named `temp` set the temperature with `option temp=$temp`. Every pass printed "bad type given for option temp", although the operating points came out at the right temperature, and the error voided the sweep. The loop variable of the sweep decks is now `celsius`.
+
+## PTAT generator
+
+**vr well above UT ln 8, and sub-PTAT.** The first generator (pair units 20/2, Rs of 13 short segments in series with a long body) gave vr = 69.5 mV at 27 C against UT ln 8 = 53.8 mV, and a law error of 5.5% at -40 C in `block_ptat` at tt. The excess is the ratio of the slope factor to the body factor in the kit's models, which is nearly constant, but vr also ran 3% above proportional at -40 C, and the body's +0.51e-3/K added another 2.3%. Wider pair units (80/2) and a lower branch current bring vr within 1.1% of proportional, and Rs now carries a fifth of its resistance in segment heads.
+
+**Heads without a temperature coefficient.** The kit's simulation card (`combined/continuous/models_resistors.spice`) gives the head resistance no temperature coefficient, unlike the older card's -0.43e-3/K. Short segments therefore dilute the body's coefficient but cannot cancel it, and every head costs a segment instance (717 ohm at W = 0.35).
+
+**Supply current over 100 uA at ss_rlow.** With 1.25 uA branches the generator drew 4.1 uA at ss_rlow, and the `startup` bench read 102.2 uA at ss_rlow and 100.4 uA at ff_hot against 98.1 and 96.3 uA before it. The branches now carry 0.39 uA at tt (0.55 uA at ss_rlow), with Rs at 160 kOhm, RC at 425 kOhm and the ncas replica at an eighth of a branch. The output is 26 mirror units, so iptat is unchanged.
+
+**A law error that came from unmatched widths.** With mirror units of 4/8 and output units of 8/8 the law error fell to 1.5%, because the two widths sit in different parameter bins of pfet_01v8_lvt and their ratio moves with temperature. That gain depends on the model's binning, not on the circuit, so the output units are 8/8 in two fingers of 4 (the model sees 4/8), and the law error is 3.0-3.3%.
+
+**Sense copy too weak at ff_rhigh.** With the sense device at 2/8 and 0.27 uA branches, the weak sink (0.41 uA at ff_rhigh) held the sense node at 1.0 V, the injectors stayed partly on, and the law error rose to 7.1%. The sense device is now 12/8, three mirror units.
+
+**Pair pushed towards triode by a low ncas.** Wider ncas diodes (MNC 2/8, 2/4, 4/2) lowered n1 and n2 until M2 lost saturation, and vr fell from 64 to 46, 32 and 14 mV at tt. MNC is 0.5/20, which leaves M2 27 mV beyond Vdsat at ss_cold, its tightest corner.
+
+**Long sink out of the model's bins.** An nfet_01v8 of L = 40 for the start-up sink has no model bin ("could not find a valid modelname"). The sink is 0.5/20 over a diode of the same size, as in the core's injector.
+
+**No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
