@@ -23,6 +23,9 @@ va5 l5 ld 0
 va6 l6 ld 0
 vload ld 0 0.9
 
+* a first guess for vr only: without it the operating point at -40 C can settle on a dead core
+.nodeset v(xdut.x1.vr)=0.12
+
 .control
 * every point must run: core in range, nodes between the rails
 set running = 1

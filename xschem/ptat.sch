@@ -11,8 +11,8 @@ The mirror, its cascodes and the ncas replica follow the core's circuit. iptat i
 T {Rs is 48 short segments (0.35/0.5) and a body (0.35/90), 160 kOhm, with a fifth of it in the heads. The kit's simulation card
 gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
 enb holds nb, ncas and sns at vss (MEN1, MEN2, MES) and opens the injectors' supply (MEI), so they fire as soon as en rises.} -1000 860 0 0 0.3 0.3 {}
-T {4/8 lvt, mirror 1 : 1,
-0.39 uA a unit} 60 -680 0 0 0.2 0.2 {}
+T {2/6 lvt, mirror 1 : 1, 0.39 uA a unit:
+small gates keep pb fast for wake-up} 60 -680 0 0 0.2 0.2 {}
 T {8/1 lvt cascodes,
 weak inversion} 60 -480 0 0 0.2 0.2 {}
 T {0.35/425 hi-po: I RC = 0.17 V
@@ -26,13 +26,13 @@ T {RS0 to RS47: 0.35/0.5 hi-po,
 head-dominated, 70 kOhm} 1340 100 0 0 0.2 0.2 {}
 T {RB 0.35/90 hi-po: body,
 90 kOhm} 1340 280 0 0 0.2 0.2 {}
-T {0.5/8 lvt: ncas
-replica, 0.06 uA} 1660 -680 0 0 0.2 0.2 {}
+T {0.42/8 lvt: ncas
+replica, 0.07 uA} 1660 -680 0 0 0.2 0.2 {}
 T {0.5/20 diode: holds the
-pair 30-60 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
-T {MO1 to MO13: 8/8 lvt in two fingers of 4, so each is two mirror units: 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
+pair 35-60 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
+T {MO1 to MO13: 4/6 lvt in two fingers of 2, so each is two mirror units: 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
 T {64/1 lvt cascode} 2360 -430 0 0 0.2 0.2 {}
-T {12/8 lvt sense:
+T {6/6 lvt sense:
 three pb units} -860 -680 0 0 0.2 0.2 {}
 T {0.5/20 weak sink,
 gate on vdd} -860 -230 0 0 0.2 0.2 {}
@@ -380,7 +380,7 @@ N 2320 -370 2320 -300 {lab=iptat}
 N 2320 -300 2500 -300 {lab=iptat}
 N -1000 -780 -940 -780 {lab=en}
 N -1000 -820 -940 -820 {lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=8 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=6 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -437,12 +437,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -310 -50 0 0 {name=l15 lab=enb}
 C {devices/lab_pin.sym} -200 -50 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=6 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 50 -600 0 1 {name=l17 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=6 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -612,7 +612,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=0.35 L=0.5 model=res_
 C {devices/lab_pin.sym} 1160 100 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=0.35 L=90 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -622,67 +622,67 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -300 0 1 {name=l83 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -600 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1990 -600 0 1 {name=l85 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2130 -600 0 1 {name=l86 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 -600 0 1 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2410 -600 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2550 -600 0 1 {name=l89 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2690 -600 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2830 -600 0 1 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -600 0 0 {name=MO9 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -600 0 0 {name=MO9 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2970 -600 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -600 0 0 {name=MO10 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -600 0 0 {name=MO10 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3110 -600 0 1 {name=l93 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -600 0 0 {name=MO11 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -600 0 0 {name=MO11 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3250 -600 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -600 0 0 {name=MO12 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -600 0 0 {name=MO12 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3390 -600 0 1 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -600 0 0 {name=MO13 L=8 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -600 0 0 {name=MO13 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

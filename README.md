@@ -80,6 +80,29 @@ The 0.5% limit is the bank's share of the trim budget. The planted fault `tests/
 
 In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row (the results table above). The wire loads of the top that the extraction now carries, those of the four outputs, are dropped from `spice/calmbias.spice`; the estimated loads of the wiring between blocks, still not drawn, stay.
 
+## PTAT output
+
+iptat comes from a generator of its own (`xschem/ptat.sch`), because a copy of the core's current rises only about as T^0.7. M1 and eight unit copies of it (80/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, which is about 1.17 in the kit's models (63 mV at 27 C, tt). Each branch carries vr/Rs, 0.39 uA at tt. Rs is 48 short segments of res_high_po (0.35/0.5) in series with a body (0.35/90), 160 kOhm in all, with a fifth of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K but cannot cancel it. The mirror, its lvt cascodes and the ncas replica follow the core's circuit. iptat is 26 mirror units behind a 64/1 lvt cascode, so it keeps its copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. iptat is not trimmed, and its absolute value follows Rs.
+
+With en low, MEP lifts pb to vdd, and enb holds nb, ncas and the sense node at vss and opens the injectors' supply. When en rises, the injectors fire at once. The `ptat` leaf takes enb from the `control` leaf.
+
+`block_ptat` (`--schematic`) runs the leaf alone with iptat in the 20 pF line at 0.9 V. In this bench enb is the complement of en, made by the bench. The `ptat` bench runs the whole IP untrimmed at code 8, since iptat does not depend on the trim code, at -40, -15, 0, 27, 50 and 85 C at each supply. It prints `ptat_law_pct`, the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1|, and `ptat_ua`, iptat at 27 C. Both benches were run on the schematic at the five corners, with the `ptat_law` row at 1.62, 1.80 and 1.98 V.
+
+| figure | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|
+| ptat_law, worst supply, % (limit 5) | 3.29 | 3.63 | 3.17 | 3.70 | 3.04 |
+| ptat_current, 27 C, 1.8 V, uA (limit 7 to 13) | 10.12 | 9.24 | 11.39 | 12.35 | 8.51 |
+| iptat at -40 / 27 / 85 C, corner supply, uA | 8.12 / 10.12 / 11.74 | 7.42 / 9.23 / 10.70 | 9.14 / 11.40 / 13.25 | 9.92 / 12.33 / 14.29 | 6.82 / 8.52 / 9.91 |
+| branch currents M1 / M2, uA | 0.39 / 0.39 | 0.29 / 0.29 | 0.52 / 0.52 | 0.55 / 0.55 | 0.27 / 0.27 |
+| generator supply current, uA | 1.06 | 0.68 | 1.53 | 1.28 | 1.01 |
+| settling after a 10 us supply ramp, us | 6.3 | 8.7 | 5.6 | 6.3 | 6.2 |
+| en rising to iptat within 1 %, us | 7.5 | 8.5 | 6.8 | 6.5 | 8.7 |
+| iptat with en low, nA | 0.04 | 0.001 | 5.99 | 0.15 | 0.006 |
+| iptat noise at 1 kHz, pA/rtHz | 20.9 | 18.2 | 24.0 | 25.9 | 16.5 |
+| tightest Vds - Vdsat (M2), mV | 47 | 36 | 61 | 61 | 37 |
+
+The rows in the first two lines are the project's own (`signoff/calmbias.toml`). The `startup` bench now includes the generator in the supply current: 74.2 uA at tt, 55.8 at ss_cold, 97.8 at ff_hot, 99.4 at ss_rlow and 55.5 uA at ff_rhigh. The `noise` bench at tt reads 12.91 and 5.11 pA/rtHz with and without the generator.
+
 ## Commands
 
 | command | what it does |
@@ -98,7 +121,7 @@ In `signoff/calmbias.toml` the extraction replaces the schematic bank in every r
 | `make model-sweeps` | the model bench at every corner, then the model against temperature and code, with its transistor points, into `doc/sweeps/` |
 | `make record` | the rows' benches at every corner on the extracted bank and on the schematic, into `doc/runs/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/*.png` from `doc/runs/` and `doc/sweeps/` (installs Debian's gnuplot-nox when missing) |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_kit`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open; `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing; block benches are `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_ptat`, `block_kit`; `block_ptat` probes devices and needs `--schematic`; `block_bank` probes the bank's devices by name and needs `--schematic`; `closed_loop` gives the impedance at fb with the loop closed and open; `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -119,7 +142,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | path | content |
 |---|---|
-| `xschem/NAME.sch` | the five leaves (core, startup, ota, vtoi, mirror_bank) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota and vtoi sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
+| `xschem/NAME.sch` | the leaves (core, startup, ota, vtoi, mirror_bank, ptat) as xschem schematics with the kit's symbols, each size and its reason written beside the device. The core, startup, ota, vtoi and ptat sheets are drawn by hand. The bank's sheet, a regular array, is typed out by `xschem/mirror_bank.tcl` with `xschem/typeout.tcl` |
 | `model/calmbias.va` | the Verilog-A model of the whole IP, with the IP's ports |
 | `spice/calmbias.spice` | the hand-written top, with estimated loads of the wiring between blocks; `calmbias_open` has the loop broken for the loop bench |
 | `benches/*.sp` | plain ngspice decks of the rows; `benches/trimmed.tcl` trims each part at 27 C and 1.8 V and runs a deck at its corner with that code, `benches/measure.tcl` holds the figures computed outside ngspice, and `benches/record.tcl` writes the pages of the longer runs |
