@@ -80,10 +80,14 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **A law error that came from unmatched widths.** With mirror units of 4/8 and output units of 8/8 the law error fell to 1.5%, because the two widths sit in different parameter bins of pfet_01v8_lvt and their ratio moves with temperature. That gain depends on the model's binning, not on the circuit, so the output units are 8/8 in two fingers of 4 (the model sees 4/8), and the law error is 3.0-3.3%.
 
-**Sense copy too weak at ff_rhigh.** With the sense device at 2/8 and 0.27 uA branches, the weak sink (0.41 uA at ff_rhigh) held the sense node at 1.0 V, the injectors stayed partly on, and the law error rose to 7.1%. The sense device is now 12/8, three mirror units.
+**Sense copy too weak at ff_rhigh.** With the sense device at 2/8 and 0.27 uA branches, the weak sink (0.41 uA at ff_rhigh) held the sense node at 1.0 V, the injectors stayed partly on, and the law error rose to 7.1%. The sense device is now three mirror units (6/6).
 
-**Pair pushed towards triode by a low ncas.** Wider ncas diodes (MNC 2/8, 2/4, 4/2) lowered n1 and n2 until M2 lost saturation, and vr fell from 64 to 46, 32 and 14 mV at tt. MNC is 0.5/20, which leaves M2 27 mV beyond Vdsat at ss_cold, its tightest corner.
+**Pair pushed towards triode by a low ncas.** Wider ncas diodes (MNC 2/8, 2/4, 4/2) lowered n1 and n2 until M2 lost saturation, and vr fell from 64 to 46, 32 and 14 mV at tt. MNC is 0.5/20, fed by a 0.42/8 copy of pb, which leaves M2 36 mV beyond Vdsat at ss_cold, its tightest corner.
+
+**Slow wake from a heavy pb.** With mirror units of 4/8 the 28 gates on pb came to about 8 pF, which the 0.29 uA branch at ss_cold settled with a time constant near 3 us. iptat needed 13.7 us from en rising to within 1 %, against a 20 us wake row. The units are now 2/6 (the output units 4/6 in two fingers), which quarters the gate area at nearly the same W/L, so the off-state leakage at ff_hot stays at 6 nA. The wake takes 6.5-8.7 us. Units of 2/4 reached 5-7 us, but let 9.9 nA through with en low at ff_hot, at the 10 nA limit.
 
 **Long sink out of the model's bins.** An nfet_01v8 of L = 40 for the start-up sink has no model bin ("could not find a valid modelname"). The sink is 0.5/20 over a diode of the same size, as in the core's injector.
+
+**Dead core at -40 C in the ptat bench.** With the generator in the top, the operating point of the whole IP at tt, 1.62 V and -40 C failed gmin and source stepping, fell back to a transient operating point, and settled with the core dead (vr 9.6 mV, outputs 0.04 uA), so the running check withheld the row. The generator alone converges at every point. The bench now gives a first guess for vr (`.nodeset`, 0.12 V), and every point at every corner and supply finds the running core. The running check still applies at each temperature.
 
 **No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
