@@ -10,7 +10,7 @@ slope factor to the body factor (about 1.17 in the kit's models), 63 mV at 27 C,
 The mirror, its cascodes and the ncas replica follow the core's circuit. iptat is 26 mirror units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
 T {Rs is 48 short segments (0.35/0.5) and a body (0.35/90), 160 kOhm, with a fifth of it in the heads. The kit's simulation card
 gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
-enb holds nb, ncas and sns at vss (MEN1, MEN2, MES) and opens the injectors' supply (MEI), so they fire as soon as en rises.} -1000 860 0 0 0.3 0.3 {}
+and enb turns MEI off and holds nb, ncas, sns and inj at vss (MEN1, MEN2, MES, MEJ), so the injectors fire as soon as en rises.} -1000 860 0 0 0.3 0.3 {}
 T {2/6 lvt, mirror 1 : 1, 0.39 uA a unit:
 small gates keep pb fast for wake-up} 60 -680 0 0 0.2 0.2 {}
 T {8/1 lvt cascodes,
@@ -46,6 +46,8 @@ T {1/1 injectors into
 nb and ncas} -500 -420 0 0 0.2 0.2 {}
 T {1/1: injector supply,
 off while en is low} -500 -640 0 0 0.2 0.2 {}
+T {1/0.5: holds inj at vss
+while en is low} -180 -400 0 0 0.2 0.2 {}
 T {1/0.5 pull-ups and
 pull-downs for power-down} -220 -680 0 0 0.2 0.2 {}
 N -1000 -700 3560 -700 {lab=vdd}
@@ -70,8 +72,12 @@ N -530 -630 -530 -700 {lab=vdd}
 N -530 -600 -500 -600 {lab=vdd}
 N -570 -600 -610 -600 {lab=enb}
 N -530 -570 -530 -480 {lab=inj}
-N -530 -500 -380 -500 {lab=inj}
+N -530 -500 -210 -500 {lab=inj}
+N -210 -500 -210 -460 {lab=inj}
 N -380 -500 -380 -480 {lab=inj}
+N -210 -430 -180 -430 {lab=vss}
+N -250 -430 -280 -430 {lab=enb}
+N -210 -400 -210 -380 {lab=vss}
 N -530 -450 -500 -450 {lab=vdd}
 N -570 -450 -590 -450 {lab=sns}
 N -590 -450 -590 -400 {lab=sns}
@@ -403,308 +409,315 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -600 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -610 -600 0 0 {name=l6 lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} -230 -430 0 0 {name=MEJ L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -430 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -280 -430 0 0 {name=l8 lab=enb}
+C {devices/lab_pin.sym} -210 -380 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -550 -450 0 0 {name=MI1 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -500 -450 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -500 -450 0 1 {name=l10 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -450 0 0 {name=MI2 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -350 -450 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} -350 -450 0 1 {name=l11 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -650 -300 0 0 {name=MES L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -600 -300 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} -700 -300 0 0 {name=l10 lab=enb}
+C {devices/lab_pin.sym} -600 -300 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -700 -300 0 0 {name=l13 lab=enb}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -600 0 0 {name=MEP L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 -600 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} -210 -600 0 0 {name=l12 lab=en}
+C {devices/lab_pin.sym} -100 -600 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} -210 -600 0 0 {name=l15 lab=en}
 C {sky130_fd_pr/nfet_01v8.sym} -450 -50 0 0 {name=MEN2 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -510 -50 0 0 {name=l13 lab=enb}
-C {devices/lab_pin.sym} -400 -50 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} -510 -50 0 0 {name=l16 lab=enb}
+C {devices/lab_pin.sym} -400 -50 0 1 {name=l17 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -50 0 0 {name=MEN1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -310 -50 0 0 {name=l15 lab=enb}
-C {devices/lab_pin.sym} -200 -50 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -310 -50 0 0 {name=l18 lab=enb}
+C {devices/lab_pin.sym} -200 -50 0 1 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=6 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 50 -600 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 50 -600 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=6 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 450 -600 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 450 -600 0 1 {name=l21 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MQ1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 50 -450 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 50 -450 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MQ2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 450 -450 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 450 -450 0 1 {name=l23 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 420 -330 0 0 {name=RC W=0.35 L=425 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -330 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 380 -330 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 50 -200 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 50 -200 0 1 {name=l25 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MC2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 450 -200 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 450 -200 0 1 {name=l26 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 50 -50 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 50 -50 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=M2_0 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 450 -50 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 450 -50 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -50 0 0 {name=M2_1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 590 -50 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 590 -50 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -50 0 0 {name=M2_2 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 730 -50 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 730 -50 0 1 {name=l30 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -50 0 0 {name=M2_3 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 -50 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 870 -50 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -50 0 0 {name=M2_4 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1010 -50 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1010 -50 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M2_5 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 -50 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1150 -50 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -50 0 0 {name=M2_6 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1290 -50 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1290 -50 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -50 0 0 {name=M2_7 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1430 -50 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1430 -50 0 1 {name=l35 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 100 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 460 100 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 180 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 460 180 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 260 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 460 260 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 340 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 460 340 0 0 {name=l39 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 420 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 460 420 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 500 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l41 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 500 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 560 500 0 0 {name=l42 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 420 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 560 420 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 340 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 560 340 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 260 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 560 260 0 0 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 180 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 560 180 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 100 0 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 560 100 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 100 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 660 100 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 180 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 660 180 0 0 {name=l49 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 260 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 340 0 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 660 340 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 420 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 660 420 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 500 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 660 500 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 500 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 760 500 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 420 0 0 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 760 420 0 0 {name=l55 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 340 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 760 340 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 260 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 180 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 760 180 0 0 {name=l58 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 100 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 760 100 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 100 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 860 100 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 180 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 860 180 0 0 {name=l61 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 260 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 340 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 860 340 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 420 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 860 420 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 500 0 0 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 500 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 960 500 0 0 {name=l66 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 420 0 0 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 960 420 0 0 {name=l67 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 340 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 960 340 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 260 0 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 960 260 0 0 {name=l69 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 180 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 960 180 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 100 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 960 100 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 180 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 260 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1060 260 0 0 {name=l74 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 340 0 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 1060 340 0 0 {name=l75 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 420 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1060 420 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 500 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1060 500 0 0 {name=l77 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 500 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1160 500 0 0 {name=l78 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 420 0 0 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1160 420 0 0 {name=l79 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 340 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1160 340 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1160 260 0 0 {name=l81 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 180 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1160 180 0 0 {name=l82 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 100 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=0.35 L=90 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 300 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -600 0 1 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 1650 -600 0 1 {name=l85 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MNC L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -300 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1650 -300 0 1 {name=l86 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1850 -600 0 1 {name=l84 lab=vdd}
+C {devices/lab_pin.sym} 1850 -600 0 1 {name=l87 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1990 -600 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1990 -600 0 1 {name=l88 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2130 -600 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 2130 -600 0 1 {name=l89 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -600 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 2270 -600 0 1 {name=l90 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2410 -600 0 1 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} 2410 -600 0 1 {name=l91 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2550 -600 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2550 -600 0 1 {name=l92 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2690 -600 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 2690 -600 0 1 {name=l93 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2830 -600 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 2830 -600 0 1 {name=l94 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -600 0 0 {name=MO9 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -600 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 2970 -600 0 1 {name=l95 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -600 0 0 {name=MO10 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3110 -600 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 3110 -600 0 1 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -600 0 0 {name=MO11 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3250 -600 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 3250 -600 0 1 {name=l97 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -600 0 0 {name=MO12 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3390 -600 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 3390 -600 0 1 {name=l98 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -600 0 0 {name=MO13 L=6 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3530 -600 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 3530 -600 0 1 {name=l99 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -400 0 0 {name=MQO L=1 W=64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2350 -400 0 1 {name=l97 lab=vdd}
-C {devices/lab_wire.sym} 1000 -520 0 0 {name=l98 lab=pb}
-C {devices/lab_wire.sym} 1000 -260 0 0 {name=l99 lab=pcg}
-C {devices/lab_wire.sym} 200 -120 0 0 {name=l100 lab=nb}
-C {devices/lab_wire.sym} 200 -160 0 0 {name=l101 lab=ncas}
-C {devices/lab_wire.sym} 1330 -140 0 0 {name=l102 lab=n2}
-C {devices/lab_wire.sym} 20 -100 0 0 {name=l103 lab=n1}
-C {devices/lab_wire.sym} 1200 20 0 0 {name=l104 lab=vr}
-C {devices/lab_wire.sym} 20 -500 0 0 {name=l105 lab=a1}
-C {devices/lab_wire.sym} 420 -500 0 0 {name=l106 lab=a2}
-C {devices/lab_wire.sym} 2600 -480 0 0 {name=l107 lab=ao}
-C {devices/lab_wire.sym} -700 -400 0 0 {name=l108 lab=sns}
-C {devices/lab_wire.sym} -880 -140 0 0 {name=l109 lab=snk}
-C {devices/lab_wire.sym} -450 -500 0 0 {name=l110 lab=inj}
+C {devices/lab_pin.sym} 2350 -400 0 1 {name=l100 lab=vdd}
+C {devices/lab_wire.sym} 1000 -520 0 0 {name=l101 lab=pb}
+C {devices/lab_wire.sym} 1000 -260 0 0 {name=l102 lab=pcg}
+C {devices/lab_wire.sym} 200 -120 0 0 {name=l103 lab=nb}
+C {devices/lab_wire.sym} 200 -160 0 0 {name=l104 lab=ncas}
+C {devices/lab_wire.sym} 1330 -140 0 0 {name=l105 lab=n2}
+C {devices/lab_wire.sym} 20 -100 0 0 {name=l106 lab=n1}
+C {devices/lab_wire.sym} 1200 20 0 0 {name=l107 lab=vr}
+C {devices/lab_wire.sym} 20 -500 0 0 {name=l108 lab=a1}
+C {devices/lab_wire.sym} 420 -500 0 0 {name=l109 lab=a2}
+C {devices/lab_wire.sym} 2600 -480 0 0 {name=l110 lab=ao}
+C {devices/lab_wire.sym} -700 -400 0 0 {name=l111 lab=sns}
+C {devices/lab_wire.sym} -880 -140 0 0 {name=l112 lab=snk}
+C {devices/lab_wire.sym} -450 -500 0 0 {name=l113 lab=inj}
 C {devices/iopin.sym} -1000 -700 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1000 760 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 -780 0 1 {name=p3 lab=en}

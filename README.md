@@ -84,13 +84,13 @@ In `signoff/calmbias.toml` the extraction replaces the schematic bank in every r
 
 iptat comes from a generator of its own (`xschem/ptat.sch`), because a copy of the core's current rises only about as T^0.7. M1 and eight unit copies of it (80/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, which is about 1.17 in the kit's models (63 mV at 27 C, tt). Each branch carries vr/Rs, 0.39 uA at tt. Rs is 48 short segments of res_high_po (0.35/0.5) in series with a body (0.35/90), 160 kOhm in all, with a fifth of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K but cannot cancel it. The mirror, its lvt cascodes and the ncas replica follow the core's circuit. iptat is 26 mirror units behind a 64/1 lvt cascode, so it keeps its copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. iptat is not trimmed, and its absolute value follows Rs.
 
-With en low, MEP lifts pb to vdd, and enb holds nb, ncas and the sense node at vss and opens the injectors' supply. When en rises, the injectors fire at once. The `ptat` leaf takes enb from the `control` leaf.
+With en low, MEP lifts pb to vdd, and enb turns off the injectors' supply (MEI) and holds nb, ncas, the sense node and the injectors' supply node at vss. When en rises, the injectors fire at once. The `ptat` leaf takes enb from the `control` leaf.
 
 `block_ptat` (`--schematic`) runs the leaf alone with iptat in the 20 pF line at 0.9 V. In this bench enb is the complement of en, made by the bench. The `ptat` bench runs the whole IP untrimmed at code 8, since iptat does not depend on the trim code, at -40, -15, 0, 27, 50 and 85 C at each supply. It prints `ptat_law_pct`, the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1|, and `ptat_ua`, iptat at 27 C. Both benches were run on the schematic at the five corners, with the `ptat_law` row at 1.62, 1.80 and 1.98 V.
 
 | figure | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| ptat_law, worst supply, % (limit 5) | 3.29 | 3.63 | 3.17 | 3.70 | 3.04 |
+| ptat_law, worst supply, % (limit 5) | 3.36 | 3.63 | 3.17 | 3.70 | 3.04 |
 | ptat_current, 27 C, 1.8 V, uA (limit 7 to 13) | 10.12 | 9.24 | 11.39 | 12.35 | 8.51 |
 | iptat at -40 / 27 / 85 C, corner supply, uA | 8.12 / 10.12 / 11.74 | 7.42 / 9.23 / 10.70 | 9.14 / 11.40 / 13.25 | 9.92 / 12.33 / 14.29 | 6.82 / 8.52 / 9.91 |
 | branch currents M1 / M2, uA | 0.39 / 0.39 | 0.29 / 0.29 | 0.52 / 0.52 | 0.55 / 0.55 | 0.27 / 0.27 |

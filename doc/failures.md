@@ -86,6 +86,10 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Slow wake from a heavy pb.** With mirror units of 4/8 the 28 gates on pb came to about 8 pF, which the 0.29 uA branch at ss_cold settled with a time constant near 3 us. iptat needed 13.7 us from en rising to within 1 %, against a 20 us wake row. The units are now 2/6 (the output units 4/6 in two fingers), which quarters the gate area at nearly the same W/L, so the off-state leakage at ff_hot stays at 6 nA. The wake takes 6.5-8.7 us. Units of 2/4 reached 5-7 us, but let 9.9 nA through with en low at ff_hot, at the 10 nA limit.
 
+**Injector supply node below vss in power-down.** When en fell, MES pulled sns from vdd to vss in a few nanoseconds, and the gate charge of MI1 and MI2 drove the floating inj node to -0.79 V at ff_hot. MEJ (1/0.5, gate enb) now holds inj at vss while en is low.
+
+**Supply current in power-down read from a transient.** After an on, off cycle at ff_hot the supply current read 0.3-0.9 uA in the transient with ngspice's default trapezoidal integration, although the drain currents of the devices on vdd stayed in the nanoampere range. With `method=gear` the same run reads 6.95 nA, the leakage that `block_ptat` gives from power-up with en low. The sub-microampere reading is the integration's ringing on the large gate capacitances (M1 and M2, 12 pF), not a current in the circuit, and a transient bench of the power-down supply should use gear integration.
+
 **Long sink out of the model's bins.** An nfet_01v8 of L = 40 for the start-up sink has no model bin ("could not find a valid modelname"). The sink is 0.5/20 over a diode of the same size, as in the core's injector.
 
 **Dead core at -40 C in the ptat bench.** With the generator in the top, the operating point of the whole IP at tt, 1.62 V and -40 C failed gmin and source stepping, fell back to a transient operating point, and settled with the core dead (vr 9.6 mV, outputs 0.04 uA), so the running check withheld the row. The generator alone converges at every point. The bench now gives a first guess for vr (`.nodeset`, 0.12 V), and every point at every corner and supply finds the running core. The running check still applies at each temperature.
