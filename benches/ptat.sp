@@ -60,7 +60,15 @@ foreach celsius -40 -15 0 27 50 85
       set running = 0
     end
   end
+
   let error = 100*abs(i(va6)/$reference*300.15/($celsius + 273.15) - 1)
+
+  * the reference op must repeat at 27 C, or it came from another state
+  if $celsius = 27
+    if error > 0.1
+      set running = 0
+    end
+  end
   if error > $law
     set law = "$&error"
   end
