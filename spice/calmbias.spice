@@ -8,6 +8,7 @@ xstart vdd vss pb nb ncas enb startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vss gate fb iref trim0 trim1 trim2 trim3 enb vtoi
 xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b mirror_bank
+xptat vdd vss en enb iptat ptat
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
 * vr and fb run 150 um from the core and the string to the ota
@@ -34,6 +35,9 @@ cw_mix1 mix1 vss 30f
 cw_mix0b mix0b vss 35f
 cw_mix1b mix1b vss 35f
 cw_en_bank en vss 30f
+* the ptat generator sits by its pin; en reaches it over about 100 um
+cw_en_ptat en vss 10f
+cw_iptat iptat vss 5f
 * the bank is drawn and its extraction carries the outputs up to its edge; the short run on
 * to the pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open

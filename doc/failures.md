@@ -91,3 +91,29 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 ## Bank headroom bench
 
 **A 26 uA point that never converged.** `block_bank` stepped its ideal reference sink from 20 to 26 uA with `alterparam` and `reset`, so each point started from zero. At ss_cold the 26 uA point landed on a false solution and printed iref_mv_26 = -1.25e6 mV, which stood as a figure. The bench now sweeps the sink from 20 to 30 uA with `dc`, each point starting from the one before, takes nb and pcas from the core and start-up leaves (pcas then carries the core's own sink, 0.26 uA at ss_cold instead of an ideal 0.5 uA), and prints no figure for a point with a node outside the rails or a core that is not running. At ss_cold the mains keep 169, 132 and 110 mV beyond Vdsat at 20, 26 and 30 uA.
+
+## PTAT generator
+
+**vr well above UT ln 8, and sub-PTAT.** The first generator (pair units 20/2, Rs of 13 short segments in series with a long body) gave vr = 69.5 mV at 27 C against UT ln 8 = 53.8 mV, and a law error of 5.5% at -40 C in `block_ptat` at tt. The excess is the ratio of the slope factor to the body factor in the kit's models, which is nearly constant, but vr also ran 3% above proportional at -40 C, and the body's +0.51e-3/K added another 2.3%. Wider pair units (80/2) and a lower branch current bring vr within 1.1% of proportional, and Rs now carries a fifth of its resistance in segment heads.
+
+**Heads without a temperature coefficient.** The kit's simulation card (`combined/continuous/models_resistors.spice`) gives the head resistance no temperature coefficient, unlike the older card's -0.43e-3/K. Short segments therefore dilute the body's coefficient but cannot cancel it, and every head costs a segment instance (717 ohm at W = 0.35).
+
+**Supply current over 100 uA at ss_rlow.** With 1.25 uA branches the generator drew 4.1 uA at ss_rlow, and the `startup` bench read 102.2 uA at ss_rlow and 100.4 uA at ff_hot against 98.1 and 96.3 uA before it. The branches now carry 0.39 uA at tt (0.55 uA at ss_rlow), with Rs at 160 kOhm, RC at 425 kOhm and the ncas replica at an eighth of a branch. The output is 26 mirror units, so iptat is unchanged.
+
+**A law error that came from unmatched widths.** With mirror units of 4/8 and output units of 8/8 the law error fell to 1.5%, because the two widths sit in different parameter bins of pfet_01v8_lvt and their ratio moves with temperature. That gain depends on the model's binning, not on the circuit, so the output units are 8/8 in two fingers of 4 (the model sees 4/8), and the law error is 3.0-3.3%.
+
+**Sense copy too weak at ff_rhigh.** With the sense device at 2/8 and 0.27 uA branches, the weak sink (0.41 uA at ff_rhigh) held the sense node at 1.0 V, the injectors stayed partly on, and the law error rose to 7.1%. The sense device is now three mirror units (6/6).
+
+**Pair pushed towards triode by a low ncas.** Wider ncas diodes (MNC 2/8, 2/4, 4/2) lowered n1 and n2 until M2 lost saturation, and vr fell from 64 to 46, 32 and 14 mV at tt. MNC is 0.5/20, fed by a 0.42/8 copy of pb, which leaves M2 36 mV beyond Vdsat at ss_cold, its tightest corner.
+
+**Slow wake from a heavy pb.** With mirror units of 4/8 the 28 gates on pb came to about 8 pF, which the 0.29 uA branch at ss_cold settled with a time constant near 3 us. iptat needed 13.7 us from en rising to within 1 %, against a 20 us wake row. The units are now 2/6 (the output units 4/6 in two fingers), which quarters the gate area at nearly the same W/L, so the off-state leakage at ff_hot stays at 6 nA. The wake takes 6.5-8.7 us. Units of 2/4 reached 5-7 us, but let 9.9 nA through with en low at ff_hot, at the 10 nA limit.
+
+**Injector supply node below vss in power-down.** When en fell, MES pulled sns from vdd to vss in a few nanoseconds, and the gate charge of MI1 and MI2 drove the floating inj node to -0.79 V at ff_hot. MEJ (1/0.5, gate enb) now holds inj at vss while en is low.
+
+**Supply current in power-down read from a transient.** After an on, off cycle at ff_hot the supply current read 0.3-0.9 uA in the transient with ngspice's default trapezoidal integration, although the drain currents of the devices on vdd stayed in the nanoampere range. With `method=gear` the same run reads 6.95 nA, the leakage that `block_ptat` gives from power-up with en low. The sub-microampere reading is the integration's ringing on the large gate capacitances (M1 and M2, 12 pF), not a current in the circuit, and a transient bench of the power-down supply should use gear integration.
+
+**Long sink out of the model's bins.** An nfet_01v8 of L = 40 for the start-up sink has no model bin ("could not find a valid modelname"). The sink is 0.5/20 over a diode of the same size, as in the core's injector.
+
+**Dead core at -40 C in the ptat bench.** With the generator in the top, the operating point of the whole IP at tt, 1.62 V and -40 C failed gmin and source stepping, fell back to a transient operating point, and settled with the core dead (vr 9.6 mV, outputs 0.04 uA), so the running check withheld the row. The generator alone converges at every point. The bench now gives a first guess for vr (`.nodeset`, 0.12 V), and every point at every corner and supply finds the running core. The running check still applies at each temperature.
+
+**No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
