@@ -23,8 +23,12 @@ va5 l5 ld 0
 va6 l6 ld 0
 vload ld 0 0.9
 
-* a first guess for vr only: without it the operating point at -40 C can settle on a dead core
+* a first guess for vr: without it the operating point at -40 C can settle on a dead core.
+* At tt, 1.62 V, -40 C the operating point fails to converge with the default gmin of 1e-12 and
+* falls back to a transient op in which the ptat generator stays off, although it starts in every
+* transient bench; a gmin of 1e-14 converges there and moves no current by more than 1 pA.
 .nodeset v(xdut.x1.vr)=0.12
+.option gmin=1e-14
 
 .control
 * every point must run: core in range, nodes between the rails
@@ -50,6 +54,12 @@ foreach celsius -40 -15 0 27 50 85
     set running = 0
   end
   if highest > 45
+    set running = 0
+  end
+  if i(va6) < 2e-6
+    set running = 0
+  end
+  if i(va6) > 30e-6
     set running = 0
   end
   foreach node iout1 iout2 iout3 iout4 imix iptat xdut.fb

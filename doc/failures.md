@@ -117,3 +117,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Dead core at -40 C in the ptat bench.** With the generator in the top, the operating point of the whole IP at tt, 1.62 V and -40 C failed gmin and source stepping, fell back to a transient operating point, and settled with the core dead (vr 9.6 mV, outputs 0.04 uA), so the running check withheld the row. The generator alone converges at every point. The bench now gives a first guess for vr (`.nodeset`, 0.12 V), and every point at every corner and supply finds the running core. The running check still applies at each temperature.
 
 **No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
+
+**A dead PTAT generator in one operating point of the ptat bench.** Once the pin inverters drove enb, the ptat bench's operating point at tt, 1.62 V, -40 C failed to converge, and ngspice fell back to a transient op in which the generator stayed off (0.47 uA on iptat), so the law read 94%. The same part starts there in the pd bench's transient (wake 7.8 us, every output live). The deck now sets gmin to 1e-14, which converges at that point, and it prints no law unless iptat lies between 2 and 30 uA at every temperature.
