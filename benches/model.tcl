@@ -329,7 +329,7 @@ if {[catch {
             continue
         }
         set errors {}
-        foreach figure {i1_ua i2_ua i3_ua i4_ua imix_ua_3} {
+        foreach figure {i1_ua i2_ua i3_ua i4_ua imix_ua_3 iptat_ua} {
             lappend errors [modelfit::error_pct [dict get $model($name) $figure] [dict get $tran($name) $figure]]
         }
         set current [lindex [modelfit::worst $errors] 1]

@@ -1,5 +1,7 @@
 mirror bank alone: copy ratios at every mixer code and output noise from a noiseless reference current
 .include benches/fixture.sp
+* the fixture's trim drivers need a code; nothing here reads them
+.param code=0
 .param iset=20u
 .param vpcas=0.5
 .param vnb=0.6

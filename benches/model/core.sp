@@ -1,5 +1,7 @@
 core alone: vr, the bias voltages and the noise on vr, loaded by the ota and the bank
 .include benches/fixture.sp
+* the fixture's trim drivers need a code; nothing here reads them
+.param code=0
 
 vdd vdd 0 {vdd} ac 1
 xen vdd en pin

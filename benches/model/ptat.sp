@@ -1,7 +1,9 @@
 ptat generator alone: iptat into the line at 0.9 V and its noise
 .include benches/fixture.sp
+* the fixture's trim drivers need a code; nothing here reads them
+.param code=0
 
-vdd vdd 0 {vdd}
+vdd vdd 0 {vdd} ac 1
 xen vdd en pin
 xcontrol vdd 0 en 0 0 enb mix0b mix1b control
 xptat vdd 0 en enb iptat ptat
