@@ -89,7 +89,8 @@ mismatch-corners: netlist layout
 	mv build/pairs.csv doc/sweeps/pairs.csv
 
 # transistor curves for the datasheet, on the extracted bank; noise at tt and the two corners
-# where a noise row is tightest, the loop and compliance at every corner, start-up at tt and ss_cold.
+# where a noise row is tightest, the loop and compliance at every corner, start-up at tt and ss_cold,
+# the mixer step at tt and the hot corners, iptat against temperature at every corner.
 # signoff sim judges the tt-only rows of the startup bench at ss_cold too and exits 1; a run
 # that crashed leaves no waveform, which curves.tcl refuses
 NOISE_CORNERS := tt ff_hot ss_rlow
@@ -105,6 +106,10 @@ curves: netlist layout model
 	tclsh benches/curves.tcl zout build/curves/compliance curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/zout.csv
 	tclsh benches/curves.tcl loop build/curves/loop curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/loop.csv
 	tclsh benches/curves.tcl startup build/curves/startup curves tt ss_cold > build/curves/startup.csv
+	signoff sim signoff/calmbias.toml mix_step --corner tt,ff_hot,ss_rlow -j 3 --out build/curves/mix_step
+	signoff sim signoff/calmbias.toml ptat --corner $(ALL_CORNERS) -j 4 --out build/curves/ptat
+	tclsh benches/curves.tcl mix_step build/curves/mix_step curves tt ff_hot ss_rlow > build/curves/mix_step.csv
+	tclsh benches/curves.tcl ptat build/curves/ptat curves $(subst $(comma), ,$(ALL_CORNERS)) > build/curves/ptat.csv
 	cp build/curves/*.csv doc/sweeps/
 
 # datasheet sweeps and records, outside CI; their files under doc/ are committed

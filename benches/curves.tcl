@@ -161,6 +161,43 @@ proc curves::pairs {out corners} {
     return [csv $rows]
 }
 
+# iout1 and imix while the mixer code steps, on a grid of step seconds
+proc curves::mix_step {out corners step} {
+    set rows [list {corner time_us i1_ua imix_ua}]
+    foreach corner $corners {
+        set folder [run_folder $out mix_step $corner]
+        set wave [measure::waveform [read_file [file join $folder steps.txt]]]
+        if {[llength [lindex $wave 0]] != 4} {
+            error "mix_step at $corner: expected iout1, imix and iref"
+        }
+        set end [lindex $wave end 0]
+        for {set index 0} {$index * $step <= $end * (1 + 1e-9)} {incr index} {
+            set time [expr {$index * $step}]
+            lassign [measure::at_time $wave $time] - i1 imix
+            lappend rows [list $corner [format [expr {$time * 1e6}]] [format [expr {$i1 * 1e6}]] [format [expr {$imix * 1e6}]]]
+        }
+    }
+    return [csv $rows]
+}
+
+# iptat at each temperature that the ptat bench swept, at each supply, from its "at T C:" lines
+proc curves::ptat {out corners} {
+    set rows [list {corner vdd temp_c source iptat_ua}]
+    foreach corner $corners {
+        foreach supply {1.62 1.8 1.98} {
+            set log [read_file [file join [run_folder $out ptat ${corner}_vdd_$supply] run.log]]
+            set points [regexp -all -inline -line {^at (\S+) C: iptat (\S+) uA} $log]
+            if {[llength $points] < 6 * 3} {
+                error "ptat at $corner, $supply V: [expr {[llength $points] / 3}] temperatures"
+            }
+            foreach {- temp current} $points {
+                lappend rows [list $corner $supply [format [measure::number $temp]] transistors [format [measure::number $current]]]
+            }
+        }
+    }
+    return [csv $rows]
+}
+
 # extracted bank or schematic, from the netlists that the run simulated
 proc curves::source_of {out} {
     if {[string match "*mirror_bank (extracted)*" [record::views $out]]} {
@@ -180,13 +217,15 @@ proc curves::commit {} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv kind out target
     set corners [lrange $argv 3 end]
-    if {[llength $corners] == 0 || $kind ni {spectrum integrated loop startup compliance zout pairs}} {
-        puts stderr "curves.tcl: spectrum|integrated|loop|startup|compliance|zout|pairs OUT TARGET CORNER..."
+    if {[llength $corners] == 0 || $kind ni {spectrum integrated loop startup compliance zout pairs mix_step ptat}} {
+        puts stderr "curves.tcl: spectrum|integrated|loop|startup|compliance|zout|pairs|mix_step|ptat OUT TARGET CORNER..."
         exit 2
     }
     if {[catch {
         if {$kind eq "startup"} {
             set body [curves::startup $out $corners 0.5e-6]
+        } elseif {$kind eq "mix_step"} {
+            set body [curves::mix_step $out $corners 0.2e-6]
         } else {
             set body [curves::$kind $out $corners]
         }

@@ -46,7 +46,7 @@ proc sheet::generate {} {
         compliance.csv {corner vout_v i1_ua i2_ua i3_ua i4_ua} {vout_v i1_ua i2_ua i3_ua i4_ua}
         zout.csv {corner branch zout_mohm} {zout_mohm}
         pairs.csv {corner pair sigma_pct samples} {sigma_pct samples}
-        mix_step.csv {corner time_us mix1_v i1_ua i2_ua i3_ua i4_ua imix_ua} {time_us mix1_v i1_ua i2_ua i3_ua i4_ua imix_ua}
+        mix_step.csv {corner time_us i1_ua imix_ua} {time_us i1_ua imix_ua}
         ptat.csv {corner vdd temp_c source iptat_ua} {vdd temp_c iptat_ua}
     } {
         dict set tables $name [sweep $name $columns $numeric]

@@ -143,4 +143,40 @@ test curves-18 {an extracted bank is named, a plain schematic is not} -body {
     list [curves::source_of $extracted] [curves::source_of $plain]
 } -result {{extracted bank} schematic}
 
+# mixer step: iout1 dips while imix rises
+set folder [file join $out spec mix_step tt]
+write [file join $folder steps.txt] " 0 2.0e-05 0 1.0e-05 0 0.4\n 1.0e-07 1.99e-05 1.0e-07 2.0e-05 1.0e-07 0.41\n 3.0e-07 2.0e-05 3.0e-07 4.0e-05 3.0e-07 0.4\n"
+test curves-19 {iout1 and imix in uA on the grid, the last point at or before each time} -body {
+    lrange [split [curves::mix_step $out tt 0.2e-6] \n] 1 end
+} -result {tt,0,20,10 tt,0.2,19.9,20}
+test curves-20 {a step file without imix fails} -body {
+    set other [file join $out spec mix_step ff_hot]
+    write [file join $other steps.txt] " 0 2.0e-05 0 0.4\n 1.0e-07 1.99e-05 1.0e-07 0.41\n"
+    curves::mix_step $out ff_hot 0.2e-6
+} -returnCodes error -result {mix_step at ff_hot: expected iout1, imix and iref}
+
+# ptat: six temperatures at each supply
+foreach supply {1.62 1.8 1.98} {
+    set text ""
+    foreach temp {-40 -15 0 27 50 85} {
+        append text "at $temp C: iptat [expr {10.0 * ($temp + 273.15) / 300.15 + ($supply - 1.8)}] uA, vr 125 mV, iout 19 to 20 uA\n"
+    }
+    write [file join $out spec ptat tt_vdd_$supply run.log] $text
+}
+test curves-21 {iptat of every temperature and supply, in file order} -body {
+    set lines [split [curves::ptat $out tt] \n]
+    list [llength $lines] [lindex $lines 4] [lindex $lines 14]
+} -result {19 tt,1.62,27,transistors,9.82 tt,1.98,-15,transistors,8.7807}
+test curves-22 {a supply with a temperature short fails} -body {
+    set other [file join $out spec ptat ss_cold_vdd_1.62]
+    write [file join $other run.log] "at -40 C: iptat 8 uA\nat 27 C: iptat 10 uA\n"
+    foreach supply {1.8 1.98} {
+        write [file join $out spec ptat ss_cold_vdd_$supply run.log] [curves::read_file [file join $out spec ptat tt_vdd_$supply run.log]]
+    }
+    curves::ptat $out ss_cold
+} -returnCodes error -result {ptat at ss_cold, 1.62 V: 2 temperatures}
+test curves-23 {a supply never run fails} -body {
+    curves::ptat $out ff_hot
+} -returnCodes error -match glob -result {no run of ptat at ff_hot_vdd_1.62*}
+
 cleanupTests

@@ -107,8 +107,8 @@ proc sheet::plot_mix_step {step} {
     foreach corner [corners_in [dict get $step rows]] {
         incr index
         set path [data mix_step_$corner [lmap row [at_corner [dict get $step rows] $corner] {lrange $row 1 end}]]
-        lappend series "'$path' using 1:3 with lines linecolor $index title '$corner, iout1' noenhanced"
-        lappend series "'$path' using 1:7 axes x1y2 with lines dashtype 2 linecolor $index title '$corner, imix' noenhanced"
+        lappend series "'$path' using 1:2 with lines linecolor $index title '$corner, iout1' noenhanced"
+        lappend series "'$path' using 1:3 axes x1y2 with lines dashtype 2 linecolor $index title '$corner, imix' noenhanced"
     }
     gnuplot mix_step {right center} "set xlabel 'time, us'\nset ylabel 'iout1, uA'\nset y2label 'imix, uA'\nset y2tics\nset title 'iout1 and imix while the mixer code steps 00 to 11 and back'\nplot [join $series {, }]\n"
 }
