@@ -147,12 +147,14 @@ proc record::mismatch {out corners} {
 
 # block benches and the figures shown of each
 set record::blocks {
-    block_core {running vr_mv icore_ua settle_us inject_na m2_margin_mv}
+    block_core {running vr_mv icore_ua settle_us inject_na m2_margin_mv sense_margin}
     block_ota {gain_db ugf_mhz pm_deg out_v}
     block_vtoi {max_step_pct ratio_up_code9 ratio_down_code9 pass_margin26_mv switch_drift_pct}
     block_bank {copy_err_pct_20 copy_err_pct_26 main_margin_mv_26 casc_margin_mv_26}
+    block_control {levels_ok leak_high_na leak_low_na}
+    block_ptat {iptat_ua supply_ua settle_us inject_na m2_margin_mv wake_us}
 }
-set record::rows {trim noise gm loop startup}
+set record::rows {trim noise gm loop startup pd mix ptat}
 
 # a missing figure is shown as none, a missing log fails
 proc record::block_table {out bench corners names} {
