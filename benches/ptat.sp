@@ -23,12 +23,8 @@ va5 l5 ld 0
 va6 l6 ld 0
 vload ld 0 0.9
 
-* a first guess for vr: without it the operating point at -40 C can settle on a dead core.
-* At tt, 1.62 V, -40 C the operating point fails to converge with the default gmin of 1e-12 and
-* falls back to a transient op in which the ptat generator stays off, although it starts in every
-* transient bench; a gmin of 1e-14 converges there and moves no current by more than 1 pA.
+* a first guess for vr: without it the operating point at -40 C can settle on a dead core
 .nodeset v(xdut.x1.vr)=0.12
-.option gmin=1e-14
 
 .control
 * every point must run: core in range, nodes between the rails

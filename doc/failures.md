@@ -118,4 +118,4 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
 
-**A dead PTAT generator in one operating point of the ptat bench.** Once the pin inverters drove enb, the ptat bench's operating point at tt, 1.62 V, -40 C failed to converge, and ngspice fell back to a transient op in which the generator stayed off (0.47 uA on iptat), so the law read 94%. The same part starts there in the pd bench's transient (wake 7.8 us, every output live). The deck now sets gmin to 1e-14, which converges at that point, and it prints no law unless iptat lies between 2 and 30 uA at every temperature.
+**A dead PTAT generator in one operating point of the ptat bench.** Once the pin inverters drove enb, the ptat bench's operating point at tt, 1.62 V, -40 C failed to converge, and ngspice fell back to a transient op in which the generator stayed off (0.47 uA on iptat), so the law read 94%. The same part starts there in the pd bench's transient (wake 7.8 us, every output live). The record runs then showed the same fallback in other decks at -40 C (gm at ff_rhigh, 1.62 V on the schematic bank read a dead core, and the model bench's check at tt, -40 C read iptat 1.2% low). Every simulation now runs with gmin = 1e-14 (`[spice] options` in `signoff/calmbias.toml`), which converges at each of those points and moves no current by more than about 1 pA. The ptat bench also prints no law unless iptat lies between 2 and 30 uA at every temperature.
