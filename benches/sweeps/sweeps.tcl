@@ -524,8 +524,29 @@ proc sweeps::record {out name commit dest} {
         {bench where figure value} $rows
     write_table [file join $dest ${name}_rows.csv] record $commit [list $source] \
         {about limit worst unit where least greatest status} [spec_table [file join $out spec table.md]]
+    set order {}
+    foreach line [lrange $lines 1 end] {
+        set corner [lindex [split [lindex [csv_split $line] 1] " ,"] 0]
+        if {$corner ni $order} {
+            lappend order $corner
+        }
+    }
+    set corners [lsort -command [list sweeps::by_order $order] [corner_headers [file join $out spec]]]
     write_table [file join $dest corners.csv] record $commit [list $source] \
-        {corner process vdd temp_c passives} [corner_headers [file join $out spec]]
+        {corner process vdd temp_c passives} $corners
+}
+
+# corner rows in the order that the run's values name them, any other after them
+proc sweeps::by_order {order a b} {
+    set left [lsearch -exact $order [lindex $a 0]]
+    set right [lsearch -exact $order [lindex $b 0]]
+    if {$left < 0} {
+        set left [llength $order]
+    }
+    if {$right < 0} {
+        set right [llength $order]
+    }
+    return [expr {$left - $right}]
 }
 
 # signoff's table.md of a run as rows of its eight columns
