@@ -341,19 +341,21 @@ test section-6 {a missing sweep file makes no figure} -body {
 } -result "## V-to-I loop\n\nNot recorded (`loop.csv` is missing).\n\n"
 
 # recorded runs
-test record-1 {values, rows and corners copied with the first line, and every command figure} -body {
+test record-1 {values, rows and corners copied with the first line, every command figure and a plain deck's} -body {
     set out [file join $work record_run]
     set dest [file join $work record_dest]
     codes_run $out tt
     spill [file join $out spec values.csv] "row,where,value,unit,netlist\nnoise_1k,tt,12.9,pA/rtHz,schematic\nmismatch,\"tt, sigma of 30 samples\",0.5,%,schematic\n"
     spill [file join $out spec table.md] [sweeps::slurp [file join $cases datasheet_table.md]]
     spill [file join $out spec codes tt header.spice] [header tt {tt typical 27 1.8}]
+    spill [file join $out spec ptat tt_vdd_1.8 run.log] "Circuit: ptat\nptat_ua = 10.1\n"
     sweeps::record $out extracted 1a2b3c4 $dest
     set rows [sweeps::read_table [file join $dest extracted_rows.csv] {about limit worst unit where least greatest status} {}]
     set corners [sweeps::read_table [file join $dest corners.csv] {corner process vdd temp_c passives} {vdd temp_c}]
     set figures [sheet::bench_figures [sweeps::read_table [file join $dest extracted_figures.csv] {bench where figure value} {value}]]
-    list [dict get $rows sources] [llength [dict get $rows rows]] [dict get $corners rows] [dict get $figures codes tt i2_ua_code3]
-} -result {{{extracted bank}} 3 {{tt tt 1.8 27.0 typical}} 17.02}
+    list [dict get $rows sources] [llength [dict get $rows rows]] [dict get $corners rows] [dict get $figures codes tt i2_ua_code3] \
+        [dict get $figures ptat tt_vdd_1.8 ptat_ua]
+} -result {{{extracted bank}} 3 {{tt tt 1.8 27.0 typical}} 17.02 10.1}
 test record-2 {no values.csv fails} -body {
     sweeps::record [file join $work codes_odd] extracted 1a2b3c4 [file join $work record_none]
 } -returnCodes error -match glob -result {no values of the run*}

@@ -509,16 +509,24 @@ proc sweeps::record {out name commit dest} {
     set source [source_of $out]
     spill [file join $dest $name.csv] "[first_line record $commit [list $source]]\n[join $lines \n]\n"
 
+    # a command bench's figures are in its command.log, a plain deck's in its run.log
     set rows {}
-    foreach log [lsort -dictionary [glob -nocomplain -directory [file join $out spec] */*/command.log]] {
-        set where [file tail [file dirname $log]]
-        set bench [file tail [file dirname [file dirname $log]]]
+    foreach folder [lsort -dictionary [glob -nocomplain -type d -directory [file join $out spec] */*]] {
+        set log [file join $folder command.log]
+        if {![file exists $log]} {
+            set log [file join $folder run.log]
+        }
+        if {![file exists $log]} {
+            continue
+        }
+        set where [file tail $folder]
+        set bench [file tail [file dirname $folder]]
         dict for {figure value} [measure::figures [slurp $log]] {
             lappend rows [list $bench $where $figure $value]
         }
     }
     if {[llength $rows] == 0} {
-        error "no command bench logs under [file join $out spec]"
+        error "no bench logs under [file join $out spec]"
     }
     write_table [file join $dest ${name}_figures.csv] record $commit [list $source] \
         {bench where figure value} $rows
