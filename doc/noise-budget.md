@@ -26,32 +26,34 @@ With I_out = 20 uA and vr = 0.13 V this is 0.154 pA per nV. The mirror bank adds
 
 ## Allocations at tt
 
-| block | devices and sizes assumed | 1 kHz | 100 kHz |
-|---|---|---|---|
-| core | M1 nfet_01v8 W = 42, L = 8 (336 um2) at 15 uA, 62 nV/rtHz at 1 kHz; M2 = 16 copies (15.6 nV/rtHz); gain g = 1.5 at an inversion coefficient of about 6, so 96 nV/rtHz on vr from the NMOS pair | 14.8 | 3.5 |
-| core | pfet_01v8_lvt mirror W = 40, L = 8 (320 um2), 21 nV/rtHz; eps = sqrt(2) * gm * vn / I with gm/I = 8 /V; dvr/vr = eps * sqrt(K)/(sqrt(K) - 1), the strong-inversion bound | 6.2 | 3.0 |
-| core | Rs = 8.7 kohm thermal, 12 nV/rtHz on vr | 1.8 | 1.8 |
-| **core** | quadrature sum | **16.1** | **5.0** |
-| **mirrors** | pfet_01v8 main devices, four units W = 18, L = 4 (288 um2) at 20 uA, gm = 200 uS; 38 nV/rtHz at 1 kHz, 11 nV/rtHz at 100 kHz; reference and output device add | **10.8** | **3.1** |
-| **ota** | input-referred <= 65 nV/rtHz at 1 kHz and 16 nV/rtHz at 100 kHz; pfet_01v8_lvt input pair of >= 400 um2 each | **10.0** | **2.5** |
-| **string** | 6.5 kohm res_high_po thermal | **1.6** | **1.6** |
-| total | quadrature sum | **21.8** | **6.6** |
+The measured columns are the `noise` bench's contributions of each block at tt, from `make record` on commit f2c7f32 (schematic leaves with the drawn bank's extraction). That circuit carries the modes, the OTA at a 10 uA tail, and the bank at 28 units. Each block sum is taken over every device of its instances: the core's includes the start-up injector, and the string's the pass device and Cf's filter.
 
-At 1 kHz the total meets the 25 pA/rtHz target with margin. At 100 kHz the estimate is 6.6 pA/rtHz, over the 5 pA/rtHz target and under the specification's 8 pA/rtHz. The thermal floor sets it: M1's thermal and flicker noise at 100 kHz, Rs, and the bank's `4kT*gamma*gm` cannot be cut without more core current or a larger main-device overdrive, which the 1.62 V headroom does not allow. The `noise` bench measures the real split.
+| block | devices and sizes assumed | 1 kHz | measured 1 kHz | 100 kHz | measured 100 kHz |
+|---|---|---|---|---|---|
+| core | M1 nfet_01v8 W = 42, L = 8 (336 um2) at 15 uA, 62 nV/rtHz at 1 kHz; M2 = 16 copies (15.6 nV/rtHz); gain g = 1.5 at an inversion coefficient of about 6, so 96 nV/rtHz on vr from the NMOS pair | 14.8 | | 3.5 | |
+| core | pfet_01v8_lvt mirror W = 40, L = 8 (320 um2), 21 nV/rtHz; eps = sqrt(2) * gm * vn / I with gm/I = 8 /V; dvr/vr = eps * sqrt(K)/(sqrt(K) - 1), the strong-inversion bound | 6.2 | | 3.0 | |
+| core | Rs = 8.7 kohm thermal, 12 nV/rtHz on vr | 1.8 | | 1.8 | |
+| **core** | quadrature sum | **16.1** | **9.25** | **5.0** | **3.30** |
+| **mirrors** | pfet_01v8 main devices, four units W = 18, L = 4 (288 um2) at 20 uA, gm = 200 uS; 38 nV/rtHz at 1 kHz, 11 nV/rtHz at 100 kHz; reference and output device add | **10.8** | **7.99** | **3.1** | **2.58** |
+| **ota** | input-referred <= 65 nV/rtHz at 1 kHz and 16 nV/rtHz at 100 kHz; pfet_01v8_lvt input pair of >= 400 um2 each | **10.0** | **4.41** | **2.5** | **2.89** |
+| **string** | 6.5 kohm res_high_po thermal | **1.6** | **1.62** | **1.6** | **1.64** |
+| total | quadrature sum | **21.8** | **13.09** | **6.6** | **5.34** |
+
+At 1 kHz the total meets the 25 pA/rtHz target with margin. At 100 kHz the estimate was 6.6 pA/rtHz, over the 5 pA/rtHz target and under the specification's 8 pA/rtHz. The thermal floor sets it: M1's thermal and flicker noise at 100 kHz, Rs, and the bank's `4kT*gamma*gm` cannot be cut without more core current or a larger main-device overdrive, which the 1.62 V headroom does not allow. The circuit measures 5.34 pA/rtHz at 100 kHz at tt, 0.34 pA/rtHz over that target and 2.66 pA/rtHz inside the specification's limit. The OTA's 10 uA tail, set to hold the supply current under 100 uA at every corner with the modes in, adds about 0.23 pA/rtHz of it against the 14 uA tail of the first circuit (5.11 pA/rtHz). At 1 kHz the measured core share is under its allocation because M1 runs nearer weak inversion (an inversion coefficient of about 2.5, gain close to 1) than the budget assumed.
 
 ## Allocations at ss_rlow
 
-After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr stays close to its trimmed value (the string's temperature coefficient is +0.51e-3/K). Device noise rises by the ratios of the kit table (nfet +5%, pfet +8%), and the bank's gm by the square root of the current.
+After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr stays close to its trimmed value (the string's temperature coefficient is +0.51e-3/K). Device noise rises by the ratios of the kit table (nfet +5%, pfet +8%), and the bank's gm by the square root of the current. The measured columns come from the same run as at tt.
 
-| block | 1 kHz | 100 kHz |
-|---|---|---|
-| core | 16.9 | 5.5 |
-| mirrors | 13.3 | 3.7 |
-| ota | 10.8 | 2.7 |
-| string | 1.8 | 1.8 |
-| total | 24.1 | 7.4 |
+| block | 1 kHz | measured 1 kHz | 100 kHz | measured 100 kHz |
+|---|---|---|---|---|
+| core | 16.9 | 9.69 | 5.5 | 3.49 |
+| mirrors | 13.3 | 8.36 | 3.7 | 2.77 |
+| ota | 10.8 | 4.07 | 2.7 | 2.66 |
+| string | 1.8 | 1.70 | 1.8 | 1.71 |
+| total | 24.1 | 13.54 | 7.4 | 5.46 |
 
-Both stay under the specification's limits; at 100 kHz the margin is 0.6 pA/rtHz.
+Both stay under the specification's limits. At 100 kHz the budget's margin was 0.6 pA/rtHz and the measured margin is 2.54 pA/rtHz.
 
 ## Ranking
 
