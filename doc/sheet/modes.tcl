@@ -60,7 +60,7 @@ proc sheet::section_mixer {figures corners views step} {
 
 proc sheet::section_ptat {figures corners views ptat} {
     set text "## PTAT output\n\n"
-    append text "iptat comes from a generator of its own: a voltage UT·ln N from a pair in weak inversion across a res_high_po whose temperature coefficient is cancelled, with its own start-up. It is not trimmed, so its value at 27 C follows the resistor and is given as a band. The law error is the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| over -40 to 85 C at each supply.\n\n"
+    append text "iptat comes from a generator of its own: a voltage UT·ln N from a pair in weak inversion across a res_high_po of short segments and a body, with its own start-up. The kit's card gives the segment heads no temperature coefficient, so they dilute the body's +0.51e-3/K rather than cancel it. It is not trimmed, so its value at 27 C follows the resistor and is given as a band. The law error is the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| over -40 to 85 C at each supply.\n\n"
     set folders {}
     foreach corner $corners {
         foreach supply {1.62 1.8 1.98} {
