@@ -1,5 +1,6 @@
 mirror bank alone: copy error and headroom as the reference current steps from 20 to 30 uA
 * the reference is a sink swept up from 20 uA, so each point starts from the one before;
+* en high and enb low are tied to the rails here, since the control leaf is not in this bench;
 * nb and pcas come from the core and start-up leaves, so pcas carries the core's own sink
 * outputs and imix drive the 20 pF line into the 0.9 V cascode load; mixer code 11
 
@@ -7,12 +8,12 @@ vdd vdd 0 {vdd}
 xbank vdd 0 iref pcas nb o1 o2 o3 o4 o5 vdd vdd 0 vdd 0 mirror_bank
 va0 iref sink 0
 iref sink 0 20u
-x1 vdd 0 vr pb nb ncas pcas core
-x2 vdd 0 pb nb ncas startup
+x1 vdd 0 vr pb nb ncas pcas vdd 0 core
+x2 vdd 0 pb nb ncas 0 startup
 
 * ota input gate on vr and its bias on pb, as in the core's bench
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
-xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.333 L=8 nf=1 ad=10.83 as=10.83 pd=75.25 ps=75.25
+xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.667 L=8 nf=1 ad=7.73 as=7.73 pd=53.91 ps=53.91
 xbias pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 rbias pbd 0 20k
 
