@@ -60,14 +60,14 @@ A figure shown as none was not printed, because the bench's running check found 
 
 | corner | copy_err_pct_20 | copy_err_pct_26 | main_margin_mv_26 | casc_margin_mv_26 |
 |---|---|---|---|---|
-| ss_cold_rtyp | none | none | none | none |
-| ff_low_hot | none | none | none | none |
-| tt_rhigh_cold | none | none | none | none |
-| tt_rhigh_hot | none | none | none | none |
-| tt_rlow_cold | none | none | none | none |
-| tt_rlow_hot | none | none | none | none |
-| ss_rlow_cold | none | none | none | none |
-| ff_rhigh_hot | none | none | none | none |
+| ss_cold_rtyp | 0.0309 | 0.0468 | 142 | 255 |
+| ff_low_hot | 0.025 | 0.0321 | 259 | 11.6 |
+| tt_rhigh_cold | 0.0213 | 0.0287 | 196 | 194 |
+| tt_rhigh_hot | 0.0232 | 0.0363 | 168 | 116 |
+| tt_rlow_cold | 0.0192 | 0.025 | 218 | 172 |
+| tt_rlow_hot | 0.0216 | 0.0311 | 202 | 81.6 |
+| ss_rlow_cold | 0.0278 | 0.0406 | 155 | 242 |
+| ff_rhigh_hot | 0.00117 | 0.00262 | 238 | 404 |
 
 ## block_control
 
