@@ -126,7 +126,7 @@ proc sheet::plot_ptat {ptat} {
             }
         }
         set points [lsort -real -index 0 $points]
-        set room [lsearch -inline -real -index 0 $points 27]
+        set room [lsearch -inline -exact -real -index 0 $points 27]
         if {$room eq ""} {
             error "ptat.csv has no point at 27 C and 1.8 V at $corner"
         }
