@@ -2,14 +2,17 @@ Design review
 =============
 
 Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7), of
-the revised plan (P1 to P3) and of the signed-off IP and the modes plan (E1, M1), with its failing case, its severity, the fix or the reason for
-none, and the test or run that covers it with that run's result.
+the revised plan (P1 to P3), of the signed-off IP (E1 to E3 and its lesser points) and of the
+modes plan (M1 to M3), with its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it with that run's result.
 
 "CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
 at the five corners, with the leaves from their schematics and the mirror bank from its
 extracted layout. "Bench runs" are ``signoff sim signoff/calmbias.toml BENCH --corner
 tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block_bank`` takes
-``--schematic``. The make targets write the pages named beside them.
+``--schematic``. "Record run" is ``make record``, simulated on commit 9e8fe33, with every leaf
+but the bank from its schematic and the bank from its extracted layout, the modes in and the
+benches at mixer code 11. The make targets write the pages named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +190,75 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
        outside the rails or a core that is not running prints no figure.
      - ``signoff sim signoff/calmbias.toml block_bank --corner ss_cold --schematic``: copy
        error 0.034 / 0.053 / 0.072% and mains 169 / 132 / 110 mV beyond Vdsat at 20 / 26 /
-       30 uA, pcas sink 0.256 uA. ``doc/crossings.md`` still holds the old figures until
-       ``make crossings`` is run again. Open.
+       30 uA, pcas sink 0.256 uA; mains at 26 uA 196 / 273 / 141 / 264 mV at tt / ff_hot /
+       ss_rlow / ff_rhigh. ``make crossings`` (``doc/crossings.md``): mains at least 142 mV at
+       26 uA at every crossing, output cascodes 11.6 mV at ff, 1.62 V, 85 C with low
+       resistors, where the copy error is 0.032%. R3 is corrected with these figures. Closed.
    * - M1
      - A hard mixer code change kicks iout1..4 by 15-20% for about 0.2 us.
      - high
      - Each switched group's cascode gate ramps on its own diode, 0.25 uA sink and 0.25 uA
        pull-up with 2.3 pF of MIM capacitance (about 10 us), and the mixer's cascodes take
        their gate from a pcasm line of their own.
-     - ``mix_step`` (00 to 11 and back, 10 ns time step), schematic bank: 0.22 / 0.16 /
-       0.36 / 0.33 / 0.15% of 20 uA at tt / ss_cold / ff_hot / ss_rlow / ff_rhigh. Closed.
+     - Record run, ``mix_step`` (00 to 11 and back, 10 ns time step), extracted bank: 0.21 /
+       0.17 / 0.34 / 0.31 / 0.15% of 20 uA at tt / ss_cold / ff_hot / ss_rlow / ff_rhigh.
+       Closed.
+   * - E2
+     - The model was checked only at its own fit points, its noise was one constant per
+       branch fitted at the trimmed code, and it had no supply dependence.
+     - medium
+     - The model composes its noise at its own operating point: the core's and the OTA's
+       noise on vr (flicker and white, quadratic in temperature) through R(code, T), the
+       string's 4kT/R(code, T), and the bank's noise of each output and of imix at each code,
+       scaled with temperature and with the reference current by exponents fitted from a
+       second bank run at 1.25 times the current. vr carries a supply slope fitted from the
+       core alone at 1.62 and 1.98 V. The model bench compares the model with the whole IP at
+       -10 and 55 C, at codes four off the trimmed one and at the two other supplies.
+     - Record run (``make record``, simulated on commit 9e8fe33), ``model`` at the five corners: outputs
+       off the fit grid within 0.46% (ss_cold), 1 kHz noise of iout1 and imix within
+       0.091 dB (ss_cold), noise at the fit point within 0.038 dB, rows model_check_current
+       and model_check_noise met. Closed.
+   * - E3
+     - Documents claimed what was not run: the margin of the Cf fault, four planted faults
+       from three patches, the bank's row order, and a noise budget with no measured column.
+     - low
+     - ``tests/faults/cf_tenth.patch`` gives the figures of runs on the patch; the README
+       counts entries and patches in a table; the README names the upper and lower rows as
+       in the GDS; ``doc/noise-budget.md`` has the measured split beside every allocation at
+       tt and ss_rlow, and a sentence on 5.34 pA/rtHz at 100 kHz against its 5 pA/rtHz target.
+     - Loop bench on a copy with the Cf patch, five corners: crossover 3.6-6.4 MHz, phase
+       margin 44-63 deg. Record run: noise split at tt core 9.25, mirrors 7.99, OTA 4.41,
+       string 1.62 pA/rtHz at 1 kHz. Closed.
+   * - E (lesser), supply current
+     - The supply current read 98.1 uA at ss_rlow and 96.3 uA at ff_hot before the modes,
+       which add the PTAT generator and the mixer's bias.
+     - medium
+     - The OTA's tail from 14 to 10 uA and its folding sinks from 8.4 to 6.7 uA; the PTAT
+       generator's branches at 0.39 uA; the project's row supply_current_corners (<= 100 uA,
+       every corner).
+     - Record run: 70.6 / 53.1 / 92.8 / 94.1 / 53.1 uA at tt / ss_cold / ff_hot / ss_rlow /
+       ff_rhigh with the modes in. Closed.
+   * - E (lesser), sense margin
+     - The start-up sense margin was 1.37 : 1 at ff, 1.98 V, 85 C with high resistors.
+     - medium
+     - The sense copy MS from W = 1.5 to W = 4; ``block_core`` prints sense_margin.
+     - ``signoff sim benches/crossings.toml block_core --corner ff_rhigh_hot --schematic``:
+       3.65 : 1; at the five corners 2.55 : 1 (ff_rhigh) or more. Closed.
+   * - M2
+     - A copy of the core's current is not PTAT: 10.7 to 14.4 uA from -40 to 85 C, which
+       misses ptat_law by 6.1-6.6%.
+     - high
+     - A generator of its own: M1 and eight units in weak inversion (bulk on vss) across a
+       160 kohm res_high_po of short segments and a body, its own start-up and power-down,
+       branches of 0.39 uA at tt. The kit's card gives the segment heads no temperature
+       coefficient, so they dilute the body's but do not cancel it.
+     - Record run, ``ptat`` at the five corners and three supplies: law 2.91-3.70%,
+       iptat at 27 C and 1.8 V 8.51-12.35 uA. Closed.
+   * - M3
+     - Extraction renumbers devices, so the ``startup`` and ``ramps`` probes of the pass and
+       injection currents will fail once vtoi or startup gets its layout key.
+     - high
+     - Planned for the step that draws the leaves: the pass current from v(fb)/R_string and
+       the injection current from the extracted start-up leaf held at the IP's node voltages.
+     - No run yet. The probes hold while only the bank is drawn, which is the state of every
+       record above. Open.

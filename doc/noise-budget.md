@@ -26,7 +26,7 @@ With I_out = 20 uA and vr = 0.13 V this is 0.154 pA per nV. The mirror bank adds
 
 ## Allocations at tt
 
-The measured columns are the `noise` bench's contributions of each block at tt, from `make record` on commit f2c7f32 (schematic leaves with the drawn bank's extraction). That circuit carries the modes, the OTA at a 10 uA tail, and the bank at 28 units. Each block sum is taken over every device of its instances: the core's includes the start-up injector, and the string's the pass device and Cf's filter.
+The measured columns are the `noise` bench's contributions of each block at tt, from `make record`, simulated on commit 9e8fe33 (schematic leaves with the drawn bank's extraction). That circuit carries the modes, the OTA at a 10 uA tail, and the bank at 28 units. Each block sum is taken over every device of its instances: the core's includes the start-up injector, and the string's the pass device and Cf's filter.
 
 | block | devices and sizes assumed | 1 kHz | measured 1 kHz | 100 kHz | measured 100 kHz |
 |---|---|---|---|---|---|
