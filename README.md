@@ -39,7 +39,7 @@ Every static pin is a CMOS level. The benches drive each one from the supply thr
 
 ## Results
 
-Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A), simulated on commit 9e8fe33 and written to `doc/runs/` at commit fb757d7, which changes no circuit or bench: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with the control, core, start-up, OTA, V-to-I and PTAT leaves simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"). The same record also holds every row on the schematic bank, which the datasheet shows beside it. signoff's status column calls these figures "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply.
+Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A), simulated on commit 9e8fe33 and written to `doc/runs/` at commit fb757d7, which changes no circuit or bench: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with the control, core, start-up, OTA, V-to-I and PTAT leaves simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"). The same record also holds every row on the schematic bank, which the datasheet shows beside it. signoff's status column calls these figures "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply. The CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit d55bc09 but for this paragraph and the fault sentence below) ended SIGNOFF PASS on `signoff/calmbias.toml` and `signoff/mirror_bank.toml`, and `signoff run --release` in the same clone ended SIGNOFF PASS on both. `signoff/pending` is empty.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, n
 
 The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the whole measured split beside its allocations. The supply current less the six delivered outputs, with the PTAT generator and the mixer at code 11, reads 70.6 uA at tt, 53.1 at ss_cold, 92.8 at ff_hot, 94.1 at ss_rlow and 53.1 uA at ff_rhigh. The supply-current row of the locked limits still speaks of four delivered outputs; its bench takes the six. The model's iptat row is met almost exactly at its fit temperatures, since the model bench fits iptat from the generator alone at those temperatures and the generator shares nothing with the rest of the IP; iptat at -10 and 55 C is part of the off-grid row.
 
-There are seven planted faults, seven `[[fault]]` entries in `signoff/calmbias.toml` from six patches, and two in `signoff/mirror_bank.toml` from one patch:
+Six patches plant the faults: six `[[fault]]` entries in `signoff/calmbias.toml` come from five of them, and two in `signoff/mirror_bank.toml` from the sixth. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught.
 
 | patch | what it plants | row it fails |
 |---|---|---|
