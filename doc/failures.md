@@ -44,6 +44,8 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **nan from an on switch.** At ff_rhigh the channel part of the fully-on trim switches reads -nan in the per-device report, while their totals are numbers. The contribution code skips the parts of a device before it reads a value.
 
+**Block decks left on the old ports.** After the modes merge, `make crossings` found `block_bank` failing at every crossing ("too few parameters for subcircuit type core"), because its core and start-up instances still had the ports of the first circuit; the model bench's core and ptat decks failed too, on the fixture's trim drivers with no `code` parameter and on a ptat deck whose supply had no ac value for `.noise`. The decks now take the leaves' new ports, a code for the fixture and an ac source, and each was rerun: block_bank at the five corners and the crossings, the model bench at the five corners.
+
 ## Mirror bank layout
 
 **Every device on the origin.** The kit's device generators draw at the origin whatever the box, so the first script stacked all 54 devices in one place. Each size is now drawn once in its own cell and placed with `getcell`.
