@@ -82,15 +82,18 @@ foreach t $fit_temps {
     set ptat($t) [block ptat_[tag $t] model/ptat $at {} {iptat_a inptat_1k inptat_100k}]
 }
 
-# core at the other two supplies, for vr's supply slope
+# core and ptat generator at the other two supplies, for their supply slopes
 foreach supply $supplies {
     if {$supply == $vdd} {
         set vr_at($supply) $vr($temp)
+        set iptat_at($supply) [dict get $ptat($temp) iptat_a]
         continue
     }
     set figures [block core_[tag $supply]v model/core [at_supply $header $supply] {} {vr_v}]
     set vr_at($supply) [dict get $figures vr_v]
     vr_running core_[tag $supply]v $vr_at($supply)
+    set figures [block ptat_[tag $supply]v model/ptat [at_supply $header $supply] {} {iptat_a}]
+    set iptat_at($supply) [dict get $figures iptat_a]
 }
 
 # bank alone at the reference current of the trimmed part at 27 C: copy ratios and noise at each
@@ -179,6 +182,7 @@ if {[catch {
     dict set parameters iptat0 $value
     dict set parameters iptat_tc1 $tc1
     dict set parameters iptat_tc2 $tc2
+    dict set parameters iptat_sv [expr {($iptat_at(1.98) - $iptat_at(1.62)) / (0.36 * $iptat_at($vdd))}]
     lassign [modelfit::flicker_white 1e3 [expr {[dict get $ptat($temp) inptat_1k] ** 2}] \
         1e5 [expr {[dict get $ptat($temp) inptat_100k] ** 2}]] kp wp
     dict set parameters kp $kp
@@ -191,7 +195,7 @@ if {[catch {
 spill model.inc $card
 
 # check points: the corner itself, temperatures between the fit points, codes away from the
-# trimmed one, the other supplies, and the other fit temperatures for the ptat output
+# trimmed one, and the other supplies
 set points [list [list center $temp $vdd $code]]
 foreach t {-10 55} {
     lappend points [list temp_[tag $t] $t $vdd $code]
@@ -202,11 +206,6 @@ foreach step [list [expr {max($code - 4, 0)}] [expr {min($code + 4, 15)}]] {
 foreach supply $supplies {
     if {$supply != $vdd} {
         lappend points [list supply_[tag $supply] $temp $supply $code]
-    }
-}
-foreach t $fit_temps {
-    if {$t != $temp} {
-        lappend points [list fit_[tag $t] $t $vdd $code]
     }
 }
 
@@ -251,6 +250,7 @@ if {[catch {
         dict set out ptat_ua_[string map {- m} $t] [expr {[dict get $ptat($t) iptat_a] * 1e6}]
     }
     dict set out vr_sv_pct [expr {[dict get $parameters vr_sv] * 100}]
+    dict set out iptat_sv_pct [expr {[dict get $parameters iptat_sv] * 100}]
     set rtrim [modelfit::evaluate [list [dict get $parameters r$code] [dict get $parameters rtc1_$code] \
         [dict get $parameters rtc2_$code]] $temp]
     dict set out r_trim_kohm [expr {$rtrim / 1e3}]
@@ -300,7 +300,8 @@ if {[catch {
     dict set out tran_gm_us [dict get $replica gm_us]
     dict set out gm_err_pct [modelfit::error_pct [dict get $model(center) gm_us] [dict get $replica gm_us]]
 
-    # imix at each code, and iptat at the fit temperatures
+    # imix at each code, and iptat away from its fit grid: between the fit temperatures and at
+    # the other supplies
     set errors {}
     foreach mixcode {0 1 2 3} {
         set error [modelfit::error_pct [dict get $model(center) imix_ua_$mixcode] [dict get $tran(center) imix_ua_$mixcode]]
@@ -310,12 +311,12 @@ if {[catch {
     dict set out mix_err_pct [lindex [modelfit::worst $errors] 1]
     set errors {}
     foreach point $points {
-        lassign $point name t
-        if {$name ne "center" && ![string match fit_* $name]} {
+        set name [lindex $point 0]
+        if {![string match temp_* $name] && ![string match supply_* $name]} {
             continue
         }
         set error [modelfit::error_pct [dict get $model($name) iptat_ua] [dict get $tran($name) iptat_ua]]
-        dict set out ptat_err_pct_[string map {- m} $t] $error
+        dict set out ptat_err_pct_$name $error
         lappend errors $error
     }
     dict set out ptat_err_pct [lindex [modelfit::worst $errors] 1]
@@ -325,7 +326,7 @@ if {[catch {
     set noise_errors {}
     foreach point $points {
         set name [lindex $point 0]
-        if {$name eq "center" || [string match fit_* $name]} {
+        if {$name eq "center"} {
             continue
         }
         set errors {}

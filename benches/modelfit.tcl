@@ -176,7 +176,7 @@ proc modelfit::parameter_names {} {
         }
         lappend names ${prefix}m_0 ${prefix}m_1 ${prefix}m_2 ${prefix}m_3
     }
-    lappend names iptat0 iptat_tc1 iptat_tc2 kp wp
+    lappend names iptat0 iptat_tc1 iptat_tc2 iptat_sv kp wp
     return $names
 }
 

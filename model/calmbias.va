@@ -109,10 +109,11 @@ module calmbias(vdd, vss, en, trim0, trim1, trim2, trim3, mix0, mix1, iout1, iou
     parameter real wbm_2 = 1e-24;
     parameter real wbm_3 = 1e-24;
 
-    // ptat output, quadratic in temperature, and its noise
+    // ptat output at the fit supply, quadratic in temperature, its supply slope, and its noise
     parameter real iptat0 = 10e-6;
     parameter real iptat_tc1 = 3.33e-3;
     parameter real iptat_tc2 = 0;
+    parameter real iptat_sv = 0;
     parameter real kp = 1e-22;
     parameter real wp = 1e-24;
 
@@ -184,7 +185,7 @@ module calmbias(vdd, vss, en, trim0, trim1, trim2, trim3, mix0, mix1, iout1, iou
         sw = wv * (1 + wv_tc1 * dt + wv_tc2 * dt * dt);
         sstring = 4 * `P_K * $temperature / rt;
 
-        ip = on * iptat0 * (1 + iptat_tc1 * dt + iptat_tc2 * dt * dt);
+        ip = on * iptat0 * (1 + iptat_tc1 * dt + iptat_tc2 * dt * dt) * (1 + iptat_sv * (V(vdd, vss) - vfit));
 
         I(vdd, iout1) <+ m1 * iref;
         I(vdd, iout2) <+ m2 * iref;

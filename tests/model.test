@@ -105,7 +105,11 @@ proc expected {parameters code celsius branch {mix 3} {supply 1.8}} {
     set dt [expr {$celsius - [dict get $parameters tnom]}]
     switch -- $branch {
         5 { return [expr {[dict get $parameters mix_$mix] * [reference $parameters $code $celsius $supply]}] }
-        6 { return [expr {[dict get $parameters iptat0] * (1 + [dict get $parameters iptat_tc1] * $dt + [dict get $parameters iptat_tc2] * $dt * $dt)}] }
+        6 {
+            set law [expr {1 + [dict get $parameters iptat_tc1] * $dt + [dict get $parameters iptat_tc2] * $dt * $dt}]
+            set slope [expr {1 + [dict get $parameters iptat_sv] * ($supply - [dict get $parameters vfit])}]
+            return [expr {[dict get $parameters iptat0] * $law * $slope}]
+        }
         default { return [expr {[dict get $parameters m$branch] * [reference $parameters $code $celsius $supply]}] }
     }
 }
@@ -242,6 +246,11 @@ test model-supply {vr's supply slope moves every current, 0.36 percent at 1.62 V
     set row [lindex [rows [run model_levels.sp] point 9] 0]
     set at_fit [expected $parameters 10 27 1 1 1.8]
     expr {abs(100 * (1 - [lindex $row 3] / $at_fit) - 0.36) < 1e-3}
+} -result 1
+test model-ptat-supply {iptat's own supply slope, 0.9 percent lower at 1.62 V} -body {
+    set row [lindex [rows [run model_levels.sp] point 9] 0]
+    set at_fit [expected $parameters 10 27 6 1 1.8]
+    expr {abs(100 * (1 - [lindex $row 8] / $at_fit) - 0.9) < 1e-3}
 } -result 1
 test model-off {en just under half the supply turns every output off} -body {
     lmap current [lindex [rows [run model_levels.sp] off 6] 0] {expr {abs($current) < 1e-15}}

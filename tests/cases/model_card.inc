@@ -23,4 +23,4 @@
 + ifit=18e-6 bank_af=1.2 bank_aw=0.9 bank_tc1=2e-3 bank_tc2=-1e-6
 + kb1=2e-19 kb2=5e-19 kb3=1e-19 kb4=8e-19 kbm_0=3e-19 kbm_1=4e-19 kbm_2=6e-19 kbm_3=7e-19
 + wb1=1e-23 wb2=3e-23 wb3=6e-23 wb4=2e-23 wbm_0=4e-23 wbm_1=5e-23 wbm_2=7e-23 wbm_3=8e-23
-+ iptat0=10e-6 iptat_tc1=3.4e-3 iptat_tc2=-1e-6 kp=9e-20 wp=9e-24
++ iptat0=10e-6 iptat_tc1=3.4e-3 iptat_tc2=-1e-6 iptat_sv=0.05 kp=9e-20 wp=9e-24
