@@ -8,7 +8,9 @@ xstart vdd vss pb nb ncas enb startup
 xota vdd vss vr inn gate pb nb ota
 xvtoi vss gate fb iref trim0 trim1 trim2 trim3 enb vtoi
 xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b mirror_bank
-xptat vdd vss en enb iptat ptat
+* the ptat injectors' supply is a port of its own, so that a bench of the leaf alone can read
+* the injection current from its ammeter; here it is vdd
+xptat vdd vss en enb iptat vdd ptat
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
 * vr and fb run 150 um from the core and the string to the ota

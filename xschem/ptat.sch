@@ -6,34 +6,38 @@ S {}
 E {}
 T {ptat generator, K = 8 in weak inversion} -1000 -1000 0 0 0.6 0.6 {}
 T {M1 and the eight M2 units work in weak inversion with their bulks on vss, so vr = UT ln 8 times the ratio of the
-slope factor to the body factor (about 1.17 in the kit's models), 63 mV at 27 C, and each branch carries vr / Rs, 0.39 uA at tt.
-The mirror, its cascodes and the ncas replica follow the core's circuit. iptat is 26 mirror units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
-T {Rs is 48 short segments (0.35/0.5) and a body (0.35/90), 160 kOhm, with a fifth of it in the heads. The kit's simulation card
+slope factor to the body factor (about 1.17 in the kit's models), 65 mV at 27 C, and each branch carries vr / Rs, 2 uA at tt.
+Each mirror unit is two 13.2/8 lvt devices in series, in strong inversion. The kit's lengths stop at 8 um, and there the copy's
+offset falls with length, not width, so the units are stacked. iptat is five units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
+T {Rs is 48 short segments (1.41/0.5) and a body (1.41/58), 32 kOhm, with a third of it in the heads. The kit's simulation card
 gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
-and enb turns MEI off and holds nb, ncas, sns and inj at vss (MEN1, MEN2, MES, MEJ), so the injectors fire as soon as en rises.} -1000 860 0 0 0.3 0.3 {}
-T {2/6 lvt, mirror 1 : 1, 0.39 uA a unit:
-small gates keep pb fast for wake-up} 60 -680 0 0 0.2 0.2 {}
+and enb turns MEI off and holds nb, ncas, sns and inj at vss (MEN1, MEN2, MES, MEJ), so the injectors fire as soon as en rises.
+MEO holds ao at vss, so MQO, whose gate follows pb to vdd, blocks the output units' leakage from iptat.} -1000 860 0 0 0.3 0.3 {}
+T {MP1, MP2 over MP1L, MP2L: 13.2/8 lvt pairs,
+2 uA, mirror error about 0.6 %} 60 -680 0 0 0.2 0.2 {}
 T {8/1 lvt cascodes,
 weak inversion} 60 -480 0 0 0.2 0.2 {}
-T {0.35/425 hi-po: I RC = 0.17 V
-keeps the mains saturated} 460 -350 0 0 0.2 0.2 {}
-T {8/1 cascodes: Vds of
+T {0.35/100 hi-po: I RC = 0.2 V
+keeps the stacks saturated} 460 -350 0 0 0.2 0.2 {}
+T {16/1 cascodes: Vds of
 the pair held alike} 60 -230 0 0 0.2 0.2 {}
-T {80/2: inversion coefficient
-about 0.03, vr near UT ln K} 40 -100 0 0 0.2 0.2 {}
+T {240/2: inversion coefficient
+about 0.05, vr near UT ln K} 40 -100 0 0 0.2 0.2 {}
 T {M2_0 to M2_7: eight units of M1 (K = 8), each its own device} 440 -40 0 0 0.2 0.2 {}
-T {RS0 to RS47: 0.35/0.5 hi-po,
-head-dominated, 70 kOhm} 1340 100 0 0 0.2 0.2 {}
-T {RB 0.35/90 hi-po: body,
-90 kOhm} 1340 280 0 0 0.2 0.2 {}
+T {RS0 to RS47: 1.41/0.5 hi-po,
+head-dominated, 19 kOhm} 1340 100 0 0 0.2 0.2 {}
+T {RB 1.41/58 hi-po: body,
+13 kOhm} 1340 280 0 0 0.2 0.2 {}
 T {0.42/8 lvt: ncas
-replica, 0.07 uA} 1660 -680 0 0 0.2 0.2 {}
+replica, 0.14 uA} 1660 -680 0 0 0.2 0.2 {}
 T {0.5/20 diode: holds the
 pair 35-60 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
-T {MO1 to MO13: 4/6 lvt in two fingers of 2, so each is two mirror units: 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
-T {64/1 lvt cascode} 2360 -430 0 0 0.2 0.2 {}
-T {6/6 lvt sense:
-three pb units} -860 -680 0 0 0.2 0.2 {}
+T {MO1 to MO5 over MO1L to MO5L: five units as the mirror's, each its own pair, 1 : 5, 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
+T {40/1 lvt cascode: five
+times MQ2, so the units'
+Vds match the mirror's} 2360 -430 0 0 0.2 0.2 {}
+T {1/8 lvt sense: 0.2 uA,
+a tenth of a branch} -860 -680 0 0 0.2 0.2 {}
 T {0.5/20 weak sink,
 gate on vdd} -860 -230 0 0 0.2 0.2 {}
 T {0.5/20 diode: halves
@@ -44,8 +48,9 @@ T {1/0.5: sns low
 while en is low} -600 -250 0 0 0.2 0.2 {}
 T {1/1 injectors into
 nb and ncas} -500 -420 0 0 0.2 0.2 {}
-T {1/1: injector supply,
-off while en is low} -500 -640 0 0 0.2 0.2 {}
+T {1/1: injector supply, off while
+en is low; its source is the port
+vinj, so a bench can read it} -500 -640 0 0 0.2 0.2 {}
 T {1/0.5: holds inj at vss
 while en is low} -180 -400 0 0 0.2 0.2 {}
 T {1/0.5 pull-ups and
@@ -68,7 +73,7 @@ N -880 -20 -880 760 {lab=vss}
 N -750 -330 -750 -400 {lab=sns}
 N -750 -270 -750 760 {lab=vss}
 N -880 -400 -440 -400 {lab=sns}
-N -530 -630 -530 -700 {lab=vdd}
+N -530 -630 -530 -660 {lab=vinj}
 N -530 -600 -500 -600 {lab=vdd}
 N -570 -600 -610 -600 {lab=enb}
 N -530 -570 -530 -480 {lab=inj}
@@ -102,7 +107,7 @@ N -230 -50 -200 -50 {lab=vss}
 N -230 -20 -230 760 {lab=vss}
 N -430 -80 -430 -160 {lab=ncas}
 N -230 -80 -230 -120 {lab=nb}
-N -960 -520 3440 -520 {lab=pb}
+N -960 -520 2320 -520 {lab=pb}
 N 20 -630 20 -700 {lab=vdd}
 N 20 -600 50 -600 {lab=vdd}
 N -20 -600 -40 -600 {lab=pb}
@@ -111,8 +116,8 @@ N 420 -630 420 -700 {lab=vdd}
 N 420 -600 450 -600 {lab=vdd}
 N 380 -600 360 -600 {lab=pb}
 N 360 -600 360 -520 {lab=pb}
-N 20 -570 20 -480 {lab=a1}
-N 420 -570 420 -480 {lab=a2}
+N 20 -570 20 -545 {lab=p1}
+N 420 -570 420 -545 {lab=p2}
 N 20 -450 50 -450 {lab=vdd}
 N -20 -450 -40 -450 {lab=pcg}
 N -40 -450 -40 -260 {lab=pcg}
@@ -316,68 +321,28 @@ N 1820 -630 1820 -700 {lab=vdd}
 N 1820 -600 1850 -600 {lab=vdd}
 N 1780 -600 1760 -600 {lab=pb}
 N 1760 -600 1760 -520 {lab=pb}
-N 1820 -570 1820 -480 {lab=ao}
+N 1820 -570 1820 -545 {lab=o1}
 N 1960 -630 1960 -700 {lab=vdd}
 N 1960 -600 1990 -600 {lab=vdd}
 N 1920 -600 1900 -600 {lab=pb}
 N 1900 -600 1900 -520 {lab=pb}
-N 1960 -570 1960 -480 {lab=ao}
+N 1960 -570 1960 -545 {lab=o2}
 N 2100 -630 2100 -700 {lab=vdd}
 N 2100 -600 2130 -600 {lab=vdd}
 N 2060 -600 2040 -600 {lab=pb}
 N 2040 -600 2040 -520 {lab=pb}
-N 2100 -570 2100 -480 {lab=ao}
+N 2100 -570 2100 -545 {lab=o3}
 N 2240 -630 2240 -700 {lab=vdd}
 N 2240 -600 2270 -600 {lab=vdd}
 N 2200 -600 2180 -600 {lab=pb}
 N 2180 -600 2180 -520 {lab=pb}
-N 2240 -570 2240 -480 {lab=ao}
+N 2240 -570 2240 -545 {lab=o4}
 N 2380 -630 2380 -700 {lab=vdd}
 N 2380 -600 2410 -600 {lab=vdd}
 N 2340 -600 2320 -600 {lab=pb}
 N 2320 -600 2320 -520 {lab=pb}
-N 2380 -570 2380 -480 {lab=ao}
-N 2520 -630 2520 -700 {lab=vdd}
-N 2520 -600 2550 -600 {lab=vdd}
-N 2480 -600 2460 -600 {lab=pb}
-N 2460 -600 2460 -520 {lab=pb}
-N 2520 -570 2520 -480 {lab=ao}
-N 2660 -630 2660 -700 {lab=vdd}
-N 2660 -600 2690 -600 {lab=vdd}
-N 2620 -600 2600 -600 {lab=pb}
-N 2600 -600 2600 -520 {lab=pb}
-N 2660 -570 2660 -480 {lab=ao}
-N 2800 -630 2800 -700 {lab=vdd}
-N 2800 -600 2830 -600 {lab=vdd}
-N 2760 -600 2740 -600 {lab=pb}
-N 2740 -600 2740 -520 {lab=pb}
-N 2800 -570 2800 -480 {lab=ao}
-N 2940 -630 2940 -700 {lab=vdd}
-N 2940 -600 2970 -600 {lab=vdd}
-N 2900 -600 2880 -600 {lab=pb}
-N 2880 -600 2880 -520 {lab=pb}
-N 2940 -570 2940 -480 {lab=ao}
-N 3080 -630 3080 -700 {lab=vdd}
-N 3080 -600 3110 -600 {lab=vdd}
-N 3040 -600 3020 -600 {lab=pb}
-N 3020 -600 3020 -520 {lab=pb}
-N 3080 -570 3080 -480 {lab=ao}
-N 3220 -630 3220 -700 {lab=vdd}
-N 3220 -600 3250 -600 {lab=vdd}
-N 3180 -600 3160 -600 {lab=pb}
-N 3160 -600 3160 -520 {lab=pb}
-N 3220 -570 3220 -480 {lab=ao}
-N 3360 -630 3360 -700 {lab=vdd}
-N 3360 -600 3390 -600 {lab=vdd}
-N 3320 -600 3300 -600 {lab=pb}
-N 3300 -600 3300 -520 {lab=pb}
-N 3360 -570 3360 -480 {lab=ao}
-N 3500 -630 3500 -700 {lab=vdd}
-N 3500 -600 3530 -600 {lab=vdd}
-N 3460 -600 3440 -600 {lab=pb}
-N 3440 -600 3440 -520 {lab=pb}
-N 3500 -570 3500 -480 {lab=ao}
-N 1820 -480 3500 -480 {lab=ao}
+N 2380 -570 2380 -545 {lab=o5}
+N 2320 -480 2520 -480 {lab=ao}
 N 2320 -400 2350 -400 {lab=vdd}
 N 2320 -480 2320 -430 {lab=ao}
 N 2280 -400 2240 -400 {lab=pcg}
@@ -386,7 +351,12 @@ N 2320 -370 2320 -300 {lab=iptat}
 N 2320 -300 2500 -300 {lab=iptat}
 N -1000 -780 -940 -780 {lab=en}
 N -1000 -820 -940 -820 {lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=6 W=6 nf=1 mult=1
+N -1000 -860 -940 -860 {lab=vinj}
+N 2520 -450 2520 -480 {lab=ao}
+N 2480 -420 2450 -420 {lab=enb}
+N 2520 -420 2550 -420 {lab=vss}
+N 2520 -390 2520 -340 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -600 0 0 {name=MS L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -450,12 +420,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -310 -50 0 0 {name=l18 lab=enb}
 C {devices/lab_pin.sym} -200 -50 0 1 {name=l19 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=6 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 50 -600 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=6 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -470,160 +440,160 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 450 -450 0 1 {name=l23 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 420 -330 0 0 {name=RC W=0.35 L=425 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 -330 0 0 {name=RC W=0.35 L=100 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -330 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC1 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MC1 L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MC2 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MC2 L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -200 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 50 -50 0 1 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=M2_0 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=M2_0 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -50 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -50 0 0 {name=M2_1 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 540 -50 0 0 {name=M2_1 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 590 -50 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -50 0 0 {name=M2_2 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 680 -50 0 0 {name=M2_2 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 730 -50 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -50 0 0 {name=M2_3 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 820 -50 0 0 {name=M2_3 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 -50 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -50 0 0 {name=M2_4 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 -50 0 0 {name=M2_4 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1010 -50 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M2_5 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M2_5 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -50 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -50 0 0 {name=M2_6 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -50 0 0 {name=M2_6 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1290 -50 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -50 0 0 {name=M2_7 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -50 0 0 {name=M2_7 L=2 W=240 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1430 -50 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 180 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 260 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 340 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 500 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 500 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 340 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 260 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 180 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 340 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 420 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 500 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 500 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 420 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 340 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 260 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 180 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 100 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 180 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 260 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 420 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 500 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 420 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 340 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 180 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 100 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 180 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 340 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 500 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 500 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 420 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 340 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 260 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 180 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=0.35 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 100 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=0.35 L=90 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=1.41 L=58 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -635,72 +605,32 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -300 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=6 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MO1 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -600 0 1 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=6 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -600 0 0 {name=MO2 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1990 -600 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=6 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -600 0 0 {name=MO3 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2130 -600 0 1 {name=l89 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=6 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -600 0 0 {name=MO4 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 -600 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=6 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -600 0 0 {name=MO5 L=8 W=13.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2410 -600 0 1 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -600 0 0 {name=MO6 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2550 -600 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 0 {name=MO7 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2690 -600 0 1 {name=l93 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=MO8 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2830 -600 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -600 0 0 {name=MO9 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -600 0 1 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -600 0 0 {name=MO10 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3110 -600 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -600 0 0 {name=MO11 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3250 -600 0 1 {name=l97 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -600 0 0 {name=MO12 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3390 -600 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -600 0 0 {name=MO13 L=6 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3530 -600 0 1 {name=l99 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -400 0 0 {name=MQO L=1 W=64 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -400 0 0 {name=MQO L=1 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -714,7 +644,7 @@ C {devices/lab_wire.sym} 20 -100 0 0 {name=l106 lab=n1}
 C {devices/lab_wire.sym} 1200 20 0 0 {name=l107 lab=vr}
 C {devices/lab_wire.sym} 20 -500 0 0 {name=l108 lab=a1}
 C {devices/lab_wire.sym} 420 -500 0 0 {name=l109 lab=a2}
-C {devices/lab_wire.sym} 2600 -480 0 0 {name=l110 lab=ao}
+C {devices/lab_wire.sym} 2460 -480 0 0 {name=l110 lab=ao}
 C {devices/lab_wire.sym} -700 -400 0 0 {name=l111 lab=sns}
 C {devices/lab_wire.sym} -880 -140 0 0 {name=l112 lab=snk}
 C {devices/lab_wire.sym} -450 -500 0 0 {name=l113 lab=inj}
@@ -723,3 +653,87 @@ C {devices/iopin.sym} -1000 760 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 -780 0 1 {name=p3 lab=en}
 C {devices/iopin.sym} -1000 -820 0 1 {name=p4 lab=enb}
 C {devices/iopin.sym} 2500 -300 0 0 {name=p5 lab=iptat}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -420 0 0 {name=MEO L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2450 -420 0 0 {name=l114 lab=enb}
+C {devices/lab_pin.sym} 2550 -420 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 2520 -340 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} -530 -660 0 0 {name=l117 lab=vinj}
+C {devices/iopin.sym} -1000 -860 0 1 {name=p6 lab=vinj}
+C {devices/lab_pin.sym} 20 -545 0 1 {name=l200 lab=p1}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l201 lab=a1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MP1L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l202 lab=p1}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l203 lab=pb}
+N 20 -800 50 -800 {lab=vdd}
+C {devices/lab_pin.sym} 50 -800 0 1 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l205 lab=a1}
+C {devices/lab_pin.sym} 420 -545 0 1 {name=l206 lab=p2}
+C {devices/lab_pin.sym} 420 -480 0 1 {name=l207 lab=a2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MP2L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -830 0 1 {name=l208 lab=p2}
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l209 lab=pb}
+N 420 -800 450 -800 {lab=vdd}
+C {devices/lab_pin.sym} 450 -800 0 1 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 420 -770 0 1 {name=l211 lab=a2}
+C {devices/lab_pin.sym} 1820 -545 0 1 {name=l212 lab=o1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -800 0 0 {name=MO1L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -830 0 1 {name=l213 lab=o1}
+C {devices/lab_pin.sym} 1780 -800 0 0 {name=l214 lab=pb}
+N 1820 -800 1850 -800 {lab=vdd}
+C {devices/lab_pin.sym} 1850 -800 0 1 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} 1820 -770 0 1 {name=l216 lab=ao}
+C {devices/lab_pin.sym} 1960 -545 0 1 {name=l217 lab=o2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -800 0 0 {name=MO2L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1960 -830 0 1 {name=l218 lab=o2}
+C {devices/lab_pin.sym} 1920 -800 0 0 {name=l219 lab=pb}
+N 1960 -800 1990 -800 {lab=vdd}
+C {devices/lab_pin.sym} 1990 -800 0 1 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 1960 -770 0 1 {name=l221 lab=ao}
+C {devices/lab_pin.sym} 2100 -545 0 1 {name=l222 lab=o3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -800 0 0 {name=MO3L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -830 0 1 {name=l223 lab=o3}
+C {devices/lab_pin.sym} 2060 -800 0 0 {name=l224 lab=pb}
+N 2100 -800 2130 -800 {lab=vdd}
+C {devices/lab_pin.sym} 2130 -800 0 1 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 2100 -770 0 1 {name=l226 lab=ao}
+C {devices/lab_pin.sym} 2240 -545 0 1 {name=l227 lab=o4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -800 0 0 {name=MO4L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -830 0 1 {name=l228 lab=o4}
+C {devices/lab_pin.sym} 2200 -800 0 0 {name=l229 lab=pb}
+N 2240 -800 2270 -800 {lab=vdd}
+C {devices/lab_pin.sym} 2270 -800 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 2240 -770 0 1 {name=l231 lab=ao}
+C {devices/lab_pin.sym} 2380 -545 0 1 {name=l232 lab=o5}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -800 0 0 {name=MO5L L=8 W=13.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -830 0 1 {name=l233 lab=o5}
+C {devices/lab_pin.sym} 2340 -800 0 0 {name=l234 lab=pb}
+N 2380 -800 2410 -800 {lab=vdd}
+C {devices/lab_pin.sym} 2410 -800 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 2380 -770 0 1 {name=l236 lab=ao}
+T {1/1: holds ao at vss
+while en is low} 2560 -400 0 0 0.2 0.2 {}
+T {lower halves of the stacks} -20 -900 0 0 0.2 0.2 {}

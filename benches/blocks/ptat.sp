@@ -1,14 +1,14 @@
 ptat generator alone from a dead supply, iptat into the 20 pF line at 0.9 V
-* en follows the supply through 1 kohm; enb, which the control leaf makes in the ip,
-* is its complement here, from the bench
+* en follows the supply through 1 kohm, and the control leaf makes enb from it as in the ip;
+* the injectors' supply port reaches vdd through an ammeter
 .param enon = 1
 .param tstep = 1
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-x1 vdd 0 en enb iptat ptat
+x1 vdd 0 en enb iptat vinj ptat
+xctl vdd 0 en 0 0 enb mix0b mix1b control
+vinj vdd vinj 0
 ben ens 0 v = 'v(vdd)*(enon + (1 - enon)*min(max((time - tstep)/10n, 0), 1))'
 ren ens en 1k
-benb enbs 0 v = 'v(vdd) - v(ens)'
-renb enbs enb 1k
 
 .subckt line pin out
 r1 pin a 25
@@ -26,7 +26,7 @@ vload ld 0 dc 0.9 pwl(0 0 10u 0.9)
 hout nout 0 va 1
 
 .control
-save vdd iptat i(vdd) i(va) x1.vr x1.nb x1.pb x1.ncas x1.pcg x1.sns x1.n1 x1.n2 x1.a1 x1.a2 x1.ao
+save vdd iptat i(vdd) i(va) i(vinj) x1.vr x1.nb x1.pb x1.ncas x1.pcg x1.sns x1.n1 x1.n2 x1.p1 x1.p2 x1.a1 x1.a2 x1.o1 x1.ao
 + @m.x1.xmi1.msky130_fd_pr__pfet_01v8[id] @m.x1.xmi2.msky130_fd_pr__pfet_01v8[id]
 
 * start-up on the supply ramp
@@ -49,19 +49,21 @@ if settle_us < 0
   let settle_us = 0
 end
 let inject_na = 1e9*(abs(@m.x1.xmi1.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.x1.xmi2.msky130_fd_pr__pfet_01v8[id][last]))
+let inject_port_na = 1e9*abs(i(vinj)[last])
 let tran_vr_mv = 1000*v(x1.vr)[last]
 let tran_iptat_ua = 1e6*ifin
 echo "tran_vr_mv = $&tran_vr_mv"
 echo "tran_iptat_ua = $&tran_iptat_ua"
 echo "settle_us = $&settle_us"
 echo "inject_na = $&inject_na"
+echo "inject_port_na = $&inject_port_na"
 
 * operating point at the corner: branches, supply and headroom
 alter vdd dc = $vddv
 alter vload dc = 0.9
 op
 let inside = 1
-foreach node x1.vr x1.nb x1.pb x1.ncas x1.pcg x1.sns x1.n1 x1.n2 x1.a1 x1.a2 x1.ao iptat
+foreach node x1.vr x1.nb x1.pb x1.ncas x1.pcg x1.sns x1.n1 x1.n2 x1.p1 x1.p2 x1.a1 x1.a2 x1.o1 x1.ao iptat
   if v($node) < -0.01
     let inside = 0
   end
@@ -76,10 +78,10 @@ let i_ncas_ua = 1e6*@m.x1.xmnc.msky130_fd_pr__nfet_01v8[id]
 let i_sense_ua = 1e6*abs(@m.x1.xms.msky130_fd_pr__pfet_01v8_lvt[id])
 let supply_ua = 1e6*(-i(vdd) - i(va))
 let iptat_ua = 1e6*i(va)
-let mp_margin_mv = 1000*(v(vdd) - v(x1.a2) - abs(@m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mp_margin_mv = 1000*(v(x1.p2) - v(x1.a2) - abs(@m.x1.xmp2l.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mq1_margin_mv = 1000*(v(x1.a1) - v(x1.nb) - abs(@m.x1.xmq1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mq2_margin_mv = 1000*(v(x1.a2) - v(x1.pb) - abs(@m.x1.xmq2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let mo_margin_mv = 1000*(v(vdd) - v(x1.ao) - abs(@m.x1.xmo1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mo_margin_mv = 1000*(v(x1.o1) - v(x1.ao) - abs(@m.x1.xmo1l.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mqo_margin_mv = 1000*(v(x1.ao) - v(iptat) - abs(@m.x1.xmqo.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_margin_mv = 1000*(v(x1.n1) - @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let m2_margin_mv = 1000*(v(x1.n2) - v(x1.vr) - @m.x1.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])

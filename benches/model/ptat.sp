@@ -6,7 +6,7 @@ ptat generator alone: iptat into the line at 0.9 V and its noise
 vdd vdd 0 {vdd} ac 1
 xen vdd en pin
 xcontrol vdd 0 en 0 0 enb mix0b mix1b control
-xptat vdd 0 en enb iptat ptat
+xptat vdd 0 en enb iptat vdd ptat
 xl6 iptat l6 line
 va6 l6 ld 0
 vload ld 0 0.9
