@@ -30,7 +30,7 @@ vload ld 0 pwl(0 0 10u 0.9)
 
 .control
 tran 20n 200u
-wrdata outputs.txt i(va1) i(va2) i(va3) i(va4)
+wrdata outputs.txt i(va1) i(va2) i(va3) i(va4) i(va5) i(va6)
 wrdata supply.txt v(vdd)
 
 let last = length(time) - 1

@@ -76,11 +76,18 @@ switch -- $post {
     startup {
         if {[catch {
             set rows [measure::waveform [slurp outputs.txt]]
-            set settle [measure::settle_time $rows 10e-6 0.01]
+            if {[llength [lindex $rows end]] != 7} {
+                error "startup waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 6"
+            }
+            set settle [measure::wake_time $rows 10e-6 0.01 1e-6]
         } message]} {
             fail "startup waveform: $message"
         }
-        puts "settle_us = [expr {$settle * 1e6}]"
+        # a dead output settles at once, so the figure stands only when all six start on the ramp
+        puts "outputs_live = [expr {$settle >= 0}]"
+        if {$settle >= 0} {
+            puts "settle_us = [expr {$settle * 1e6}]"
+        }
     }
     loop {
         if {[catch {
