@@ -29,15 +29,15 @@ head-dominated, 19 kOhm} 1340 100 0 0 0.2 0.2 {}
 T {RB 1.41/58 hi-po: body,
 13 kOhm} 1340 280 0 0 0.2 0.2 {}
 T {0.42/8 lvt: ncas
-replica, 0.14 uA} 1660 -680 0 0 0.2 0.2 {}
+replica, 0.15 uA} 1660 -680 0 0 0.2 0.2 {}
 T {0.5/20 diode: holds the
-pair 35-60 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
+pair 58-110 mV past Vdsat} 1660 -320 0 0 0.2 0.2 {}
 T {MO1 to MO5 over MO1L to MO5L: five units as the mirror's, each its own pair, 1 : 5, 10 uA at tt} 1800 -680 0 0 0.2 0.2 {}
 T {40/1 lvt cascode: five
 times MQ2, so the units'
 Vds match the mirror's} 2360 -430 0 0 0.2 0.2 {}
-T {1/8 lvt sense: 0.2 uA,
-a tenth of a branch} -860 -680 0 0 0.2 0.2 {}
+T {8/8 lvt sense: four times
+the sink's drive at ff_rhigh} -860 -680 0 0 0.2 0.2 {}
 T {0.5/20 weak sink,
 gate on vdd} -860 -230 0 0 0.2 0.2 {}
 T {0.5/20 diode: halves

@@ -81,7 +81,7 @@ Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, n
 
 The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the whole measured split beside its allocations. The supply current less the six delivered outputs, with the PTAT generator and the mixer at code 11, reads 70.6 uA at tt, 53.1 at ss_cold, 92.8 at ff_hot, 94.1 at ss_rlow and 53.1 uA at ff_rhigh. The supply-current row of the locked limits still speaks of four delivered outputs; its bench takes the six. The model's iptat row is met almost exactly at its fit temperatures, since the model bench fits iptat from the generator alone at those temperatures and the generator shares nothing with the rest of the IP; iptat at -10 and 55 C is part of the off-grid row.
 
-Six patches plant the faults: six `[[fault]]` entries in `signoff/calmbias.toml` come from five of them, and two in `signoff/mirror_bank.toml` from the sixth. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught.
+Seven patches plant the faults: seven `[[fault]]` entries in `signoff/calmbias.toml` come from six of them, and two in `signoff/mirror_bank.toml` from the seventh. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught.
 
 | patch | what it plants | row it fails |
 |---|---|---|
@@ -91,6 +91,7 @@ Six patches plant the faults: six `[[fault]]` entries in `signoff/calmbias.toml`
 | `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (19 to 57 uA) |
 | `tests/faults/mix_bit1.patch` | the mixer's bit-1 group on two units instead of four | mix_ratio (33 % at code 10) |
 | `tests/faults/bank_strap.patch` | one unit of iout2 strapped to iout3 in the bank's layout | lvs and copy_error (25 %) |
+| `tests/faults/ptat_injector_on.patch` | the PTAT injectors' sense net on vss, so they never turn off | ptat_injector_off (11.6 uA at tt, 6.5 uA at ss_cold) |
 
 ### Longer runs
 
@@ -110,15 +111,14 @@ These runs are outside CI. Each page or file is written by its make target and c
 
 While en is low the IP carries no current. The pin inverters (`control`) make enb from en. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sinks are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. The bank's MPD pulls iref to vdd, so no output copies the pass device's leakage. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss, so the injectors stay off against the held-down nb and ncas and fire at full drive as soon as en rises. The core then starts as on a supply ramp. The PTAT generator has the same switches of its own. The switches that are off while the IP runs are 1/1 devices, and their leakage is a few pA at ff_hot. The pin inverters leak 15 pA at most.
 
-The `pd` bench powers the IP up on the 10 us ramp with en high, pulls en low at 40 us and high again at 80 us, with 10 ns edges through 1 kohm. It checks that the core runs before en falls and at the end, and prints the supply current and the worst of the six outputs averaged over 70-80 us, and the time from en rising until all six outputs stay within 1 % of their final currents. From the record above:
+The `pd` bench powers the IP up on the 10 us ramp with en high, pulls en low at 40 us and high again at 80 us, with 10 ns edges through 1 kohm. It checks that the core runs before en falls and at the end, and prints the supply current and the worst of the six outputs averaged over 70-80 us, and the time from en rising until all six outputs stay within 1 % of their final currents. The figures are from `signoff sim` at each corner with the extracted bank:
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| supply current with en low, uA (limit 1) | 0.0141 | 0.0115 | 0.0297 | 0.0169 | 0.0116 |
-| worst output with en low, nA (limit 10) | 0.0145 | 0.0149 | 5.99 | 0.0228 | 0.0152 |
-| wake, us (limit 20) | 7.59 | 8.42 | 6.88 | 6.62 | 8.68 |
+| supply current with en low, uA (limit 1) | 0.0142 | 0.0116 | 0.0259 | 0.0170 | 0.0117 |
+| worst output with en low, nA (limit 10) | 0.0145 | 0.0149 | 0.0214 | 0.0228 | 0.0152 |
+| wake, us (limit 20) | 7.33 | 8.20 | 6.86 | 6.90 | 7.89 |
 
-The worst output with en low at ff_hot is iptat, whose output cascode leaks about 6 nA there.
 
 ## Mixer output
 
@@ -135,14 +135,19 @@ imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W 
 
 ## PTAT output
 
-iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (80/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (63 mV at 27 C, tt), and each branch carries vr/Rs, 0.39 uA at tt. Rs is 48 short res_high_po segments (0.35/0.5) in series with a body (0.35/90), 160 kohm in all, with a fifth of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The mirror, its lvt cascodes and the ncas replica follow the core's circuit, and iptat is 26 mirror units behind a 64/1 lvt cascode, so it keeps its copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
+iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (240/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (65 mV at 27 C, tt), and each branch carries vr/Rs, 2 uA at tt. Rs is 48 short res_high_po segments (1.41/0.5) in series with a body (1.41/58), 32 kohm in all, with a third of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The pfet mirror works in strong inversion, and each of its units is two 13.2/8 pfet_01v8_lvt devices in series. The kit's lengths stop at 8 um, and at that length a unit's current offset hardly falls with width, since gm/Id rises as the area grows, so the units are stacked to an L of 16 um. iptat is five units (a 1 : 5 copy of the mirror, each unit its own pair of devices) behind a 40/1 lvt cascode, five times the mirror's, so the output units see the mirror's Vds and keep their copy ratio down to 0.9 V at 1.62 V. The lvt cascodes and the ncas replica follow the core's circuit. A weak-sink injector like the core's starts the generator and ends fully off. Its supply is a port of the leaf (vinj), tied to vdd in `spice/calmbias.spice`, so that a bench of the leaf alone reads the injection current from an ammeter. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
 
-The `ptat` bench runs the whole IP at code 8, since iptat does not depend on the trim code, at -40, -15, 0, 27, 50 and 85 C at each supply, and prints the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| and iptat at 27 C.
+With en low, MEP lifts pb to vdd, which turns the mirror off and takes the output cascode's gate to vdd, and MEO holds the output units' drains at vss. The cascode's source then lies below the pin, so the units' subthreshold leakage flows to vss and not out of iptat.
+
+The `ptat` bench runs the whole IP at code 8, since iptat does not depend on the trim code, at -40, -15, 0, 27, 50 and 85 C at each supply, and prints the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| and iptat at 27 C. The `ptat_alone` bench does the same on the generator and the pin inverters alone, which share only vdd and en with the rest of the IP, over 30 mismatch samples at tt: `ptat_mismatch` holds sigma/mean of iptat at 27 C and 1.8 V to 1 % (signoff gives sigma/mean as a fraction, so its limit is 0.01), and `ptat_law_samples` and `ptat_current_samples` hold the law and the band at every sample. The `ptat_start` bench brings the generator alone up on the 10 us supply ramp with en through the pin inverters and reads the current of the injectors' supply port once iptat has settled (`ptat_injector_off`, at most 20 nA, every corner). It probes ports only, so it holds once the leaves are extracted.
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| law error at 1.62 / 1.8 / 1.98 V, % (limit 5) | 3.22 / 3.29 / 3.36 | 3.48 / 3.56 / 3.63 | 3.05 / 3.11 / 3.17 | 3.56 / 3.63 / 3.7 | 2.91 / 2.98 / 3.04 |
-| iptat at 27 C, 1.8 V, uA (limit 7 to 13) | 10.1 | 9.24 | 11.4 | 12.3 | 8.51 |
+| law error at 1.62 / 1.8 / 1.98 V, % (limit 5) | 3.45 / 3.47 / 3.49 | 3.40 / 3.43 / 3.45 | 3.51 / 3.53 / 3.54 | 3.52 / 3.54 / 3.56 | 3.40 / 3.42 / 3.44 |
+| iptat at 27 C, 1.8 V, uA (limit 7 to 13) | 9.93 | 8.78 | 11.5 | 11.7 | 8.65 |
+| injection current once started, nA (limit 20) | 1.4e-4 | 1.5e-4 | 6.6e-3 | 2.3e-3 | 1.3e-4 |
+
+Over the 30 mismatch samples at tt, sigma/mean of iptat at 27 C and 1.8 V is 0.0077, the law error 2.98-3.89 % over the three supplies and iptat 9.77-10.06 uA. Of that, the output copy gives 0.39 %, vr 0.42 % (the mirror's 0.59 % error reaches vr divided by ln 8, about 0.28 %, and the pair gives about 0.3 %) and Rs about 0.34 %.
 
 ## Mirror bank layout
 

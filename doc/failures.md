@@ -121,3 +121,13 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
 
 **A dead PTAT generator in one operating point of the ptat bench.** Once the pin inverters drove enb, the ptat bench's operating point at tt, 1.62 V, -40 C failed to converge, and ngspice fell back to a transient op in which the generator stayed off (0.47 uA on iptat), so the law read 94%. The same part starts there in the pd bench's transient (wake 7.8 us, every output live). The record runs then showed the same fallback in other decks at -40 C (gm at ff_rhigh, 1.62 V on the schematic bank read a dead core, and the model bench's check at tt, -40 C read iptat 1.2% low). Every simulation now runs with gmin = 1e-14 (`[spice] options` in `signoff/calmbias.toml`), which converges at each of those points and moves no current by more than about 1 pA. The ptat bench also prints no law unless iptat lies between 2 and 30 uA at every temperature.
+
+**iptat spread by mismatch.** With a 2/6 lvt mirror at 0.39 uA a branch and an output of 26 mirror units, iptat's sigma at 27 C was 3.3 % at ss_rlow over 30 samples and 4.9 % over 300 at ss_cold, so single samples left the 13 uA band and broke the 5 % law. The output copy gave 2.7 %, the mirror 1.8 % and the pair 0.5 %. A larger mirror at that current would have put 4 to 11 times the gate capacitance on pb with no more gm. The branches now carry 2 uA, the output is a 1 : 5 copy of separate units, the pair is 240/2 and Rs is 32 kohm of 1.41 um res_high_po.
+
+**Mirror offset set by length, not width.** The first cut of that repair, single 6.6/8 lvt units, read 1.38 % (30 samples at tt), with the output copy at 0.83 % and the mirror at 1.21 %. At the kit's longest L of 8 um, units of W = 3.3, 6.6 and 13.2 gave the copy 0.84, 0.83 and 0.80 %, because gm/Id rose (4.7 to 8.1 /V) as fast as the threshold offset fell with the area. Each unit is now two 13.2/8 devices in series, an L of 16 um, and iptat reads 0.77 %.
+
+**Cascodes out of saturation at hot corners.** With stacked units of 6.6/8, pb's overdrive and the ncas replica's current (0.42 uA at ff_hot) took the headroom of the cascodes: MC1 sat 18 mV inside triode at ff_hot, MC2 23 mV at ss_rlow, and MQO had 14 mV at ss_rlow. Units of 13.2/8 lower the overdrive and halve the replica's current, and every cascode and main device now keeps 58 mV or more beyond Vdsat.
+
+**Injector half on at cold, high supply.** With the sense copy MS at 1/8 its current was barely above the weak sink's, whose gate sits on vdd. At -40 C and 1.98 V the sense node did not rise fully, the injectors fed nb and ncas, and iptat at -40 C rose 0.47 % over its 1.62 V value. The law read 4.78 % at ff_rhigh, 1.98 V. MS is now 8/8, whose capacity is about four times the sink's at ff_rhigh, and the law reads 3.44 % there. MS runs in triode once the generator runs and then carries the sink's current only.
+
+**iptat leaked with en low.** With en low at ff_hot iptat carried 5.99 nA, the subthreshold current of the lvt output units at Vsg = 0 through the output cascode, whose gate follows pb to vdd. MEO (nfet 1/1, gate enb) now holds the units' drains at vss while en is low. The cascode's source then lies below the pin's 0.9 V, so it blocks, and iptat carries about 2 pA at ff_hot. The units' leakage, about 3 nA at ff_hot, flows to vss instead.
