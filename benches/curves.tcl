@@ -107,14 +107,15 @@ proc curves::startup {out corners step} {
         set folder [run_folder $out startup $corner]
         set outputs [measure::waveform [read_file [file join $folder outputs.txt]]]
         set supply [measure::waveform [read_file [file join $folder supply.txt]]]
-        if {[llength [lindex $outputs 0]] != 5 || [llength [lindex $supply 0]] != 2} {
-            error "startup at $corner: expected four outputs and one supply"
+        if {[llength [lindex $outputs 0]] != 7 || [llength [lindex $supply 0]] != 2} {
+            error "startup at $corner: expected six outputs and one supply"
         }
         set end [lindex $outputs end 0]
         for {set index 0} {$index * $step <= $end * (1 + 1e-9)} {incr index} {
             set time [expr {$index * $step}]
             set row [list $corner [format [expr {$time * 1e6}]] [format [lindex [measure::at_time $supply $time] 1]]]
-            foreach value [lrange [measure::at_time $outputs $time] 1 end] {
+            # the curve shows iout1..4; imix and iptat are in the file for the settling figure
+            foreach value [lrange [measure::at_time $outputs $time] 1 4] {
                 lappend row [format [expr {$value * 1e6}]]
             }
             lappend rows $row

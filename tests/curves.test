@@ -89,9 +89,9 @@ test curves-10 {a missing current injection fails} -body {
     curves::loop $out ss_rlow
 } -returnCodes error -match glob -result {missing *current.txt}
 
-# start-up: outputs step at 2 us, the supply ramps to 1.8 V by 1 us
+# start-up: outputs step at 2 us, the supply ramps to 1.8 V by 1 us; imix and iptat follow iout1..4
 set folder [file join $out spec startup ss_cold]
-write [file join $folder outputs.txt] "0 0 0 0 0 0 0 0\n2e-6 1e-5 2e-6 2e-5 2e-6 3e-5 2e-6 4e-5\n3e-6 2e-5 3e-6 2e-5 3e-6 2e-5 3e-6 2e-5\n"
+write [file join $folder outputs.txt] "0 0 0 0 0 0 0 0 0 0 0 0\n2e-6 1e-5 2e-6 2e-5 2e-6 3e-5 2e-6 4e-5 2e-6 7e-5 2e-6 9e-6\n3e-6 2e-5 3e-6 2e-5 3e-6 2e-5 3e-6 2e-5 3e-6 4e-5 3e-6 1e-5\n"
 write [file join $folder supply.txt] "0 0\n1e-6 1.8\n3e-6 1.8\n"
 
 test curves-11 {the last point at or before each grid time, in us and uA} -body {
@@ -100,7 +100,12 @@ test curves-11 {the last point at or before each grid time, in us and uA} -body 
 test curves-12 {a supply file with two columns of outputs fails} -body {
     write [file join $folder supply.txt] "0 0 0 0\n3e-6 1.8 3e-6 1.8\n"
     curves::startup $out ss_cold 1e-6
-} -returnCodes error -match glob -result {*expected four outputs and one supply}
+} -returnCodes error -match glob -result {*expected six outputs and one supply}
+test curves-12b {an outputs file of iout1..4 alone fails} -body {
+    write [file join $folder supply.txt] "0 0\n1e-6 1.8\n3e-6 1.8\n"
+    write [file join $folder outputs.txt] "0 0 0 0 0 0 0 0\n3e-6 2e-5 3e-6 2e-5 3e-6 2e-5 3e-6 2e-5\n"
+    curves::startup $out ss_cold 1e-6
+} -returnCodes error -match glob -result {*expected six outputs and one supply}
 
 # compliance and output resistance
 set folder [file join $out spec compliance tt]
