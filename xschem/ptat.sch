@@ -736,4 +736,4 @@ C {devices/lab_pin.sym} 2410 -800 0 1 {name=l235 lab=vdd}
 C {devices/lab_pin.sym} 2380 -770 0 1 {name=l236 lab=ao}
 T {1/1: holds ao at vss
 while en is low} 2560 -400 0 0 0.2 0.2 {}
-T {lower halves of the stacks} -20 -900 0 0 0.2 0.2 {}
+T {drain-side halves of the mirror and output stacks, joined to their upper halves by label} -20 -900 0 0 0.2 0.2 {}
