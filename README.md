@@ -147,7 +147,7 @@ The `ptat` bench runs the whole IP at code 8, since iptat does not depend on the
 | iptat at 27 C, 1.8 V, uA (limit 7 to 13) | 9.93 | 8.78 | 11.5 | 11.7 | 8.65 |
 | injection current once started, nA (limit 20) | 1.4e-4 | 1.5e-4 | 6.6e-3 | 2.3e-3 | 1.3e-4 |
 
-Over the 30 mismatch samples at tt, sigma/mean of iptat at 27 C and 1.8 V is 0.0077, the law error 2.98-3.89 % over the three supplies and iptat 9.77-10.06 uA. Of that, the output copy gives 0.39 %, vr 0.42 % (the mirror's 0.59 % error reaches vr divided by ln 8, about 0.28 %, and the pair gives about 0.3 %) and Rs about 0.34 %.
+Over the 30 mismatch samples at tt, sigma/mean of iptat at 27 C and 1.8 V is 0.0077, the law error 2.98-3.89 % over the three supplies and iptat 9.77-10.06 uA. Of that, the output copy gives 0.39 %, vr 0.42 % (the mirror's 0.59 % error reaches vr divided by ln 8, about 0.28 %, and the pair gives about 0.3 %) and Rs about 0.34 %. Over 300 samples at ss_cold (`--samples 300`) sigma/mean reads 0.0081, the law error 2.72-4.09 % and iptat 8.59-8.97 uA.
 
 ## Mirror bank layout
 
