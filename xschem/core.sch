@@ -9,8 +9,9 @@ T {vr = I2 Rs sets every current of the IP. M2 is 16 units of M1, so the loop se
 carry I = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L)1 Rs^2) in strong inversion, 15 uA at tt with vr about 0.126 V.
 The cascode gate pcg sits I RC below pb, the MC cascodes take their gate from the ncas replica on the right,
 and M1's diode connection is taken through MC1 (nb is MC1's drain).} -600 260 0 0 0.3 0.3 {}
-T {MP1a-d and MP2a-d: mirror 1 : 1, four 10/8 lvt units a side (3.75 uA each),
-L = 8 and 320 um2 a side for 1/f, each unit a separate device with its own mismatch} -420 -740 0 0 0.25 0.25 {}
+T {MP1a-d and MP2a-d: mirror 1 : 1, four 16/12.8 lvt units a side (3.75 uA each),
+819 um2 a side for 1/f at the inversion level of 10/8 (W and L both 1.6 times),
+each unit a separate device with its own mismatch. L = 12.8 lies in the card's 8-20 um bin for W >= 7} -420 -740 0 0 0.25 0.25 {}
 T {mirror 1 : 1} 330 -610 0 0 0.4 0.4 {}
 T {15 uA} -180 -310 0 0 0.4 0.4 {}
 T {15 uA} 1100 -300 0 0 0.4 0.4 {}
@@ -22,22 +23,22 @@ keeps the mains saturated} 900 -340 0 0 0.2 0.2 {}
 T {40/1 cascode: M1's diode
 is taken through it} -430 -200 0 0 0.2 0.2 {}
 T {40/1 cascode, as MC1} 930 -190 0 0 0.2 0.2 {}
-T {42/8: inversion coefficient about 2.5, 336 um2 for 1/f} 30 50 0 0 0.2 0.2 {}
+T {67.2/12.8: inversion coefficient about 2.5 as at 42/8, 860 um2 for 1/f} 30 50 0 0 0.2 0.2 {}
 T {K = 16} 300 -20 0 0 0.4 0.4 {}
 T {M2_0 to M2_15: 16 units of M1 (K = 16), 0.94 uA each, each its own device
 so that mismatch is drawn per unit as in the layout} 1400 -190 0 0 0.2 0.2 {}
 T {1/24.5 hi-po: vr = 0.126 V at 15 uA} 2850 180 0 0 0.2 0.2 {}
-T {5.4/8 lvt: 2 uA copy
+T {8.64/12.8 lvt: 2 uA copy
 for the ncas replica} 3350 -590 0 0 0.2 0.2 {}
-T {MPC : core mirror = 5.4 : 40} 3270 -500 0 0 0.25 0.25 {}
+T {MPC : core mirror = 8.64 : 64, at its L} 3270 -500 0 0 0.25 0.25 {}
 T {5.33/1: MC1's current density,
 sets ncas} 3350 -410 0 0 0.2 0.2 {}
 T {0.35/150 hi-po: tracks Rs,
 M2's vds about 1.4 vr} 3350 -290 0 0 0.2 0.2 {}
-T {1.4/8, M1's density:
+T {2.24/12.8, M1's density and L:
 0.5 uA sink for pcas} -590 -20 0 0 0.2 0.2 {}
 T {0.5 uA to the bank's pcas diode
-MIC : M1 = 1.4 : 42} -590 60 0 0 0.25 0.25 {}
+MIC : M1 = 2.24 : 67.2} -590 60 0 0 0.25 0.25 {}
 T {2 uA} 3270 -330 0 0 0.4 0.4 {}
 T {power-down: while en is low MPD holds pb at vdd and MDN, MDC hold nb and ncas at vss,
 so the core, the OTA and the pcas sink carry no current} -600 -1000 0 0 0.25 0.25 {}
@@ -252,35 +253,35 @@ C {devices/iopin.sym} 3420 -470 0 0 {name=p6 lab=ncas}
 C {devices/iopin.sym} -600 -120 0 1 {name=p7 lab=pcas}
 C {devices/iopin.sym} -600 -800 0 1 {name=p8 lab=en}
 C {devices/iopin.sym} -600 -760 0 1 {name=p9 lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -560 0 0 {name=MP1a L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -560 0 0 {name=MP1a L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -560 0 0 {name=MP1b L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -560 0 0 {name=MP1b L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -560 0 0 {name=MP1c L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -560 0 0 {name=MP1c L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -560 0 0 {name=MP1d L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -560 0 0 {name=MP1d L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -560 0 0 {name=MP2a L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -560 0 0 {name=MP2a L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -560 0 0 {name=MP2b L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -560 0 0 {name=MP2b L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -560 0 0 {name=MP2c L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -560 0 0 {name=MP2c L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -560 0 0 {name=MP2d L=8 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -560 0 0 {name=MP2d L=12.8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -301,76 +302,76 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 -170 0 0 {name=MC2 L=1 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 20 -40 0 1 {name=M1 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 20 -40 0 1 {name=M1 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -40 0 0 {name=M2_0 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 780 -40 0 0 {name=M2_0 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 910 -40 0 0 {name=M2_1 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 910 -40 0 0 {name=M2_1 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -40 0 0 {name=M2_2 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -40 0 0 {name=M2_2 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1170 -40 0 0 {name=M2_3 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1170 -40 0 0 {name=M2_3 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=M2_4 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=M2_4 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1430 -40 0 0 {name=M2_5 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1430 -40 0 0 {name=M2_5 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -40 0 0 {name=M2_6 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -40 0 0 {name=M2_6 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1690 -40 0 0 {name=M2_7 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1690 -40 0 0 {name=M2_7 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -40 0 0 {name=M2_8 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -40 0 0 {name=M2_8 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1950 -40 0 0 {name=M2_9 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1950 -40 0 0 {name=M2_9 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -40 0 0 {name=M2_10 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -40 0 0 {name=M2_10 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2210 -40 0 0 {name=M2_11 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2210 -40 0 0 {name=M2_11 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -40 0 0 {name=M2_12 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -40 0 0 {name=M2_12 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2470 -40 0 0 {name=M2_13 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2470 -40 0 0 {name=M2_13 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -40 0 0 {name=M2_14 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -40 0 0 {name=M2_14 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2730 -40 0 0 {name=M2_15 L=8 W=42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -40 0 0 {name=M2_15 L=12.8 W=67.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2960 50 0 0 {name=RS W=1 L=24.5 model=res_high_po mult=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3230 -560 0 0 {name=MPC L=8 W=5.4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3230 -560 0 0 {name=MPC L=12.8 W=8.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -379,7 +380,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3250 -270 0 0 {name=RX W=0.35 L=150 model=res_high_po mult=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -280 -40 0 1 {name=MIC L=8 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -280 -40 0 1 {name=MIC L=12.8 W=2.24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

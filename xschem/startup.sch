@@ -12,9 +12,9 @@ While en is low MEN opens the injectors' supply, so they stay off against the nb
 that the core holds at vss, and MEA empties sns, so they fire at full drive as soon as en rises.
 The weak sink alone leaves sns near 0.5 V at ss_cold, where the injectors would barely conduct.} -200 300 0 0 0.3 0.3 {}
 T {sense 1.5 uA
-MS : core mirror = 4 : 40} 30 -110 0 0 0.25 0.25 {}
-T {4/8 lvt: a pb copy, so it
-sees current, not a voltage} 110 -210 0 0 0.2 0.2 {}
+MS : core mirror = 6.4 : 64} 30 -110 0 0 0.25 0.25 {}
+T {6.4/12.8 lvt: a pb copy at the mirror's L,
+so it sees current, not a voltage} 110 -210 0 0 0.2 0.2 {}
 T {0.5/20, gate on vdd: weak sink,
 0.06 to 0.4 uA over corners} 110 20 0 0 0.2 0.2 {}
 T {0.5/20 diode: halves the
@@ -86,7 +86,7 @@ C {devices/iopin.sym} -200 -160 0 1 {name=p3 lab=pb}
 C {devices/iopin.sym} 1000 40 0 0 {name=p4 lab=nb}
 C {devices/iopin.sym} 1000 -20 0 0 {name=p5 lab=ncas}
 C {devices/iopin.sym} -200 -300 0 1 {name=p7 lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MS L=12.8 W=6.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
