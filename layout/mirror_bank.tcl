@@ -1,10 +1,12 @@
 # sizes as in xschem/mirror_bank.tcl
-set main_w 18
-set main_l 4
+set main_w 27.2
+set main_l 6.4
 set cascode_w 20
 set cascode_l 1
 set diode_w 2
 set diode_l 4
+set cap_w 28
+set cap_l 50
 
 # common centroid: each branch and mixer group 1 have two units a row, mirrored about the
 # centre; mixer groups a and 0 have one unit a row, at mirrored places in the two rows
@@ -20,8 +22,11 @@ set cascodes {1 2 ref diode 3 4}
 set main_tracks {mix1 mix0 mixa vdd ref 1 2 3 4}
 set cascode_tracks [dict create n1 -9 n2 -7 n3 -5 n4 -3 vdd -1 pcas 1 nref 3 iref 5]
 
-set pitch 6.0
-set row_pitch [expr {$main_w + 3.0}]
+set pitch [expr {$main_l + 2.0}]
+# the tap strip sits midway between rows; a gap of 2.6 keeps the middle of a 27.2 um
+# diffusion within 15 um of a tap contact
+set row_gap 2.6
+set row_pitch [expr {$main_w + $row_gap}]
 set bus_pitch 1.2
 set bus_nets {nmix1 nmix0 nmixa vdd iref pcas nref n1 n2 n3 n4}
 set ring_width 0.6
@@ -90,9 +95,9 @@ set straps {}
 set pins {}
 set drawn {}
 set bus_left 0.0
-set array_left [expr {$bus_left + [llength $bus_nets] * $bus_pitch + 2.5}]
+set array_left [expr {$bus_left + [llength $bus_nets] * $bus_pitch + $pitch / 2.0 - 0.5}]
 set columns [llength [lindex $rows 0]]
-set array_right [expr {$array_left + ($columns - 1) * $pitch + 3.0}]
+set array_right [expr {$array_left + ($columns - 1) * $pitch + $pitch / 2.0}]
 set ring_left [expr {-$ring_width}]
 set ring_right [expr {$array_right + 1.5}]
 set offset [stripe $main_l]
@@ -103,7 +108,7 @@ foreach branch $main_tracks {
 }
 
 # main units and dummies
-set y [expr {$main_w / 2.0 + 2.0}]
+set y [expr {$main_w / 2.0 + 1.0}]
 foreach row $rows {
     set vdd_y [expr {$y + [dict get $main_track vdd]}]
     strap vdd $ring_left $array_right $vdd_y
@@ -128,7 +133,7 @@ foreach row $rows {
         }
         set x [expr {$x + $pitch}]
     }
-    taps $ring_left $ring_right [expr {$y + $main_w / 2.0 + 1.65}]
+    taps $ring_left $ring_right [expr {$y + $main_w / 2.0 + $row_gap / 2.0}]
     set y [expr {$y + $row_pitch}]
 }
 
@@ -297,30 +302,31 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 set vdd_y [dict get $upper_track vdd]
-set cap_y [expr {$vdd_y + 11.7}]
-set x [expr {$array_left + 14.0}]
+set cap_y [expr {$vdd_y - 0.3 + $cap_l / 2.0}]
+set cap_name [string map {. p} mim_${cap_w}_$cap_l]
+set x [expr {$array_left + 2.0 + $cap_w / 2.0}]
 foreach net {gmix0 gmix0 gmix1 gmix1} {
-    load mim_24_24 -silent
-    if {![dict exists $drawn mim_24_24]} {
+    load $cap_name -silent
+    if {![dict exists $drawn $cap_name]} {
         set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set p w 24
-        dict set p l 24
+        dict set p w $cap_w
+        dict set p l $cap_l
         sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-        dict set drawn mim_24_24 1
+        dict set drawn $cap_name 1
     }
     load mirror_bank -silent
     box [grid $x]um [grid $cap_y]um [grid $x]um [grid $cap_y]um
-    getcell mim_24_24 child 0 0
-    via2 [expr {$x + 12.1}] $vdd_y
-    set tab_x [expr {$x - 10.0}]
+    getcell $cap_name child 0 0
+    via2 [expr {$x + $cap_w / 2.0 + 0.1}] $vdd_y
+    set tab_x [expr {$x - $cap_w / 2.0 + 2.0}]
     set net_y [dict get $upper_track $net]
-    rect metal4 [expr {$tab_x - 0.3}] [expr {$net_y - 0.3}] [expr {$tab_x + 0.3}] [expr {$cap_y - 11.0}]
+    rect metal4 [expr {$tab_x - 0.3}] [expr {$net_y - 0.3}] [expr {$tab_x + 0.3}] [expr {$cap_y - $cap_l / 2.0 + 1.0}]
     via3 $tab_x $net_y
     via2 $tab_x $net_y
     dict lappend reach "upper $net" $tab_x
-    set x [expr {$x + 29.0}]
+    set x [expr {$x + $cap_w + 5.0}]
 }
-set top [expr {$cap_y + 12.2 + 1.5}]
+set top [expr {$cap_y + $cap_l / 2.0 + 1.7}]
 
 # ports of the mixer and power-down on metal1 stubs at the right ends of their tracks
 foreach {net bank} {vss lower nb upper imix lower en upper mix0 upper mix0b upper mix1 upper mix1b upper} {

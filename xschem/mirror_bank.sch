@@ -20,7 +20,7 @@ C {devices/iopin.sym} -400 80 0 0 {name=p13 lab=mix0b}
 C {devices/iopin.sym} -400 120 0 0 {name=p14 lab=mix1}
 C {devices/iopin.sym} -400 160 0 0 {name=p15 lab=mix1b}
 T {typed out by xschem/mirror_bank.tcl} -400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mref_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=nref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {main unit W=18 L=4: 288 um2 a branch for 0.7% pair sigma, vov 0.2 V keeps iref >= 0.3 V at 1.62 V} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mref_2 L=4 W=18 nf=1 mult=1
+T {main unit W=27.2 L=6.4: 696 um2 a branch for 1/f and 0.45% pair sigma, vov about 0.2 V keeps iref >= 0.3 V at 1.62 V; W stops at 27.2 so that no p-diffusion lies over 15 um from a well tap} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mref_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {main unit of ref, as mref_1} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mref_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mref_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
 T {main unit of ref, as mref_1} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mref_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mref_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
 T {main unit of ref, as mref_1} 1860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
 T {main unit of 1, as mref_1} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M1_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M1_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l24 lab=vdd}
 T {main unit of 1, as mref_1} 660 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M1_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M1_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l26 lab=iref}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l28 lab=vdd}
 T {main unit of 1, as mref_1} 1260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M1_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M1_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vdd}
 T {main unit of 1, as mref_1} 1860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M2_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M2_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=iref}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vdd}
 T {main unit of 2, as mref_1} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M2_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M2_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l40 lab=vdd}
 T {main unit of 2, as mref_1} 660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M2_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M2_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l42 lab=iref}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l44 lab=vdd}
 T {main unit of 2, as mref_1} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M2_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M2_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l46 lab=iref}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l48 lab=vdd}
 T {main unit of 2, as mref_1} 1860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M3_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M3_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=iref}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vdd}
 T {main unit of 3, as mref_1} 60 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M3_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M3_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l54 lab=iref}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l56 lab=vdd}
 T {main unit of 3, as mref_1} 660 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M3_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M3_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l58 lab=iref}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l60 lab=vdd}
 T {main unit of 3, as mref_1} 1260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=M3_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=M3_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1780 900 0 0 {name=l62 lab=iref}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l64 lab=vdd}
 T {main unit of 3, as mref_1} 1860 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M4_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M4_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=iref}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
 T {main unit of 4, as mref_1} 60 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M4_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M4_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l70 lab=iref}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l72 lab=vdd}
 T {main unit of 4, as mref_1} 660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M4_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M4_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l74 lab=iref}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l76 lab=vdd}
 T {main unit of 4, as mref_1} 1260 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M4_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M4_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 580 1800 0 0 {name=l102 lab=pcas}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l104 lab=vdd}
 T {bias diode W=2 L=4 at the core's 0.5 uA: vsg about 1.1 V, so the mains see about 0.35 V} 660 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mmixa_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mmixa_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 1180 1800 0 0 {name=l106 lab=iref}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l108 lab=vdd}
 T {mixer unit of group a, as mref_1} 1260 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=Mmixa_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=Mmixa_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 1780 1800 0 0 {name=l110 lab=iref}
 C {devices/lab_pin.sym} 1820 1770 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1820 1800 0 1 {name=l112 lab=vdd}
 T {mixer unit of group a, as mref_1} 1860 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mmix0_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mmix0_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} -20 2100 0 0 {name=l114 lab=iref}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l116 lab=vdd}
 T {mixer unit of group 0, as mref_1} 60 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mmix0_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mmix0_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 580 2100 0 0 {name=l118 lab=iref}
 C {devices/lab_pin.sym} 620 2070 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 620 2100 0 1 {name=l120 lab=vdd}
 T {mixer unit of group 0, as mref_1} 660 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=Mmix1_1 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=Mmix1_1 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l122 lab=iref}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l124 lab=vdd}
 T {mixer unit of group 1, as mref_1} 1260 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2100 0 0 {name=Mmix1_2 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2100 0 0 {name=Mmix1_2 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 1780 2100 0 0 {name=l126 lab=iref}
 C {devices/lab_pin.sym} 1820 2070 0 1 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 1820 2100 0 1 {name=l128 lab=vdd}
 T {mixer unit of group 1, as mref_1} 1860 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mmix1_3 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mmix1_3 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l130 lab=iref}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l132 lab=vdd}
 T {mixer unit of group 1, as mref_1} 60 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=Mmix1_4 L=4 W=18 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=Mmix1_4 L=6.4 W=27.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -425,14 +425,14 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=l178 lab=pcasm}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l179 lab=pull0}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l180 lab=vdd}
 T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0a W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3270 0 1 {name=l181 lab=gmix0}
 C {devices/lab_pin.sym} 600 3330 0 1 {name=l182 lab=vdd}
-T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 660 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR0b W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 660 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR0b W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3270 0 1 {name=l183 lab=gmix0}
 C {devices/lab_pin.sym} 1200 3330 0 1 {name=l184 lab=vdd}
-T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 1260 3290 0 0 0.2 0.2 {}
+T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 1260 3290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MD1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -487,14 +487,14 @@ C {devices/lab_pin.sym} -20 3900 0 0 {name=l206 lab=pcasm}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l207 lab=pull1}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=l208 lab=vdd}
 T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3900 0 0 {name=CR1a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3900 0 0 {name=CR1a W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3870 0 1 {name=l209 lab=gmix1}
 C {devices/lab_pin.sym} 600 3930 0 1 {name=l210 lab=vdd}
-T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 660 3890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3900 0 0 {name=CR1b W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 660 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3900 0 0 {name=CR1b W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3870 0 1 {name=l211 lab=gmix1}
 C {devices/lab_pin.sym} 1200 3930 0 1 {name=l212 lab=vdd}
-T {ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us} 1260 3890 0 0 0.2 0.2 {}
+T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 1260 3890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3900 0 0 {name=MPD L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

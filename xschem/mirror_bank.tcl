@@ -8,9 +8,9 @@ foreach branch {ref 1 2 3 4} {
     for {set unit 1} {$unit <= 4} {incr unit} {
         set note "main unit of $branch, as mref_1"
         if {$branch eq "ref" && $unit == 1} {
-            set note "main unit W=18 L=4: 288 um2 a branch for 0.7% pair sigma, vov 0.2 V keeps iref >= 0.3 V at 1.62 V"
+            set note "main unit W=27.2 L=6.4: 696 um2 a branch for 1/f and 0.45% pair sigma, vov about 0.2 V keeps iref >= 0.3 V at 1.62 V; W stops at 27.2 so that no p-diffusion lies over 15 um from a well tap"
         }
-        lappend devices [list M${branch}_$unit pfet_01v8 18 4 1 [list $drain iref vdd vdd] $note]
+        lappend devices [list M${branch}_$unit pfet_01v8 27.2 6.4 1 [list $drain iref vdd vdd] $note]
     }
 }
 
@@ -28,7 +28,7 @@ lappend devices {MB pfet_01v8 2 4 1 {pcas pcas vdd vdd} {bias diode W=2 L=4 at t
 foreach {group count} {a 2 0 2 1 4} {
     for {set unit 1} {$unit <= $count} {incr unit} {
         set note "mixer unit of group $group, as mref_1"
-        lappend devices [list Mmix${group}_$unit pfet_01v8 18 4 1 [list nmix$group iref vdd vdd] $note]
+        lappend devices [list Mmix${group}_$unit pfet_01v8 27.2 6.4 1 [list nmix$group iref vdd vdd] $note]
     }
 }
 
@@ -53,7 +53,7 @@ foreach bit {0 1} {
     lappend devices [list MPS$bit pfet_01v8 1 0.5 1 [list pull$bit mix$bit vdd vdd] "pull-up switch, on while mix$bit is low"]
     lappend devices [list MPC$bit pfet_01v8 2 8 1 [list gmix$bit pcasm pull$bit vdd] "pull-up source W=2 L=8 on pcasm: 0.25 uA"]
     foreach half {a b} {
-        lappend devices [list CR$bit$half cap_mim_m3_1 24 24 1 [list gmix$bit vdd] "ramp capacitor, one of two 24x24 um, 2.3 pF in all: 0.25 uA moves the line 1.1 V in about 10 us"]
+        lappend devices [list CR$bit$half cap_mim_m3_1 28 50 1 [list gmix$bit vdd] "ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us"]
     }
 }
 
