@@ -22,8 +22,8 @@ va5 l5 ld 0
 va6 l6 ld 0
 vload ld 0 0.9
 
-* replica diode at the density of core m1 (w=42 l=8 at 15 uA): w=56 at 20 uA
-xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=56 l=8 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 mult=1
+* replica diode at the density of core m1 (w=67.2 l=12.8 at 15 uA): w=89.6 at 20 uA
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=89.6 l=12.8 nf=1 ad=25.984 as=25.984 pd=179.78 ps=179.78 mult=1
 
 .control
 op

@@ -15,8 +15,8 @@ rsink sink 0 2meg
 
 * nb as the core makes it, a diode at M1's size and current; pcas from a copy of its sink
 inb vdd nb 15u
-xm1 nb nb 0 0 sky130_fd_pr__nfet_01v8 W=42 L=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmic pcas nb 0 0 sky130_fd_pr__nfet_01v8 W=1.4 L=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm1 nb nb 0 0 sky130_fd_pr__nfet_01v8 W=67.2 L=12.8 nf=1 ad=19.488 as=19.488 pd=134.98 ps=134.98
+xmic pcas nb 0 0 sky130_fd_pr__nfet_01v8 W=2.24 L=12.8 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 
 * static pins from the supply through 1 kohm
 een en_s 0 vdd 0 1

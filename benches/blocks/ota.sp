@@ -7,9 +7,9 @@ vdd vdd 0 {vdd}
 
 * core stand-ins for pb and nb
 ipb pb 0 dc 15u
-xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=12.8 w=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 mult=1
 inb vdd nb dc 15u
-xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=8 w=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 mult=1
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=12.8 w=67.2 nf=1 ad=19.488 as=19.488 pd=134.98 ps=134.98 mult=1
 
 * vr with its source impedance; the bench's own resistors are kept out of the noise
 vr vr 0 dc {vin} ac 1

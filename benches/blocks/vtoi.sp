@@ -23,32 +23,32 @@ rt1 ts1 t1 1k
 rt2 ts2 t2 1k
 rt3 ts3 t3 1k
 
-* bank reference: four pfet_01v8 units, 18/4, diode
+* bank reference: four pfet_01v8 units, 27.2/6.4, diode
 vm pd iref 0
 hout nout 0 vm 1
-xp1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xp2 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xp3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xp4 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
+xp1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xp2 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xp3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xp4 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
 
 * gates of the four outputs, drains at the cascode sources
 vcas dcas vdd dc -0.3
-xo11 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo12 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo13 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo14 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo21 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo22 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo23 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo24 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo31 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo32 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo33 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo34 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo41 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo42 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo43 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
-xo44 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 mult=1
+xo11 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo12 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo13 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo14 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo21 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo22 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo23 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo24 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo31 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo32 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo33 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo34 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo41 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo42 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo43 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
+xo44 dcas pd vdd vdd sky130_fd_pr__pfet_01v8 l=6.4 w=27.2 nf=1 ad=7.888 as=7.888 pd=54.98 ps=54.98 mult=1
 
 .control
 save all @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmdg.msky130_fd_pr__nfet_01v8[id]

@@ -44,7 +44,7 @@ vr3 rl3 ld 0
 vr4 rl4 ld 0
 vr5 rl5 ld 0
 vr6 rl6 ld 0
-xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=56 l=8 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 mult=1
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=89.6 l=12.8 nf=1 ad=25.984 as=25.984 pd=179.78 ps=179.78 mult=1
 
 .control
 foreach code 0 1 2
