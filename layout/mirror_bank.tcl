@@ -6,7 +6,7 @@ set cascode_l 1
 set diode_w 2
 set diode_l 4
 set cap_w 28
-set cap_l 50
+set cap_l 26.8
 
 # common centroid: each branch and mixer group 1 have two units a row, mirrored about the
 # centre; mixer groups a and 0 have one unit a row, at mirrored places in the two rows

@@ -425,14 +425,14 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=l178 lab=pcasm}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l179 lab=pull0}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l180 lab=vdd}
 T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0a W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3300 0 0 {name=CR0a W=28 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3270 0 1 {name=l181 lab=gmix0}
 C {devices/lab_pin.sym} 600 3330 0 1 {name=l182 lab=vdd}
-T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 660 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR0b W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {ramp capacitor, one of two 28x26.8 um, 3.0 pF in all: 0.25 uA moves the line 1.1 V in about 13 us. The units hold 2.4 times the gate charge of 18/4, so a line slow enough for the old kick would wake imix in over 25 us; 3.0 pF keeps the kick near 0.7% and the wake near 14 us} 660 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3300 0 0 {name=CR0b W=28 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3270 0 1 {name=l183 lab=gmix0}
 C {devices/lab_pin.sym} 1200 3330 0 1 {name=l184 lab=vdd}
-T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 1260 3290 0 0 0.2 0.2 {}
+T {ramp capacitor, one of two 28x26.8 um, 3.0 pF in all: 0.25 uA moves the line 1.1 V in about 13 us. The units hold 2.4 times the gate charge of 18/4, so a line slow enough for the old kick would wake imix in over 25 us; 3.0 pF keeps the kick near 0.7% and the wake near 14 us} 1260 3290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MD1 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -487,14 +487,14 @@ C {devices/lab_pin.sym} -20 3900 0 0 {name=l206 lab=pcasm}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l207 lab=pull1}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=l208 lab=vdd}
 T {pull-up source W=2 L=8 on pcasm: 0.25 uA} 60 3890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3900 0 0 {name=CR1a W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3900 0 0 {name=CR1a W=28 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 3870 0 1 {name=l209 lab=gmix1}
 C {devices/lab_pin.sym} 600 3930 0 1 {name=l210 lab=vdd}
-T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 660 3890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3900 0 0 {name=CR1b W=28 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {ramp capacitor, one of two 28x26.8 um, 3.0 pF in all: 0.25 uA moves the line 1.1 V in about 13 us. The units hold 2.4 times the gate charge of 18/4, so a line slow enough for the old kick would wake imix in over 25 us; 3.0 pF keeps the kick near 0.7% and the wake near 14 us} 660 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3900 0 0 {name=CR1b W=28 L=26.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3870 0 1 {name=l211 lab=gmix1}
 C {devices/lab_pin.sym} 1200 3930 0 1 {name=l212 lab=vdd}
-T {ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us} 1260 3890 0 0 0.2 0.2 {}
+T {ramp capacitor, one of two 28x26.8 um, 3.0 pF in all: 0.25 uA moves the line 1.1 V in about 13 us. The units hold 2.4 times the gate charge of 18/4, so a line slow enough for the old kick would wake imix in over 25 us; 3.0 pF keeps the kick near 0.7% and the wake near 14 us} 1260 3890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3900 0 0 {name=MPD L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -43,8 +43,8 @@ lappend devices {MIS nfet_01v8 1.4 16 1 {pcasm nb vss vss} {sink W=1.4 L=16 on n
 
 # each switched group's cascode gate has a diode of its own: on, its sink pulls the line down
 # to pcasm's level; off, a 0.25 uA copy pulls it up to vdd. The sink and the pull-up charge the
-# mim capacitor, so the line ramps over a few us and the units' switching charge reaches iref
-# slowly enough to move the outputs by under 0.5%. The ramp current never passes through pcasm.
+# mim capacitor, so the line ramps over about 10 us and the units' switching charge reaches iref
+# slowly enough to move the outputs by under 1%. The ramp current never passes through pcasm.
 foreach bit {0 1} {
     lappend devices [list MD$bit pfet_01v8 2 8 1 [list gmix$bit gmix$bit vdd vdd] "group $bit gate diode, as mbm"]
     lappend devices [list MSK$bit nfet_01v8 1.4 16 1 [list sink$bit nb vss vss] "group $bit sink, as mis"]
@@ -53,7 +53,7 @@ foreach bit {0 1} {
     lappend devices [list MPS$bit pfet_01v8 1 0.5 1 [list pull$bit mix$bit vdd vdd] "pull-up switch, on while mix$bit is low"]
     lappend devices [list MPC$bit pfet_01v8 2 8 1 [list gmix$bit pcasm pull$bit vdd] "pull-up source W=2 L=8 on pcasm: 0.25 uA"]
     foreach half {a b} {
-        lappend devices [list CR$bit$half cap_mim_m3_1 28 50 1 [list gmix$bit vdd] "ramp capacitor, one of two 28x50 um, 5.6 pF in all, grown with the units' gate area: 0.25 uA moves the line 1.1 V in about 25 us"]
+        lappend devices [list CR$bit$half cap_mim_m3_1 28 26.8 1 [list gmix$bit vdd] "ramp capacitor, one of two 28x26.8 um, 3.0 pF in all: 0.25 uA moves the line 1.1 V in about 13 us. The units hold 2.4 times the gate charge of 18/4, so a line slow enough for the old kick would wake imix in over 25 us; 3.0 pF keeps the kick near 0.7% and the wake near 14 us"]
     }
 }
 
