@@ -21,9 +21,9 @@ T {0.5/20 diode: halves the
 sink's drive} 110 150 0 0 0.2 0.2 {}
 T {10x10 mim, 0.2 pF:
 holds sns low on a ramp} 340 80 0 0 0.2 0.2 {}
-T {1/1 pfet_01v8: high vt
-for a clean off} 610 -200 0 0 0.2 0.2 {}
-T {1/1: kicks ncas,
+T {2.5/1 pfet_01v8: high vt for a clean off,
+2.5 times 1/1 for nb's gate area} 610 -200 0 0 0.2 0.2 {}
+T {1/1: kicks ncas, high vt
 as MI1} 950 -200 0 0 0.2 0.2 {}
 T {4/0.5 pfet_01v8: injectors' supply,
 open while en is low} 790 -350 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 40 0 0 {name=CS W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=MI1 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=MI1 L=1 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
