@@ -122,7 +122,7 @@ The worst output with en low at ff_hot is iptat, whose output cascode leaks abou
 
 ## Mixer output
 
-imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 18, L = 4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a 0.25 uA sink on nb). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 2.3 pF of MIM capacitance. The line therefore ramps over about 10 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. At ff_hot the off groups' lvt cascodes, whose gate and source are both at vdd, leak into imix, which sets that corner's ratio at code 00.
+imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 27.2, L = 6.4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a 0.25 uA sink on nb). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 3.0 pF of MIM capacitance. The line therefore ramps over about 13 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. At ff_hot the off groups' lvt cascodes, whose gate and source are both at vdd, leak into imix, which sets that corner's ratio at code 00.
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The `ptat` bench runs the whole IP at code 8, since iptat does not depend on the
 
 ![mirror bank](doc/mirror_bank.png)
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 18, L = 4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row, y up in the GDS) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre, and the mixer's base group (mixa) and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below, with gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets sit on the substrate right of the well, each with a tap strip, and the four ramp capacitors (MIM, 24 x 24 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, a metal1 bus at the left joins the rows, and every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip between every two rows tie the well to vdd. Every port is labelled on metal1 in the top cell. The cell is 36478 um2.
+The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 27.2, L = 6.4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row, y up in the GDS) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre, and the mixer's base group (mixa) and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below, with gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets sit on the substrate right of the well, each with a tap strip, and the four ramp capacitors (MIM, 28 x 26.8 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, a metal1 bus at the left joins the rows, and every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip midway between every two rows tie the well to vdd and keep every p-diffusion within 15 um of a tap. Every port is labelled on metal1 in the top cell. The cell is 52390 um2.
 
 `signoff run signoff/mirror_bank.toml` (kind analog) checks it alone: DRC with the KLayout deck and Magic's full rules, LVS (49 devices and 15 ports), and two rows on the bank alone from `benches/blocks/mirror_bank_copy.sp`. That bench stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11 (copy_error, limit 0.5 %) and the error of imix against (N/4)·iref at each code (mix_copy, limit 0.5 %, the bank's share of the trim budget). In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row. The estimated loads of the wiring between the other leaves, which are not drawn yet, stay in `spice/calmbias.spice`. The other leaves and the macro are not drawn yet.
 

@@ -52,6 +52,10 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Latch-up spacing.** With taps only in the guard ring, Magic's full rules flagged 80 p-diffusion areas more than 15 um from an n-tap (LU.3) in the 82 um wide array. A contacted n-tap strip now runs between every two rows and joins the ring at both ends.
 
+**Latch-up spacing of the grown units.** With the main units at W = 27.2 and the tap strips 1.65 um above each row in a 3 um gap, the middle of every main unit lay just over 15 um from the nearest tap contact, and Magic flagged 112 points (LU.3). The rows now sit 2.6 um apart with the strip midway between them, and the lowest row 1 um above the guard ring. W stops at 27.2 for the same reason (L = 6.4, W/L 4.25 against 4.5 at 18/4).
+
+**Bus shorted to a dummy.** When L grew from 4 to 6.4, the first column's dummy, whose metal1 covers the whole device, reached the last line of the metal1 bus (n4), so every drain net read as vdd in LVS and Magic flagged metal1 spacing. The array's left edge and its right margin now follow the column pitch, so the dummy keeps its 0.4 um from the bus at any L.
+
 **Record pages stopped on the drawn bank.** `benches/record.tcl` took every netlist name as CELL.VIEW.spice, but signoff names an extracted netlist CELL.spice, so `make mismatch-corners` failed once the bank was drawn. A plain name now counts as extracted only when its first line is Magic's extraction header.
 
 **Device probes on the extracted bank.** `block_bank` reads Vdsat through `@m.xbank.xm1_1...`, and the extracted devices are renumbered, so the bench fails with the layout in place. It runs with `--schematic`, in the crossings target too, and the drawn bank's own row uses a deck without probes (`benches/blocks/mirror_bank_copy.sp`).
@@ -89,6 +93,8 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Leakage of the off cascodes at ff_hot.** An off group's lvt cascode has its gate and source both at vdd, and at ff_hot its subthreshold current reaches imix. The bank alone reads 0.28% high at code 00 on the extracted bank at ff_hot, against under 0.01% at the other corners, inside the 0.5% of `mix_copy`.
 
 **Layout coupling into pcas and the outputs' drains.** The first drawing of the mixer's row read 1.25% in `mix_step` at tt on the extracted bank, against 0.22% on the schematic, as a spike of about 10 ns at each code edge. The mixer's drain tracks lay beside iout4's drain track in the main rows (11.6 fF), and the gate-line sink tracks ran next to the cascode row's pcas strap across the whole cell. When a switch closed, a sink line jumped from 0 to 1.8 V and lifted pcas by 4 mV, and every output's cascode source followed it. Removing the pcas couplings from the extracted netlist removed the spike. The mixer's drain tracks now sit at the bottom of each row with a vdd track between them and the reference, the switched lines run at the far side of the mixer's track bank with vdd tracks between them and the quiet lines, and each track spans only its own vias. The extracted bank now reads 0.21% at tt.
+
+**Wake of imix with the grown units.** With the main units at 27.2/6.4 the mixer's units hold about 2.4 times the gate charge of 18/4, and the ramp capacitors were first grown with it to 5.6 pF a line. `mix_step` then stayed at 0.35% at ff_hot, but the lines ramped 2.4 times slower, and at ss_cold the `pd` bench read a wake of 38.7 us, with imix the last output to settle. From an operating point with en low imix took 27.5 us. A linear ramp trades the kick against the ramp time at a fixed gate charge, so the capacitors are 3.0 pF a line (two 28 x 26.8 um), and the start-up injector MI1 is 2.5/1, which starts the core 1.6 us earlier for nb's larger gate area. At ss_cold the wake reads 8.5 us in `pd` and 14.3 us from an operating point with en low (schematic bank), and `mix_step` reads 0.64% at ff_hot.
 
 ## Bank headroom bench
 

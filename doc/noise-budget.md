@@ -1,6 +1,6 @@
 # Noise budget
 
-The budget splits the current noise of one output branch among the core, the OTA, the trim string and the mirror bank, at 1 kHz and 100 kHz. It is written at tt (1.8 V, 27 C) and at ss_rlow (1.62 V, 85 C, low resistors), the corner with the largest trimmed current. The specification's limits are 40 pA/rtHz at 1 kHz and 8 pA/rtHz at 100 kHz per branch; the design targets are 25 and 5 pA/rtHz at tt and 34 and 7 pA/rtHz at every corner.
+The budget splits the current noise of one output branch among the core, the OTA, the trim string and the mirror bank, at 1 kHz and 100 kHz. It is written at tt (1.8 V, 27 C) and at ss_rlow (1.62 V, 85 C, low resistors), the corner with the largest trimmed current. The specification's limits are 40 pA/rtHz at 1 kHz and 8 pA/rtHz at 100 kHz per branch; the design targets are 25 and 5 pA/rtHz at tt and 34 and 7 pA/rtHz at every corner. A project row (`noise_1k_low`) asks for at most 10 pA/rtHz at 1 kHz at tt, under the 10.3 pA/rtHz of a plain beta-multiplier bias at the same current whose gate line drives four pfet_01v8_lvt copies of 533 um2.
 
 ## Kit figures
 
@@ -26,7 +26,7 @@ With I_out = 20 uA and vr = 0.13 V this is 0.154 pA per nV. The mirror bank adds
 
 ## Allocations at tt
 
-The measured columns are the `noise` bench's contributions of each block at tt, from `make record`, simulated on commit 9e8fe33 (schematic leaves with the drawn bank's extraction). That circuit carries the modes, the OTA at a 10 uA tail, and the bank at 28 units. Each block sum is taken over every device of its instances: the core's includes the start-up injector, and the string's the pass device and Cf's filter.
+This is the first budget, with the sizes it assumed. The measured columns are the `noise` bench's contributions of each block at tt, from `make record`, simulated on commit 9e8fe33 (schematic leaves with the drawn bank's extraction). That circuit carries the modes, the OTA at a 10 uA tail, and the bank at 28 units. Each block sum is taken over every device of its instances: the core's includes the start-up injector, and the string's the pass device and Cf's filter.
 
 | block | devices and sizes assumed | 1 kHz | measured 1 kHz | 100 kHz | measured 100 kHz |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ At 1 kHz the total meets the 25 pA/rtHz target with margin. At 100 kHz the estim
 
 ## Allocations at ss_rlow
 
-After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr stays close to its trimmed value (the string's temperature coefficient is +0.51e-3/K). Device noise rises by the ratios of the kit table (nfet +5%, pfet +8%), and the bank's gm by the square root of the current. The measured columns come from the same run as at tt.
+This is the first budget at ss_rlow. After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr stays close to its trimmed value (the string's temperature coefficient is +0.51e-3/K). Device noise rises by the ratios of the kit table (nfet +5%, pfet +8%), and the bank's gm by the square root of the current. The measured columns come from the same run as at tt.
 
 | block | 1 kHz | measured 1 kHz | 100 kHz | measured 100 kHz |
 |---|---|---|---|---|
@@ -54,6 +54,29 @@ After trim at 27 C the current rises to about 23-26 uA at 85 C, while I_out/vr s
 | total | 24.1 | 13.54 | 7.4 | 5.46 |
 
 Both stay under the specification's limits. At 100 kHz the budget's margin was 0.6 pA/rtHz and the measured margin is 2.54 pA/rtHz.
+
+## Quieter core and bank
+
+The circuit of the first budget read 13.1 pA/rtHz at 1 kHz at tt, 1.27 times the plain bias, because its core and bank have less gate area than the plain bias's mirror. Only the flicker part falls with area. With the cards' flicker exponents (0.84 for nfet_01v8, 1.0 for pfet_01v8) the 1 kHz and 100 kHz contributions of that circuit leave a white floor of about 3.1 pA/rtHz in the core and 2.5 pA/rtHz in the mirrors. Twice the area would give 10.2 pA/rtHz, and 10.0 needs at least 2.14 times, so the core and the bank grow about 2.5 times in area with W and L scaled together. The inversion levels, the overdrives and therefore the headroom stay as they were.
+
+| block | sizes | area against the first circuit |
+|---|---|---|
+| core | M1 and the 16 units of M2 nfet_01v8 W = 67.2, L = 12.8 (860 um2 each); pfet_01v8_lvt mirror of four units W = 16, L = 12.8 a side (819 um2 a side) | 2.56 |
+| mirrors | pfet_01v8 main units W = 27.2, L = 6.4 (174 um2, 696 um2 a branch), the mixer's units alike | 2.42 |
+
+The bank's units stop at W = 27.2, because a wider unit leaves the middle of its diffusion over 15 um from the tap strips between rows. Their W/L is 4.25 against 4.5 before, which raises the overdrive by about 3%.
+
+Each allocation below keeps the white floor and divides the flicker power by the area ratio. The OTA and the string are unchanged. The measured columns are the `noise` bench's contributions from `signoff sim signoff/calmbias.toml noise --corner tt` and `--corner ss_rlow` on commit 410aacf (schematic leaves with the drawn bank's extraction). The allocations at ss_rlow scale the first circuit's measured figures by the same ratios as at tt.
+
+| block | tt 1 kHz | measured tt 1 kHz | measured tt 100 kHz | ss_rlow 1 kHz | measured ss_rlow 1 kHz | measured ss_rlow 100 kHz |
+|---|---|---|---|---|---|---|
+| core | 6.27 | 6.26 | 3.15 | 6.57 | 6.55 | 3.31 |
+| mirrors | 5.48 | 5.33 | 2.46 | 5.73 | 5.60 | 2.64 |
+| ota | 4.41 | 4.41 | 2.88 | 4.07 | 4.07 | 2.66 |
+| string | 1.62 | 1.62 | 1.63 | 1.70 | 1.70 | 1.70 |
+| total | 9.56 | 9.47 | 5.19 | 9.77 | 9.68 | 5.28 |
+
+The worst branch reads 9.47 pA/rtHz at tt, 0.53 pA/rtHz inside the project row, and 9.02 to 9.68 pA/rtHz at the other corners. The core stays ahead of the mirrors at every corner, so the ranking below holds.
 
 ## Ranking
 
