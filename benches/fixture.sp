@@ -17,19 +17,17 @@ c4 far 0 5p
 .param bit1 = 'floor(code/2) - 2*floor(code/4)'
 .param bit2 = 'floor(code/4) - 2*floor(code/8)'
 .param bit3 = 'floor(code/8) - 2*floor(code/16)'
-et0 t0 0 vdd 0 {bit0}
-et1 t1 0 vdd 0 {bit1}
-et2 t2 0 vdd 0 {bit2}
-et3 t3 0 vdd 0 {bit3}
-rt0 t0 trim0 1k
-rt1 t1 trim1 1k
-rt2 t2 trim2 1k
-rt3 t3 trim3 1k
+xt0 vdd trim0 pin level={bit0}
+xt1 vdd trim1 pin level={bit1}
+xt2 vdd trim2 pin level={bit2}
+xt3 vdd trim3 pin level={bit3}
 
-* a static pin from the supply through 1 kohm, level 1 high and 0 low
+* a static pin from the supply through 1 kohm, level 1 high and 0 low; the driver's current,
+* which i(vdd) does not hold, reads as i(v.XNAME.vi), positive into the pin
 .subckt pin vdd out level=1
 e1 s 0 vdd 0 {level}
-r1 s out 1k
+vi s m 0
+r1 m out 1k
 .ends pin
 
 * mixer code (mix1 mix0) for the pins mix1 and mix0, 11 unless a deck alters it: the heaviest case

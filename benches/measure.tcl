@@ -473,3 +473,47 @@ proc measure::loop_figures {gain} {
     }
     return $figures
 }
+
+# wrong-way excursion at each code change, worst column: a change whose settled value rises is
+# judged by how far a column dips under its value at the change, one that falls by how far it
+# rises over it. Each change's span runs to the next change, or to the end, and its last point
+# is taken as settled.
+proc measure::wrong_way {rows changes} {
+    if {[llength $changes] == 0} {
+        error "no code changes"
+    }
+    set width [llength [lindex $rows 0]]
+    if {$width < 2} {
+        error "no output columns"
+    }
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "rows of [llength $row] and $width columns"
+        }
+    }
+    set end [lindex $rows end 0]
+    set result {}
+    foreach change $changes next [lrange $changes 1 end] {
+        if {$next eq ""} {
+            set next $end
+        } elseif {$next <= $change} {
+            error "code changes out of order at $change"
+        }
+        set before [lrange [at_time $rows $change] 1 end]
+        set span [window $rows $change $next]
+        set settled [lrange [lindex $span end] 1 end]
+        set worst 0.0
+        for {set column 0} {$column < $width - 1} {incr column} {
+            set values [lmap row $span {lindex $row $column+1}]
+            set start [lindex $before $column]
+            if {[lindex $settled $column] >= $start} {
+                set excursion [expr {$start - [tcl::mathfunc::min {*}$values]}]
+            } else {
+                set excursion [expr {[tcl::mathfunc::max {*}$values] - $start}]
+            }
+            set worst [expr {max($worst, $excursion)}]
+        }
+        lappend result $worst
+    }
+    return $result
+}

@@ -152,6 +152,32 @@ switch -- $post {
             puts "wake_us = [expr {$wake * 1e6}]"
         }
     }
+    trim_live {
+        if {[catch {
+            foreach name {live_start_us live_hold_us live_changes} {
+                if {![dict exists $figures $name]} {
+                    error "run printed no $name"
+                }
+            }
+            set start [expr {[dict get $figures live_start_us] * 1e-6}]
+            set hold [expr {[dict get $figures live_hold_us] * 1e-6}]
+            set changes {}
+            for {set index 0} {$index < int([dict get $figures live_changes])} {incr index} {
+                lappend changes [expr {$start + $index * $hold}]
+            }
+            set rows [measure::waveform [slurp live.txt]]
+            if {[llength [lindex $rows end]] != 5} {
+                error "live waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 4"
+            }
+            set excursions [measure::wrong_way $rows $changes]
+        } message]} {
+            fail "trim_live waveform: $message"
+        }
+        foreach excursion $excursions index [lsearch -all $excursions *] {
+            puts "live_change[expr {$index + 1}]_ua = [expr {$excursion * 1e6}]"
+        }
+        puts "trim_live_ua = [expr {[tcl::mathfunc::max {*}$excursions] * 1e6}]"
+    }
     default {
         fail "unknown post step '$post'"
     }

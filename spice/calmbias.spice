@@ -2,12 +2,13 @@
 
 * the loop is open between the ota's inverting input (inn) and the pass source (fb)
 .subckt calmbias_open vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat inn fb
-xctl vdd vss en mix0 mix1 enb mix0b mix1b control
+xctl vdd vss en mix0 mix1 enb mix0b mix1b trim0 trim1 trim2 trim3 mix0g mix1g trim0g trim1g trim2g trim3g
++ trim0b trim1b trim2b trim3b control
 xcore vdd vss vr pb nb ncas pcas en enb core
 xstart vdd vss pb nb ncas enb startup
 xota vdd vss vr inn gate pb nb ota
-xvtoi vss gate fb iref trim0 trim1 trim2 trim3 enb vtoi
-xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b mirror_bank
+xvtoi vss gate fb iref trim0g trim1g trim2g trim3g enb trim0b trim1b trim2b trim3b vtoi
+xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0g mix0b mix1g mix1b mirror_bank
 xptat vdd vss en enb iptat ptat
 
 * wire loads: about 0.1 fF/um of metal2 over field plus via stacks
@@ -28,13 +29,31 @@ cw_pcas pcas vss 45f
 cw_enb enb vss 55f
 * nb runs on from the core to the mixer's sink in the bank, about 150 um
 cw_nbm nb vss 15f
-* the mixer pins cross to the pin inverters and the bank, about 300 um each, their inverses
-* on to the bank, and en's branch into it
-cw_mix0 mix0 vss 30f
-cw_mix1 mix1 vss 30f
+* the mixer pins reach the pin buffers, about 100 um each; both phases of each go on to the
+* bank, about 300 um, and en's branch into it
+cw_mix0 mix0 vss 10f
+cw_mix1 mix1 vss 10f
+cw_mix0g mix0g vss 35f
+cw_mix1g mix1g vss 35f
 cw_mix0b mix0b vss 35f
 cw_mix1b mix1b vss 35f
 cw_en_bank en vss 30f
+* the trim pins reach the pin buffers, about 100 um each, and both phases of each bit run on
+* to the string's switches and dummies, about 300 um
+cw_trim0 trim0 vss 10f
+cw_trim1 trim1 vss 10f
+cw_trim2 trim2 vss 10f
+cw_trim3 trim3 vss 10f
+cw_trim0g trim0g vss 35f
+cw_trim1g trim1g vss 35f
+cw_trim2g trim2g vss 35f
+cw_trim3g trim3g vss 35f
+cw_trim0b trim0b vss 35f
+cw_trim1b trim1b vss 35f
+cw_trim2b trim2b vss 35f
+cw_trim3b trim3b vss 35f
+* en also reaches the six pin buffers' gates beside the inverter
+cw_en_ctl en vss 10f
 * the ptat generator sits by its pin; en reaches it over about 100 um
 cw_en_ptat en vss 10f
 cw_iptat iptat vss 5f

@@ -201,3 +201,77 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1440 0 0 0 {name=l8 lab=enb}
+T {MD2A, MD2B: 40/0.15, nf = 4, dummies of M2, one on each side,
+drain and source on that side's node, gate on trim3b. Each takes
+the half of M2's channel and overlap charge that reaches its side,
+so a live code change leaves no net charge on the string
+(a unary string was not chosen: 15 switches and a decoder, whose
+own races pass through the codes between). MD3A .. MD4B: as MD2A, MD2B
+for M3 and M4. MD5: M5's source is on vss, so one dummy on n0} 1000 420 0 0 0.2 0.2 {}
+N 1020 610 1060 610 {lab=vss}
+N 1180 610 1220 610 {lab=vss}
+N 1020 760 1060 760 {lab=vss}
+N 1180 760 1220 760 {lab=vss}
+N 1020 860 1060 860 {lab=vss}
+N 1180 860 1220 860 {lab=vss}
+N 1020 960 1060 960 {lab=vss}
+C {devices/iopin.sym} 1400 600 0 0 {name=p11 lab=trim0b}
+C {devices/iopin.sym} 1400 700 0 0 {name=p12 lab=trim1b}
+C {devices/iopin.sym} 1400 800 0 0 {name=p13 lab=trim2b}
+C {devices/iopin.sym} 1400 900 0 0 {name=p14 lab=trim3b}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 610 0 0 {name=MD2A L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 640 0 1 {name=l101 lab=n3}
+C {devices/lab_pin.sym} 1020 580 0 1 {name=l102 lab=n3}
+C {devices/lab_pin.sym} 980 610 0 0 {name=l103 lab=trim3b}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 610 0 0 {name=MD2B L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 640 0 1 {name=l105 lab=n2}
+C {devices/lab_pin.sym} 1180 580 0 1 {name=l106 lab=n2}
+C {devices/lab_pin.sym} 1140 610 0 0 {name=l107 lab=trim3b}
+C {devices/lab_pin.sym} 1220 610 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 760 0 0 {name=MD3A L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 790 0 1 {name=l109 lab=n2}
+C {devices/lab_pin.sym} 1020 730 0 1 {name=l110 lab=n2}
+C {devices/lab_pin.sym} 980 760 0 0 {name=l111 lab=trim2b}
+C {devices/lab_pin.sym} 1060 760 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 760 0 0 {name=MD3B L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 790 0 1 {name=l113 lab=n1}
+C {devices/lab_pin.sym} 1180 730 0 1 {name=l114 lab=n1}
+C {devices/lab_pin.sym} 1140 760 0 0 {name=l115 lab=trim2b}
+C {devices/lab_pin.sym} 1220 760 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=MD4A L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 890 0 1 {name=l117 lab=n1}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l118 lab=n1}
+C {devices/lab_pin.sym} 980 860 0 0 {name=l119 lab=trim1b}
+C {devices/lab_pin.sym} 1060 860 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 860 0 0 {name=MD4B L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 890 0 1 {name=l121 lab=n0}
+C {devices/lab_pin.sym} 1180 830 0 1 {name=l122 lab=n0}
+C {devices/lab_pin.sym} 1140 860 0 0 {name=l123 lab=trim1b}
+C {devices/lab_pin.sym} 1220 860 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 960 0 0 {name=MD5 L=0.15 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 990 0 1 {name=l125 lab=n0}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l126 lab=n0}
+C {devices/lab_pin.sym} 980 960 0 0 {name=l127 lab=trim0b}
+C {devices/lab_pin.sym} 1060 960 0 1 {name=l128 lab=vss}

@@ -6,7 +6,7 @@ x2 vdd 0 pb nb ncas enb startup
 * en high from the supply through 1 kohm; the pin inverters make enb
 een ens 0 vdd 0 1
 ren ens en 1k
-xctl vdd 0 en 0 0 enb mix0b mix1b control
+xctl vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 
 * ota input gate on vr, its tail and bias pfets on pb
 xin 0 vr tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=3 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64

@@ -1,12 +1,12 @@
 vtoi block bench: trim string per code, pass headroom, switch drift, cf/rz zero
 
 vdd vdd 0 {vdd}
-x1 0 gate fb iref t0 t1 t2 t3 enb vtoi
+x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vtoi
 
 * en high from the supply through 1 kohm; the pin inverters make enb
 een ens 0 vdd 0 1
 ren ens en 1k
-xctl vdd 0 en 0 0 enb mix0b mix1b control
+xctl vdd 0 en 0 0 enb mix0b mix1b t0 t1 t2 t3 mix0g mix1g g0 g1 g2 g3 b0 b1 b2 b3 control
 
 * gate drive through the ota's output resistance
 * rg is noiseless so that .noise shows the cell alone.

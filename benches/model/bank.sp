@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 xen vdd en pin
 xmix0 vdd mix0 pin level={mixbit0}
 xmix1 vdd mix1 pin level={mixbit1}
-xcontrol vdd 0 en mix0 mix1 enb mix0b mix1b control
-xbank vdd 0 iref pcas nb iout1 iout2 iout3 iout4 imix en mix0 mix0b mix1 mix1b mirror_bank
+xcontrol vdd 0 en mix0 mix1 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
+xbank vdd 0 iref pcas nb iout1 iout2 iout3 iout4 imix en mix0g mix0b mix1g mix1b mirror_bank
 va0 iref sink 0
 iref sink 0 dc {iset} ac 1
 vpcas pcas 0 {vpcas}

@@ -5,7 +5,7 @@ core alone: vr, the bias voltages and the noise on vr, loaded by the ota and the
 
 vdd vdd 0 {vdd} ac 1
 xen vdd en pin
-xcontrol vdd 0 en 0 0 enb mix0b mix1b control
+xcontrol vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 x1 vdd 0 vr pb nb ncas pcas en enb core
 x2 vdd 0 pb nb ncas enb startup
 

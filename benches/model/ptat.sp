@@ -5,7 +5,7 @@ ptat generator alone: iptat into the line at 0.9 V and its noise
 
 vdd vdd 0 {vdd} ac 1
 xen vdd en pin
-xcontrol vdd 0 en 0 0 enb mix0b mix1b control
+xcontrol vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 xptat vdd 0 en enb iptat ptat
 xl6 iptat l6 line
 va6 l6 ld 0
