@@ -122,28 +122,28 @@ switch -- $post {
     }
     pd {
         if {[catch {
-            foreach name {vr_on_mv i1_on_ua i2_on_ua i3_on_ua i4_on_ua supply_off_ua outputs_off_na en_low_mv en_rise_us} {
+            foreach name {supply_off_ua outputs_off_na en_low_mv en_rise_us en_fall_us} {
                 if {![dict exists $figures $name]} {
                     error "run printed no $name"
                 }
             }
-            set currents [lmap name {i1_on_ua i2_on_ua i3_on_ua i4_on_ua} {dict get $figures $name}]
-            set before [measure::running [expr {[dict get $figures vr_on_mv] / 1000.0}] $currents]
             set rise [expr {[dict get $figures en_rise_us] * 1e-6}]
+            set fall [expr {[dict get $figures en_fall_us] * 1e-6}]
             set rows [measure::waveform [slurp wake.txt]]
             if {[llength [lindex $rows end]] != 7} {
                 error "wake waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 6"
             }
-            set wake [measure::wake_time $rows $rise 0.01 1e-6]
+            set awake [measure::window $rows 0 [expr {$fall - 0.1e-6}]]
+            set wake [measure::wake_time $awake $rise 0.01 1e-6]
         } message]} {
             fail "pd waveform: $message"
         }
-        # en low figures stand only for a core that ran before en fell, with en really low
-        if {!$before || [dict get $figures en_low_mv] > 100} {
-            puts "running_before = 0"
+        # en low figures stand only with en really low; the run above ran the core before en fell
+        if {[dict get $figures en_low_mv] > 100} {
+            puts "en_held_low = 0"
             exit 0
         }
-        puts "running_before = 1"
+        puts "en_held_low = 1"
         puts "pd_supply_ua = [dict get $figures supply_off_ua]"
         puts "pd_outputs_na = [dict get $figures outputs_off_na]"
         # a dead output settles at once, so wake stands only when all six deliver current

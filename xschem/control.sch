@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {pin buffers} -600 -520 0 0 0.6 0.6 {}
-T {Every pin buffer but en's is a NAND gated by en and an inverter, so a pin at any level draws no
-current while en is low: the NAND's series nfet on en is off and its output rests high.
-While en is low every gated output (mix0g, mix1g, trim0g .. trim3g) rests low and every complement
-high. The mixer groups are then off, as their gate lines are, and the string's switches are off with
-their dummies on, which is harmless since the string carries no current.} -600 560 0 0 0.3 0.3 {}
+T {Every pin buffer but en's is a gate on its pin and en, then an inverter, so a pin at any level draws no
+current while en is low. The mixer pins have a NOR with enb, whose series pfet on enb is then off,
+and the trim pins a NAND with en, whose series nfet on en is then off.
+While en is low the mixer groups rest on (mix0g, mix1g high), with their sinks off, and the
+string's switches rest off (trim0g .. trim3g low) with their dummies on. Both are harmless,
+since the sinks and the string carry no current then.} -600 560 0 0 0.3 0.3 {}
 T {MP1, MN1: 1/2 inverter, long L,
 high vt, tens of pA off} 60 -190 0 0 0.2 0.2 {}
 T {MNK 0.5/4: keeper, on while enb is high,
@@ -18,10 +19,14 @@ and the IP reads as off; it meets no
 current while en is driven high, and
 under 20 uA for the inverter's delay
 when en rises} 250 20 0 0 0.2 0.2 {}
-T {MP2, MP2E, MN2, MN2E: NAND of mix0 and en,
-1/0.5, since it drives only the bank's
-switch gates; MP2I, MN2I: 1/0.5 inverter.
-MP3 .. MN3I: as MP2 .. MN2I, for mix1} 500 -240 0 0 0.2 0.2 {}
+T {MP2, MP2E, MN2, MN2E: NOR of mix0 and enb, 1/0.5,
+since it drives only the bank's switch gates; its
+series pfet on enb is off while en is low.
+MP2I, MN2I: 1/0.5 inverter. While en is low the
+group rests on (mix0g high, mix0b low): its sink is
+off then, and its gate line stays near the level it
+runs at, so imix wakes sooner at codes 01 to 11.
+MP3 .. MN3I: as MP2 .. MN2I, for mix1} 500 -420 0 0 0.2 0.2 {}
 T {MP4, MP4E, MN4, MN4E: NAND of trim0 and en, 4/0.15.
 MP4I 4/0.15, MN4I 2/0.15: inverter on trim0g, the
 switch gate (0.15 pF), edges under 1 ns.
@@ -36,16 +41,16 @@ low is a few nA at ff_hot.} 1300 -330 0 0 0.2 0.2 {}
 N 20 -100 40 -100 {lab=vdd}
 N 20 60 40 60 {lab=vss}
 N 220 60 240 60 {lab=vss}
-N 520 -100 540 -100 {lab=vdd}
+N 640 -220 660 -220 {lab=vdd}
 N 640 -100 660 -100 {lab=vdd}
 N 640 60 660 60 {lab=vss}
-N 640 180 660 180 {lab=vss}
+N 520 60 540 60 {lab=vss}
 N 780 -100 800 -100 {lab=vdd}
 N 780 60 800 60 {lab=vss}
-N 920 -100 940 -100 {lab=vdd}
+N 1040 -220 1060 -220 {lab=vdd}
 N 1040 -100 1060 -100 {lab=vdd}
 N 1040 60 1060 60 {lab=vss}
-N 1040 180 1060 180 {lab=vss}
+N 920 60 940 60 {lab=vss}
 N 1180 -100 1200 -100 {lab=vdd}
 N 1180 60 1200 60 {lab=vss}
 N 1320 -100 1340 -100 {lab=vdd}
@@ -114,7 +119,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNK L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP2E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 620 -220 0 0 {name=MP2E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -126,7 +131,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 60 0 0 {name=MN2 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 620 180 0 0 {name=MN2E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MN2E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -138,7 +143,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 60 0 0 {name=MN2I L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP3E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -220 0 0 {name=MP3E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -150,7 +155,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1020 60 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 180 0 0 {name=MN3E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MN3E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -302,22 +307,22 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l9 lab=en}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 220 90 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 240 60 0 1 {name=l12 lab=vss}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l13 lab=mix0b}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l14 lab=en}
-C {devices/lab_pin.sym} 520 -130 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 540 -100 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 640 -190 0 1 {name=l13 lab=smix0}
+C {devices/lab_pin.sym} 600 -220 0 0 {name=l14 lab=enb}
+C {devices/lab_pin.sym} 640 -250 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 660 -220 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 640 -70 0 1 {name=l17 lab=mix0b}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l18 lab=mix0}
-C {devices/lab_pin.sym} 640 -130 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 640 -130 0 1 {name=l19 lab=smix0}
 C {devices/lab_pin.sym} 660 -100 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l21 lab=mix0b}
 C {devices/lab_pin.sym} 600 60 0 0 {name=l22 lab=mix0}
-C {devices/lab_pin.sym} 640 90 0 1 {name=l23 lab=smix0}
+C {devices/lab_pin.sym} 640 90 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l24 lab=vss}
-C {devices/lab_pin.sym} 640 150 0 1 {name=l25 lab=smix0}
-C {devices/lab_pin.sym} 600 180 0 0 {name=l26 lab=en}
-C {devices/lab_pin.sym} 640 210 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 660 180 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l25 lab=mix0b}
+C {devices/lab_pin.sym} 480 60 0 0 {name=l26 lab=enb}
+C {devices/lab_pin.sym} 520 90 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 540 60 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 780 -70 0 1 {name=l29 lab=mix0g}
 C {devices/lab_pin.sym} 740 -100 0 0 {name=l30 lab=mix0b}
 C {devices/lab_pin.sym} 780 -130 0 1 {name=l31 lab=vdd}
@@ -326,22 +331,22 @@ C {devices/lab_pin.sym} 780 30 0 1 {name=l33 lab=mix0g}
 C {devices/lab_pin.sym} 740 60 0 0 {name=l34 lab=mix0b}
 C {devices/lab_pin.sym} 780 90 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 800 60 0 1 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=l37 lab=mix1b}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l38 lab=en}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 940 -100 0 1 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 1040 -190 0 1 {name=l37 lab=smix1}
+C {devices/lab_pin.sym} 1000 -220 0 0 {name=l38 lab=enb}
+C {devices/lab_pin.sym} 1040 -250 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 1060 -220 0 1 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 1040 -70 0 1 {name=l41 lab=mix1b}
 C {devices/lab_pin.sym} 1000 -100 0 0 {name=l42 lab=mix1}
-C {devices/lab_pin.sym} 1040 -130 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 1040 -130 0 1 {name=l43 lab=smix1}
 C {devices/lab_pin.sym} 1060 -100 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l45 lab=mix1b}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l46 lab=mix1}
-C {devices/lab_pin.sym} 1040 90 0 1 {name=l47 lab=smix1}
+C {devices/lab_pin.sym} 1040 90 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1060 60 0 1 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 1040 150 0 1 {name=l49 lab=smix1}
-C {devices/lab_pin.sym} 1000 180 0 0 {name=l50 lab=en}
-C {devices/lab_pin.sym} 1040 210 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 1060 180 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l49 lab=mix1b}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l50 lab=enb}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 940 60 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1180 -70 0 1 {name=l53 lab=mix1g}
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=l54 lab=mix1b}
 C {devices/lab_pin.sym} 1180 -130 0 1 {name=l55 lab=vdd}
