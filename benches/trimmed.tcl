@@ -152,6 +152,21 @@ switch -- $post {
             puts "wake_us = [expr {$wake * 1e6}]"
         }
     }
+    pd_pins {
+        foreach name {mid_supply_ua mid_outputs_na mid_en_mv open_supply_ua open_outputs_na open_vdd_mv} {
+            if {![dict exists $figures $name]} {
+                fail "run printed no $name"
+            }
+        }
+        # the first ip's figures stand only with its en really low, the second's once its supply is up
+        if {[dict get $figures mid_en_mv] <= 100} {
+            puts "pd_pins_ua = [dict get $figures mid_supply_ua]"
+        }
+        if {[dict get $figures open_vdd_mv] >= 0.99e3 * $env(SIGNOFF_VDD)} {
+            puts "pd_open_supply_ua = [dict get $figures open_supply_ua]"
+            puts "pd_open_outputs_na = [dict get $figures open_outputs_na]"
+        }
+    }
     trim_live {
         if {[catch {
             foreach name {live_start_us live_hold_us live_changes} {
