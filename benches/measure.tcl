@@ -476,8 +476,8 @@ proc measure::loop_figures {gain} {
 
 # wrong-way excursion at each code change, worst column: a change whose settled value rises is
 # judged by how far a column dips under its value at the change, one that falls by how far it
-# rises over it. Each change's span runs to the next change, or to the end, and its last point
-# is taken as settled.
+# rises over it, and one that ends where it began by either. Each change's span runs to the next
+# change, or to the end, and its last point is taken as settled.
 proc measure::wrong_way {rows changes} {
     if {[llength $changes] == 0} {
         error "no code changes"
@@ -506,10 +506,15 @@ proc measure::wrong_way {rows changes} {
         for {set column 0} {$column < $width - 1} {incr column} {
             set values [lmap row $span {lindex $row $column+1}]
             set start [lindex $before $column]
-            if {[lindex $settled $column] >= $start} {
-                set excursion [expr {$start - [tcl::mathfunc::min {*}$values]}]
+            set dip [expr {$start - [tcl::mathfunc::min {*}$values]}]
+            set bump [expr {[tcl::mathfunc::max {*}$values] - $start}]
+            set end [lindex $settled $column]
+            if {$end > $start} {
+                set excursion $dip
+            } elseif {$end < $start} {
+                set excursion $bump
             } else {
-                set excursion [expr {[tcl::mathfunc::max {*}$values] - $start}]
+                set excursion [expr {max($dip, $bump)}]
             }
             set worst [expr {max($worst, $excursion)}]
         }

@@ -490,4 +490,63 @@ test loop-10 {a zero gain fails} -body {
     measure::loop_figures {{1.0 10.0 0.0} {10.0 0.0 0.0}}
 } -returnCodes error -match glob -result {loop gain is zero*}
 
+# wrong-way excursions at code changes: a rise at 2 us and a fall at 6 us, points each 1 us
+proc live_wave {args} {
+    set text ""
+    set times {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6}
+    foreach time $times index [lsearch -all $times *] {
+        set line ""
+        foreach column $args {
+            append line "$time [expr {[lindex $column $index] * 1e-6}] "
+        }
+        append text "[string trim $line]\n"
+    }
+    return [measure::waveform $text]
+}
+set live_first {10 10 10 9.7 11 12 12 12.4 11.5 11 11}
+set live_second {10 10 10 9.9 11 12 12 12.1 11.5 11 11}
+test live-1 {a rise judged by its dip, a fall by its bump} -body {
+    lmap value [measure::wrong_way [live_wave $live_first] {2e-6 6e-6}] {near $value 0.4e-6}
+} -result {0 1}
+test live-2 {the same: the dip at the rise is 0.3 uA} -body {
+    near [lindex [measure::wrong_way [live_wave $live_first] {2e-6 6e-6}] 0] 0.3e-6
+} -result 1
+test live-3 {the worse column wins in either order} -body {
+    set one [measure::wrong_way [live_wave $live_first $live_second] {2e-6 6e-6}]
+    set two [measure::wrong_way [live_wave $live_second $live_first] {2e-6 6e-6}]
+    list [near [lindex $one 0] 0.3e-6] [near [lindex $one 1] 0.4e-6] [expr {$one eq $two}]
+} -result {1 1 1}
+test live-4 {overshoot past a rise and undershoot past a fall are the right way} -body {
+    measure::wrong_way [live_wave {10 10 10 12.5 12 12 12 11 10.5 11 11}] {2e-6 6e-6}
+} -result {0.0 0.0}
+test live-5 {a change that ends where it began counts a dip and a bump alike} -body {
+    set dip [measure::wrong_way [live_wave {10 10 10 10 10 10 10 8 10 10 10}] {2e-6 6e-6}]
+    set bump [measure::wrong_way [live_wave {10 10 10 10 10 10 10 11.5 10 10 10}] {2e-6 6e-6}]
+    list [near [lindex $dip 1] 2e-6] [near [lindex $bump 1] 1.5e-6]
+} -result {1 1}
+test live-6 {no code changes fail} -body {
+    measure::wrong_way [live_wave $live_first] {}
+} -returnCodes error -result {no code changes}
+test live-7 {a change after the last point fails} -body {
+    measure::wrong_way [live_wave $live_first] {2e-6 11e-6}
+} -returnCodes error -match glob -result {window * holds 0 points}
+test live-8 {changes out of order fail} -body {
+    measure::wrong_way [live_wave $live_first] {6e-6 2e-6}
+} -returnCodes error -match glob -result {code changes out of order*}
+test live-9 {a missing waveform fails} -body {
+    measure::wrong_way [measure::waveform ""] {2e-6}
+} -returnCodes error -match glob -result {waveform has 0 points}
+test live-10 {a garbled value fails} -body {
+    measure::waveform "0 0 0 1e-5\n1e-6 1e-6 1e-6 x\n"
+} -returnCodes error -match glob -result {not a number*}
+test live-11 {a line missing a column fails} -body {
+    measure::waveform "0 0 0 1e-5\n1e-6 1e-6 1e-6\n"
+} -returnCodes error -match glob -result {garbled waveform line*}
+test live-12 {rows of unequal width fail} -body {
+    measure::wrong_way {{0 1e-5} {1e-6 1e-5 2e-5} {2e-6 1e-5}} {1e-6}
+} -returnCodes error -match glob -result {rows of*}
+test live-13 {a time column alone fails} -body {
+    measure::wrong_way {{0} {1e-6}} {0}
+} -returnCodes error -result {no output columns}
+
 cleanupTests
