@@ -121,3 +121,13 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **No noise vectors after the operating point.** `block_ptat` saved only its measured nodes, and the `.noise` run that followed left no `onoise_spectrum`. The bench now clears the save list (`delete all`) before `.noise`.
 
 **A dead PTAT generator in one operating point of the ptat bench.** Once the pin inverters drove enb, the ptat bench's operating point at tt, 1.62 V, -40 C failed to converge, and ngspice fell back to a transient op in which the generator stayed off (0.47 uA on iptat), so the law read 94%. The same part starts there in the pd bench's transient (wake 7.8 us, every output live). The record runs then showed the same fallback in other decks at -40 C (gm at ff_rhigh, 1.62 V on the schematic bank read a dead core, and the model bench's check at tt, -40 C read iptat 1.2% low). Every simulation now runs with gmin = 1e-14 (`[spice] options` in `signoff/calmbias.toml`), which converges at each of those points and moves no current by more than about 1 pA. The ptat bench also prints no law unless iptat lies between 2 and 30 uA at every temperature.
+
+## Pin buffers and live trim
+
+**An open en coupled up through the supply ramp.** With the keeper alone, an open en followed the supply ramp to about 0.4 vdd through the gate capacitance of the pfets on en (0.75 V at ff_hot, 0.68 V at ss_cold). enb never rose, so the keeper stayed off, and the IP started: `pd_pins` read 224 uA at ff_hot and 147 uA at ss_cold with en open. Skewing the en inverter high (MP1 4/0.5, MN1 0.5/4) cured ff_hot but not ss_cold, where the pfet's threshold is highest. The trim NANDs' pfets on en are now 1/0.5, and a 0.8 pF MIM capacitor from en to vss holds it low until enb rises and the keeper takes over. An open en now reads under 1 uV at both corners.
+
+**Short pfets leaking with en low.** The first trim buffers had 4/0.15 pfets. Each leaks about 150 nA at ff_hot with its gate at vdd, and the four inverter pfets that are off while en is low gave 0.60 uA in `pd_pins` at ff_hot. The buffers' pfets are now 0.35 long (about 0.1 pA each), and the row reads 0.015 uA.
+
+**Slow wake with the mixer groups resting off.** When the mixer buffers were NAND gates with en, the groups rested off while en was low and their gate lines rose towards vdd. From a settled power-down at ss_cold, imix then took 17.6 us to come within 1% (wake limit 20 us). The buffers are now NOR gates with enb, so the groups rest on with their sinks off, the lines stay near the level they run at, and the wake is 11.5 us.
+
+**Dummies switching ahead of the switches.** With the dummies' gates taken straight from the NAND and the switches' from the inverter behind it, the dummies switched about 0.25 ns first. The charge cancelled in total but not in time, and the doublet made the turn-on excursions worse (0 to 15 at tt, hold 1.5 us: 0.112 uA without dummies, 0.148 uA with them), although the turn-off ones fell (11 to 0: 0.517 to 0.041 uA). An always-on transmission gate now delays the dummies' gates by about the inverter's delay, and the worst change at tt reads 0.125 uA. Most of what is left comes from the step in the pass current itself. It moves the bank's gate line (iref) by about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow. With an ideal complement on the dummies the 0 to 15 change still reads 0.10 uA.
