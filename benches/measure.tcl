@@ -508,10 +508,10 @@ proc measure::wrong_way {rows changes} {
             set start [lindex $before $column]
             set dip [expr {$start - [tcl::mathfunc::min {*}$values]}]
             set bump [expr {[tcl::mathfunc::max {*}$values] - $start}]
-            set end [lindex $settled $column]
-            if {$end > $start} {
+            set final [lindex $settled $column]
+            if {$final > $start} {
                 set excursion $dip
-            } elseif {$end < $start} {
+            } elseif {$final < $start} {
                 set excursion $bump
             } else {
                 set excursion [expr {max($dip, $bump)}]

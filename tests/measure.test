@@ -524,28 +524,32 @@ test live-5 {a change that ends where it began counts a dip and a bump alike} -b
     set bump [measure::wrong_way [live_wave {10 10 10 10 10 10 10 11.5 10 10 10}] {2e-6 6e-6}]
     list [near [lindex $dip 1] 2e-6] [near [lindex $bump 1] 1.5e-6]
 } -result {1 1}
-test live-6 {no code changes fail} -body {
+test live-6 {currents far smaller than the times: the last span still runs to the end} -body {
+    set rows [lmap row [live_wave $live_first] {list [lindex $row 0] [expr {[lindex $row 1] * 1e-3}]}]
+    lmap value [measure::wrong_way $rows {2e-6 6e-6}] expected {0.3e-9 0.4e-9} {expr {abs($value - $expected) < 1e-15}}
+} -result {1 1}
+test live-7 {no code changes fail} -body {
     measure::wrong_way [live_wave $live_first] {}
 } -returnCodes error -result {no code changes}
-test live-7 {a change after the last point fails} -body {
+test live-8 {a change after the last point fails} -body {
     measure::wrong_way [live_wave $live_first] {2e-6 11e-6}
 } -returnCodes error -match glob -result {window * holds 0 points}
-test live-8 {changes out of order fail} -body {
+test live-9 {changes out of order fail} -body {
     measure::wrong_way [live_wave $live_first] {6e-6 2e-6}
 } -returnCodes error -match glob -result {code changes out of order*}
-test live-9 {a missing waveform fails} -body {
+test live-10 {a missing waveform fails} -body {
     measure::wrong_way [measure::waveform ""] {2e-6}
 } -returnCodes error -match glob -result {waveform has 0 points}
-test live-10 {a garbled value fails} -body {
+test live-11 {a garbled value fails} -body {
     measure::waveform "0 0 0 1e-5\n1e-6 1e-6 1e-6 x\n"
 } -returnCodes error -match glob -result {not a number*}
-test live-11 {a line missing a column fails} -body {
+test live-12 {a line missing a column fails} -body {
     measure::waveform "0 0 0 1e-5\n1e-6 1e-6 1e-6\n"
 } -returnCodes error -match glob -result {garbled waveform line*}
-test live-12 {rows of unequal width fail} -body {
+test live-13 {rows of unequal width fail} -body {
     measure::wrong_way {{0 1e-5} {1e-6 1e-5 2e-5} {2e-6 1e-5}} {1e-6}
 } -returnCodes error -match glob -result {rows of*}
-test live-13 {a time column alone fails} -body {
+test live-14 {a time column alone fails} -body {
     measure::wrong_way {{0} {1e-6}} {0}
 } -returnCodes error -result {no output columns}
 
