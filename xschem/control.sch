@@ -35,18 +35,20 @@ group rests on (mix0g high, mix0b low): its sink is
 off then, and its gate line stays near the level it
 runs at, so imix wakes sooner at codes 01 to 11.
 MP3 .. MN3I: as MP2 .. MN2I, for mix1} 500 -420 0 0 0.2 0.2 {}
-T {MP4 8/0.35, MN4, MN4E 4/0.15: NAND of trim0 and
-en. MP4E 1/0.5 acts only with en low, so it is small
-to keep en's coupling to vdd low. MP4I 8/0.35, MN4I 2/0.15: inverter on trim0g,
-the switch gate (0.15 pF), edges under 1 ns.
-MN4T 4/0.15, MP4T 8/0.35: transmission gate, always
-on, from the NAND to trim0b, the dummies' gates
-(0.15 pF). It delays trim0b by about the inverter's
-delay, so the dummies switch with the switch and
-their charge cancels on the string rather than
-arriving first. MP5 .. MP7T: as MP4 .. MP4T, for
-trim1 .. trim3. The pfets are 0.35 long because a
-0.15 pfet leaks about 150 nA at ff_hot.} 1300 -400 0 0 0.2 0.2 {}
+T {MP4 8/0.35, MN4, MN4E 4/0.15: NAND of trim0 and en, out on
+trim0n. MP4E 1/0.5 acts only with en low, so it is small to keep
+en's coupling to vdd low.
+MN4T 4/0.15, MP4T 8/0.35: transmission gate, always on, then
+MP4I 24/0.35, MN4I 2/0.15: inverter on trim0g, the switch gate.
+MP4C 12/0.35, MN4C 1/0.15: inverter, then MP4D 24/0.35,
+MN4D 2/0.15: inverter on trim0b, the dummies' gates.
+The two last inverters are alike and each drives 0.15 pF with
+equal rise and fall (about 0.4 ns at ss_cold), and the gate
+matches the first inverter's delay, so the dummies switch with
+the switch and their charge cancels on the string in time as
+well as in total. MP5 .. MN7D: as MP4 .. MN4D, for trim1 .. trim3.
+The pfets are 0.35 long because a 0.15 pfet leaks about
+150 nA at ff_hot.} 1300 -480 0 0 0.2 0.2 {}
 N 20 -100 40 -100 {lab=vdd}
 N 20 60 40 60 {lab=vss}
 N 220 60 240 60 {lab=vss}
@@ -66,34 +68,50 @@ N 1320 -100 1340 -100 {lab=vdd}
 N 1440 -100 1460 -100 {lab=vdd}
 N 1440 60 1460 60 {lab=vss}
 N 1440 180 1460 180 {lab=vss}
-N 1580 -100 1600 -100 {lab=vdd}
-N 1580 60 1600 60 {lab=vss}
 N 1580 200 1600 200 {lab=vss}
 N 1580 340 1600 340 {lab=vdd}
 N 1720 -100 1740 -100 {lab=vdd}
-N 1840 -100 1860 -100 {lab=vdd}
-N 1840 60 1860 60 {lab=vss}
-N 1840 180 1860 180 {lab=vss}
-N 1980 -100 2000 -100 {lab=vdd}
-N 1980 60 2000 60 {lab=vss}
-N 1980 200 2000 200 {lab=vss}
-N 1980 340 2000 340 {lab=vdd}
-N 2120 -100 2140 -100 {lab=vdd}
-N 2240 -100 2260 -100 {lab=vdd}
-N 2240 60 2260 60 {lab=vss}
-N 2240 180 2260 180 {lab=vss}
-N 2380 -100 2400 -100 {lab=vdd}
-N 2380 60 2400 60 {lab=vss}
-N 2380 200 2400 200 {lab=vss}
-N 2380 340 2400 340 {lab=vdd}
-N 2520 -100 2540 -100 {lab=vdd}
-N 2640 -100 2660 -100 {lab=vdd}
-N 2640 60 2660 60 {lab=vss}
-N 2640 180 2660 180 {lab=vss}
-N 2780 -100 2800 -100 {lab=vdd}
-N 2780 60 2800 60 {lab=vss}
-N 2780 200 2800 200 {lab=vss}
-N 2780 340 2800 340 {lab=vdd}
+N 1720 60 1740 60 {lab=vss}
+N 1580 -100 1600 -100 {lab=vdd}
+N 1580 60 1600 60 {lab=vss}
+N 1720 200 1740 200 {lab=vdd}
+N 1720 340 1740 340 {lab=vss}
+N 1880 -100 1900 -100 {lab=vdd}
+N 2000 -100 2020 -100 {lab=vdd}
+N 2000 60 2020 60 {lab=vss}
+N 2000 180 2020 180 {lab=vss}
+N 2140 200 2160 200 {lab=vss}
+N 2140 340 2160 340 {lab=vdd}
+N 2280 -100 2300 -100 {lab=vdd}
+N 2280 60 2300 60 {lab=vss}
+N 2140 -100 2160 -100 {lab=vdd}
+N 2140 60 2160 60 {lab=vss}
+N 2280 200 2300 200 {lab=vdd}
+N 2280 340 2300 340 {lab=vss}
+N 2440 -100 2460 -100 {lab=vdd}
+N 2560 -100 2580 -100 {lab=vdd}
+N 2560 60 2580 60 {lab=vss}
+N 2560 180 2580 180 {lab=vss}
+N 2700 200 2720 200 {lab=vss}
+N 2700 340 2720 340 {lab=vdd}
+N 2840 -100 2860 -100 {lab=vdd}
+N 2840 60 2860 60 {lab=vss}
+N 2700 -100 2720 -100 {lab=vdd}
+N 2700 60 2720 60 {lab=vss}
+N 2840 200 2860 200 {lab=vdd}
+N 2840 340 2860 340 {lab=vss}
+N 3000 -100 3020 -100 {lab=vdd}
+N 3120 -100 3140 -100 {lab=vdd}
+N 3120 60 3140 60 {lab=vss}
+N 3120 180 3140 180 {lab=vss}
+N 3260 200 3280 200 {lab=vss}
+N 3260 340 3280 340 {lab=vdd}
+N 3400 -100 3420 -100 {lab=vdd}
+N 3400 60 3420 60 {lab=vss}
+N 3260 -100 3280 -100 {lab=vdd}
+N 3260 60 3280 60 {lab=vss}
+N 3400 200 3420 200 {lab=vdd}
+N 3400 340 3420 340 {lab=vss}
 C {devices/iopin.sym} -600 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -320 0 1 {name=p3 lab=en}
@@ -193,14 +211,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1420 180 0 0 {name=MN4E L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -100 0 0 {name=MP4I L=0.35 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 60 0 0 {name=MN4I L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MN4T L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -209,102 +219,174 @@ C {sky130_fd_pr/pfet_01v8.sym} 1560 340 0 0 {name=MP4T L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MP5E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MP4I L=0.35 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -100 0 0 {name=MP5 L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 60 0 0 {name=MN4I L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -100 0 0 {name=MP4C L=0.35 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 60 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 60 0 0 {name=MN4C L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 180 0 0 {name=MN5E L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 -100 0 0 {name=MP5I L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MP4D L=0.35 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 60 0 0 {name=MN5I L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 340 0 0 {name=MN4D L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 200 0 0 {name=MN5T L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 340 0 0 {name=MP5T L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -100 0 0 {name=MP5E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MP6E L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -100 0 0 {name=MP5 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 -100 0 0 {name=MP6 L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1980 60 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 180 0 0 {name=MN5E L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 200 0 0 {name=MN5T L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 340 0 0 {name=MP5T L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 60 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 180 0 0 {name=MN6E L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 -100 0 0 {name=MP6I L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -100 0 0 {name=MP5I L=0.35 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 60 0 0 {name=MN6I L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2260 60 0 0 {name=MN5I L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=MN6T L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 340 0 0 {name=MP6T L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -100 0 0 {name=MP5C L=0.35 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -100 0 0 {name=MP7E L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 -100 0 0 {name=MP7 L=0.35 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 60 0 0 {name=MN7 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2120 60 0 0 {name=MN5C L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 180 0 0 {name=MN7E L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 -100 0 0 {name=MP7I L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2260 200 0 0 {name=MP5D L=0.35 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 60 0 0 {name=MN7I L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2260 340 0 0 {name=MN5D L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 200 0 0 {name=MN7T L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 340 0 0 {name=MP7T L=0.35 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -100 0 0 {name=MP6E L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 -100 0 0 {name=MP6 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 60 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 180 0 0 {name=MN6E L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 200 0 0 {name=MN6T L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 340 0 0 {name=MP6T L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 -100 0 0 {name=MP6I L=0.35 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 60 0 0 {name=MN6I L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -100 0 0 {name=MP6C L=0.35 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 60 0 0 {name=MN6C L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 200 0 0 {name=MP6D L=0.35 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 340 0 0 {name=MN6D L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 -100 0 0 {name=MP7E L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -100 0 0 {name=MP7 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 60 0 0 {name=MN7 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 180 0 0 {name=MN7E L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 200 0 0 {name=MN7T L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 340 0 0 {name=MP7T L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -100 0 0 {name=MP7I L=0.35 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 60 0 0 {name=MN7I L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -100 0 0 {name=MP7C L=0.35 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 60 0 0 {name=MN7C L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 200 0 0 {name=MP7D L=0.35 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 340 0 0 {name=MN7D L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 lab=enb}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 lab=vdd}
@@ -383,115 +465,179 @@ C {devices/lab_pin.sym} 1440 150 0 1 {name=l75 lab=strim0}
 C {devices/lab_pin.sym} 1400 180 0 0 {name=l76 lab=en}
 C {devices/lab_pin.sym} 1440 210 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1460 180 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l79 lab=trim0g}
-C {devices/lab_pin.sym} 1540 -100 0 0 {name=l80 lab=trim0n}
-C {devices/lab_pin.sym} 1580 -130 0 1 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1600 -100 0 1 {name=l82 lab=vdd}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l83 lab=trim0g}
-C {devices/lab_pin.sym} 1540 60 0 0 {name=l84 lab=trim0n}
-C {devices/lab_pin.sym} 1580 90 0 1 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1600 60 0 1 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 1580 170 0 1 {name=l87 lab=trim0b}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l89 lab=trim0n}
-C {devices/lab_pin.sym} 1600 200 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 1580 370 0 1 {name=l91 lab=trim0b}
-C {devices/lab_pin.sym} 1540 340 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 1580 310 0 1 {name=l93 lab=trim0n}
-C {devices/lab_pin.sym} 1600 340 0 1 {name=l94 lab=vdd}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l95 lab=trim1n}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l96 lab=en}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} 1740 -100 0 1 {name=l98 lab=vdd}
-C {devices/lab_pin.sym} 1840 -70 0 1 {name=l99 lab=trim1n}
-C {devices/lab_pin.sym} 1800 -100 0 0 {name=l100 lab=trim1}
-C {devices/lab_pin.sym} 1840 -130 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 1860 -100 0 1 {name=l102 lab=vdd}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l103 lab=trim1n}
-C {devices/lab_pin.sym} 1800 60 0 0 {name=l104 lab=trim1}
-C {devices/lab_pin.sym} 1840 90 0 1 {name=l105 lab=strim1}
-C {devices/lab_pin.sym} 1860 60 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 1840 150 0 1 {name=l107 lab=strim1}
-C {devices/lab_pin.sym} 1800 180 0 0 {name=l108 lab=en}
-C {devices/lab_pin.sym} 1840 210 0 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1860 180 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 1980 -70 0 1 {name=l111 lab=trim1g}
-C {devices/lab_pin.sym} 1940 -100 0 0 {name=l112 lab=trim1n}
-C {devices/lab_pin.sym} 1980 -130 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 2000 -100 0 1 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 1980 30 0 1 {name=l115 lab=trim1g}
-C {devices/lab_pin.sym} 1940 60 0 0 {name=l116 lab=trim1n}
-C {devices/lab_pin.sym} 1980 90 0 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 2000 60 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 1980 170 0 1 {name=l119 lab=trim1b}
-C {devices/lab_pin.sym} 1940 200 0 0 {name=l120 lab=vdd}
-C {devices/lab_pin.sym} 1980 230 0 1 {name=l121 lab=trim1n}
-C {devices/lab_pin.sym} 2000 200 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1980 370 0 1 {name=l123 lab=trim1b}
-C {devices/lab_pin.sym} 1940 340 0 0 {name=l124 lab=vss}
-C {devices/lab_pin.sym} 1980 310 0 1 {name=l125 lab=trim1n}
-C {devices/lab_pin.sym} 2000 340 0 1 {name=l126 lab=vdd}
-C {devices/lab_pin.sym} 2120 -70 0 1 {name=l127 lab=trim2n}
-C {devices/lab_pin.sym} 2080 -100 0 0 {name=l128 lab=en}
-C {devices/lab_pin.sym} 2120 -130 0 1 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 2140 -100 0 1 {name=l130 lab=vdd}
-C {devices/lab_pin.sym} 2240 -70 0 1 {name=l131 lab=trim2n}
-C {devices/lab_pin.sym} 2200 -100 0 0 {name=l132 lab=trim2}
-C {devices/lab_pin.sym} 2240 -130 0 1 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 2260 -100 0 1 {name=l134 lab=vdd}
-C {devices/lab_pin.sym} 2240 30 0 1 {name=l135 lab=trim2n}
-C {devices/lab_pin.sym} 2200 60 0 0 {name=l136 lab=trim2}
-C {devices/lab_pin.sym} 2240 90 0 1 {name=l137 lab=strim2}
-C {devices/lab_pin.sym} 2260 60 0 1 {name=l138 lab=vss}
-C {devices/lab_pin.sym} 2240 150 0 1 {name=l139 lab=strim2}
-C {devices/lab_pin.sym} 2200 180 0 0 {name=l140 lab=en}
-C {devices/lab_pin.sym} 2240 210 0 1 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 2260 180 0 1 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 2380 -70 0 1 {name=l143 lab=trim2g}
-C {devices/lab_pin.sym} 2340 -100 0 0 {name=l144 lab=trim2n}
-C {devices/lab_pin.sym} 2380 -130 0 1 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} 2400 -100 0 1 {name=l146 lab=vdd}
-C {devices/lab_pin.sym} 2380 30 0 1 {name=l147 lab=trim2g}
-C {devices/lab_pin.sym} 2340 60 0 0 {name=l148 lab=trim2n}
-C {devices/lab_pin.sym} 2380 90 0 1 {name=l149 lab=vss}
-C {devices/lab_pin.sym} 2400 60 0 1 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 2380 170 0 1 {name=l151 lab=trim2b}
-C {devices/lab_pin.sym} 2340 200 0 0 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 2380 230 0 1 {name=l153 lab=trim2n}
-C {devices/lab_pin.sym} 2400 200 0 1 {name=l154 lab=vss}
-C {devices/lab_pin.sym} 2380 370 0 1 {name=l155 lab=trim2b}
-C {devices/lab_pin.sym} 2340 340 0 0 {name=l156 lab=vss}
-C {devices/lab_pin.sym} 2380 310 0 1 {name=l157 lab=trim2n}
-C {devices/lab_pin.sym} 2400 340 0 1 {name=l158 lab=vdd}
-C {devices/lab_pin.sym} 2520 -70 0 1 {name=l159 lab=trim3n}
-C {devices/lab_pin.sym} 2480 -100 0 0 {name=l160 lab=en}
-C {devices/lab_pin.sym} 2520 -130 0 1 {name=l161 lab=vdd}
-C {devices/lab_pin.sym} 2540 -100 0 1 {name=l162 lab=vdd}
-C {devices/lab_pin.sym} 2640 -70 0 1 {name=l163 lab=trim3n}
-C {devices/lab_pin.sym} 2600 -100 0 0 {name=l164 lab=trim3}
-C {devices/lab_pin.sym} 2640 -130 0 1 {name=l165 lab=vdd}
-C {devices/lab_pin.sym} 2660 -100 0 1 {name=l166 lab=vdd}
-C {devices/lab_pin.sym} 2640 30 0 1 {name=l167 lab=trim3n}
-C {devices/lab_pin.sym} 2600 60 0 0 {name=l168 lab=trim3}
-C {devices/lab_pin.sym} 2640 90 0 1 {name=l169 lab=strim3}
-C {devices/lab_pin.sym} 2660 60 0 1 {name=l170 lab=vss}
-C {devices/lab_pin.sym} 2640 150 0 1 {name=l171 lab=strim3}
-C {devices/lab_pin.sym} 2600 180 0 0 {name=l172 lab=en}
-C {devices/lab_pin.sym} 2640 210 0 1 {name=l173 lab=vss}
-C {devices/lab_pin.sym} 2660 180 0 1 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 2780 -70 0 1 {name=l175 lab=trim3g}
-C {devices/lab_pin.sym} 2740 -100 0 0 {name=l176 lab=trim3n}
-C {devices/lab_pin.sym} 2780 -130 0 1 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 2800 -100 0 1 {name=l178 lab=vdd}
-C {devices/lab_pin.sym} 2780 30 0 1 {name=l179 lab=trim3g}
-C {devices/lab_pin.sym} 2740 60 0 0 {name=l180 lab=trim3n}
-C {devices/lab_pin.sym} 2780 90 0 1 {name=l181 lab=vss}
-C {devices/lab_pin.sym} 2800 60 0 1 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 2780 170 0 1 {name=l183 lab=trim3b}
-C {devices/lab_pin.sym} 2740 200 0 0 {name=l184 lab=vdd}
-C {devices/lab_pin.sym} 2780 230 0 1 {name=l185 lab=trim3n}
-C {devices/lab_pin.sym} 2800 200 0 1 {name=l186 lab=vss}
-C {devices/lab_pin.sym} 2780 370 0 1 {name=l187 lab=trim3b}
-C {devices/lab_pin.sym} 2740 340 0 0 {name=l188 lab=vss}
-C {devices/lab_pin.sym} 2780 310 0 1 {name=l189 lab=trim3n}
-C {devices/lab_pin.sym} 2800 340 0 1 {name=l190 lab=vdd}
+C {devices/lab_pin.sym} 1580 170 0 1 {name=l79 lab=strim0t}
+C {devices/lab_pin.sym} 1540 200 0 0 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1580 230 0 1 {name=l81 lab=trim0n}
+C {devices/lab_pin.sym} 1600 200 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1580 370 0 1 {name=l83 lab=strim0t}
+C {devices/lab_pin.sym} 1540 340 0 0 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 1580 310 0 1 {name=l85 lab=trim0n}
+C {devices/lab_pin.sym} 1600 340 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l87 lab=trim0g}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l88 lab=strim0t}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1740 -100 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l91 lab=trim0g}
+C {devices/lab_pin.sym} 1680 60 0 0 {name=l92 lab=strim0t}
+C {devices/lab_pin.sym} 1720 90 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 1740 60 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1580 -70 0 1 {name=l95 lab=strim0p}
+C {devices/lab_pin.sym} 1540 -100 0 0 {name=l96 lab=trim0n}
+C {devices/lab_pin.sym} 1580 -130 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1600 -100 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l99 lab=strim0p}
+C {devices/lab_pin.sym} 1540 60 0 0 {name=l100 lab=trim0n}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 1600 60 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l103 lab=trim0b}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l104 lab=strim0p}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 1740 200 0 1 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1720 310 0 1 {name=l107 lab=trim0b}
+C {devices/lab_pin.sym} 1680 340 0 0 {name=l108 lab=strim0p}
+C {devices/lab_pin.sym} 1720 370 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1740 340 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 1880 -70 0 1 {name=l111 lab=trim1n}
+C {devices/lab_pin.sym} 1840 -100 0 0 {name=l112 lab=en}
+C {devices/lab_pin.sym} 1880 -130 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1900 -100 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 2000 -70 0 1 {name=l115 lab=trim1n}
+C {devices/lab_pin.sym} 1960 -100 0 0 {name=l116 lab=trim1}
+C {devices/lab_pin.sym} 2000 -130 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2020 -100 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l119 lab=trim1n}
+C {devices/lab_pin.sym} 1960 60 0 0 {name=l120 lab=trim1}
+C {devices/lab_pin.sym} 2000 90 0 1 {name=l121 lab=strim1}
+C {devices/lab_pin.sym} 2020 60 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2000 150 0 1 {name=l123 lab=strim1}
+C {devices/lab_pin.sym} 1960 180 0 0 {name=l124 lab=en}
+C {devices/lab_pin.sym} 2000 210 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 2020 180 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 2140 170 0 1 {name=l127 lab=strim1t}
+C {devices/lab_pin.sym} 2100 200 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2140 230 0 1 {name=l129 lab=trim1n}
+C {devices/lab_pin.sym} 2160 200 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 2140 370 0 1 {name=l131 lab=strim1t}
+C {devices/lab_pin.sym} 2100 340 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 2140 310 0 1 {name=l133 lab=trim1n}
+C {devices/lab_pin.sym} 2160 340 0 1 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 2280 -70 0 1 {name=l135 lab=trim1g}
+C {devices/lab_pin.sym} 2240 -100 0 0 {name=l136 lab=strim1t}
+C {devices/lab_pin.sym} 2280 -130 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 2300 -100 0 1 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 2280 30 0 1 {name=l139 lab=trim1g}
+C {devices/lab_pin.sym} 2240 60 0 0 {name=l140 lab=strim1t}
+C {devices/lab_pin.sym} 2280 90 0 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 2300 60 0 1 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 2140 -70 0 1 {name=l143 lab=strim1p}
+C {devices/lab_pin.sym} 2100 -100 0 0 {name=l144 lab=trim1n}
+C {devices/lab_pin.sym} 2140 -130 0 1 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 2160 -100 0 1 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 2140 30 0 1 {name=l147 lab=strim1p}
+C {devices/lab_pin.sym} 2100 60 0 0 {name=l148 lab=trim1n}
+C {devices/lab_pin.sym} 2140 90 0 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 2160 60 0 1 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 2280 230 0 1 {name=l151 lab=trim1b}
+C {devices/lab_pin.sym} 2240 200 0 0 {name=l152 lab=strim1p}
+C {devices/lab_pin.sym} 2280 170 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2300 200 0 1 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 2280 310 0 1 {name=l155 lab=trim1b}
+C {devices/lab_pin.sym} 2240 340 0 0 {name=l156 lab=strim1p}
+C {devices/lab_pin.sym} 2280 370 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 2300 340 0 1 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 2440 -70 0 1 {name=l159 lab=trim2n}
+C {devices/lab_pin.sym} 2400 -100 0 0 {name=l160 lab=en}
+C {devices/lab_pin.sym} 2440 -130 0 1 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 2460 -100 0 1 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 2560 -70 0 1 {name=l163 lab=trim2n}
+C {devices/lab_pin.sym} 2520 -100 0 0 {name=l164 lab=trim2}
+C {devices/lab_pin.sym} 2560 -130 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 2580 -100 0 1 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 2560 30 0 1 {name=l167 lab=trim2n}
+C {devices/lab_pin.sym} 2520 60 0 0 {name=l168 lab=trim2}
+C {devices/lab_pin.sym} 2560 90 0 1 {name=l169 lab=strim2}
+C {devices/lab_pin.sym} 2580 60 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 2560 150 0 1 {name=l171 lab=strim2}
+C {devices/lab_pin.sym} 2520 180 0 0 {name=l172 lab=en}
+C {devices/lab_pin.sym} 2560 210 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 2580 180 0 1 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 2700 170 0 1 {name=l175 lab=strim2t}
+C {devices/lab_pin.sym} 2660 200 0 0 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 2700 230 0 1 {name=l177 lab=trim2n}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 2700 370 0 1 {name=l179 lab=strim2t}
+C {devices/lab_pin.sym} 2660 340 0 0 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 2700 310 0 1 {name=l181 lab=trim2n}
+C {devices/lab_pin.sym} 2720 340 0 1 {name=l182 lab=vdd}
+C {devices/lab_pin.sym} 2840 -70 0 1 {name=l183 lab=trim2g}
+C {devices/lab_pin.sym} 2800 -100 0 0 {name=l184 lab=strim2t}
+C {devices/lab_pin.sym} 2840 -130 0 1 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 2860 -100 0 1 {name=l186 lab=vdd}
+C {devices/lab_pin.sym} 2840 30 0 1 {name=l187 lab=trim2g}
+C {devices/lab_pin.sym} 2800 60 0 0 {name=l188 lab=strim2t}
+C {devices/lab_pin.sym} 2840 90 0 1 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 2860 60 0 1 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 2700 -70 0 1 {name=l191 lab=strim2p}
+C {devices/lab_pin.sym} 2660 -100 0 0 {name=l192 lab=trim2n}
+C {devices/lab_pin.sym} 2700 -130 0 1 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 2720 -100 0 1 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 2700 30 0 1 {name=l195 lab=strim2p}
+C {devices/lab_pin.sym} 2660 60 0 0 {name=l196 lab=trim2n}
+C {devices/lab_pin.sym} 2700 90 0 1 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 2720 60 0 1 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 2840 230 0 1 {name=l199 lab=trim2b}
+C {devices/lab_pin.sym} 2800 200 0 0 {name=l200 lab=strim2p}
+C {devices/lab_pin.sym} 2840 170 0 1 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 2860 200 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 2840 310 0 1 {name=l203 lab=trim2b}
+C {devices/lab_pin.sym} 2800 340 0 0 {name=l204 lab=strim2p}
+C {devices/lab_pin.sym} 2840 370 0 1 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 2860 340 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 3000 -70 0 1 {name=l207 lab=trim3n}
+C {devices/lab_pin.sym} 2960 -100 0 0 {name=l208 lab=en}
+C {devices/lab_pin.sym} 3000 -130 0 1 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 3020 -100 0 1 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l211 lab=trim3n}
+C {devices/lab_pin.sym} 3080 -100 0 0 {name=l212 lab=trim3}
+C {devices/lab_pin.sym} 3120 -130 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 3140 -100 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l215 lab=trim3n}
+C {devices/lab_pin.sym} 3080 60 0 0 {name=l216 lab=trim3}
+C {devices/lab_pin.sym} 3120 90 0 1 {name=l217 lab=strim3}
+C {devices/lab_pin.sym} 3140 60 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 3120 150 0 1 {name=l219 lab=strim3}
+C {devices/lab_pin.sym} 3080 180 0 0 {name=l220 lab=en}
+C {devices/lab_pin.sym} 3120 210 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 3140 180 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 3260 170 0 1 {name=l223 lab=strim3t}
+C {devices/lab_pin.sym} 3220 200 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 3260 230 0 1 {name=l225 lab=trim3n}
+C {devices/lab_pin.sym} 3280 200 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 3260 370 0 1 {name=l227 lab=strim3t}
+C {devices/lab_pin.sym} 3220 340 0 0 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 3260 310 0 1 {name=l229 lab=trim3n}
+C {devices/lab_pin.sym} 3280 340 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 3400 -70 0 1 {name=l231 lab=trim3g}
+C {devices/lab_pin.sym} 3360 -100 0 0 {name=l232 lab=strim3t}
+C {devices/lab_pin.sym} 3400 -130 0 1 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 3420 -100 0 1 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 3400 30 0 1 {name=l235 lab=trim3g}
+C {devices/lab_pin.sym} 3360 60 0 0 {name=l236 lab=strim3t}
+C {devices/lab_pin.sym} 3400 90 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 3420 60 0 1 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 3260 -70 0 1 {name=l239 lab=strim3p}
+C {devices/lab_pin.sym} 3220 -100 0 0 {name=l240 lab=trim3n}
+C {devices/lab_pin.sym} 3260 -130 0 1 {name=l241 lab=vdd}
+C {devices/lab_pin.sym} 3280 -100 0 1 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 3260 30 0 1 {name=l243 lab=strim3p}
+C {devices/lab_pin.sym} 3220 60 0 0 {name=l244 lab=trim3n}
+C {devices/lab_pin.sym} 3260 90 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 3280 60 0 1 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 3400 230 0 1 {name=l247 lab=trim3b}
+C {devices/lab_pin.sym} 3360 200 0 0 {name=l248 lab=strim3p}
+C {devices/lab_pin.sym} 3400 170 0 1 {name=l249 lab=vdd}
+C {devices/lab_pin.sym} 3420 200 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 3400 310 0 1 {name=l251 lab=trim3b}
+C {devices/lab_pin.sym} 3360 340 0 0 {name=l252 lab=strim3p}
+C {devices/lab_pin.sym} 3400 370 0 1 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 3420 340 0 1 {name=l254 lab=vss}
