@@ -188,8 +188,9 @@ switch -- $post {
         } message]} {
             fail "trim_live waveform: $message"
         }
-        foreach excursion $excursions index [lsearch -all $excursions *] {
-            puts "live_change[expr {$index + 1}]_ua = [expr {$excursion * 1e6}]"
+        set index 0
+        foreach excursion $excursions {
+            puts "live_change[incr index]_ua = [expr {$excursion * 1e6}]"
         }
         puts "trim_live_ua = [expr {[tcl::mathfunc::max {*}$excursions] * 1e6}]"
     }

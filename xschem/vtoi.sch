@@ -7,7 +7,8 @@ E {}
 T {V-to-I converter and trim string} -1450 -330 0 0 0.6 0.6 {}
 T {The OTA drives gate until fb equals vr, so iref = vr / R(code), about 20 uA once trimmed.
 The string is a base of about 5 kohm and bits of about 2, 1, 0.5 and 0.25 kohm, each shorted by its switch
-while its trim pin is high, so a higher code gives more current.
+while its trim pin is high, so a higher code gives more current. The switches' gates come from the
+pin buffers in control (trim0 .. trim3 here are control's trim0g .. trim3g), the dummies' from their complements.
 Cf (C1 to C8) with Rz in series is the OTA's only load: Cf sets the dominant pole and Rz adds the zero.
 While en is low MDG holds gate at vss, so the pass device is off and Cf is empty when en rises.} -1450 420 0 0 0.3 0.3 {}
 T {iref = vr / R(code)} 60 -210 0 0 0.3 0.3 {}
