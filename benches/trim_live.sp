@@ -5,8 +5,9 @@ trim_live: outputs while the trim code is changed with the IP running
 * on nets of their own
 .param code=8
 
-* codes 7, 8, 7, 3, 4, 3, 12, 11, 0, 15, 8 from an operating point at 7; each held 3 us, which
-* settles the outputs to well under 0.01 uA, and every bit moves within 0.5 ns
+* codes 7, 8, 7, 3, 4, 3, 12, 11, 0, 15, 8 from an operating point at 7, each held 3 us; over a
+* hold's last microsecond the outputs move under 0.01 uA at ss_cold, the slowest corner. Every
+* bit moves within 0.5 ns.
 .param hold=3u
 .param edge=0.5n
 .param t1=2u
