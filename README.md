@@ -81,7 +81,7 @@ Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, n
 
 The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the whole measured split beside its allocations. The supply current less the six delivered outputs, with the PTAT generator and the mixer at code 11, reads 70.6 uA at tt, 53.1 at ss_cold, 92.8 at ff_hot, 94.1 at ss_rlow and 53.1 uA at ff_rhigh. The supply-current row of the locked limits still speaks of four delivered outputs; its bench takes the six. The model's iptat row is met almost exactly at its fit temperatures, since the model bench fits iptat from the generator alone at those temperatures and the generator shares nothing with the rest of the IP; iptat at -10 and 55 C is part of the off-grid row.
 
-Six patches plant the faults: six `[[fault]]` entries in `signoff/calmbias.toml` come from five of them, and two in `signoff/mirror_bank.toml` from the sixth. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught.
+Seven patches plant the faults: seven `[[fault]]` entries in `signoff/calmbias.toml` come from six of them, and two in `signoff/mirror_bank.toml` from the seventh. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught; `mix_ungated` came later, and `pd_pins` at ff_hot reads 4.66 uA with it.
 
 | patch | what it plants | row it fails |
 |---|---|---|
@@ -90,6 +90,7 @@ Six patches plant the faults: six `[[fault]]` entries in `signoff/calmbias.toml`
 | `tests/faults/core_area.patch` | core M1 and M2 at a tenth of W and L | model_noise_1k, through the core's block run |
 | `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (19 to 57 uA) |
 | `tests/faults/mix_bit1.patch` | the mixer's bit-1 group on two units instead of four | mix_ratio (33 % at code 10) |
+| `tests/faults/mix_ungated.patch` | the mixer pin buffers without their en gating | pd_pins (4.66 uA at ff_hot) |
 | `tests/faults/bank_strap.patch` | one unit of iout2 strapped to iout3 in the bank's layout | lvs and copy_error (25 %) |
 
 ### Longer runs
@@ -108,17 +109,44 @@ These runs are outside CI. Each page or file is written by its make target and c
 
 ## Power-down
 
-While en is low the IP carries no current. The pin inverters (`control`) make enb from en. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sinks are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. The bank's MPD pulls iref to vdd, so no output copies the pass device's leakage. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss, so the injectors stay off against the held-down nb and ncas and fire at full drive as soon as en rises. The core then starts as on a supply ramp. The PTAT generator has the same switches of its own. The switches that are off while the IP runs are 1/1 devices, and their leakage is a few pA at ff_hot. The pin inverters leak 15 pA at most.
+While en is low the IP carries no current, whatever level its other pins sit at. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sinks are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. The bank's MPD pulls iref to vdd, so no output copies the pass device's leakage. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss, so the injectors stay off against the held-down nb and ncas and fire at full drive as soon as en rises. The core then starts as on a supply ramp. The PTAT generator has the same switches of its own. The switches that are off while the IP runs are 1/1 devices, and their leakage is a few pA at ff_hot.
 
-The `pd` bench powers the IP up on the 10 us ramp with en high, pulls en low at 40 us and high again at 80 us, with 10 ns edges through 1 kohm. It checks that the core runs before en falls and at the end, and prints the supply current and the worst of the six outputs averaged over 70-80 us, and the time from en rising until all six outputs stay within 1 % of their final currents. From the record above:
+The pin buffers (`control`) make enb from en, and every trim and mixer pin goes through a gate with en and then inverters, so that no level on those pins draws current while en is low. Each gated output then rests where its load is off or harmless:
+
+| pins | buffer | rest while en is low | load |
+|---|---|---|---|
+| mix0, mix1 | NOR with enb, inverter | mixNg high, mixNb low: the group on | the bank's gate-line switches; the group's sink is off, and its gate line stays near the level it runs at, so imix wakes sooner |
+| trim0 .. trim3 | NAND with en, then like inverters for the switch and its dummies | trimNg low, trimNb high: the switch off, its dummies on | the string, which carries no current |
+
+An open en reads as off. A keeper (MNK, 0.5/4, gate on enb) holds en low once it is low, and a 0.8 pF MIM capacitor from en to vss keeps en low while the supply ramps, against the pfet gates on en that would couple it up to about 0.4 vdd. The en inverter is skewed high (4/0.5 over 0.5/4) for the same reason. An always-on pull-down was not used, since a 0.5/20 nfet would draw about 4.25 uA from the en driver at ff and 1.98 V.
+
+The `pd` bench starts from an operating point with en low, raises en at 2 us and lowers it again at 42 us, with 10 ns edges through 1 kohm. It checks that the core runs just before en falls, and prints the supply current and the worst of the six outputs, each the worse of two averages with en low, one from the operating point (0.5-1.9 us) and one over 72-82 us. It also prints the time from en rising until all six outputs stay within 1 % of their currents just before en falls. The supply current counts what every pin's driver sources as well as vdd: the fixture's `pin` has a 0 V source in series, read as `i(v.XNAME.vi)`, and the trim pins are `pin` instances.
+
+`pd_pins` runs two copies of the IP. The first starts from an operating point with en low and every trim and mixer pin at half the supply through 1 kohm, and prints the supply current with every pin driver's current (1-2.9 us); its pins then take the trimmed code and en rises, and it must run at 30 us. The second ramps its supply in 10 us with en open through 1 kohm and the six other pins at mid-supply, and prints its supply current and worst output over 20-30 us.
 
 | corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| supply current with en low, uA (limit 1) | 0.0141 | 0.0115 | 0.0297 | 0.0169 | 0.0116 |
-| worst output with en low, nA (limit 10) | 0.0145 | 0.0149 | 5.99 | 0.0228 | 0.0152 |
-| wake, us (limit 20) | 7.59 | 8.42 | 6.88 | 6.62 | 8.68 |
+| supply current with en low, uA (pd_supply, limit 1) | 0.0142 | 0.0115 | 0.0309 | 0.0171 | 0.0116 |
+| worst output with en low, nA (pd_outputs, limit 10) | 0.0145 | 0.0143 | 5.99 | 0.0228 | 0.0154 |
+| wake from a settled power-down, us (wake, limit 20) | 7.64 | 11.58 | 6.91 | 8.53 | 8.87 |
+| supply current with en low and the pins at mid-supply, uA (pd_pins, limit 1) | 9.1e-5 | 2.8e-6 | 0.0156 | 0.0013 | 1.8e-5 |
+| supply current with en open, uA (pd_open_supply, limit 1) | 0.0012 | 7.9e-5 | 0.0164 | 0.0028 | 7.3e-4 |
+| worst output with en open, nA (pd_open_outputs, limit 10) | 0.214 | 0.0055 | 5.99 | 0.264 | 0.171 |
 
-The worst output with en low at ff_hot is iptat, whose output cascode leaks about 6 nA there.
+These figures are on the schematic leaves and the extracted bank (`signoff sim signoff/calmbias.toml BENCH --corner CORNER`). The worst output with en low at ff_hot is iptat, whose output cascode leaks about 6 nA there. At ss_cold imix is the last output to wake, as its group's gate line ramps to its running level on a 0.25 uA sink.
+
+## Trim pins while running
+
+A code change while the IP runs moves no output the wrong way by more than 1 % of 20 uA. The string's 80/0.15 switches each have two 40/0.15 dummies beside them, one on each side node (one for the bit-0 switch, whose source is on vss), with drain and source on that node and the gate on the complement. They take back the switch's channel and overlap charge, about 4.8 fC, which would otherwise kick fb. The switch and its dummies are driven by like inverters whose delays are matched, with edges under 1 ns, so that the charge cancels in time as well as in total. Every bit changes within a fraction of a nanosecond, so a change of opposing bits (8 to 7) does not rest in the code that has both switches on or both off. A unary string was not chosen, since it needs 15 switches and a decoder whose own races pass through the codes between. The switches are unchanged, so the trim range and the switch drift over supply are as before.
+
+`trim_live` starts from an operating point at code 7 and steps through 8, 7, 3, 4, 3, 12, 11, 0, 15 and 8, each code held 3 us, with the pins through 1 kohm, 0.5 ns edges and a 1 ns time step. For a change whose settled current rises, the figure is how far an output dips under its value at the change; for one whose current falls, how far it rises over it. The row takes the worst of iout1..4 at any change (`measure::wrong_way`). A run takes 60-90 s a corner.
+
+| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|
+| worst wrong-way excursion, uA (trim_live, limit 0.2) | 0.105 | 0.083 | 0.139 | 0.137 | 0.126 |
+| change where it occurs | 0 to 15 | 0 to 15 | 0 to 15 | 0 to 15 | 7 to 8 |
+
+What remains comes mostly from the step in the pass current itself. The current steps within a nanosecond, the bank's gate line (iref) follows at about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow.
 
 ## Mixer output
 

@@ -130,4 +130,6 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Slow wake with the mixer groups resting off.** When the mixer buffers were NAND gates with en, the groups rested off while en was low and their gate lines rose towards vdd. From a settled power-down at ss_cold, imix then took 17.6 us to come within 1% (wake limit 20 us). The buffers are now NOR gates with enb, so the groups rest on with their sinks off, the lines stay near the level they run at, and the wake is 11.5 us.
 
-**Dummies switching ahead of the switches.** With the dummies' gates taken straight from the NAND and the switches' from the inverter behind it, the dummies switched about 0.25 ns first. The charge cancelled in total but not in time, and the doublet made the turn-on excursions worse (0 to 15 at tt, hold 1.5 us: 0.112 uA without dummies, 0.148 uA with them), although the turn-off ones fell (11 to 0: 0.517 to 0.041 uA). An always-on transmission gate now delays the dummies' gates by about the inverter's delay, and the worst change at tt reads 0.125 uA. Most of what is left comes from the step in the pass current itself. It moves the bank's gate line (iref) by about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow. With an ideal complement on the dummies the 0 to 15 change still reads 0.10 uA.
+**Dummies switching ahead of the switches.** With the dummies' gates taken straight from the NAND and the switches' from the inverter behind it, the dummies switched about 0.25 ns first. The charge cancelled in total but not in time, and the doublet made the turn-on excursions worse (0 to 15 at tt, hold 1.5 us: 0.112 uA without dummies, 0.148 uA with them), although the turn-off ones fell (11 to 0: 0.517 to 0.041 uA). An always-on transmission gate between the NAND and the switch's inverter brought the worst change at tt to 0.125 uA, but once the buffers' pfets were lengthened to 0.35 um the switch's gate rose in 1.2 ns at ss_cold against 0.35 ns for the dummies' fall, and `trim_live` read 0.159 uA at tt and 0.179 uA at ss_cold. The switch and its dummies are now driven by two like inverters (24/0.35 over 2/0.15, rise and fall about 0.4 ns into 0.15 pF at ss_cold), one behind the transmission gate and one behind a small inverter, and the row reads 0.083-0.139 uA over the corners. Most of what is left comes from the step in the pass current itself. It moves the bank's gate line (iref) by about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow.
+
+**A wrong-way figure read against a current.** The first `measure::wrong_way` reused one variable for the end of the last span and for each column's settled current, so the last change's span ended at a current taken as a time. At tt the run failed with an empty window; at corners where the current in amperes exceeded the last change's time it passed by chance. The variables are now apart, and a test with currents far smaller than the times covers it.
