@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pin buffers} -600 -520 0 0 0.6 0.6 {}
-T {Every pin buffer but en's is a gate on its pin and en, then an inverter, so a pin at any level draws no
+T {Every pin buffer but en's is a gate on its pin and en, then inverters, so a pin at any level draws no
 current while en is low. The mixer pins have a NOR with enb, whose series pfet on enb is then off,
 and the trim pins a NAND with en, whose series nfet on en is then off.
 While en is low the mixer groups rest on (mix0g, mix1g high), with their sinks off, and the
@@ -15,18 +15,18 @@ T {C1 20x20 mim, 0.8 pF on vss: holds an open en
 under 0.1 vdd while the supply ramps, against
 the pfet gates on en that couple it up to 0.4 vdd,
 so that enb rises and the keeper engages;
-1 kohm from the driver charges it in under 1 ns} 380 120 0 0 0.2 0.2 {}
+1 kohm from the driver charges it in about 1 ns} 380 120 0 0 0.2 0.2 {}
 T {MP1 4/0.5, MN1 0.5/4: inverter skewed
 high, so that enb rises with the supply
 while an open en is coupled up to about
 0.4 vdd by the pfet gates on it, and the
-keeper then takes en low; tens of pA off} 60 -250 0 0 0.2 0.2 {}
+keeper then takes en low} 60 -250 0 0 0.2 0.2 {}
 T {MNK 0.5/4: keeper, on while enb is high,
 so an open en stays low once it is low
 and the IP reads as off; it meets no
 current while en is driven high, and
-under 20 uA for the inverter's delay
-when en rises} 250 20 0 0 0.2 0.2 {}
+draws from the en driver only for
+the inverter's delay when en rises} 250 20 0 0 0.2 0.2 {}
 T {MP2, MP2E, MN2, MN2E: NOR of mix0 and enb, 1/0.5,
 since it drives only the bank's switch gates; its
 series pfet on enb is off while en is low.
