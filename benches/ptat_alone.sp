@@ -5,7 +5,7 @@ ptat alone: iptat from -40 to 85 C against its 27 C value, generator and pin inv
 
 vdd vdd 0 {vdd}
 xen vdd en pin
-xctl vdd 0 en 0 0 enb mix0b mix1b control
+xctl vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 xptat vdd 0 en enb iptat vdd ptat
 xl6 iptat l6 line
 va6 l6 ld 0

@@ -6,7 +6,7 @@ ptat start: the generator and the pin inverters alone on a 10 us supply ramp, in
 * the leaf shares only vdd and en with the rest of the ip, so alone it settles as it does there
 vdd vdd 0 pwl(0 0 10u {vdd})
 xen vdd en pin
-xctl vdd 0 en 0 0 enb mix0b mix1b control
+xctl vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 xptat vdd 0 en enb iptat vinj ptat
 vinj vdd vinj 0
 xl6 iptat l6 line

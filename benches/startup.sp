@@ -24,6 +24,7 @@ va6 l6 ld 0
 vload ld 0 pwl(0 0 10u 0.9)
 
 .save vdd i(vdd) i(va1) i(va2) i(va3) i(va4) i(va5) i(va6) xdut.x1.vr xdut.fb
+.save i(v.xen.vi) i(v.xt0.vi) i(v.xt1.vi) i(v.xt2.vi) i(v.xt3.vi) i(v.xmix0.vi) i(v.xmix1.vi)
 .save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
@@ -45,10 +46,18 @@ echo "i2_ua = $&i2_ua"
 echo "i3_ua = $&i3_ua"
 echo "i4_ua = $&i4_ua"
 
-* supply current less the six delivered outputs, over the last 10 us
+* supply current less the six delivered outputs, over the last 10 us, with what every pin's
+* driver sources
 let quiescent = -i(vdd) - i(va1) - i(va2) - i(va3) - i(va4) - i(va5) - i(va6)
 meas tran iq_avg avg quiescent from=190u to=200u
-let iq_ua = iq_avg*1e6
+let pins = 0
+foreach source v.xen.vi v.xt0.vi v.xt1.vi v.xt2.vi v.xt3.vi v.xmix0.vi v.xmix1.vi
+  meas tran pin avg i($source) from=190u to=200u
+  let pins = pins + abs(pin)
+end
+let iq_ua = (iq_avg + pins)*1e6
+let pins_na = pins*1e9
+echo "pins_na = $&pins_na"
 
 let e1 = abs(i1_ua - 20)
 let e2 = abs(i2_ua - 20)

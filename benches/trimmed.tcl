@@ -129,28 +129,28 @@ switch -- $post {
     }
     pd {
         if {[catch {
-            foreach name {vr_on_mv i1_on_ua i2_on_ua i3_on_ua i4_on_ua supply_off_ua outputs_off_na en_low_mv en_rise_us} {
+            foreach name {supply_off_ua outputs_off_na en_low_mv en_rise_us en_fall_us} {
                 if {![dict exists $figures $name]} {
                     error "run printed no $name"
                 }
             }
-            set currents [lmap name {i1_on_ua i2_on_ua i3_on_ua i4_on_ua} {dict get $figures $name}]
-            set before [measure::running [expr {[dict get $figures vr_on_mv] / 1000.0}] $currents]
             set rise [expr {[dict get $figures en_rise_us] * 1e-6}]
+            set fall [expr {[dict get $figures en_fall_us] * 1e-6}]
             set rows [measure::waveform [slurp wake.txt]]
             if {[llength [lindex $rows end]] != 7} {
                 error "wake waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 6"
             }
-            set wake [measure::wake_time $rows $rise 0.01 1e-6]
+            set awake [measure::window $rows 0 [expr {$fall - 0.1e-6}]]
+            set wake [measure::wake_time $awake $rise 0.01 1e-6]
         } message]} {
             fail "pd waveform: $message"
         }
-        # en low figures stand only for a core that ran before en fell, with en really low
-        if {!$before || [dict get $figures en_low_mv] > 100} {
-            puts "running_before = 0"
+        # en low figures stand only with en really low; the run above ran the core before en fell
+        if {[dict get $figures en_low_mv] > 100} {
+            puts "en_held_low = 0"
             exit 0
         }
-        puts "running_before = 1"
+        puts "en_held_low = 1"
         puts "pd_supply_ua = [dict get $figures supply_off_ua]"
         puts "pd_outputs_na = [dict get $figures outputs_off_na]"
         # a dead output settles at once, so wake stands only when all six deliver current
@@ -158,6 +158,48 @@ switch -- $post {
         if {$wake >= 0} {
             puts "wake_us = [expr {$wake * 1e6}]"
         }
+    }
+    pd_pins {
+        foreach name {mid_supply_ua mid_outputs_na mid_en_mv open_supply_ua open_outputs_na open_vdd_mv} {
+            if {![dict exists $figures $name]} {
+                fail "run printed no $name"
+            }
+        }
+        # the first ip's figures stand only with its en really low, the second's once its supply is up
+        if {[dict get $figures mid_en_mv] <= 100} {
+            puts "pd_pins_ua = [dict get $figures mid_supply_ua]"
+        }
+        if {[dict get $figures open_vdd_mv] >= 0.99e3 * $env(SIGNOFF_VDD)} {
+            puts "pd_open_supply_ua = [dict get $figures open_supply_ua]"
+            puts "pd_open_outputs_na = [dict get $figures open_outputs_na]"
+        }
+    }
+    trim_live {
+        if {[catch {
+            foreach name {live_start_us live_hold_us live_changes} {
+                if {![dict exists $figures $name]} {
+                    error "run printed no $name"
+                }
+            }
+            set start [expr {[dict get $figures live_start_us] * 1e-6}]
+            set hold [expr {[dict get $figures live_hold_us] * 1e-6}]
+            set changes {}
+            for {set index 0} {$index < int([dict get $figures live_changes])} {incr index} {
+                lappend changes [expr {$start + $index * $hold}]
+            }
+            set rows [measure::waveform [slurp live.txt]]
+            if {[llength [lindex $rows end]] != 5} {
+                error "live waveform has [expr {[llength [lindex $rows end]] - 1}] outputs, not 4"
+            }
+            set excursions [measure::wrong_way $rows $changes]
+        } message]} {
+            fail "trim_live waveform: $message"
+        }
+        set index 0
+        foreach excursion $excursions {
+            puts "live_change[incr index]_ua = [expr {$excursion * 1e6}]"
+        }
+        puts "trim_live_ua = [expr {[tcl::mathfunc::max {*}$excursions] * 1e6}]"
     }
     default {
         fail "unknown post step '$post'"

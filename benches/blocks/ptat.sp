@@ -5,7 +5,7 @@ ptat generator alone from a dead supply, iptat into the 20 pF line at 0.9 V
 .param tstep = 1
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 x1 vdd 0 en enb iptat vinj ptat
-xctl vdd 0 en 0 0 enb mix0b mix1b control
+xctl vdd 0 en 0 0 enb mix0b mix1b 0 0 0 0 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control
 vinj vdd vinj 0
 ben ens 0 v = 'v(vdd)*(enon + (1 - enon)*min(max((time - tstep)/10n, 0), 1))'
 ren ens en 1k

@@ -137,3 +137,15 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Injector half on at cold, high supply.** With the sense copy MS at 1/8 its current was barely above the weak sink's, whose gate sits on vdd. At -40 C and 1.98 V the sense node did not rise fully, the injectors fed nb and ncas, and iptat at -40 C rose 0.47 % over its 1.62 V value. The law read 4.78 % at ff_rhigh, 1.98 V. MS is now 8/8, whose capacity is about four times the sink's at ff_rhigh, and the law reads 3.44 % there. MS runs in triode once the generator runs and then carries the sink's current only.
 
 **iptat leaked with en low.** With en low at ff_hot iptat carried 5.99 nA, the subthreshold current of the lvt output units at Vsg = 0 through the output cascode, whose gate follows pb to vdd. MEO (nfet 1/1, gate enb) now holds the units' drains at vss while en is low. The cascode's source then lies below the pin's 0.9 V, so it blocks, and iptat carries about 2 pA at ff_hot. The units' leakage, about 3 nA at ff_hot, flows to vss instead.
+
+## Pin buffers and live trim
+
+**An open en coupled up through the supply ramp.** With the keeper alone, an open en followed the supply ramp to about 0.4 vdd through the gate capacitance of the pfets on en (0.75 V at ff_hot, 0.68 V at ss_cold). enb never rose, so the keeper stayed off, and the IP started: `pd_pins` read 224 uA at ff_hot and 147 uA at ss_cold with en open. Skewing the en inverter high (MP1 4/0.5, MN1 0.5/4) cured ff_hot but not ss_cold, where the pfet's threshold is highest. The trim NANDs' pfets on en are now 1/0.5, and a 0.8 pF MIM capacitor from en to vss holds it low until enb rises and the keeper takes over. An open en now reads under 1 uV at both corners.
+
+**Short pfets leaking with en low.** The first trim buffers had 4/0.15 pfets. Each leaks about 150 nA at ff_hot with its gate at vdd, and the four inverter pfets that are off while en is low gave 0.60 uA in `pd_pins` at ff_hot. The buffers' pfets are now 0.35 long (about 0.1 pA each), and the row reads 0.015 uA.
+
+**Slow wake with the mixer groups resting off.** When the mixer buffers were NAND gates with en, the groups rested off while en was low and their gate lines rose towards vdd. From a settled power-down at ss_cold, imix then took 17.6 us to come within 1% (wake limit 20 us). The buffers are now NOR gates with enb, so the groups rest on with their sinks off, the lines stay near the level they run at, and the wake is 11.5 us.
+
+**Dummies switching ahead of the switches.** With the dummies' gates taken straight from the NAND and the switches' from the inverter behind it, the dummies switched about 0.25 ns first. The charge cancelled in total but not in time, and the doublet made the turn-on excursions worse (0 to 15 at tt, hold 1.5 us: 0.112 uA without dummies, 0.148 uA with them), although the turn-off ones fell (11 to 0: 0.517 to 0.041 uA). An always-on transmission gate between the NAND and the switch's inverter brought the worst change at tt to 0.125 uA, but once the buffers' pfets were lengthened to 0.35 um the switch's gate rose in 1.2 ns at ss_cold against 0.35 ns for the dummies' fall, and `trim_live` read 0.159 uA at tt and 0.179 uA at ss_cold. The switch and its dummies are now driven by two like inverters (24/0.35 over 2/0.15, rise and fall about 0.4 ns into 0.15 pF at ss_cold), one behind the transmission gate and one behind a small inverter, and the row reads 0.083-0.139 uA over the corners. Most of what is left comes from the step in the pass current itself. It moves the bank's gate line (iref) by about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow.
+
+**A wrong-way figure read against a current.** The first `measure::wrong_way` reused one variable for the end of the last span and for each column's settled current, so the last change's span ended at a current taken as a time. At tt the run failed with an empty window; at corners where the current in amperes exceeded the last change's time it passed by chance. The variables are now apart, and a test with currents far smaller than the times covers it.
