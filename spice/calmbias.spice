@@ -7,7 +7,7 @@ xctl vdd vss en mix0 mix1 enb mix0b mix1b trim0 trim1 trim2 trim3 mix0g mix1g tr
 xcore vdd vss vr pb nb ncas pcas en enb core
 xstart vdd vss pb nb ncas enb startup
 xota vdd vss vr inn gate pb nb ota
-xvtoi vss gate fb iref trim0g trim1g trim2g trim3g enb trim0b trim1b trim2b trim3b vtoi
+xvtoi vss gate fb iref trim0g trim1g trim2g trim3g enb trim0b trim1b trim2b trim3b vdd vtoi
 xbank vdd vss iref pcas nb iout1 iout2 iout3 iout4 imix en mix0g mix0b mix1g mix1b mirror_bank
 * the ptat injectors' supply is a port of its own, so that a bench of the leaf alone can read
 * the injection current from its ammeter; here it is vdd

@@ -276,3 +276,84 @@ C {devices/lab_pin.sym} 1020 990 0 1 {name=l125 lab=n0}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l126 lab=n0}
 C {devices/lab_pin.sym} 980 960 0 0 {name=l127 lab=trim0b}
 C {devices/lab_pin.sym} 1060 960 0 1 {name=l128 lab=vss}
+T {MCR1 to MCR8: 20/20 pfet_01v8_lvt gate capacitors on iref, about 26 pF.
+A live code change steps the pass current, and the bank's mains draw part of
+their channel charge from their drains as iref moves, which first moves the
+outputs the wrong way. The capacitance slows iref and with it that charge.
+lvt keeps the channel inverted at 1.62 V and -40 C.} 700 -520 0 0 0.2 0.2 {}
+N 680 -380 1480 -380 {lab=vdd}
+N 660 -220 1420 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MCR1 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 720 -330 720 -380 {lab=vdd}
+N 720 -300 760 -300 {lab=vdd}
+N 720 -270 760 -270 {lab=vdd}
+N 760 -270 760 -380 {lab=vdd}
+N 680 -300 680 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MCR2 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 820 -330 820 -380 {lab=vdd}
+N 820 -300 860 -300 {lab=vdd}
+N 820 -270 860 -270 {lab=vdd}
+N 860 -270 860 -380 {lab=vdd}
+N 780 -300 780 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MCR3 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 920 -330 920 -380 {lab=vdd}
+N 920 -300 960 -300 {lab=vdd}
+N 920 -270 960 -270 {lab=vdd}
+N 960 -270 960 -380 {lab=vdd}
+N 880 -300 880 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MCR4 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1020 -330 1020 -380 {lab=vdd}
+N 1020 -300 1060 -300 {lab=vdd}
+N 1020 -270 1060 -270 {lab=vdd}
+N 1060 -270 1060 -380 {lab=vdd}
+N 980 -300 980 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=MCR5 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1120 -330 1120 -380 {lab=vdd}
+N 1120 -300 1160 -300 {lab=vdd}
+N 1120 -270 1160 -270 {lab=vdd}
+N 1160 -270 1160 -380 {lab=vdd}
+N 1080 -300 1080 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MCR6 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1220 -330 1220 -380 {lab=vdd}
+N 1220 -300 1260 -300 {lab=vdd}
+N 1220 -270 1260 -270 {lab=vdd}
+N 1260 -270 1260 -380 {lab=vdd}
+N 1180 -300 1180 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=MCR7 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1320 -330 1320 -380 {lab=vdd}
+N 1320 -300 1360 -300 {lab=vdd}
+N 1320 -270 1360 -270 {lab=vdd}
+N 1360 -270 1360 -380 {lab=vdd}
+N 1280 -300 1280 -220 {lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MCR8 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1420 -330 1420 -380 {lab=vdd}
+N 1420 -300 1460 -300 {lab=vdd}
+N 1420 -270 1460 -270 {lab=vdd}
+N 1460 -270 1460 -380 {lab=vdd}
+N 1380 -300 1380 -220 {lab=iref}
+C {devices/lab_pin.sym} 660 -220 0 0 {name=l31 lab=iref}
+C {devices/iopin.sym} 680 -380 0 1 {name=p15 lab=vdd}

@@ -1,7 +1,7 @@
 vtoi block bench: trim string per code, pass headroom, switch drift, cf/rz zero
 
 vdd vdd 0 {vdd}
-x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vtoi
+x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vdd vtoi
 
 * en high from the supply through 1 kohm; the pin inverters make enb
 een ens 0 vdd 0 1

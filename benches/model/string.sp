@@ -5,7 +5,7 @@ trim string alone: resistance at every code with fb forced to vr, and its curren
 
 vdd vdd 0 {vdd}
 * gate on vss holds the pass device off
-x1 0 0 fb vdd trim0g trim1g trim2g trim3g enb trim0b trim1b trim2b trim3b vtoi
+x1 0 0 fb vdd trim0g trim1g trim2g trim3g enb trim0b trim1b trim2b trim3b vdd vtoi
 * en high from the supply through 1 kohm; the pin inverters make enb
 xen vdd en pin
 xctl vdd 0 en 0 0 enb mix0b mix1b trim0 trim1 trim2 trim3 mix0g mix1g trim0g trim1g trim2g trim3g trim0b trim1b trim2b trim3b control

@@ -149,3 +149,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Dummies switching ahead of the switches.** With the dummies' gates taken straight from the NAND and the switches' from the inverter behind it, the dummies switched about 0.25 ns first. The charge cancelled in total but not in time, and the doublet made the turn-on excursions worse (0 to 15 at tt, hold 1.5 us: 0.112 uA without dummies, 0.148 uA with them), although the turn-off ones fell (11 to 0: 0.517 to 0.041 uA). An always-on transmission gate between the NAND and the switch's inverter brought the worst change at tt to 0.125 uA, but once the buffers' pfets were lengthened to 0.35 um the switch's gate rose in 1.2 ns at ss_cold against 0.35 ns for the dummies' fall, and `trim_live` read 0.159 uA at tt and 0.179 uA at ss_cold. The switch and its dummies are now driven by two like inverters (24/0.35 over 2/0.15, rise and fall about 0.4 ns into 0.15 pF at ss_cold), one behind the transmission gate and one behind a small inverter, and the row reads 0.083-0.139 uA over the corners. Most of what is left comes from the step in the pass current itself. It moves the bank's gate line (iref) by about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow.
 
 **A wrong-way figure read against a current.** The first `measure::wrong_way` reused one variable for the end of the last span and for each column's settled current, so the last change's span ended at a current taken as a time. At tt the run failed with an empty window; at corners where the current in amperes exceeded the last change's time it passed by chance. The variables are now apart, and a test with currents far smaller than the times covers it.
+
+**Live trim kick from the grown bank.** With the bank's mains grown to 27.2/6.4, trim_live read 0.27 uA at ff_hot (code 0 to 15), against 0.14 uA before. The switches' charge was no longer the cause. A code change steps the pass current, iref falls at about 0.45 mV/ns, and the mains draw part of their added channel charge from their drains, so n1 to n4 fall and the output cascodes carry less current for about 10 ns before the outputs rise. The charge grows with the mains' gate area. A decoupling capacitor on pcas changed nothing, and an RC between the reference's diode and the other mains' gates (6 kohm) reached 0.16 uA but added about 2 pA/rtHz of thermal noise on every output. Eight 20/20 pfet_01v8_lvt gate capacitors on iref in the V-to-I block (about 26 pF, vdd now a port of the block again) slow iref, and trim_live reads 0.074 to 0.134 uA over the corners, with the loop's figures unchanged.
