@@ -64,7 +64,7 @@ ramps: netlist layout
 	mv build/ramps.md doc/ramps.md
 
 CROSSINGS := ss_cold_rtyp,ff_low_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,ss_rlow_cold,ff_rhigh_hot
-CROSSING_BENCHES := block_core block_ota block_vtoi block_bank block_control block_ptat trim noise gm loop startup pd mix ptat
+CROSSING_BENCHES := block_core block_ota block_vtoi block_bank block_control block_ptat trim noise gm loop startup pd pd_pins trim_live mix ptat ptat_start
 
 # a bench that misses a row there still writes its figures, which the page shows;
 # block_bank and block_ptat probe devices by name, which only the schematic keeps
@@ -126,10 +126,10 @@ model-sweeps: codes
 
 # a run that misses a row exits 1 and still leaves its values, which the datasheet shows;
 # the schematic run takes every bench that a row of signoff/calmbias.toml reads
-ROW_BENCHES := trim noise gm mismatch loop startup model pd mix mix_noise mix_step mix_mismatch ptat
+ROW_BENCHES := trim noise gm mismatch loop startup model pd pd_pins trim_live mix mix_noise mix_step mix_mismatch ptat ptat_start ptat_alone
 record: netlist layout model
-	signoff run signoff/calmbias.toml --only spec -j 2 --out build/record/extracted || test $$? -eq 1
-	signoff sim signoff/calmbias.toml $(ROW_BENCHES) --schematic -j 2 \
+	signoff run signoff/calmbias.toml --only spec -j 4 --out build/record/extracted || test $$? -eq 1
+	signoff sim signoff/calmbias.toml $(ROW_BENCHES) --schematic -j 4 \
 	  --out build/record/schematic || test $$? -eq 1
 	tclsh benches/sweeps/sweeps.tcl record build/record/extracted extracted
 	tclsh benches/sweeps/sweeps.tcl record build/record/schematic schematic
