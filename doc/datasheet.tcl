@@ -65,6 +65,7 @@ proc sheet::generate {} {
     append page [section_startup $corners [dict get $tables startup.csv] $views]
     append page [section_ramps [file join $root doc ramps.md]]
     append page [section_power_down $figures $corner_names $views]
+    append page [section_trim_live $figures $corner_names $views]
     append page [section_mixer $figures $corner_names $views [dict get $tables mix_step.csv]]
     append page [section_ptat $figures $corner_names $views [dict get $tables ptat.csv]]
     append page [section_model $figures $corner_names $views]

@@ -117,6 +117,13 @@ test modes-3 {a corner that is not recorded is noted, not skipped} -body {
     list [sheet::figure_rows $printed pd {ff_hot} {wake_us}] $sheet::missing
 } -result {{{ff_hot {not recorded (pd figures at ff_hot)}}} {{pd figures at ff_hot}}}
 
+test modes-4 {two tables of the same corners side by side} -body {
+    sheet::merge_rows {{tt 0.012 6.5} {ss_cold 0.004 8.2}} {{tt 9e-5} {ss_cold 3e-6}}
+} -result {{tt 0.012 6.5 9e-5} {ss_cold 0.004 8.2 3e-6}}
+test modes-5 {rows of other corners do not line up} -body {
+    sheet::merge_rows {{tt 0.012} {ss_cold 0.004}} {{ss_cold 3e-6} {tt 9e-5}}
+} -returnCodes error -result {rows of tt and ss_cold do not line up}
+
 # sweep files
 test sweep-1 {a sweep file with mixed sources} -body {
     set table [sweeps::read_table [file join $cases datasheet_temperature.csv] {corner vdd temp_c source i_ua} {vdd temp_c i_ua}]

@@ -25,8 +25,37 @@ proc sheet::figures_source {views} {
 
 proc sheet::section_power_down {figures corners views} {
     set text "## Power-down and wake\n\n"
-    append text "With en low the core, the OTA, the pass device, the bank and the PTAT generator carry no current, the start-up injector is held off, the pass gate is pulled to vss and the bank's reference line to vdd. When en rises the injector starts the core as on a supply ramp. The pd bench powers the IP up on a 10 us supply ramp, takes en low and measures the supply current and every output late in the low phase, then takes en high again and measures the time until every output, lines attached, stays within 1 % of its final current.\n\n"
-    append text "[table {corner {supply current with en low, uA} {worst output with en low, nA} {wake, us}} [figure_rows $figures pd $corners {pd_supply_ua pd_outputs_na wake_us}]]\n\n"
+    append text "With en low the core, the OTA, the pass device, the bank and the PTAT generator carry no current, the start-up injectors are held off, the pass gate is pulled to vss and the bank's reference line to vdd. Every pin buffer is gated by en, so no level on a trim or mixer pin draws current while the IP is off, and a keeper with a small capacitor holds an open en low. When en rises the injector starts the core as on a supply ramp. The supply currents below count the current drawn from every pin's driver as well as from vdd.\n\n"
+    append text "The pd bench starts from an operating point with en low, takes en high at 2 us and low again at 42 us. The supply current and the worst output are the worse of the settled power-down before en rises and the last 10 us of the second power-down. The wake is the time from en rising until every output, lines attached, stays within 1 % of its final current. The pd_pins bench holds every trim and mixer pin at mid-supply through 1 kohm with en low, and brings a second IP up on a 10 us supply ramp with en open through 1 kohm.\n\n"
+    append text "[table {corner {supply current with en low, uA} {worst output with en low, nA} {wake, us} {en low, pins at mid-supply, uA} {en open, supply current, uA} {en open, worst output, nA}} [merge_rows [figure_rows $figures pd $corners {pd_supply_ua pd_outputs_na wake_us}] [figure_rows $figures pd_pins $corners {pd_pins_ua pd_open_supply_ua pd_open_outputs_na}]]]\n\n"
+    append text "[figures_source $views]\n\n"
+    return $text
+}
+
+# rows of two tables of the same folders, side by side
+proc sheet::merge_rows {left right} {
+    set rows {}
+    foreach a $left b $right {
+        if {[lindex $a 0] ne [lindex $b 0]} {
+            error "rows of [lindex $a 0] and [lindex $b 0] do not line up"
+        }
+        lappend rows [list {*}$a {*}[lrange $b 1 end]]
+    }
+    return $rows
+}
+
+proc sheet::section_trim_live {figures corners views} {
+    set text "## Trim while running\n\n"
+    append text "The trim pins may change while the IP runs. Each pin's buffer drives its string switch and, through a like inverter, half-size dummy switches on both sides of it, so the switches' gate charge cancels, and gate capacitors on iref slow the reference line so that the bank's mains do not kick the outputs the wrong way. The trim_live bench steps the code 7, 8, 7, 3, 4, 3, 12, 11, 0, 15, 8 with 0.5 ns edges through 1 kohm, holds each code 3 us and runs with a time step of 1 ns. The figure is the worst excursion of iout1 .. iout4 away from the direction of the change, in uA, at each change.\n\n"
+    set names {}
+    set header {corner}
+    foreach change {1 2 3 4 5 6 7 8 9 10} label {7-8 8-7 7-3 3-4 4-3 3-12 12-11 11-0 0-15 15-8} {
+        lappend names live_change${change}_ua
+        lappend header $label
+    }
+    lappend names trim_live_ua
+    lappend header worst
+    append text "[table $header [figure_rows $figures trim_live $corners $names]]\n\n"
     append text "[figures_source $views]\n\n"
     return $text
 }
@@ -60,7 +89,7 @@ proc sheet::section_mixer {figures corners views step} {
 
 proc sheet::section_ptat {figures corners views ptat} {
     set text "## PTAT output\n\n"
-    append text "iptat comes from a generator of its own: a voltage UT·ln N from a pair in weak inversion across a res_high_po of short segments and a body, with its own start-up. The kit's card gives the segment heads no temperature coefficient, so they dilute the body's +0.51e-3/K rather than cancel it. It is not trimmed, so its value at 27 C follows the resistor and is given as a band. The law error is the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| over -40 to 85 C at each supply.\n\n"
+    append text "iptat comes from a generator of its own: a voltage UT·ln N from a pair in weak inversion across a res_high_po of short segments and a body, with its own start-up. Its branches carry about 2 uA through a strong-inversion mirror of stacked units, and iptat is a 1 : 5 copy. The kit's card gives the segment heads no temperature coefficient, so they dilute the body's +0.51e-3/K rather than cancel it. It is not trimmed, so its value at 27 C follows the resistor and is given as a band. The law error is the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| over -40 to 85 C at each supply.\n\n"
     set folders {}
     foreach corner $corners {
         foreach supply {1.62 1.8 1.98} {
@@ -69,6 +98,9 @@ proc sheet::section_ptat {figures corners views ptat} {
     }
     set rows [figure_rows $figures ptat $folders {ptat_ua ptat_law_pct}]
     append text "[table {{corner and supply} {iptat at 27 C, uA} {law error, %}} $rows]\n\n"
+    append text "The generator's injectors take their supply from a port of their own (vinj, on vdd in the IP), so the ptat_start bench brings the generator and the pin inverters up alone on a 10 us supply ramp and reads the injection current from that port once iptat has settled:\n\n"
+    append text "[table {corner {injection once started, nA}} [figure_rows $figures ptat_start $corners {ptat_inject_na}]]\n\n"
+    append text "The ptat_alone bench runs the same generator over 30 fixed-seed mismatch samples at tt, and the rows ptat_mismatch (sigma/mean of iptat at 27 C and 1.8 V), ptat_law_samples and ptat_current_samples hold it at every sample (the Figures table).\n\n"
     append text "[figures_source $views]\n\n"
     if {$ptat eq ""} {
         append text "Current against temperature: [not_recorded doc/sweeps/ptat.csv].\n\n"
