@@ -47,13 +47,16 @@ proc ngspice_run {dir name text} {
     spill [file join $dir $name.sp] $text
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    # stderr has a file of its own: ngspice buffers stdout, so a note on stderr can land inside
+    # a printed figure when both share one file
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]
     cd $here
     if {$failed} {
         error "ngspice failed on [file join $dir $name.sp]: $message"
     }
     set log [slurp [file join $dir $name.log]]
-    foreach line [split $log \n] {
+    set notes [slurp [file join $dir $name.err]]
+    foreach line [split "$log\n$notes" \n] {
         if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
             error "[file join $dir $name.sp]: $line"
         }

@@ -112,82 +112,34 @@ These runs are outside CI. Each page or file is written by its make target and c
 
 ## Power-down
 
-While en is low the IP carries no current, whatever level its other pins sit at. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sinks are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. The bank's MPD pulls iref to vdd, so no output copies the pass device's leakage. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss, so the injectors stay off against the held-down nb and ncas and fire at full drive as soon as en rises. The core then starts as on a supply ramp. The PTAT generator has the same switches of its own. The switches that are off while the IP runs are 1/1 devices, and their leakage is a few pA at ff_hot.
-
-The `pd` bench powers the IP up on the 10 us ramp with en high, pulls en low at 40 us and high again at 80 us, with 10 ns edges through 1 kohm. It checks that the core runs before en falls and at the end, and prints the supply current and the worst of the six outputs averaged over 70-80 us, and the time from en rising until all six outputs stay within 1 % of their final currents. The figures are from `signoff sim` at each corner with the extracted bank:
-
-| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
-|---|---|---|---|---|---|
-| supply current with en low, uA (limit 1) | 0.0142 | 0.0116 | 0.0259 | 0.0170 | 0.0117 |
-| worst output with en low, nA (limit 10) | 0.0145 | 0.0149 | 0.0214 | 0.0228 | 0.0152 |
-| wake, us (limit 20) | 7.33 | 8.20 | 6.86 | 6.90 | 7.89 |
-
+While en is low the IP carries no current, whatever level its other pins sit at. In the core, MPD holds pb at vdd and MDN and MDC hold nb and ncas at vss, so the core, the OTA (biased from pb and nb) and the bank's pcas sinks are off. In the V-to-I block, MDG holds the pass gate at vss, so Cf is empty when en rises. The bank's MPD pulls iref to vdd, so no output copies the pass device's leakage. In the start-up block, MEN opens the injectors' supply and MEA holds the sense node at vss, so the injectors stay off against the held-down nb and ncas and fire at full drive as soon as en rises. The core then starts as on a supply ramp. The PTAT generator has the same switches of its own, and MEO holds its output units' drains at vss, so their subthreshold leakage flows to vss and not out of iptat.
 
 The pin buffers (`control`) make enb from en, and every trim and mixer pin goes through a gate with en and then inverters, so that no level on those pins draws current while en is low. Each gated output then rests where its load is off or harmless:
 
 | pins | buffer | rest while en is low | load |
 |---|---|---|---|
-| mix0, mix1 | NOR with enb, inverter | mixNg high, mixNb low: the group on | the bank's gate-line switches; the group's sink is off, and its gate line stays near the level it runs at, so imix wakes sooner |
+| mix0, mix1 | NOR with enb, inverter | mixNg high, mixNb low: the group on | the bank's gate-line switches; the group's sink is off, and its gate line stays near its running level, so imix wakes sooner |
 | trim0 .. trim3 | NAND with en, then like inverters for the switch and its dummies | trimNg low, trimNb high: the switch off, its dummies on | the string, which carries no current |
 
-An open en reads as off. A keeper (MNK, 0.5/4, gate on enb) holds en low once it is low, and a 0.8 pF MIM capacitor from en to vss keeps en low while the supply ramps, against the pfet gates on en that would couple it up to about 0.4 vdd. The en inverter is skewed high (4/0.5 over 0.5/4) for the same reason. An always-on pull-down was not used, since a 0.5/20 nfet would draw about 4.25 uA from the en driver at ff and 1.98 V.
+An open en reads as off. A keeper (MNK, 0.5/4, gate on enb) holds en low once it is low, and a 0.8 pF MIM capacitor from en to vss keeps en low while the supply ramps, against the pfet gates on en that would couple it up to about 0.4 vdd. The en inverter is skewed high (4/0.5 over 0.5/4) for the same reason. An always-on pull-down is not used, since a 0.5/20 nfet would draw about 4.25 uA from the en driver at ff and 1.98 V.
 
-The `pd` bench starts from an operating point with en low, raises en at 2 us and lowers it again at 42 us, with 10 ns edges through 1 kohm. It checks that the core runs just before en falls, and prints the supply current and the worst of the six outputs, each the worse of two averages with en low, one from the operating point (0.5-1.9 us) and one over 72-82 us. It also prints the time from en rising until all six outputs stay within 1 % of their currents just before en falls. The supply current counts what every pin's driver sources as well as vdd: the fixture's `pin` has a 0 V source in series, read as `i(v.XNAME.vi)`, and the trim pins are `pin` instances.
-
-`pd_pins` runs two copies of the IP. The first starts from an operating point with en low and every trim and mixer pin at half the supply through 1 kohm, and prints the supply current with every pin driver's current (1-2.9 us); its pins then take the trimmed code and en rises, and it must run at 30 us. The second ramps its supply in 10 us with en open through 1 kohm and the six other pins at mid-supply, and prints its supply current and worst output over 20-30 us.
-
-| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
-|---|---|---|---|---|---|
-| supply current with en low, uA (pd_supply, limit 1) | 0.0142 | 0.0115 | 0.0309 | 0.0171 | 0.0116 |
-| worst output with en low, nA (pd_outputs, limit 10) | 0.0145 | 0.0143 | 5.99 | 0.0228 | 0.0154 |
-| wake from a settled power-down, us (wake, limit 20) | 7.64 | 11.58 | 6.91 | 8.53 | 8.87 |
-| supply current with en low and the pins at mid-supply, uA (pd_pins, limit 1) | 9.1e-5 | 2.8e-6 | 0.0156 | 0.0013 | 1.8e-5 |
-| supply current with en open, uA (pd_open_supply, limit 1) | 0.0012 | 7.9e-5 | 0.0164 | 0.0028 | 7.3e-4 |
-| worst output with en open, nA (pd_open_outputs, limit 10) | 0.214 | 0.0055 | 5.99 | 0.264 | 0.171 |
-
-These figures are on the schematic leaves and the extracted bank (`signoff sim signoff/calmbias.toml BENCH --corner CORNER`). The worst output with en low at ff_hot is iptat, whose output cascode leaks about 6 nA there. At ss_cold imix is the last output to wake, as its group's gate line ramps to its running level on a 0.25 uA sink.
+The `pd` bench starts from an operating point with en low, so the wake is timed from a settled power-down, raises en at 2 us and lowers it again at 42 us. `pd_pins` holds every trim and mixer pin at mid-supply through 1 kohm with en low, and brings a second copy of the IP up with en open through 1 kohm. Every supply figure counts what the pins' drivers source as well as vdd. The datasheet gives these figures at every corner.
 
 ## Trim pins while running
 
-A code change while the IP runs moves no output the wrong way by more than 1 % of 20 uA. The string's 80/0.15 switches each have two 40/0.15 dummies beside them, one on each side node (one for the bit-0 switch, whose source is on vss), with drain and source on that node and the gate on the complement. They take back the switch's channel and overlap charge, about 4.8 fC, which would otherwise kick fb. The switch and its dummies are driven by like inverters whose delays are matched, with edges under 1 ns, so that the charge cancels in time as well as in total. Every bit changes within a fraction of a nanosecond, so a change of opposing bits (8 to 7) does not rest in the code that has both switches on or both off. A unary string was not chosen, since it needs 15 switches and a decoder whose own races pass through the codes between. The switches are unchanged, so the trim range and the switch drift over supply are as before.
+A code change while the IP runs moves no output the wrong way by more than 1 % of 20 uA. Each of the string's 80/0.15 switches has 40/0.15 dummies beside it, one on each side node (one for the bit-0 switch, whose source is on vss), with the gate on the complement, which take back the switch's channel and overlap charge (about 4.8 fC) that would otherwise kick fb. The switch and its dummies are driven by like inverters whose delays are matched, with edges under 1 ns, so every bit changes within a fraction of a nanosecond and a change of opposing bits (8 to 7) does not rest in the code with both switches on or both off. A unary string was not chosen, since it needs 15 switches and a decoder whose own races pass through the codes between.
 
-`trim_live` starts from an operating point at code 7 and steps through 8, 7, 3, 4, 3, 12, 11, 0, 15 and 8, each code held 3 us, with the pins through 1 kohm, 0.5 ns edges and a 1 ns time step. For a change whose settled current rises, the figure is how far an output dips under its value at the change; for one whose current falls, how far it rises over it. The row takes the worst of iout1..4 at any change (`measure::wrong_way`). A run takes 60-90 s a corner.
-
-| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
-|---|---|---|---|---|---|
-| worst wrong-way excursion, uA (trim_live, limit 0.2) | 0.105 | 0.083 | 0.139 | 0.137 | 0.126 |
-| change where it occurs | 0 to 15 | 0 to 15 | 0 to 15 | 0 to 15 | 7 to 8 |
-
-What remains comes mostly from the step in the pass current itself. The current steps within a nanosecond, the bank's gate line (iref) follows at about 1 mV/ns, and the mains' gate-drain capacitance pulls the output cascodes' sources with it for a few nanoseconds, so the outputs move the wrong way before they follow.
+The pass current still steps within a few nanoseconds of a change, and the bank's mains draw part of their added channel charge from their drains as iref moves, which pulls the output cascodes' sources down and moves the outputs the wrong way for about 10 ns. That charge grows with the mains' gate area. Eight 20/20 pfet_01v8_lvt gate capacitors on iref in the V-to-I block (about 26 pF) slow iref enough to keep it under the row. `trim_live` starts from an operating point at code 7 and steps through 8, 7, 3, 4, 3, 12, 11, 0, 15 and 8, each code held 3 us, with the pins through 1 kohm, 0.5 ns edges and a 1 ns time step, and takes the worst excursion of iout1..4 against the direction of any change (`measure::wrong_way`).
 
 ## Mixer output
 
-imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 27.2, L = 6.4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a 0.25 uA sink on nb). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 3.0 pF of MIM capacitance. The line therefore ramps over about 13 us, and the gate charge of the units that enter or leave saturation reaches iref slowly. At ff_hot the off groups' lvt cascodes, whose gate and source are both at vdd, leak into imix, which sets that corner's ratio at code 00.
-
-| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
-|---|---|---|---|---|---|
-| imix at codes 00, 01, 10, 11, uA | 9.963 / 19.93 / 29.89 / 39.85 | 8.397 / 16.79 / 25.19 / 33.59 | 11.3 / 22.55 / 33.81 / 45.07 | 11.46 / 22.91 / 34.37 / 45.82 | 8.301 / 16.6 / 24.9 / 33.2 |
-| mix_ratio, worst code, % (limit 1) | 0.0154 | 0.0217 | 0.26 | 0.029 | 0.011 |
-| mix_step, % of 20 uA (limit 1) | 0.208 | 0.167 | 0.342 | 0.314 | 0.145 |
-| mix_noise, worst code, pA/rtHz (limit 40) | 24.9 | 23.7 | 25.7 | 25.8 | 23.6 |
-
-`mix_step` drives mix0 and mix1 together from the supply through 1 kohm with 10 ns edges, steps the code from 00 to 11 at 10 us and back at 80 us, and runs with a time step of at most 10 ns. `mix_mismatch` reads 0.47 % (sigma of imix/2 against iout1 at code 11, untrimmed at code 8, 30 samples at tt).
+imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W = 27.2, L = 6.4, as the others), whose gates are on iref. The base group of two units is always on, group 0 (two units) follows mix0 and group 1 (four units) follows mix1. The switches sit in the cascodes' gate lines, out of the current path. The base group's lvt cascode takes its gate from pcasm, the mixer's own copy of pcas (a diode of W/L = 2/8 on a 0.25 uA sink on nb). Each switched group's cascode gate has a line of its own with a diode like pcasm's, a 0.25 uA sink on nb reached through a switch while the group is on, a 0.25 uA pull-up to vdd while it is off, and 3.0 pF of MIM capacitance, so the line ramps over about 13 us and the gate charge of the units that enter or leave saturation reaches iref slowly. The capacitors did not grow with the units' gate charge: at 5.6 pF the wake at ss_cold reached 27.5 us from a settled power-down, over its 20 us row, so 3.0 pF trades a larger step (mix_step) against the wake. At ff_hot the off groups' lvt cascodes, whose gate and source are both at vdd, leak into imix, which sets that corner's ratio at code 00.
 
 ## PTAT output
 
-iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (240/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (65 mV at 27 C, tt), and each branch carries vr/Rs, 2 uA at tt. Rs is 48 short res_high_po segments (1.41/0.5) in series with a body (1.41/58), 32 kohm in all, with a third of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The pfet mirror works in strong inversion, and each of its units is two 13.2/8 pfet_01v8_lvt devices in series. The kit's lengths stop at 8 um, and at that length a unit's current offset hardly falls with width, since gm/Id rises as the area grows, so the units are stacked to an L of 16 um. iptat is five units (a 1 : 5 copy of the mirror, each unit its own pair of devices) behind a 40/1 lvt cascode, five times the mirror's, so the output units see the mirror's Vds and keep their copy ratio down to 0.9 V at 1.62 V. The lvt cascodes and the ncas replica follow the core's circuit. A weak-sink injector like the core's starts the generator and ends fully off. Its supply is a port of the leaf (vinj), tied to vdd in `spice/calmbias.spice`, so that a bench of the leaf alone reads the injection current from an ammeter. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
+iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (240/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (65 mV at 27 C, tt), and each branch carries vr/Rs, 2 uA at tt. Rs is 48 short res_high_po segments (1.41/0.5) in series with a body (1.41/58), 32 kohm in all, with a third of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The pfet mirror works in strong inversion, each of its units two 13.2/8 pfet_01v8_lvt devices in series, because at a single device's 8 um a unit's offset hardly falls with width. iptat is five units (a 1 : 5 copy) behind a 40/1 lvt cascode, five times the mirror's, so the output units see the mirror's Vds and keep their copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. Its supply is a port of the leaf (vinj), tied to vdd in `spice/calmbias.spice`, so that a bench of the leaf alone reads the injection current from an ammeter. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
 
-With en low, MEP lifts pb to vdd, which turns the mirror off and takes the output cascode's gate to vdd, and MEO holds the output units' drains at vss. The cascode's source then lies below the pin, so the units' subthreshold leakage flows to vss and not out of iptat.
-
-The `ptat` bench runs the whole IP at code 8, since iptat does not depend on the trim code, at -40, -15, 0, 27, 50 and 85 C at each supply, and prints the worst of 100·|I(T)/I(27 C)·300.15/(T + 273.15) - 1| and iptat at 27 C. The `ptat_alone` bench does the same on the generator and the pin inverters alone, which share only vdd and en with the rest of the IP, over 30 mismatch samples at tt: `ptat_mismatch` holds sigma/mean of iptat at 27 C and 1.8 V to 1 % (signoff gives sigma/mean as a fraction, so its limit is 0.01), and `ptat_law_samples` and `ptat_current_samples` hold the law and the band at every sample. The `ptat_start` bench brings the generator alone up on the 10 us supply ramp with en through the pin inverters and reads the current of the injectors' supply port once iptat has settled (`ptat_injector_off`, at most 20 nA, every corner). It probes ports only, so it holds once the leaves are extracted.
-
-| corner | tt | ss_cold | ff_hot | ss_rlow | ff_rhigh |
-|---|---|---|---|---|---|
-| law error at 1.62 / 1.8 / 1.98 V, % (limit 5) | 3.45 / 3.47 / 3.49 | 3.40 / 3.43 / 3.45 | 3.51 / 3.53 / 3.54 | 3.52 / 3.54 / 3.56 | 3.40 / 3.42 / 3.44 |
-| iptat at 27 C, 1.8 V, uA (limit 7 to 13) | 9.93 | 8.78 | 11.5 | 11.7 | 8.65 |
-| injection current once started, nA (limit 20) | 1.4e-4 | 1.5e-4 | 6.6e-3 | 2.3e-3 | 1.3e-4 |
-
-Over the 30 mismatch samples at tt, sigma/mean of iptat at 27 C and 1.8 V is 0.0077, the law error 2.98-3.89 % over the three supplies and iptat 9.77-10.06 uA. Of that, the output copy gives 0.39 %, vr 0.42 % (the mirror's 0.59 % error reaches vr divided by ln 8, about 0.28 %, and the pair gives about 0.3 %) and Rs about 0.34 %. Over 300 samples at ss_cold (`--samples 300`) sigma/mean reads 0.0081, the law error 2.72-4.09 % and iptat 8.59-8.97 uA.
+The `ptat` bench runs the whole IP at -40, -15, 0, 27, 50 and 85 C at each supply. `ptat_alone` runs the generator and the pin inverters alone, which share only vdd and en with the rest of the IP, over 30 fixed-seed mismatch samples at tt, and `ptat_start` brings them up on the 10 us supply ramp and reads the injectors' supply port once iptat has settled. Both probe ports only, so they hold once the leaves are extracted.
 
 ## Mirror bank layout
 
