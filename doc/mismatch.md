@@ -4,9 +4,9 @@ Sigma of the difference of each pair of outputs, 100·(Ia - Ib)/mean in %, untri
 
 | corner | samples | 1-2 | 1-3 | 1-4 | 2-3 | 2-4 | 3-4 |
 |---|---|---|---|---|---|---|---|
-| tt | 300 | 0.497 | 0.471 | 0.516 | 0.462 | 0.522 | 0.471 |
-| ss_cold | 300 | 0.653 | 0.619 | 0.678 | 0.608 | 0.686 | 0.62 |
-| ff_rhigh | 300 | 0.661 | 0.627 | 0.687 | 0.615 | 0.694 | 0.627 |
+| tt | 300 | 0.31 | 0.298 | 0.291 | 0.296 | 0.31 | 0.301 |
+| ss_cold | 300 | 0.407 | 0.392 | 0.383 | 0.39 | 0.409 | 0.396 |
+| ff_rhigh | 300 | 0.411 | 0.396 | 0.387 | 0.394 | 0.412 | 0.399 |
 
 Netlists as simulated: control (schematic), core (schematic), mirror_bank (extracted), ota (schematic), ptat (schematic), startup (schematic), vtoi (schematic).
 
