@@ -3,7 +3,8 @@ Design review
 
 Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7), of
 the revised plan (P1 to P3), of the signed-off IP (E1 to E3 and its lesser points) and of the
-modes plan (M1 to M3), with its failing case, its severity, the fix or the reason for none,
+modes plan (M1 to M3), of the modes as built (B1 to B5) and of the repairs plan (S1 to S3),
+with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with that run's result.
 
 "CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
@@ -12,7 +13,9 @@ extracted layout. "Bench runs" are ``signoff sim signoff/calmbias.toml BENCH --c
 tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block_bank`` takes
 ``--schematic``. "Record run" is ``make record``, simulated on commit 9e8fe33, with every leaf
 but the bank from its schematic and the bank from its extracted layout, the modes in and the
-benches at mixer code 11. The make targets write the pages named beside them.
+benches at mixer code 11. "Repairs record run" is the same target on commit e4ac17d, with the
+modes repaired and the core and bank grown (``doc/runs/``). The make targets write the pages
+named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +265,116 @@ benches at mixer code 11. The make targets write the pages named beside them.
        the injection current from the extracted start-up leaf held at the IP's node voltages.
      - No run yet. The probes hold while only the bank is drawn, which is the state of every
        record above. Open.
+   * - B1
+     - iptat held its band and its law only without mismatch: 3.3% sigma at 27 C
+       (ss_rlow, 30 seeds), one seed at 13.005 uA and one with a law error of 5.22%; 4.9% over
+       300 samples at ss_cold. The output copy gave 2.7%, the 2/6 lvt mirror at 0.39 uA 1.8%.
+     - high
+     - Branches at 2 uA, the mirror in strong inversion as two 13.2/8 lvt devices in series
+       a unit, a 1 : 5 output copy behind a 40/1 cascode, the pair at 240/2 to stay in weak
+       inversion, Rs 32 kohm. Project rows ptat_mismatch (sigma/mean at most 0.01, 30 samples
+       at tt, from ``ptat_alone``), ptat_law_samples and ptat_current_samples at every sample.
+     - Repairs record run: sigma/mean 0.0074; law 2.87-3.84% and iptat 9.77-10.06 uA over
+       the 30 samples; law 3.40-3.56% and iptat 8.65-11.70 uA at the five corners. Bench
+       run ``ptat_alone --corner ss_cold --samples 300``: sigma/mean 0.0081, law
+       2.72-4.09%. The supply current at ss_rlow rose from 94.1 to 98.3 uA. Closed.
+   * - B2
+     - No row showed the PTAT generator starting or its injector off: settling read
+       iout1..4 only, and injector_off the core's injector only.
+     - medium
+     - The settling figure takes all six outputs and is withheld unless every one delivers
+       current. The PTAT injectors take their supply from a port of the leaf (vinj, on vdd in
+       the IP), and ``ptat_start`` reads that port's current from the leaf alone, ports only,
+       so the row survives extraction (M3). Project row ptat_injector_off (at most 20 nA) and
+       fault ``ptat_injector_on``.
+     - Repairs record run: settling 7.69-37.2 us (ss_cold, imix last); ptat_injector_off at
+       most 0.0068 nA (ff_hot). The fault reads 11.6 uA at tt and 6.5 uA at ss_cold
+       (``signoff sim`` on a patched copy); the CI run holds it as an entry. Closed.
+   * - B3
+     - The wake was timed from 40 us of power-down; from a settled power-down imix took
+       10.97 us at ss_cold where the bench read 6.23 us.
+     - medium
+     - ``pd`` starts from an operating point with en low, raises en at 2 us and lowers it
+       again at 42 us; the mixer's gate lines rest at their on level while en is low.
+     - Repairs record run: wake 6.89-15.0 us (ss_cold, imix last), limit 20 us. Closed.
+   * - B4
+     - With en low, mix0 and mix1 left through 1 kohm drifted to 0.64-0.69 V and the ungated
+       inverters drew 2.97 uA at ff_hot; pins held at 0.36 vdd drew 4.77 uA.
+     - high
+     - Every pin buffer gated by en (mixer pins through a NOR with enb, trim pins through a
+       NAND with en), each output resting where its load is off or harmless; a keeper on en
+       gated by enb and a 0.8 pF MIM on en, so an open en reads as off; the supply figures
+       count every pin driver's current. Project rows pd_pins, pd_open_supply and
+       pd_open_outputs; fault ``mix_ungated``.
+     - Repairs record run: pd_pins at most 0.0117 uA, en open 0.0129 uA and 0.47 nA at
+       worst (ff_hot); pd_supply at most 0.028 uA. ``mix_ungated`` reads 4.66 uA on
+       pd_pins at ff_hot. Closed.
+   * - B5
+     - A trim change while running moved iout1..4 0.48 uA the wrong way (tt, 8 to 0): the
+       80 um switches' gate charge kicked fb.
+     - high
+     - Half-size dummy switches on the complement beside every switch, both driven by like
+       inverters with matched delays and edges under 1 ns. Growing the bank (S2) then raised
+       the kick to 0.27 uA at ff_hot through the mains' channel charge as iref moves (see
+       ``doc/failures.md``), so eight 20/20 lvt gate capacitors (about 26 pF) on iref slow
+       it. Project row trim_live.
+     - Repairs record run, ``trim_live`` (7, 8, 7, 3, 4, 3, 12, 11, 0, 15, 8, 0.5 ns edges,
+       1 ns step): 0.074-0.134 uA (ff_hot, 0 to 15), limit 0.2 uA. Loop figures unchanged:
+       phase margin at least 91.2 deg. Closed.
+   * - S1
+     - Slow trim edges or make-before-break pass a change of opposing bits through the OR
+       code (8 to 7 at tt, +30%), break-before-make through the AND code (-20%); B5's cases
+       have no opposing bits.
+     - high
+     - Edges under 1 ns with the charge cancelled (B5); the live-trim bench steps 7 to 8,
+       8 to 7, 3 to 4, 4 to 3 and 12 to 11 as well as 11 to 0 and 0 to 15.
+     - Repairs record run, ``trim_live``: every change within 0.2 uA at every corner; the
+       opposing-bit changes (7 to 8, 8 to 7, 3 to 4, 4 to 3, 12 to 11) read at most 0.031 uA (7 to 8,
+       ff_rhigh). Closed.
+   * - S2
+     - Twice the area does not reach 10 pA/rtHz: only flicker falls with area, and the core
+       and the mirrors keep a white floor of 3.0-3.2 and 2.5 pA/rtHz.
+     - medium
+     - Core M1 and M2 at 67.2/12.8 and its lvt mirror at 16/12.8 (2.56 times), the bank's
+       mains and the mixer's units at 27.2/6.4 (2.42 times), the layout redrawn. Project row
+       noise_1k_low (at most 10 pA/rtHz at tt).
+     - Repairs record run: 9.47 pA/rtHz at tt (core 6.26, mirrors 5.33, OTA 4.41, string
+       1.62), 8.97-9.68 over the corners, ranking held; mismatch at tt 0.35% (30 samples);
+       ``make mismatch-corners``: pair sigma 0.29-0.31% at tt, 0.38-0.41% at ss_cold and
+       ff_rhigh. Closed.
+   * - S3
+     - A PTAT mirror grown at 0.39 uA would put 4 to 11 times its gate capacitance on pb and
+       take the wake to 50-90 us.
+     - medium
+     - Branches at 2 uA with a strong-inversion mirror and a 1 : 5 output (B1).
+     - Repairs record run: settling of all six outputs at most 37.2 us and wake at most
+       15.0 us, both at ss_cold with imix the last output. Closed.
+   * - S (lesser), mixer ramp
+     - The mixer's switching kick grows with its units' gate charge, from 0.34% to about
+       0.85% at 2.5 times.
+     - low
+     - The ramp capacitors go from 2.3 to 3.0 pF a line, not to the 5.6 pF that would keep the
+       kick where it was: at 5.6 pF the wake from a settled power-down read 27.5 us at
+       ss_cold, over its 20 us row. The two rows trade against each other through the ramp's
+       length.
+     - Repairs record run: mix_step 0.24-0.64% (ff_hot), limit 1%; wake at most 15.0 us.
+       Closed, with the step larger than before.
+   * - S (lesser), start-up and iref
+     - nb's capacitance doubles with the core, which starts the core later at ss_cold;
+       iref's pole falls with the bank's gate area.
+     - low
+     - The injector into nb (MI1) from 1/1 to 2.5/1; the start-up sense copy MS at 6.4/12.8,
+       the mirror's ratio and length.
+     - Repairs record run: settling 37.2 us at ss_cold (imix last); injector_off at most
+       8.6e-6 nA; phase margin 91.2-93.4 deg. Closed.
+   * - S (lesser), power-down
+     - iptat leaked 5.99 nA with en low at ff_hot through its lvt output units; the ptat
+       block bench drove enb from an ideal complement; model_ptat compared at its own fit
+       temperatures and could not fail, and the model's iptat had no supply term.
+     - low
+     - MEO holds iptat's output units' drains at vss while en is low, so the cascode blocks;
+       ``block_ptat`` drives en through the control leaf; the model's iptat gains a supply
+       slope fitted from the generator at both supply ends, and model_ptat compares at -10
+       and 55 C and at the other two supplies.
+     - Repairs record run: pd_outputs at most 0.064 nA (ff_hot); model_ptat at most 0.047%
+       (ss_rlow). Closed.
