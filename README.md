@@ -1,6 +1,6 @@
 # libcalmbias
 
-libcalmbias is a low-noise constant-gm bias IP for the LNA, VCO and mixer of a SKY130 2.4 GHz receiver. It delivers four matched 20 uA currents, trimmed at 27 C and 1.8 V by four static pins, a fifth output for the mixer at 0.5, 1, 1.5 or 2 times that current set by two pins, and a current proportional to absolute temperature (about 10 uA at 27 C). One pin powers the whole IP down. It runs from 1.62 to 1.98 V over -40 to 85 C, and each output drives 20 pF of line into a cascode load held at 0.9 V. The IP is judged on the .noise of each output branch and on the phase margin of its V-to-I loop with the lines attached, not only on a DC current at typical.
+libcalmbias is a low-noise constant-gm bias IP for the LNA, VCO and mixer of a SKY130 2.4 GHz receiver. It delivers four matched 20 uA currents, trimmed at 27 C and 1.8 V by four static pins, a fifth output for the mixer at 0.5, 1, 1.5 or 2 times that current set by two pins, and a current proportional to absolute temperature (about 10 uA at 27 C). One pin powers the whole IP down. It runs from 1.62 to 1.98 V over -40 to 85 C, and each output drives 20 pF of line into a cascode load held at 0.9 V. The IP is judged on the .noise of each output branch and on the phase margin of its V-to-I loop with the lines attached, not only on a DC current at typical. Its core and mirror bank carry enough gate area that the worst branch reads 9.47 pA/rtHz at 1 kHz at tt, under the 10.3 pA/rtHz that the design review measured on a plain beta-multiplier bias of the same current whose gate line drives four 533 um2 pfet_01v8_lvt copies. The trim pins may change while the IP runs.
 
 A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA and an nfet pass device force vr across a 4-bit trimmed res_high_po string, and a wide-swing cascoded pfet_01v8 bank copies that reference current 1:1 to the four outputs and through 2 to 8 units to the mixer output. The OTA's only load is a MIM capacitor with a series resistor on the pass gate. That capacitor sets the loop's dominant pole and filters the OTA's output noise (capacitive-load compensation). The PTAT output has a generator of its own, a weak-inversion pair across a res_high_po, because a copy of the core's current rises only about as T^0.7.
 
@@ -39,62 +39,71 @@ Every static pin is a CMOS level. The benches drive each one from the supply thr
 
 ## Results
 
-Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A), simulated on commit 9e8fe33 and written to `doc/runs/` at commit fb757d7, which changes no circuit or bench: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with the control, core, start-up, OTA, V-to-I and PTAT leaves simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"). The same record also holds every row on the schematic bank, which the datasheet shows beside it. signoff's status column calls these figures "met on the schematic", since not every leaf is extracted. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply. The CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit d55bc09 but for this paragraph and the fault sentence below) ended SIGNOFF PASS on `signoff/calmbias.toml` and `signoff/mirror_bank.toml`, and `signoff run --release` in the same clone ended SIGNOFF PASS on both. `signoff/pending` is empty.
+Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A) on commit e4ac17d, written to `doc/runs/`: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with the control, core, start-up, OTA, V-to-I and PTAT leaves simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"). The same record also holds every row on the schematic bank, which the datasheet shows beside it. signoff's status column calls these figures "met on the schematic", since not every leaf is extracted yet. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply. Mismatch rows are sigmas or every sample over 30 fixed-seed samples at tt.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 13.6 pA/rtHz | ff_hot | schematic leaves, extracted bank |
-| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 13.6 pA/rtHz | ff_hot | schematic leaves, extracted bank |
-| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.46 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.30 % | ff_rhigh, 1.62 V | schematic leaves, extracted bank |
+| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 9.68 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
+| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 9.68 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
+| output noise at 1 kHz under a plain beta-multiplier bias's 10.3 (project row) | <= 10 pA/rtHz | 9.47 pA/rtHz | tt | schematic leaves, extracted bank |
+| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.24 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
+| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.27 % | ff_rhigh, 1.62 V | schematic leaves, extracted bank |
 | replica gm over -40 to 85 C | <= 15 % | 5.35 % | ff_rhigh, 1.98 V | schematic leaves, extracted bank |
-| branch mismatch sigma, untrimmed | <= 1 % | 0.59 % | tt, 30 samples | schematic leaves, extracted bank |
+| branch mismatch sigma, untrimmed | <= 1 % | 0.35 % | tt, 30 samples | schematic leaves, extracted bank |
 | V-to-I loop phase margin | >= 55 deg | 91.2 deg | ss_rlow | schematic leaves, extracted bank |
-| V-to-I loop unity-gain frequency (project row) | 0.3 to 3 MHz | 0.475 to 0.913 MHz | ff_rhigh, ss_rlow | schematic leaves, extracted bank |
-| V-to-I loop gain margin over every -180 deg crossing (project row) | >= 10 dB | 29.3 dB | ff_hot | schematic leaves, extracted bank |
-| V-to-I loop DC gain (project row) | >= 60 dB | 72.8 dB | ff_hot | schematic leaves, extracted bank |
-| loop gain at ten times the crossover (project row) | <= -10 dB | -16.8 dB | ff_rhigh | schematic leaves, extracted bank |
-| settling after a 10 us supply ramp | <= 50 us | 8.27 us | ss_cold | schematic leaves, extracted bank |
-| supply current less the delivered outputs | <= 100 uA | 70.6 uA | tt | schematic leaves, extracted bank |
-| supply current less the delivered outputs, every corner (project row) | <= 100 uA | 94.1 uA | ss_rlow | schematic leaves, extracted bank |
+| V-to-I loop unity-gain frequency (project row) | 0.3 to 3 MHz | 0.474 to 0.912 MHz | ss_cold, ss_rlow | schematic leaves, extracted bank |
+| V-to-I loop gain margin over every -180 deg crossing (project row) | >= 10 dB | 29.2 dB | ff_hot | schematic leaves, extracted bank |
+| V-to-I loop DC gain (project row) | >= 60 dB | 72.7 dB | ff_hot | schematic leaves, extracted bank |
+| loop gain at ten times the crossover (project row) | <= -10 dB | -16.7 dB | ff_rhigh | schematic leaves, extracted bank |
+| settling of all six outputs after a 10 us supply ramp | <= 50 us | 37.2 us | ss_cold | schematic leaves, extracted bank |
+| supply current less the delivered outputs, with the pins' drivers | <= 100 uA | 73.8 uA | tt | schematic leaves, extracted bank |
+| the same at every corner (project row) | <= 100 uA | 98.3 uA | ss_rlow | schematic leaves, extracted bank |
 | noise contributions rank as budgeted | = 1 | 1 | tt | schematic leaves, extracted bank |
-| injection current once started | <= 20 nA | 1.2e-5 nA | ff_hot | schematic leaves, extracted bank |
-| whole IP from power-up, error from 20 uA | <= 5 % | 0.39 % | tt | schematic leaves, extracted bank |
-| whole IP from power-up, error from vr/R_string | <= 2 % | 0.049 % | ff_rhigh | schematic leaves, extracted bank |
-| supply current with en low (project row) | <= 1 uA | 0.030 uA | ff_hot | schematic leaves, extracted bank |
-| each output with en low (project row) | <= 10 nA | 5.99 nA | ff_hot | schematic leaves, extracted bank |
-| en rising to every output within 1 % (project row) | <= 20 us | 8.68 us | ff_rhigh | schematic leaves, extracted bank |
-| imix against (N/4)·mean(iout1..4), worst code, after trim (project row) | <= 1 % | 0.26 % | ff_hot | schematic leaves, extracted bank |
-| iout1..4 while the mixer code steps 00 to 11 and back (project row) | <= 1 % of 20 uA | 0.34 % | ff_hot | schematic leaves, extracted bank |
-| imix noise at 1 kHz, worst code (project row) | <= 40 pA/rtHz | 25.8 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| imix/2 against iout1, sigma, code 11, untrimmed (project row) | <= 1 % | 0.47 % | tt, 30 samples | schematic leaves, extracted bank |
-| iptat against the PTAT law over -40 to 85 C, each supply (project row) | <= 5 % | 3.70 % | ss_rlow, 1.98 V | schematic leaves, extracted bank |
-| iptat at 27 C and 1.8 V (project row) | 7 to 13 uA | 8.51 to 12.35 uA | ff_rhigh, ss_rlow | schematic leaves, extracted bank |
-| model noise at 1 kHz against transistors, worst branch | <= 2 dB | 0.038 dB | ss_cold | model against schematic leaves, extracted bank |
-| model's own noise at 1 kHz, worst branch (project row) | <= 40 pA/rtHz | 13.5 pA/rtHz | ff_hot | model from block runs |
-| model's output current against transistors (project row) | <= 1 % | 0.057 % | ff_rhigh | model against schematic leaves, extracted bank |
-| replica gm on the model's output against transistors (project row) | <= 1 % | 0.036 % | ff_rhigh | model against schematic leaves, extracted bank |
+| core injection current once started | <= 20 nA | 8.6e-6 nA | ff_hot | schematic leaves, extracted bank |
+| whole IP from power-up, error from 20 uA | <= 5 % | 0.38 % | tt | schematic leaves, extracted bank |
+| whole IP from power-up, error from vr/R_string | <= 2 % | 0.046 % | ff_rhigh | schematic leaves, extracted bank |
+| live trim: worst wrong-way excursion of iout1..4 (project row) | <= 0.2 uA | 0.134 uA | ff_hot, 0 to 15 | schematic leaves, extracted bank |
+| supply current with en low, with the pins' drivers (project row) | <= 1 uA | 0.028 uA | ff_hot | schematic leaves, extracted bank |
+| each output with en low (project row) | <= 10 nA | 0.064 nA | ff_hot | schematic leaves, extracted bank |
+| en low, every trim and mixer pin at mid-supply (project row) | <= 1 uA | 0.012 uA | ff_hot | schematic leaves, extracted bank |
+| en open through 1 kohm: supply current (project row) | <= 1 uA | 0.013 uA | ff_hot | schematic leaves, extracted bank |
+| en open through 1 kohm: each output (project row) | <= 10 nA | 0.47 nA | ff_hot | schematic leaves, extracted bank |
+| en rising from a settled power-down to every output within 1 % (project row) | <= 20 us | 15.0 us | ss_cold | schematic leaves, extracted bank |
+| imix against (N/4)·mean(iout1..4), worst code, after trim (project row) | <= 1 % | 0.25 % | ff_hot | schematic leaves, extracted bank |
+| iout1..4 while the mixer code steps 00 to 11 and back (project row) | <= 1 % of 20 uA | 0.64 % | ff_hot | schematic leaves, extracted bank |
+| imix noise at 1 kHz, worst code (project row) | <= 40 pA/rtHz | 18.5 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
+| imix/2 against iout1, sigma, code 11, untrimmed (project row) | <= 1 % | 0.32 % | tt, 30 samples | schematic leaves, extracted bank |
+| iptat against the PTAT law over -40 to 85 C, each supply (project row) | <= 5 % | 3.56 % | ss_rlow, 1.98 V | schematic leaves, extracted bank |
+| the same, every sample (project row) | <= 5 % | 3.84 % | tt, 1.98 V, sample 20 | schematic PTAT leaf |
+| iptat at 27 C and 1.8 V (project row) | 7 to 13 uA | 8.65 to 11.70 uA | ff_rhigh, ss_rlow | schematic leaves, extracted bank |
+| the same, every sample (project row) | 7 to 13 uA | 9.77 to 10.06 uA | tt, 30 samples | schematic PTAT leaf |
+| iptat sigma/mean (project row) | <= 0.01 | 0.0074 | tt, 30 samples | schematic PTAT leaf |
+| PTAT injection current once started (project row) | <= 20 nA | 0.0068 nA | ff_hot | schematic PTAT leaf |
+| model noise at 1 kHz against transistors, worst branch | <= 2 dB | 0.039 dB | ss_cold | model against schematic leaves, extracted bank |
+| model's own noise at 1 kHz, worst branch (project row) | <= 40 pA/rtHz | 9.66 pA/rtHz | ss_rlow | model from block runs |
+| model's output current against transistors (project row) | <= 1 % | 0.059 % | ff_rhigh | model against schematic leaves, extracted bank |
+| replica gm on the model's output against transistors (project row) | <= 1 % | 0.038 % | ff_rhigh | model against schematic leaves, extracted bank |
 | model's imix against transistors, every code (project row) | <= 1 % | 0.28 % | ff_hot | model against schematic leaves, extracted bank |
-| model's iptat against transistors at -40, 27 and 85 C (project row) | <= 1 % | 1e-7 % | tt | model against schematic leaves, extracted bank |
-| model's outputs off its fit grid (project row) | <= 1 % | 0.46 % | ss_cold | model against schematic leaves, extracted bank |
+| model's iptat off its fit grid, -10 and 55 C and both other supplies (project row) | <= 1 % | 0.047 % | ss_rlow | model against schematic leaves, extracted bank |
+| model's outputs off its fit grid (project row) | <= 1 % | 0.14 % | ss_cold | model against schematic leaves, extracted bank |
 | model's 1 kHz noise off its fit grid (project row) | <= 2 dB | 0.091 dB | ss_cold | model against schematic leaves, extracted bank |
 
-The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 9.25, mirrors 7.99, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the whole measured split beside its allocations. The supply current less the six delivered outputs, with the PTAT generator and the mixer at code 11, reads 70.6 uA at tt, 53.1 at ss_cold, 92.8 at ff_hot, 94.1 at ss_rlow and 53.1 uA at ff_rhigh. The supply-current row of the locked limits still speaks of four delivered outputs; its bench takes the six. The model's iptat row is met almost exactly at its fit temperatures, since the model bench fits iptat from the generator alone at those temperatures and the generator shares nothing with the rest of the IP; iptat at -10 and 55 C is part of the off-grid row.
+The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 6.26, mirrors 5.33, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the measured split beside its allocations. The supply current is the supply's less the six delivered outputs, plus what every pin's driver sources, with the PTAT generator and the mixer at code 11; at ss_rlow it is 98.3 uA, 1.7 uA inside its row, after the PTAT generator's branches rose from 0.39 to 2 uA. The datasheet gives every mode's figures at every corner.
 
-Seven patches plant the faults: seven `[[fault]]` entries in `signoff/calmbias.toml` come from six of them, and two in `signoff/mirror_bank.toml` from the seventh. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught.
-
-Seven patches plant the faults: seven `[[fault]]` entries in `signoff/calmbias.toml` come from six of them, and two in `signoff/mirror_bank.toml` from the seventh. In the CI run of 2026-12-25 on a clean clone signoff reported every entry caught; `mix_ungated` came later, and `pd_pins` at ff_hot reads 4.66 uA with it.
+Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. CI_FAULT_SENTENCE
 
 | patch | what it plants | row it fails |
 |---|---|---|
 | `tests/faults/cf_tenth.patch` | Cf drawn at a tenth of its area | loop_ugf (3.6 to 6.4 MHz) and phase_margin (44 to 63 deg, under 55 at tt, ff_hot and ss_rlow) |
 | `tests/faults/injector_dead.patch` | the injector's sense copy on vdd, so it never fires | settling (the core stays dead) |
-| `tests/faults/core_area.patch` | core M1 and M2 at a tenth of W and L | model_noise_1k, through the core's block run |
-| `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (19 to 57 uA) |
+| `tests/faults/core_area.patch` | core M1 and M2 at a tenth of W and L | model_noise_1k, through the core's block run (52.2 pA/rtHz at tt) |
+| `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (52.2 uA at tt) |
 | `tests/faults/mix_bit1.patch` | the mixer's bit-1 group on two units instead of four | mix_ratio (33 % at code 10) |
 | `tests/faults/mix_ungated.patch` | the mixer pin buffers without their en gating | pd_pins (4.66 uA at ff_hot) |
-| `tests/faults/bank_strap.patch` | one unit of iout2 strapped to iout3 in the bank's layout | lvs and copy_error (25 %) |
 | `tests/faults/ptat_injector_on.patch` | the PTAT injectors' sense net on vss, so they never turn off | ptat_injector_off (11.6 uA at tt, 6.5 uA at ss_cold) |
+| `tests/faults/bank_strap.patch` | one unit of iout2 strapped to iout3 in the bank's layout | lvs and copy_error (25 %) |
+
+The figures in the last column come from `signoff sim` of the row's bench on a patched copy of the tree, run while each part was built (cf_tenth's before the repairs, the others on the repaired leaves, before the gate capacitors on iref); CI reports only whether each entry is caught.
 
 ### Longer runs
 
