@@ -62,7 +62,7 @@ proc sheet::section_limits {} {
 - The kit's res_high_po model carries no 1/f noise, so the noise of the core's resistor, the trim string and the PTAT generator's resistor is thermal only.
 - Only the mirror bank is drawn. Its extraction carries capacitance only, and the other leaves are simulated from their schematics. The wiring between leaves is estimated in `spice/calmbias.spice` ([join [wire_loads] {, }]).
 - Mismatch is sampled at tt in CI (30 samples) and for every pair by `make mismatch-corners` (`doc/mismatch.md`).
-- The model holds from 1.62 to 1.98 V and -40 to 85 C. Its supply dependence is the core voltage's slope alone, and it has no start-up, power-down transient or mixer switching transient.
+- The model holds from 1.62 to 1.98 V and -40 to 85 C. Its supply dependence is the core voltage's slope and iptat's own slope, and it has no start-up, live-trim, power-down transient or mixer switching transient.
 
 "
 }
