@@ -4,8 +4,8 @@ The whole IP, every block as transistors, is powered up on a 1 ms supply ramp, h
 
 | corner | code | start, us into the ramp | settling after the ramp, us | vr at the end of the dip, mV | recovery after the dip, us | injection before the dip, nA | injection at the end, nA | output, uA |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 13 | 822 | 0 | 12.5 | 7.48 | 1.33e-13 | 1.33e-13 | 16.8 |
-| ff_rhigh | 13 | 666 | 0 | 41.8 | 17.1 | 1.89e-12 | 1.89e-12 | 16.6 |
+| ss_cold | 13 | 883 | 0 | 12.3 | 10.6 | 7.8e-14 | 7.81e-14 | 16.8 |
+| ff_rhigh | 13 | 720 | 0 | 42.6 | 17.4 | 1.18e-12 | 1.18e-12 | 16.6 |
 
 Netlists as simulated: control (schematic), core (schematic), mirror_bank (extracted), ota (schematic), ptat (schematic), startup (schematic), vtoi (schematic).
 
