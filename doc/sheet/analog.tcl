@@ -241,7 +241,7 @@ proc sheet::section_temperature {temperature gm} {
         if {[llength $cold] > 0} {
             append text " At -40 C and 1.8 V a trimmed part carries [number [tcl::mathfunc::min {*}$cold]] to [number [tcl::mathfunc::max {*}$cold]] uA over the corners."
         }
-        append text " The model's supply dependence is the core voltage's slope, fitted from the core alone at 1.62 and 1.98 V; the transistor points check it.\n\n"
+        append text " The model's supply dependence is the core voltage's slope, fitted from the core alone at 1.62 and 1.98 V, and iptat's own, fitted from the PTAT generator alone; the transistor points check it.\n\n"
         append text "!\[output current against temperature\](plots/temperature.png)\n\n"
         append text "Mean output current in uA, at the trimmed code:\n\n"
         append text "[table {corner {temperature, C} {model, 1.8 V} {transistors, 1.62 V} {transistors, 1.8 V} {transistors, 1.98 V} {model against transistors at 1.8 V, %}} $table_rows]\n\n"
@@ -273,7 +273,7 @@ proc sheet::section_temperature {temperature gm} {
             lappend table_rows $row
         }
     }
-    append text "The gm of an nfet_01v8 replica diode (W/L = 56/8, at the density of the core's M1) on output 1, at 1.8 V, and its change from the 27 C value:\n\n"
+    append text "The gm of an nfet_01v8 replica diode (W/L = 89.6/12.8, at the density of the core's M1) on output 1, at 1.8 V, and its change from the 27 C value:\n\n"
     append text "[table {corner {temperature, C} {model gm, uS} {model change, %} {transistor gm, uS} {transistor change, %}} $table_rows]\n\n"
     append text "Source: [source_text $gm doc/sweeps/gm.csv].\n\n"
     return $text
