@@ -88,7 +88,7 @@ Beside its five corners, each block's own bench and every row's bench except mis
 
 A figure shown as none was not printed, because the bench's running check found the part dead or a measurement did not complete.
 
-`signoff sim` judges every row at every crossing, also the three rows that the limits hold at tt only: supply_current, noise_ranking and function_typical. function_typical's 20 uA is the specification's current at 27 C, and a trimmed part follows vr/R over temperature (about 16.7 uA at -40 C, `doc/ramps.md`), so at a crossing its verdict is not a limit. The 26 uA columns of block_bank are the largest current a trimmed part carries, at 85 C with low resistors; at -40 C no trimmed part reaches it, so those columns at the cold crossings are outside the IP's use.
+`signoff sim` judges every row at every crossing, also the rows that the configuration holds at tt only: supply_current, noise_ranking, function_typical, noise_1k_low and the 30-sample rows. function_typical's 20 uA is the specification's current at 27 C, and a trimmed part follows vr/R over temperature (about 16.7 uA at -40 C, `doc/ramps.md`), so at a crossing its verdict is not a limit. noise_1k_low compares the IP with a plain bias at tt; at the hot crossings the trimmed current and the noise rise with temperature, and noise_1k (40 pA/rtHz) is the limit there. The 26 uA columns of block_bank are the largest current a trimmed part carries, at 85 C with low resistors; at -40 C no trimmed part reaches it, so those columns at the cold crossings are outside the IP's use.
 
 @TABLE@
 
@@ -154,7 +154,7 @@ set record::blocks {
     block_control {levels_ok leak_high_na leak_low_na}
     block_ptat {iptat_ua supply_ua settle_us inject_na m2_margin_mv wake_us}
 }
-set record::rows {trim noise gm loop startup pd mix ptat}
+set record::rows {trim noise gm loop startup pd pd_pins trim_live mix ptat ptat_start}
 
 # a missing figure is shown as none, a missing log fails
 proc record::block_table {out bench corners names} {
