@@ -90,7 +90,7 @@ Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, n
 
 The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 6.26, mirrors 5.33, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the measured split beside its allocations. The supply current is the supply's less the six delivered outputs, plus what every pin's driver sources, with the PTAT generator and the mixer at code 11; at ss_rlow it is 98.3 uA, 1.7 uA inside its row, after the PTAT generator's branches rose from 0.39 to 2 uA. The datasheet gives every mode's figures at every corner.
 
-Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. In the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit eae743f, which differs from this one only in documents and the crossings page's generator) every entry was caught, `signoff run` ended SIGNOFF PASS on both configurations (calmbias: 43 rows at their corners in 665 s, 8 fault entries in 591 s), and `signoff/pending` is empty.
+Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. In the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit eae743f, which differs from this one only in documents and the crossings page's generator) every entry was caught, `signoff run` ended SIGNOFF PASS on both configurations (calmbias: 43 rows at their corners in 665 s, 8 fault entries in 591 s), and `signoff run --release` in the same clone ended SIGNOFF PASS on both. `signoff/pending` is empty.
 
 | patch | what it plants | row it fails |
 |---|---|---|
