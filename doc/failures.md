@@ -38,6 +38,8 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 ## Benches
 
+**A note split a printed figure.** In a record run the model bench failed at ff_hot and one other corner with "bank_m40: no figure i1_a". The deck runner wrote ngspice's stdout and stderr into one file; stdout is block-buffered there, so a gmin-stepping note on stderr landed inside a printed value ("i1_a = 1.9817739Note: ..." with "113e-05" lines later). stderr now goes to a file of its own, which the runner still scans for error lines, and `tests/decks.test` checks both.
+
 **An error check that never fired.** The first trim driver looked for ngspice errors with the pattern `\b`, which in Tcl's regular expressions is a backspace, not a word boundary, so a failed `.noise` run passed with noise figures of zero. The pattern is now `\y`, and a bench with an ngspice error fails.
 
 **No per-device noise.** ngspice writes per-device noise vectors only when `.noise` is given its points-per-summary argument, and a single-point run makes no summary plot. The noise bench now runs the per-device point last with the argument and prints the plot that the run leaves current.
