@@ -29,9 +29,13 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/mirror_bank.gds
+# one script a drawn leaf, each writing its own cell and nothing else
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
 
-build/layout/mirror_bank.gds: layout/mirror_bank.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
@@ -43,10 +47,11 @@ build/model/calmbias.osdi: model/calmbias.va
 	openvaf $< -o $@
 	@test -s $@
 
-# the picture is committed; remake it after a change to the layout
-layout-png: doc/mirror_bank.png
+# the pictures are committed; remake them after a change to a layout
+layout-png: $(PICTURES)
 
-doc/mirror_bank.png: build/layout/mirror_bank.gds layout/png.py
+doc/layout/%.png: build/layout/%.gds layout/png.py
+	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/png.py $< $@ 400
 
 tcltest: model

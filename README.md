@@ -152,7 +152,7 @@ The `ptat` bench runs the whole IP at -40, -15, 0, 27, 50 and 85 C at each suppl
 
 ## Mirror bank layout
 
-![mirror bank](doc/mirror_bank.png)
+![mirror bank](doc/layout/mirror_bank.png)
 
 The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 27.2, L = 6.4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row, y up in the GDS) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre, and the mixer's base group (mixa) and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below, with gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets sit on the substrate right of the well, each with a tap strip, and the four ramp capacitors (MIM, 28 x 26.8 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, a metal1 bus at the left joins the rows, and every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip midway between every two rows tie the well to vdd and keep every p-diffusion within 15 um of a tap. Every port is labelled on metal1 in the top cell. The cell is 52390 um2.
 
@@ -165,7 +165,7 @@ The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on th
 | `make` | writes the leaf netlists from the schematics and draws the bank, then runs the specification's rows at every corner (`signoff run ... --only spec`) |
 | `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/`; CI's command |
 | `make layout` | draws the mirror bank into `build/layout/mirror_bank.gds` |
-| `make layout-png` | makes `doc/mirror_bank.png` from that GDS with the klayout module of `$PYTHON_EXE` |
+| `make layout-png` | makes a PNG of each drawn leaf in `doc/layout/` from its GDS with the klayout module of `$PYTHON_EXE` |
 | `make schematics` | types the bank's sheet out again from its device table (`xschem/mirror_bank.tcl`); the other sheets are drawn by hand |
 | `make model` | compiles `model/calmbias.va` with OpenVAF into `build/model/calmbias.osdi`, which signoff loads for every simulation |
 | `make record` | the rows' benches at every corner on the extracted bank and on the schematic, into `doc/runs/` |
