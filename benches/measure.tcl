@@ -116,6 +116,34 @@ proc measure::worst_error_pct {currents target} {
     return [worst_abs $errors]
 }
 
+# the pass current from the string's block run, v(fb)/R_string, and each output's error from the
+# current that vr sets across the string, ipass*vr/v(fb); volts, ohms and uA
+proc measure::transfer {vr vfb rstring currents} {
+    foreach value [list $vr $vfb $rstring] {
+        if {[number $value] <= 0} {
+            error "transfer needs positive vr, v(fb) and string resistance, not $value"
+        }
+    }
+    if {[llength $currents] == 0} {
+        error "no output currents"
+    }
+    set ipass [expr {$vfb / $rstring * 1e6}]
+    set ideal [expr {$ipass * $vr / $vfb}]
+    return [dict create ipass_ua $ipass ideal_ua $ideal transfer_err_pct [worst_error_pct $currents $ideal]]
+}
+
+# injection in nA from the held start-up leaf's two port currents, whichever their sign
+proc measure::injection {figures} {
+    set total 0.0
+    foreach name {inject_nb_na inject_ncas_na} {
+        if {![dict exists $figures $name]} {
+            error "held start-up run printed no $name"
+        }
+        set total [expr {$total + abs([dict get $figures $name])}]
+    }
+    return $total
+}
+
 # the block order of the budget's line "ranking: a > b > c > d"
 proc measure::budget_ranking {text} {
     foreach line [split $text \n] {

@@ -25,9 +25,7 @@ va4 l4 ld 0
 va5 l5 ld 0
 va6 l6 ld 0
 
-.save i(va1) i(va2) i(va3) i(va4) xdut.x1.vr
-.save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
+.save i(va1) i(va2) i(va3) i(va4) xdut.x1.vr xdut.x1.pb xdut.x1.nb xdut.x1.ncas xdut.x1.enb
 
 .control
 * the times of the pwl sources above, for the post step
@@ -35,8 +33,14 @@ echo "ramp_end_us = 1000"
 echo "dip_start_us = 1400"
 echo "dip_end_us = 1407"
 tran 50n 1.6m 0 200n
-let injection = abs(@m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id])
-wrdata outputs.txt i(va1) i(va2) i(va3) i(va4) injection v(xdut.x1.vr)
+wrdata outputs.txt i(va1) i(va2) i(va3) i(va4) v(xdut.x1.vr)
+
+* the nodes that the post step holds the start-up leaf at, before the dip and at the end
+foreach node pb nb ncas enb
+  meas tran dip_{$node}_v find v(xdut.x1.{$node}) at=1400u
+  let end_{$node}_v = v(xdut.x1.{$node})[length(time) - 1]
+  print end_{$node}_v
+end
 
 let last = length(time) - 1
 let vr_mv = v(xdut.x1.vr)[last]*1000

@@ -24,10 +24,8 @@ va6 l6 ld 0
 vload ld 0 pwl(0 0 10u 0.9)
 
 .save vdd i(vdd) i(va1) i(va2) i(va3) i(va4) i(va5) i(va6) xdut.x1.vr xdut.fb
+.save xdut.x1.pb xdut.x1.nb xdut.x1.ncas xdut.x1.enb
 .save i(v.xen.vi) i(v.xt0.vi) i(v.xt1.vi) i(v.xt2.vi) i(v.xt3.vi) i(v.xmix0.vi) i(v.xmix1.vi)
-.save @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
 
 .control
 tran 20n 200u
@@ -64,24 +62,19 @@ let e2 = abs(i2_ua - 20)
 let e3 = abs(i3_ua - 20)
 let e4 = abs(i4_ua - 20)
 let iout_err_pct = max(max(e1, e2), max(e3, e4))/20*100
-
-* the current that the core voltage sets across the string: i_pass * vr / v(fb)
-let ipass = @m.xdut.x1.xvtoi.xm1.msky130_fd_pr__nfet_01v8[id]
-let ideal_ua = ipass[last]*v(xdut.x1.vr)[last]/v(xdut.fb)[last]*1e6
-let t1 = abs(i1_ua/ideal_ua - 1)
-let t2 = abs(i2_ua/ideal_ua - 1)
-let t3 = abs(i3_ua/ideal_ua - 1)
-let t4 = abs(i4_ua/ideal_ua - 1)
-let transfer_err_pct = max(max(t1, t2), max(t3, t4))*100
-
-* both injection devices, into nb and into ncas
-let inject_nb = @m.xdut.x1.xstart.xmi1.msky130_fd_pr__pfet_01v8[id]
-let inject_ncas = @m.xdut.x1.xstart.xmi2.msky130_fd_pr__pfet_01v8[id]
-let inject_na = (abs(inject_nb[last]) + abs(inject_ncas[last]))*1e9
 echo "iq_ua = $&iq_ua"
 echo "iout_err_pct = $&iout_err_pct"
-echo "ideal_ua = $&ideal_ua"
-echo "transfer_err_pct = $&transfer_err_pct"
-echo "inject_na = $&inject_na"
+
+* the settled nodes that the post step holds the string and the injector at
+let fb_mv = v(xdut.fb)[last]*1000
+let pb_v = v(xdut.x1.pb)[last]
+let nb_v = v(xdut.x1.nb)[last]
+let ncas_v = v(xdut.x1.ncas)[last]
+let enb_v = v(xdut.x1.enb)[last]
+echo "fb_mv = $&fb_mv"
+echo "pb_v = $&pb_v"
+echo "nb_v = $&nb_v"
+echo "ncas_v = $&ncas_v"
+echo "enb_v = $&enb_v"
 .endc
 .end

@@ -55,6 +55,23 @@ dict for {name value} $figures {
     puts "$name = $value"
 }
 
+# the start-up leaf alone at the nodes that the run printed as PREFIXpb_v and so on; nA
+proc held_injection {figures prefix name} {
+    global root header env
+    set values [dict create]
+    foreach node {pb nb ncas enb} {
+        if {![dict exists $figures ${prefix}${node}_v]} {
+            fail "run printed no ${prefix}${node}_v"
+        }
+        dict set values hold_$node [dict get $figures ${prefix}${node}_v]
+    }
+    set log [simulate $name [compose [file join $root benches/startup_held.sp] $header $env(SIGNOFF_NETLIST) $values]]
+    if {[catch {measure::injection [measure::figures $log]} injection]} {
+        fail $injection
+    }
+    return $injection
+}
+
 switch -- $post {
     "" {}
     noise {
@@ -88,6 +105,30 @@ switch -- $post {
         if {$settle >= 0} {
             puts "settle_us = [expr {$settle * 1e6}]"
         }
+
+        # devices of extracted leaves are renumbered, so the pass current comes from the string's
+        # block run at the settled v(fb), and the injection from the start-up leaf alone, held
+        # at the nodes that the whole ip settled to
+        foreach name {fb_mv pb_v nb_v ncas_v enb_v} {
+            if {![dict exists $figures $name]} {
+                fail "run printed no $name"
+            }
+        }
+        set vfb [expr {[dict get $figures fb_mv] / 1000.0}]
+        set log [simulate string [compose [file join $root benches/model/string.sp] $header $env(SIGNOFF_NETLIST) [dict create code $code vfb $vfb]]]
+        if {[catch {
+            set string [measure::figures $log]
+            if {![dict exists $string r${code}_ohm]} {
+                error "string run printed no r${code}_ohm"
+            }
+            set transfer [measure::transfer [expr {[dict get $figures vr_mv] / 1000.0}] $vfb [dict get $string r${code}_ohm] $currents]
+        } message]} {
+            fail "transfer: $message"
+        }
+        dict for {name value} $transfer {
+            puts "$name = $value"
+        }
+        puts "inject_na = [held_injection $figures {} inject]"
     }
     loop {
         if {[catch {
@@ -114,9 +155,7 @@ switch -- $post {
             set start [measure::first_reach $before $held 0.5]
             set settle [measure::settle_time $before $ramp_end_us 0.01]
             set recover [measure::settle_time $after $dip_end_us 0.01]
-            set dip_vr [lindex [measure::at_time $rows [expr {$dip_end_us - 1e-6}]] 6]
-            set inject_held [lindex [measure::at_time $rows $dip_start_us] 5]
-            set inject_end [lindex $rows end 5]
+            set dip_vr [lindex [measure::at_time $rows [expr {$dip_end_us - 1e-6}]] 5]
         } message]} {
             fail "ramps waveform: $message"
         }
@@ -124,8 +163,8 @@ switch -- $post {
         puts "settle_us = [expr {$settle * 1e6}]"
         puts "recover_us = [expr {$recover * 1e6}]"
         puts "dip_vr_mv = [expr {$dip_vr * 1e3}]"
-        puts "inject_held_na = [expr {$inject_held * 1e9}]"
-        puts "inject_na = [expr {$inject_end * 1e9}]"
+        puts "inject_held_na = [held_injection $figures dip_ inject_dip]"
+        puts "inject_na = [held_injection $figures end_ inject_end]"
     }
     pd {
         if {[catch {

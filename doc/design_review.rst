@@ -261,10 +261,25 @@ named beside them.
      - Extraction renumbers devices, so the ``startup`` and ``ramps`` probes of the pass and
        injection currents will fail once vtoi or startup gets its layout key.
      - high
-     - Planned for the step that draws the leaves: the pass current from v(fb)/R_string and
-       the injection current from the extracted start-up leaf held at the IP's node voltages.
-     - No run yet. The probes hold while only the bank is drawn, which is the state of every
-       record above. Open.
+     - The pass current is v(fb)/R_string, with R_string from the string's block run
+       (``benches/model/string.sp``) at the corner, the code and the settled v(fb). The
+       injection is read at the ports of the start-up leaf alone (``benches/startup_held.sp``),
+       held at the pb, nb, ncas and enb that the whole IP settled to in the same run. Both
+       runs take the leaves from ``$SIGNOFF_NETLIST``, so they are extracted once drawn.
+     - M3 runs, ``startup`` on the schematic at the five corners before and after the move:
+       transfer_err_pct 0.0036 / 0.0434 / 0.0391 / 0.0330 / 0.0463% before and
+       0.0040 / 0.0432 / 0.0390 / 0.0330 / 0.0460% after (tt / ss_cold / ff_hot / ss_rlow /
+       ff_rhigh). The transient bench has no run-to-run noise, so the 0.0005 points are the
+       operating point of the string alone against the transient's last point. inject_na
+       reads 9.2e-9 / 7.8e-14 / 8.6e-6 / 2.0e-6 / 1.2e-12 nA before and
+       2.2e-5 / 1.6e-5 / 1.3e-3 / 1.3e-3 / 2.4e-5 nA after, because the ports carry the
+       drains' junction leakage that the devices' drain currents left out (limit 20 nA).
+       Settling, supply current and iout_err_pct are unchanged to the last printed digit.
+       ``ramps`` at ss_cold and ff_rhigh (the corners of ``make ramps``) before and after: start,
+       settling, recovery and the dip's vr unchanged to the last printed digit; the held
+       injection before the dip and at the end 7.8e-14 and 1.2e-12 nA before, 1.6e-5 and
+       2.4e-5 nA after, the same junction leakage. The run that puts these rows on extracted
+       leaves is in the drawn-leaves row below. Closed.
    * - B1
      - iptat held its band and its law only without mismatch: 3.3% sigma at 27 C
        (ss_rlow, 30 seeds), one seed at 13.005 uA and one with a law error of 5.22%; 4.9% over

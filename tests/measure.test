@@ -105,6 +105,41 @@ test worst-5 {error in percent, other order} -body {
     measure::worst_error_pct {21.0 18.0} 20.0
 } -result 10.0
 
+# pass current and transfer error from the string's resistance
+test transfer-1 {6.25 kohm at 125 mV passes 20 uA, and vr at 120 mV sets 19.2 uA} -body {
+    set result [measure::transfer 0.120 0.125 6250.0 {19.392 19.104}]
+    list [format %.4f [dict get $result ipass_ua]] [format %.4f [dict get $result ideal_ua]] \
+        [format %.4f [dict get $result transfer_err_pct]]
+} -result {20.0000 19.2000 1.0000}
+test transfer-2 {the worst output wins in either order} -body {
+    set first [dict get [measure::transfer 0.120 0.125 6250.0 {19.2 19.584}] transfer_err_pct]
+    set second [dict get [measure::transfer 0.120 0.125 6250.0 {19.584 19.2}] transfer_err_pct]
+    list [format %.4f $first] [format %.4f $second]
+} -result {2.0000 2.0000}
+test transfer-3 {half the resistance doubles the ideal current} -body {
+    format %.4f [dict get [measure::transfer 0.120 0.125 3125.0 {38.4}] ideal_ua]
+} -result 38.4000
+test transfer-4 {vr and v(fb) are not swapped: vr sets the ideal current} -body {
+    format %.4f [dict get [measure::transfer 0.100 0.125 6250.0 {16.0}] ideal_ua]
+} -result 16.0000
+test transfer-5 {a zero resistance fails} -body {
+    measure::transfer 0.120 0.125 0 {19.2}
+} -returnCodes error -match glob -result {transfer needs positive*}
+test transfer-6 {a garbled resistance fails} -body {
+    measure::transfer 0.120 0.125 6.2k {19.2}
+} -returnCodes error -result {not a number: '6.2k'}
+test transfer-7 {no currents fails} -body {
+    measure::transfer 0.120 0.125 6250.0 {}
+} -returnCodes error -result {no output currents}
+
+# injection from the held start-up leaf
+test injection-1 {both ports add in magnitude} -body {
+    format %.3f [measure::injection [dict create inject_nb_na -2.5 inject_ncas_na 0.5]]
+} -result 3.000
+test injection-2 {a missing port fails} -body {
+    measure::injection [dict create inject_nb_na 1.0]
+} -returnCodes error -result {held start-up run printed no inject_ncas_na}
+
 # budget ranking
 test budget-1 {reads the budget's order} -body {
     measure::budget_ranking "# Noise\ntext\n\nranking: core > mirrors > ota > string\n"
