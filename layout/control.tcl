@@ -523,7 +523,7 @@ foreach well $wells {
     ring $ring_left $low $edge [expr {$high + $ring_width}] 1
     rect nwell [expr {$ring_left - 0.4}] [expr {$low - 0.4}] [expr {$edge + 0.4}] [expr {$high + $ring_width + 0.4}]
 }
-ring [expr {$ring_left - 2.0}] 0.0 [expr {$right + 2.0}] $top 0
+ring [expr {$ring_left - 2.0}] 0.0 [expr {$right + 3.0}] $top 0
 
 # ports in the schematic's order, each at the end of its first strap
 set index 0
