@@ -153,3 +153,15 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **A wrong-way figure read against a current.** The first `measure::wrong_way` reused one variable for the end of the last span and for each column's settled current, so the last change's span ended at a current taken as a time. At tt the run failed with an empty window; at corners where the current in amperes exceeded the last change's time it passed by chance. The variables are now apart, and a test with currents far smaller than the times covers it.
 
 **Live trim kick from the grown bank.** With the bank's mains grown to 27.2/6.4, trim_live read 0.27 uA at ff_hot (code 0 to 15), against 0.14 uA before. The switches' charge was no longer the cause. A code change steps the pass current, iref falls at about 0.45 mV/ns, and the mains draw part of their added channel charge from their drains, so n1 to n4 fall and the output cascodes carry less current for about 10 ns before the outputs rise. The charge grows with the mains' gate area. A decoupling capacitor on pcas changed nothing, and an RC between the reference's diode and the other mains' gates (6 kohm) reached 0.16 uA but added about 2 pA/rtHz of thermal noise on every output. Eight 20/20 pfet_01v8_lvt gate capacitors on iref in the V-to-I block (about 26 pF, vdd now a port of the block again) slow iref, and trim_live reads 0.074 to 0.134 uA over the corners, with the loop's figures unchanged.
+
+## OTA, start-up and pin buffer layouts
+
+**Sense capacitor missing in LVS.** The first start-up layout extracted no cap_mim_m3_1, and sns lost its capacitor. The stub from the bottom plate was painted 0.5 um into the plate under capm, and the stub from the top plate 1 um onto its contact, and paint over those types replaces them in Magic. Both stubs now stop at the capacitor's edge, where the abutting metal still connects.
+
+**Top-plate stub beside the bottom plate.** The top plate's metal4 came down to a via3 only 0.6 um under the metal3 bottom plate, so KLayout flagged capm.2b_a (1.2 um to unrelated metal3) and Magic capm.11 (1.34 um from capm). The via3 now sits 1.8 um below the plate.
+
+**Port label on bare field.** In the start-up layout the port enb had no label on a drawn shape, and LVS and extraction stopped. The well loop reused the variable that held the rows' right edge, so the spines were placed over the devices and the label fell off its strap. The loop has names of its own.
+
+**P-tap against the n-well.** Once the OTA's well rows were the widest part of the leaf, the outer p+ ring's right side sat 1.4 um from the rows while the n-well reached 1.5 um, and Magic flagged 694 points of diff/tap.11. The outer ring now sits 3 um beyond the widest row.
+
+**Start-up row held to the schematic.** The start-up leaf's configuration first listed the core and the pin buffers as cells without a layout, so that its bench could settle the core. signoff then judged the injection row as met on the schematic only and failed it. The two schematics now come in through `[spice] include`, and only the start-up leaf is a cell.
