@@ -72,12 +72,12 @@ CROSSINGS := ss_cold_rtyp,ff_low_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_
 CROSSING_BENCHES := block_core block_ota block_vtoi block_bank block_control block_ptat trim noise gm loop startup pd pd_pins trim_live mix ptat ptat_start
 
 # a bench that misses a row there still writes its figures, which the page shows;
-# the block benches of core, vtoi, bank and ptat probe devices by name, which only the schematic keeps
+# the block benches of core, ota, vtoi, bank and ptat probe devices or inner nets, which only the schematic keeps
 crossings: netlist layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench"; \
-	  view=; case $$bench in block_core|block_vtoi|block_bank|block_ptat) view=--schematic;; esac; \
+	  view=; case $$bench in block_core|block_ota|block_vtoi|block_bank|block_ptat) view=--schematic;; esac; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 $$view \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
 	    || echo "crossings: $$bench exited with an error, see build/crossings/$$bench.log"; \
