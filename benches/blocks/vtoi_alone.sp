@@ -9,8 +9,12 @@ een ens 0 vdd 0 1
 ren ens en 1k
 xctl vdd 0 en 0 0 enb mix0b mix1b t0 t1 t2 t3 mix0g mix1g g0 g1 g2 g3 b0 b1 b2 b3 control
 
-* gate driven through the ota's output resistance
-vg gs 0 dc 0.7
+* the loop held at 20 uA by a servo in place of the ota, which drives the gate through its
+* output resistance; one operating point a code, because a sweep of the gate at -40 C steps
+* gmin at every point
+vset set 0 dc 2
+hsense sense 0 vm 1e5
+eloop gs 0 set sense 1000
 rg gs gate 1meg
 
 * trim pins through 1 kohm
@@ -35,7 +39,7 @@ let vnom = @vdd[dc]
 let rk = vector(16)
 set good = 1
 
-* string resistance where the pass current crosses 20 uA, by linear interpolation
+* string resistance at 20 uA, every code
 let code = 0
 while code < 16
   let tv0 = vnom*(code - 2*floor(code/2))
@@ -46,29 +50,24 @@ while code < 16
   alter vt1 dc = $&tv1
   alter vt2 dc = $&tv2
   alter vt3 dc = $&tv3
-  dc vg 0.3 1.6 0.002
-  let below = i(vm) lt 20u
-  let n = floor(mean(below)*length(below) + 0.5)
-  if n < 1 | n > length(below) - 1
-    set good = 0
-    let n = 1
-  end
-  let frac = (20u - i(vm)[n-1])/(i(vm)[n] - i(vm)[n-1])
-  let vfb = v(fb)[n-1] + (v(fb)[n] - v(fb)[n-1])*frac
-  let rk[code] = vfb/20u
+  op
+  let rk[code] = v(fb)/i(vm)
 
-  * nodes within the rails, and the switch gates at the levels that the code asks for
-  let vlow = min(min(v(fb)[n], v(iref)[n]), v(gate)[n])
-  let vhigh = max(max(v(fb)[n], v(iref)[n]), v(gate)[n])
+  * the servo holding, nodes within the rails, the switch gates at the code's levels
+  if abs(i(vm)/20u - 1) > 0.01
+    set good = 0
+  end
+  let vlow = min(min(v(fb), v(iref)), v(gate))
+  let vhigh = max(max(v(fb), v(iref)), v(gate))
   if vlow < 0 | vhigh > vnom
     set good = 0
   end
-  let gates = abs(v(g0)[n] - tv0) + abs(v(g1)[n] - tv1) + abs(v(g2)[n] - tv2) + abs(v(g3)[n] - tv3)
-  let dummies = abs(v(b0)[n] + tv0 - vnom) + abs(v(b1)[n] + tv1 - vnom) + abs(v(b2)[n] + tv2 - vnom) + abs(v(b3)[n] + tv3 - vnom)
+  let gates = abs(v(g0) - tv0) + abs(v(g1) - tv1) + abs(v(g2) - tv2) + abs(v(g3) - tv3)
+  let dummies = abs(v(b0) + tv0 - vnom) + abs(v(b1) + tv1 - vnom) + abs(v(b2) + tv2 - vnom) + abs(v(b3) + tv3 - vnom)
   if gates > 0.05 | dummies > 0.05
     set good = 0
   end
-  destroy dc1
+  destroy op1
   let code = code + 1
 end
 
