@@ -4,10 +4,23 @@ V-to-I block alone, schematic or extracted: trim step between adjacent codes at 
 vdd vdd 0 {vdd}
 x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vdd vtoi
 
-* pin buffers as the block sees them, en high from the supply through 1 kohm
+* the output stages of control's pin buffers, 24/0.35 over 2/0.15, each switch gate from its
+* own and each dummy gate from its complement; en high from the supply through 1 kohm
+.subckt buffer vdd in out
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1
+xn out in 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+.ends buffer
 een ens 0 vdd 0 1
 ren ens en 1k
-xctl vdd 0 en 0 0 enb mix0b mix1b t0 t1 t2 t3 mix0g mix1g g0 g1 g2 g3 b0 b1 b2 b3 control
+xen vdd en enb buffer
+xg0 vdd u0 g0 buffer
+xg1 vdd u1 g1 buffer
+xg2 vdd u2 g2 buffer
+xg3 vdd u3 g3 buffer
+xb0 vdd t0 b0 buffer
+xb1 vdd t1 b1 buffer
+xb2 vdd t2 b2 buffer
+xb3 vdd t3 b3 buffer
 
 * the loop held at 20 uA by a servo in place of the ota, which drives the gate through its
 * output resistance; one operating point a code, because a sweep of the gate at -40 C steps
@@ -17,7 +30,7 @@ hsense sense 0 vm 1e5
 eloop gs 0 set sense 1000
 rg gs gate 1meg
 
-* trim pins through 1 kohm
+* trim pins and their complements through 1 kohm
 vt0 ts0 0 dc 0
 vt1 ts1 0 dc 0
 vt2 ts2 0 dc 0
@@ -26,6 +39,14 @@ rt0 ts0 t0 1k
 rt1 ts1 t1 1k
 rt2 ts2 t2 1k
 rt3 ts3 t3 1k
+eu0 us0 0 vdd ts0 1
+eu1 us1 0 vdd ts1 1
+eu2 us2 0 vdd ts2 1
+eu3 us3 0 vdd ts3 1
+ru0 us0 u0 1k
+ru1 us1 u1 1k
+ru2 us2 u2 1k
+ru3 us3 u3 1k
 
 * the bank's reference diode, four pfet_01v8 units of 27.2/6.4
 vm pd iref 0
