@@ -210,8 +210,8 @@ foreach nf {4 8} {
 set gatecap_cell vtoi_pfet_01v8_lvt_${gatecap_w}_$gatecap_l
 generate $gatecap_cell sky130_fd_pr__pfet_01v8_lvt [dict create w $gatecap_w l $gatecap_l nf 1 guard 0]
 
-# floor plan: Cf and Rz at the bottom, the pass device and the string over them, the
-# switches over the string, the gate capacitors on iref at the top in their own well
+# floor plan: Cf and Rz at the bottom with the gate capacitors under Cf, the pass device and
+# the string over them, the switches over the string
 set string_x 0.0
 set string_y 41.0
 set switch_y [expr {$string_y + 12.5}]
@@ -516,17 +516,20 @@ dict for {net xs} $reach {
     }
 }
 
-# gate capacitors: two rows of four in one n-well, sources and drains on vdd, gates on iref
+# gate capacitors: two rows of four in one n-well under Cf, whose vss sheet shields them;
+# sources and drains on vdd, gates on iref
 set gatecap [mos_geometry $gatecap_cell]
 set gatecap_pitch 21.0
 set row_pitch 23.0
 lassign [dict get $gatecap stripes] stripe_left stripe_right
-set nring_bottom [expr {$ring_top_edge + 1.6}]
-set row_y [expr {$nring_bottom + $ring_width + 0.5 + $gatecap_l / 2.0 + 0.49}]
-set gatecap_x [expr {$riser_x + 0.15 + 0.16 + 0.18 - $stripe_left}]
+set block_width [expr {3 * $gatecap_pitch + $stripe_right - $stripe_left + 2 * (0.18 + 0.6 + $ring_width) + 0.79}]
+set nring_left [expr {($array_left + $array_right - $block_width) / 2.0}]
+set gatecap_joiner [expr {$nring_left + $ring_width + 0.6 + 0.15}]
+set gatecap_x [expr {$gatecap_joiner + 0.15 + 0.16 + 0.18 - $stripe_left}]
 set gatecap_right [expr {$gatecap_x + 3 * $gatecap_pitch + $stripe_right}]
-set nring_left [expr {$riser_x - 0.15 - 0.6 - $ring_width}]
 set nring_right [expr {$gatecap_right + 0.18 + 0.6 + $ring_width}]
+set row_y [expr {$cap_y - $row_pitch / 2.0}]
+set nring_bottom [expr {$row_y - $gatecap_l / 2.0 - 0.49 - 0.5 - $ring_width}]
 set nring_top [expr {$row_y + $row_pitch + $gatecap_l / 2.0 + 0.49 + 0.5 + $ring_width}]
 set bars {}
 foreach row {0 1} {
@@ -546,7 +549,7 @@ foreach row {0 1} {
     via [expr {$nring_left + $ring_width / 2.0}] $y
     via [expr {$nring_right - $ring_width / 2.0}] $y
     foreach side {top bottom} {
-        lassign [gate_bar [dict get $gatecap $side] [expr {$gatecap_x + 3 * $gatecap_pitch}] $y [expr {$riser_x - 0.15}]] low high
+        lassign [gate_bar [dict get $gatecap $side] [expr {$gatecap_x + 3 * $gatecap_pitch}] $y [expr {$gatecap_joiner - 0.15}]] low high
         lappend bars $low $high
     }
 
@@ -559,16 +562,19 @@ foreach row {0 1} {
             [expr {$nring_right - $ring_width - 0.215}] [expr {$tap_y + 0.085}]
     }
 }
-vline metal1 $riser_x [tcl::mathfunc::min {*}$bars] [tcl::mathfunc::max {*}$bars] 0.15
+vline metal1 $gatecap_joiner [tcl::mathfunc::min {*}$bars] [tcl::mathfunc::max {*}$bars] 0.15
 ring nsubdiff nsc $nring_left $nring_bottom $nring_right $nring_top $ring_width
 rect nwell [expr {$nring_left - 0.4}] [expr {$nring_bottom - 0.4}] [expr {$nring_right + 0.4}] [expr {$nring_top + 0.4}]
-pin vdd [expr {$nring_left + $ring_width / 2.0}] [expr {$row_y + $row_pitch / 2.0 + 3.0}] metal1
 
-# iref up from the pass drain to the gate capacitors' joiner
+# vdd out to the left edge on the lower row's strap
+hline metal2 $pin_x [expr {$nring_left + $ring_width / 2.0}] $row_y 0.4
+pin vdd [expr {$pin_x + 0.5}] $row_y metal2
+
+# iref down from the pass drain beside Cf, then under it to the gate capacitors' joiner
 set iref_low [expr {$string_y + 2.5}]
-set iref_high [expr {[tcl::mathfunc::min {*}$bars] + 1.0}]
-riser $riser_x $iref_low $iref_high
-via $riser_x $iref_high
+riser $riser_x $iref_low $cap_y
+hline metal2 $riser_x $gatecap_joiner $cap_y 0.3
+via $gatecap_joiner $cap_y
 
 # ports in the schematic's order
 set index 0
