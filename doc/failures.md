@@ -62,6 +62,22 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Device probes on the extracted bank.** `block_bank` reads Vdsat through `@m.xbank.xm1_1...`, and the extracted devices are renumbered, so the bench fails with the layout in place. It runs with `--schematic`, in the crossings target too, and the drawn bank's own row uses a deck without probes (`benches/blocks/mirror_bank_copy.sp`).
 
+## V-to-I converter layout
+
+**A drawing laid over the last one.** The second run of `layout/vtoi.tcl` read back the cells that the first had written to `build/layout`, so every generator drew a second device over the first ("Can't place a cell on an exact copy of itself") and the n-well ring of the first run lay 1 um inside the new one. Magic's full rules flagged 754 errors. The script now deletes the leaf's own `.mag` files before it draws.
+
+**Switch gates beside the resistor heads.** With the switch row 11.5 um above the string's centre, the switches' lower gate poly lay 0.36 um from the string's contact heads, against 0.48 um for poly to a poly resistor (poly.9) and 0.4 um to the precision-resistor implant (rpm.3). The row now sits 12.5 um above the centre.
+
+**Tap strips run into the ring.** The tap strips beside the string ran 0.3 um into the guard ring, and their contacts came within 0.19 um of the ring's (mcon.2, licon.2). The strips now end at the ring's inner edge.
+
+**A load leaf without a layout.** The first configuration listed `control` as a second cell, with its schematic and no layout, so that the deck could use the pin buffers. signoff then withheld the row ("control has no layout yet; met on the schematic"). The deck now carries the buffers' output stages (24/0.35 over 2/0.15) as its own subcircuit, and the block is the only cell.
+
+**A gate sweep that stepped gmin at every point.** Measured as `block_vtoi` measures it, by a 651-point sweep of the gate for each code, the schematic took 20 s at four corners and 9.5 minutes at ff_rhigh, where every point with a switch on needed gmin stepping. A servo in place of the OTA now holds the pass current at 20 uA, one operating point a code, and the five corners take 3 s with the same figures to five digits.
+
+**vdd cut off from the gate capacitors.** When the gate capacitors moved under Cf, the vdd line to the left edge stopped 0.3 um short of the lower row's strap, and LVS found the well, the sources and the drains on a net of their own. The line now ends on the ring's via.
+
+**Switches a little stronger when drawn.** The extraction gives each switch as eight devices of 10/0.15, against one device of 80/0.15 with nf = 8 in the schematic, and each switch reads about 1.7 ohm less (string 5410.6 against 5417.3 ohm at code 15, ff_rhigh). The largest trim step rises from 4.852% to 4.888%, at code 15 and ff_rhigh, against the 5% limit.
+
 ## V-to-I loop
 
 **Loop gain flat near 0 dB above the zero.** With Rz = 10.7 kOhm, gm_ota·Rz·β was about 1, so above the zero the loop gain lay along 0 dB and the crossover wandered from 1.05 MHz (ss_cold) to 3.4 MHz (ss_rlow), with only 6 dB below 0 dB at ten times the crossover at the cold corners. Rz is now 2.5 kOhm (W = 1.41, L = 9.5), gm_ota·Rz·β is 0.23-0.28 at the five corners, Cf alone sets the crossover (0.62-1.21 MHz in the `loop` bench), and the gain at ten times the crossover is at least 15.7 dB below 0 dB.
