@@ -14,8 +14,7 @@ set switch_l 0.15
 set gatecap_w 20
 set gatecap_l 20
 
-# string units from the left, dummies at both ends; bits sit at the vss end
-set units {dummy R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 dummy}
+# string pads from the left (a dummy, R2 to R15, a dummy); the bits sit at the vss end
 set top_nets {vss b1 b1 b3 b3 n3 n3 n2 n2 n0 n0 n0 n0 n0 n0 vss}
 set bottom_nets {vss fb b2 b2 b4 b4 m3 m3 n1 n1 n1 vss vss vss vss vss}
 
@@ -116,7 +115,6 @@ proc mos_geometry {name} {
         foreach shape [shapes $name $layer] {
             lassign $shape x1 y1 x2 y2
             lappend stripes [expr {($x1 + $x2) / 2.0}]
-            set half [expr {max($y2, -$y1)}]
         }
     }
     set top {}
@@ -312,6 +310,7 @@ foreach group $groups {
             incr index
         }
 
+        # a dummy's vias all land on one track, so its stripes join there to keep metal1 spacing
         if {$drain eq $source} {
             hline metal1 [expr {$centre + [lindex $stripes 0]}] [expr {$centre + [lindex $stripes end]}] [dict get $track $drain] 0.13
         }
@@ -319,8 +318,8 @@ foreach group $groups {
         # gate pads joined on the left, up to the gate track
         set joiner [expr {$x + 0.15}]
         set half [expr {$switch_w / 2.0}]
-        lassign [gate_bar [dict get $geometry($nf) top] $centre $switch_y [expr {$x}]] low high
-        lassign [gate_bar [dict get $geometry($nf) bottom] $centre $switch_y [expr {$x}]] low_bottom high_bottom
+        lassign [gate_bar [dict get $geometry($nf) top] $centre $switch_y $x] low high
+        lassign [gate_bar [dict get $geometry($nf) bottom] $centre $switch_y $x] low_bottom high_bottom
         vline metal1 $joiner $low_bottom [expr {[dict get $track $gate] + 0.13}] 0.15
         via $joiner [dict get $track $gate]
         dict lappend reach $gate $joiner
