@@ -18,15 +18,27 @@ set gatecap_l 20
 set top_nets {vss b1 b1 b3 b3 n3 n3 n2 n2 n0 n0 n0 n0 n0 n0 vss}
 set bottom_nets {vss fb b2 b2 b4 b4 m3 m3 n1 n1 n1 vss vss vss vss vss}
 
-# switch groups over the string, each with its dummies on the sides of its own nodes
-set groups {
-    {{MD2A 4 trim3b n3 n3} {M2 8 trim3 n3 n2} {MD2B 4 trim3b n2 n2}}
-    {{MD3A 4 trim2b n2 n2} {M3 8 trim2 n2 n1} {MD3B 4 trim2b n1 n1}}
-    {{MD4A 4 trim1b n1 n1} {M4 8 trim1 n1 n0} {MD4B 4 trim1b n0 n0}}
-    {{M5 8 trim0 n0 vss} {MD5 4 trim0b n0 n0}}
+# switch groups, each with its dummies on the sides of its own nodes, in two rows so that
+# every group sits over its own segment: bits 3 and 1 above the string, bits 2 and 0 below
+set rows {
+    upper {
+        {{MD2A 4 trim3b n3 n3} {M2 8 trim3 n3 n2} {MD2B 4 trim3b n2 n2}}
+        {{MD4A 4 trim1b n1 n1} {M4 8 trim1 n1 n0} {MD4B 4 trim1b n0 n0}}
+    }
+    lower {
+        {{MD3A 4 trim2b n2 n2} {M3 8 trim2 n2 n1} {MD3B 4 trim2b n1 n1}}
+        {{M5 8 trim0 n0 vss} {MD5 4 trim0b n0 n0}}
+    }
 }
-set gate_tracks {trim3 trim3b trim2 trim2b trim1 trim1b trim0 trim0b}
+set segments {upper {{6 7} {9 10}} lower {{8} {11 12 13 14}}}
+set gate_tracks {upper {trim3 trim3b trim1 trim1b} lower {trim2 trim2b trim0 trim0b}}
 set node_offsets {n3 3.6 n2 1.8 n1 0 n0 -1.8 vss -3.6}
+
+# string nodes rise or fall on metal3 from these pads to their tracks
+set risers {
+    upper {n3 top 5 n2 top 7 n1 bottom 9 n0 top 11}
+    lower {n2 top 7 n1 bottom 9 n0 top 13}
+}
 
 proc grid {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
@@ -212,7 +224,8 @@ generate $gatecap_cell sky130_fd_pr__pfet_01v8_lvt [dict create w $gatecap_w l $
 # the string over them, the switches over the string
 set string_x 0.0
 set string_y 41.0
-set switch_y [expr {$string_y + 12.5}]
+set row_y [dict create upper [expr {$string_y + 12.5}] lower [expr {$string_y - 12.5}]]
+set direction_of [dict create upper 1 lower -1]
 set joiner_x -41.0
 set riser_x -42.0
 set ring_width 0.6
@@ -253,96 +266,117 @@ foreach side {top bottom} {
 set string_left [lindex $pads 0 0]
 set string_right [lindex $pads end 2]
 
-# tap strips beside the string, reaching up past the switch row to the ring
-set ring_top [expr {$switch_y + 6.2 + [llength $gate_tracks] + 0.8}]
+# tap strips beside the string, from the lower switch row up to the ring
+set ring_top [expr {[dict get $row_y upper] + 6.2 + [llength [dict get $gate_tracks upper]] + 0.8}]
 set tap_left [expr {$string_left - 1.2}]
 set tap_right [expr {$string_right + 1.2}]
 foreach x [list $tap_left $tap_right] {
-    ptap $x [expr {$string_y - 5.5}] $ring_top
+    ptap $x [expr {[dict get $row_y lower] - $switch_w / 2.0}] $ring_top
 }
 
 # the dummies' pads on their tap strips
-foreach side {top bottom} {
-    lassign [lindex [set ${side}_pads] 0] x1 y1 x2 y2
+foreach pad_side {top bottom} {
+    lassign [lindex [set ${pad_side}_pads] 0] x1 y1 x2 y2
     rect metal1 $tap_left $y1 $x1 $y2
-    lassign [lindex [set ${side}_pads] end] x1 y1 x2 y2
+    lassign [lindex [set ${pad_side}_pads] end] x1 y1 x2 y2
     rect metal1 $x2 $y1 $tap_right $y2
 }
 
-# switch row: the tracks of the string's nodes run through every finger
-dict for {net offset} $node_offsets {
-    dict set track $net [expr {$switch_y + $offset}]
-}
-set gate_y [expr {$switch_y + 6.2}]
-foreach net $gate_tracks {
-    dict set track $net $gate_y
-    set gate_y [expr {$gate_y + 1.0}]
-}
-set reach {}
+# switch rows: the tracks of the string's nodes run through every finger, the gate tracks
+# outside the row, away from the string
 set geometry(4) [mos_geometry $switch_cell(4)]
 set geometry(8) [mos_geometry $switch_cell(8)]
-set width 0.0
-foreach group $groups {
-    foreach device $group {
-        set nf [lindex $device 1]
-        set stripes [dict get $geometry($nf) stripes]
-        set width [expr {$width + [lindex $stripes end] - [lindex $stripes 0] + 0.82 + 0.6}]
+set track {}
+set reach {}
+set tap_space 2.4
+foreach {row groups} $rows {
+    set y0 [dict get $row_y $row]
+    set direction [dict get $direction_of $row]
+    dict for {net offset} $node_offsets {
+        dict set track "$row $net" [expr {$y0 + $offset}]
     }
-}
-set tap_gap [expr {($tap_right - $tap_left - $width) / [llength $groups]}]
-set x [expr {$tap_left + 0.3 + 0.6}]
-set taps {}
-foreach group $groups {
-    foreach device $group {
-        lassign $device name nf gate drain source
-        set stripes [dict get $geometry($nf) stripes]
-        set left [expr {$x + 0.64}]
-        set centre [expr {$left - [lindex $stripes 0]}]
-        place $switch_cell($nf) $centre $switch_y
+    set gate_y [expr {$y0 + $direction * 6.2}]
+    foreach net [dict get $gate_tracks $row] {
+        dict set track "$row $net" $gate_y
+        set gate_y [expr {$gate_y + $direction * 1.0}]
+    }
 
-        # even stripes on the drain's track, odd on the source's
-        set index 0
-        foreach stripe $stripes {
-            set net [expr {$index % 2 ? $source : $drain}]
-            set y [dict get $track $net]
-            via [expr {$centre + $stripe}] $y
-            dict lappend reach $net [expr {$centre + $stripe}]
-            incr index
+    # each group centred on its segment, then pushed apart and recentred as a row
+    set lefts {}
+    set widths {}
+    set shift 0.0
+    set right -1e9
+    foreach group $groups units [dict get $segments $row] {
+        set width -0.6
+        foreach device $group {
+            set stripes [dict get $geometry([lindex $device 1]) stripes]
+            set width [expr {$width + [lindex $stripes end] - [lindex $stripes 0] + 0.82 + 0.6}]
         }
-
-        # a dummy's vias all land on one track, so its stripes join there to keep metal1 spacing
-        if {$drain eq $source} {
-            hline metal1 [expr {$centre + [lindex $stripes 0]}] [expr {$centre + [lindex $stripes end]}] [dict get $track $drain] 0.13
+        set centre 0.0
+        foreach unit $units {
+            set centre [expr {$centre + [lindex [dict get $pad_centre top $unit] 0] / [llength $units]}]
         }
-
-        # gate pads joined on the left, up to the gate track
-        set joiner [expr {$x + 0.15}]
-        set half [expr {$switch_w / 2.0}]
-        lassign [gate_bar [dict get $geometry($nf) top] $centre $switch_y $x] low high
-        lassign [gate_bar [dict get $geometry($nf) bottom] $centre $switch_y $x] low_bottom high_bottom
-        vline metal1 $joiner $low_bottom [expr {[dict get $track $gate] + 0.13}] 0.15
-        via $joiner [dict get $track $gate]
-        dict lappend reach $gate $joiner
-        set x [expr {$centre + [lindex $stripes end] + 0.18 + 0.6}]
+        set left [expr {max($centre - $width / 2.0, $right + $tap_space)}]
+        set shift [expr {$shift + ($left + $width / 2.0 - $centre) / [llength $groups]}]
+        lappend lefts $left
+        lappend widths $width
+        set right [expr {$left + $width}]
     }
-    set x [expr {$x + $tap_gap}]
-    if {$x < $tap_right - 1.0} {
-        set tap_x [expr {$x - $tap_gap / 2.0}]
-        ptap $tap_x [expr {$switch_y - $half}] [expr {$switch_y + $half}]
-        lappend taps $tap_x
-    }
-}
-foreach tap_x [concat $tap_left $taps $tap_right] {
-    via $tap_x [dict get $track vss]
-    dict lappend reach vss $tap_x
-}
+    set taps {}
+    foreach group $groups left $lefts width $widths {
+        set x [expr {$left - $shift}]
+        lappend taps [expr {$x - $tap_space / 2.0}]
+        foreach device $group {
+            lassign $device name nf gate drain source
+            set stripes [dict get $geometry($nf) stripes]
+            set centre [expr {$x + 0.64 - [lindex $stripes 0]}]
+            place $switch_cell($nf) $centre $y0
 
-# string nodes rise on metal3 to their tracks
-foreach {net side index} {n3 top 5 n2 top 7 n1 bottom 9 n0 top 11} {
-    lassign [dict get $pad_centre $side $index] x y
-    via $x $y
-    riser $x $y [dict get $track $net]
-    dict lappend reach $net $x
+            # even stripes on the drain's track, odd on the source's
+            set index 0
+            foreach stripe $stripes {
+                set net [expr {$index % 2 ? $source : $drain}]
+                via [expr {$centre + $stripe}] [dict get $track "$row $net"]
+                dict lappend reach "$row $net" [expr {$centre + $stripe}]
+                incr index
+            }
+
+            # a dummy's vias all land on one track, so its stripes join there to keep metal1 spacing
+            if {$drain eq $source} {
+                hline metal1 [expr {$centre + [lindex $stripes 0]}] [expr {$centre + [lindex $stripes end]}] \
+                    [dict get $track "$row $drain"] 0.13
+            }
+
+            # gate pads joined on the left, on to the gate track
+            set joiner [expr {$x + 0.15}]
+            set gate_y [dict get $track "$row $gate"]
+            lassign [gate_bar [dict get $geometry($nf) top] $centre $y0 $x] low high
+            lassign [gate_bar [dict get $geometry($nf) bottom] $centre $y0 $x] low_bottom high_bottom
+            if {$direction > 0} {
+                vline metal1 $joiner $low_bottom [expr {$gate_y + 0.13}] 0.15
+            } else {
+                vline metal1 $joiner [expr {$gate_y - 0.13}] $high 0.15
+            }
+            via $joiner $gate_y
+            dict lappend reach "$row $gate" $joiner
+            set x [expr {$centre + [lindex $stripes end] + 0.18 + 0.6}]
+        }
+    }
+    lappend taps [expr {$x - 0.6 + $tap_space / 2.0}]
+    foreach tap_x $taps {
+        ptap $tap_x [expr {$y0 - $switch_w / 2.0}] [expr {$y0 + $switch_w / 2.0}]
+    }
+    foreach tap_x [concat $tap_left $taps $tap_right] {
+        via $tap_x [dict get $track "$row vss"]
+        dict lappend reach "$row vss" $tap_x
+    }
+
+    foreach {net pad_side index} [dict get $risers $row] {
+        lassign [dict get $pad_centre $pad_side $index] x y
+        via $x $y
+        riser $x $y [dict get $track "$row $net"]
+        dict lappend reach "$row $net" $x
+    }
 }
 
 # pass device: source stripes (fb) on the lower strap, drain stripes (iref) on the upper one
@@ -374,15 +408,10 @@ hline metal2 $pass_right $x $y 0.5
 via $x $y
 
 # pass gate: pads on both sides joined on the left, down to Rz's top pad
-lassign [gate_bar [dict get $pass top] $pass_x $string_y [expr {$joiner_x - 0.15}]] low high
+lassign [gate_bar [dict get $pass top] $pass_x $string_y [expr {$joiner_x - 0.15}]] low pass_gate_high
 lassign [gate_bar [dict get $pass bottom] $pass_x $string_y [expr {$joiner_x - 0.15}]] low_bottom high_bottom
 
-# Rz beside Cf, its top pad on the pass gate
-set rz_y [expr {$string_y - 15.0}]
-place $rz_cell $joiner_x $rz_y
 set rz_pads [lsort -real -index 1 [shapes $rz_cell xpolycontact]]
-lassign [lindex $rz_pads 1] x1 y1 x2 y2
-vline metal1 $joiner_x [expr {$rz_y + ($y1 + $y2) / 2.0}] $high 0.15
 set gate_pin_y [expr {$low_bottom - 1.0}]
 via $joiner_x $gate_pin_y
 hline metal2 $pin_x $joiner_x $gate_pin_y 0.25
@@ -426,8 +455,14 @@ foreach layer {metal3 metal4} {
     }
 }
 set cap_x [expr {$joiner_x + 3.0 - $cap_left}]
-set cap_y [expr {$string_y - 8.8 - $cap_top}]
+set cap_y [expr {[dict get $row_y lower] - 6.2 - [llength [dict get $gate_tracks lower]] - 1.0 - $cap_top}]
 place $cap_cell $cap_x $cap_y
+
+# Rz beside the array's top corner, its top pad on the pass gate's joiner
+set rz_y [expr {$cap_y + $cap_top - 7.5}]
+place $rz_cell $joiner_x $rz_y
+lassign [lindex $rz_pads 1] x1 y1 x2 y2
+vline metal1 $joiner_x [expr {$rz_y + ($y1 + $y2) / 2.0}] $pass_gate_high 0.15
 set sheet {}
 foreach shape [shapes $cap_cell metal3] {
     lassign $shape x1 y1 x2 y2
@@ -499,15 +534,17 @@ set ring_inner_left [expr {$ring_left + $ring_width / 2.0}]
 rect metal3 $array_right [expr {$cap_y - 0.5}] $ring_inner_right [expr {$cap_y + 0.5}]
 via2 $ring_inner_right $cap_y
 via $ring_inner_right $cap_y
-set vss_y [dict get $track vss]
-via $ring_inner_right $vss_y
-dict lappend reach vss $ring_inner_right
+foreach row {upper lower} {
+    via $ring_inner_right [dict get $track "$row vss"]
+    dict lappend reach "$row vss" $ring_inner_right
+}
 pin vss $ring_inner_left [expr {$cap_y + 5.0}] metal1
 
 # tracks span their own vias; gate tracks run on to the pins
-dict for {net xs} $reach {
-    set y [dict get $track $net]
-    if {[lsearch -exact $gate_tracks $net] >= 0} {
+dict for {key xs} $reach {
+    lassign $key row net
+    set y [dict get $track $key]
+    if {[string match trim* $net]} {
         hline metal2 $pin_x [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.25
         pin $net [expr {$pin_x + 0.5}] $y metal2
     } else {
