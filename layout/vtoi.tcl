@@ -1,4 +1,4 @@
-# sizes as in xschem/vtoi.sch; w is a finger's width
+# sizes as in xschem/vtoi.sch, w being a finger's width
 set string_w 2.85
 set string_l 7.25
 set string_units 16
@@ -14,12 +14,12 @@ set switch_l 0.15
 set gatecap_w 20
 set gatecap_l 20
 
-# string pads from the left (a dummy, R2 to R15, a dummy); the bits sit at the vss end
+# nets of the string's pads from the left, a dummy at each end and the bits at the vss end
 set top_nets {vss b1 b1 b3 b3 n3 n3 n2 n2 n0 n0 n0 n0 n0 n0 vss}
 set bottom_nets {vss fb b2 b2 b4 b4 m3 m3 n1 n1 n1 vss vss vss vss vss}
 
-# switch groups, each with its dummies on the sides of its own nodes, in two rows so that
-# every group sits over its own segment: bits 3 and 1 above the string, bits 2 and 0 below
+# switch groups, each with its dummies beside its own nodes, in two rows so that every group
+# sits over its own segment (bits 3 and 1 above the string, bits 2 and 0 below)
 set rows {
     upper {
         {{MD2A 4 trim3b n3 n3} {M2 8 trim3 n3 n2} {MD2B 4 trim3b n2 n2}}
@@ -220,8 +220,8 @@ foreach nf {4 8} {
 set gatecap_cell vtoi_pfet_01v8_lvt_${gatecap_w}_$gatecap_l
 generate $gatecap_cell sky130_fd_pr__pfet_01v8_lvt [dict create w $gatecap_w l $gatecap_l nf 1 guard 0]
 
-# floor plan: Cf and Rz at the bottom with the gate capacitors under Cf, the pass device and
-# the string over them, the switches over the string
+# Cf and Rz at the bottom with the gate capacitors under Cf, the pass device and the string
+# over them, and a switch row on each side of the string
 set string_x 0.0
 set string_y 41.0
 set row_y [dict create upper [expr {$string_y + 12.5}] lower [expr {$string_y - 12.5}]]
@@ -230,7 +230,7 @@ set joiner_x -41.0
 set riser_x -42.0
 set ring_width 0.6
 
-# string: units side by side, serpentine joins on metal1 between neighbouring pads
+# string units side by side, joined in series on metal1 between neighbouring pads
 place $string_cell $string_x $string_y
 set pads {}
 foreach shape [shapes $string_cell xpolycontact] {
@@ -282,7 +282,7 @@ foreach pad_side {top bottom} {
     rect metal1 $x2 $y1 $tap_right $y2
 }
 
-# switch rows: the tracks of the string's nodes run through every finger, the gate tracks
+# switch rows, the string's node tracks running through every finger and the gate tracks
 # outside the row, away from the string
 set geometry(4) [mos_geometry $switch_cell(4)]
 set geometry(8) [mos_geometry $switch_cell(8)]
@@ -379,7 +379,7 @@ foreach {row groups} $rows {
     }
 }
 
-# pass device: source stripes (fb) on the lower strap, drain stripes (iref) on the upper one
+# pass device, source stripes (fb) on the lower strap and drain stripes (iref) on the upper one
 set pass [mos_geometry $pass_cell]
 set stripes [dict get $pass stripes]
 set pass_x [expr {$joiner_x + 0.15 + 0.16 + 0.18 - [lindex $stripes 0]}]
@@ -407,7 +407,7 @@ lassign [dict get $pad_centre bottom 1] x y
 hline metal2 $pass_right $x $y 0.5
 via $x $y
 
-# pass gate: pads on both sides joined on the left, down to Rz's top pad
+# pass gate pads on both sides, joined on the left and run down to Rz's top pad
 lassign [gate_bar [dict get $pass top] $pass_x $string_y [expr {$joiner_x - 0.15}]] low pass_gate_high
 lassign [gate_bar [dict get $pass bottom] $pass_x $string_y [expr {$joiner_x - 0.15}]] low_bottom high_bottom
 
@@ -417,7 +417,7 @@ via $joiner_x $gate_pin_y
 hline metal2 $pin_x $joiner_x $gate_pin_y 0.25
 pin gate [expr {$pin_x + 0.5}] $gate_pin_y metal2
 
-# power-down pull-down: drain on the pass gate, source on the ring
+# power-down pull-down, drain on the pass gate and source on the ring
 set pulldown [mos_geometry $pulldown_cell]
 set pulldown_x [expr {$joiner_x - 2.6}]
 set pulldown_y [expr {$string_y - 2.0}]
@@ -433,7 +433,7 @@ via $pulldown_x $enb_y
 hline metal2 $pin_x $pulldown_x $enb_y 0.25
 pin enb [expr {$pin_x + 0.5}] $enb_y metal2
 
-# Cf: the eight units in one array right of Rz; bottom plates joined on metal3 into one sheet
+# Cf as eight units in one array right of Rz, the bottom plates joined on metal3 into one sheet
 set cap_shapes [shapes $cap_cell mimcapcontact]
 set columns {}
 foreach shape $cap_shapes {
@@ -540,7 +540,7 @@ foreach row {upper lower} {
 }
 pin vss $ring_inner_left [expr {$cap_y + 5.0}] metal1
 
-# tracks span their own vias; gate tracks run on to the pins
+# tracks span their own vias, and gate tracks run on to the pins
 dict for {key xs} $reach {
     lassign $key row net
     set y [dict get $track $key]
@@ -552,8 +552,8 @@ dict for {key xs} $reach {
     }
 }
 
-# gate capacitors: two rows of four in one n-well under Cf, whose vss sheet shields them;
-# sources and drains on vdd, gates on iref
+# gate capacitors in two rows of four, in one n-well under Cf whose vss sheet shields them,
+# sources and drains on vdd and gates on iref
 set gatecap [mos_geometry $gatecap_cell]
 set gatecap_pitch 21.0
 set row_pitch 23.0

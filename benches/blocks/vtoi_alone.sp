@@ -4,8 +4,8 @@ V-to-I block alone, schematic or extracted: trim step between adjacent codes at 
 vdd vdd 0 {vdd}
 x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vdd vtoi
 
-* the output stages of control's pin buffers, 24/0.35 over 2/0.15, each switch gate from its
-* own and each dummy gate from its complement; en high from the supply through 1 kohm
+* the output stages of control's pin buffers, inverters of 24/0.35 over 2/0.15, driving each
+* switch gate from its pin's complement and each dummy gate from the pin, with en high
 .subckt buffer vdd in out
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1
 xn out in 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
@@ -22,9 +22,9 @@ xb1 vdd t1 b1 buffer
 xb2 vdd t2 b2 buffer
 xb3 vdd t3 b3 buffer
 
-* the loop held at 20 uA by a servo in place of the ota, which drives the gate through its
-* output resistance; one operating point a code, because a sweep of the gate at -40 C steps
-* gmin at every point
+* a servo in place of the ota holds the pass current at 20 uA and drives the gate through the
+* ota's output resistance. A sweep of the gate, as in vtoi.sp, steps gmin at every point at
+* -40 C, so each code takes one operating point instead.
 vset set 0 dc 2
 hsense sense 0 vm 1e5
 eloop gs 0 set sense 1000
