@@ -72,11 +72,13 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **A load leaf without a layout.** The first configuration listed `control` as a second cell, with its schematic and no layout, so that the deck could use the pin buffers. signoff then withheld the row ("control has no layout yet; met on the schematic"). The deck now carries the buffers' output stages (24/0.35 over 2/0.15) as its own subcircuit, and the block is the only cell.
 
-**A gate sweep that stepped gmin at every point.** Measured as `block_vtoi` measures it, by a 651-point sweep of the gate for each code, the schematic took 20 s at four corners and 9.5 minutes at ff_rhigh, where every point with a switch on needed gmin stepping. A servo in place of the OTA now holds the pass current at 20 uA, one operating point a code, and the five corners take 3 s with the same figures to five digits.
+**A gate sweep that stepped gmin at every point.** Measured as `block_vtoi` measures it, by a 651-point sweep of the gate for each code, the schematic took about a minute at each of four corners and 9.5 minutes at ff_rhigh, where every point with a switch on needed gmin stepping. A servo in place of the OTA now holds the pass current at 20 uA, one operating point a code, and the five corners take 3 s with the same figures to five digits.
 
 **vdd cut off from the gate capacitors.** When the gate capacitors moved under Cf, the vdd line to the left edge stopped 0.3 um short of the lower row's strap, and LVS found the well, the sources and the drains on a net of their own. The line now ends on the ring's via.
 
 **Switches a little stronger when drawn.** The extraction gives each switch as eight devices of 10/0.15, against one device of 80/0.15 with nf = 8 in the schematic, and each switch reads about 1.7 ohm less (string 5410.6 against 5417.3 ohm at code 15, ff_rhigh). The largest trim step rises from 4.852% to 4.888%, at code 15 and ff_rhigh, against the 5% limit.
+
+**Cf larger once drawn.** Magic gives the top plates 0.67 pF to vss beside the eight MIM units, about 4.5% of Cf. With the extracted block in the whole IP, `loop` at tt read a unity-gain frequency of 0.610 MHz against 0.638 MHz on the schematic, with the phase margin at 92.8 against 92.6 deg and the gain margin at 31.4 against 31.3 dB. Cf keeps its eight units, since the loop's rows keep wide margins.
 
 ## V-to-I loop
 
