@@ -66,7 +66,7 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **A drawing laid over the last one.** The second run of `layout/vtoi.tcl` read back the cells that the first had written to `build/layout`, so every generator drew a second device over the first ("Can't place a cell on an exact copy of itself") and the n-well ring of the first run lay 1 um inside the new one. Magic's full rules flagged 754 errors. The script now deletes the leaf's own `.mag` files before it draws.
 
-**Switch gates beside the resistor heads.** With the switch row 11.5 um above the string's centre, the switches' lower gate poly lay 0.36 um from the string's contact heads, against 0.48 um for poly to a poly resistor (poly.9) and 0.4 um to the precision-resistor implant (rpm.3). The row now sits 12.5 um above the centre.
+**Switch gates beside the resistor heads.** With the switch row 11.5 um above the string's centre, the switches' lower gate poly lay 0.36 um from the string's contact heads, against 0.48 um for poly to a poly resistor (poly.9) and 0.4 um to the precision-resistor implant (rpm.3). The switch rows now sit 12.5 um above and below the centre.
 
 **Tap strips run into the ring.** The tap strips beside the string ran 0.3 um into the guard ring, and their contacts came within 0.19 um of the ring's (mcon.2, licon.2). The strips now end at the ring's inner edge.
 
