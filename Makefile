@@ -30,8 +30,9 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # one script a drawn leaf, each writing its own cell and nothing else
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
+SCRIPTS := $(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(SCRIPTS))
+PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(SCRIPTS))
 
 layout: $(LAYOUTS)
 
@@ -39,6 +40,8 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
+
+build/layout/ota.gds build/layout/startup.gds build/layout/control.gds: layout/primitives.tcl
 
 model: build/model/calmbias.osdi
 
