@@ -1,564 +1,218 @@
 set leaf ota
-set ports {vdd vss inp inn out pb nb}
+source [file join [file dirname [info script]] primitives.tcl]
 
-set nlvt sky130_fd_pr__nfet_01v8_lvt
-set nfet sky130_fd_pr__nfet_01v8
-set plvt sky130_fd_pr__pfet_01v8_lvt
-set hipo sky130_fd_pr__res_high_po_1p41
-set hipo_narrow sky130_fd_pr__res_high_po_0p35
+# R1 and R2 as two 1.41/55 units each, interleaved; R3 and R4 as chains of eight, joined
+# head to head and foot to foot in turn. lvs merges the series units into the schematic's one.
+set wide {res res_high_po_1p41 1.41 55}
+set narrow {res res_high_po_0p35 0.35 46.25}
+set resistors [list [list {*}$wide vss vss] [list {*}$wide vss r1m] [list {*}$wide vss r2m] \
+    [list {*}$wide s2 r2m] [list {*}$wide s1 r1m]]
+foreach {foot head} {vss r3a r3b r3a r3b r3c r3d r3c r3d r3e r3f r3e r3f r3g s3 r3g} {
+    lappend resistors [list {*}$wide $foot $head]
+}
+lappend resistors [list {*}$wide vss vss] [list {*}$narrow vss vss]
+foreach {foot head} {vss r4a r4b r4a r4b r4c r4d r4c r4d r4e r4f r4e r4f r4g s4 r4g} {
+    lappend resistors [list {*}$narrow $foot $head]
+}
+lappend resistors [list {*}$narrow vss vss]
 
-# input pair as 25/3 units, A = M1 and B = M2, ABBA in one row and BAAB in the next,
-# so both centroids sit at the array centre
-set pair_a [list M1 $plvt 25 3 f1 inp tail]
-set pair_b [list M2 $plvt 25 3 f2 inn tail]
-set pair_dummy [list dummy $plvt 25 3]
-foreach row {{a b b a a b b a a b b a} {b a a b b a a b b a a b}} {
-    set units [list $pair_dummy]
-    foreach unit $row {
-        lappend units [set pair_$unit]
-    }
-    lappend units $pair_dummy
-    lappend pair_rows $units
+# folding sinks as 20/5 units in ABBA between dummies, then the cascodes and bias nfets
+set sinks {
+    {dummy nfet_01v8_lvt 20 5 vss}
+    {mos nfet_01v8_lvt 20 5 f1 vbn s1}
+    {mos nfet_01v8_lvt 20 5 f2 vbn s2}
+    {mos nfet_01v8_lvt 20 5 f2 vbn s2}
+    {mos nfet_01v8_lvt 20 5 f1 vbn s1}
+    {dummy nfet_01v8_lvt 20 5 vss}
+    {mos nfet_01v8_lvt 20 3 mg vcn f1}
+    {mos nfet_01v8_lvt 20 3 out vcn f2}
+    {mos nfet_01v8_lvt 10 5 vbn vbn s3}
+    {mos nfet_01v8_lvt 0.7 4.5 vcn vcn s4}
+    {mos nfet_01v8 1.4 8 vcp nb vss}
 }
 
-# R1, R2 and R3 from one 1.41/55 unit (R3 = 4 R1), R4 from 0.35/46.25 units; the chains of
-# R3 and R4 alternate their joins between the top and bottom heads. The schematic keeps one
-# resistor each, which lvs matches after merging the series units.
-proc chain {name model w l count from to} {
-    set units {}
-    set low $from
-    for {set i 1} {$i <= $count} {incr i} {
-        set high [expr {$i == $count ? $to : "${name}_$i"}]
-        if {$i % 2} {
-            lappend units [list $name $model $w $l $low $high]
+# input pair as 25/3 units, A = M1 and B = M2: ABBA in one row and BAAB in the next, so
+# both centroids sit at the array's centre
+set unit(a) {mos pfet_01v8_lvt 25 3 f1 inp tail}
+set unit(b) {mos pfet_01v8_lvt 25 3 f2 inn tail}
+foreach order {{a b b a a b b a a b b a} {b a a b b a a b b a a b}} {
+    set units [list {dummy pfet_01v8_lvt 25 3 vdd}]
+    foreach name $order {
+        lappend units $unit($name)
+    }
+    lappend pair [lappend units {dummy pfet_01v8_lvt 25 3 vdd}]
+}
+
+# tail, output cascodes, the load mirror as 1.25/5 units in ABBA between dummies, p bias
+set loads {
+    {mos pfet_01v8_lvt 26.667 8 tail pb vdd}
+    {mos pfet_01v8_lvt 20 2 mg vcp ml}
+    {mos pfet_01v8_lvt 20 2 out vcp mr}
+    {dummy pfet_01v8_lvt 1.25 5 vdd}
+    {mos pfet_01v8_lvt 1.25 5 ml mg vdd}
+    {mos pfet_01v8_lvt 1.25 5 mr mg vdd}
+    {mos pfet_01v8_lvt 1.25 5 mr mg vdd}
+    {mos pfet_01v8_lvt 1.25 5 ml mg vdd}
+    {dummy pfet_01v8_lvt 1.25 5 vdd}
+    {mos pfet_01v8_lvt 4.333 8 vbn pb vdd}
+    {mos pfet_01v8_lvt 1.333 8 vcn pb vdd}
+    {mos pfet_01v8_lvt 0.42 8 vcp vcp vdd}
+}
+
+set bus_nets {inp inn out pb nb tail f1 f2 mg vbn vcn vcp s1 s2 s3 s4}
+set bus_left 1.4
+set x0 [expr {$bus_left + [llength $bus_nets] * 1.2 + 1.2}]
+foreach net $bus_nets {
+    dict set bus_x $net [expr {$bus_left + 0.25 + [lsearch $bus_nets $net] * 1.2}]
+}
+dict set anchor vss 0.3
+dict set anchor vdd [expr {$x0 + 0.3}]
+
+# a terminal on metal1 straight to its track, with a via there
+proc terminal {bank net x y1 y2 {half 0.115}} {
+    set track [dict get $::tracks $bank $net]
+    rect metal1 [expr {$x - $half}] [expr {min($y1, $track) - 0.16}] [expr {$x + $half}] [expr {max($y2, $track) + 0.16}]
+    via $x $track
+    dict lappend ::reach [list $bank $net] $x
+}
+
+# one row: drains, sources and resistor feet down to the lower tracks, gates and heads up to
+# the upper ones; a tap strip on each side of every transistor. A resistor end whose net has
+# no track is joined to its neighbour's on the same side.
+proc row {name items lower upper base x0 type} {
+    set y [expr {$base + 1.0}]
+    foreach net $lower {
+        dict set ::tracks $name.lower $net $y
+        set y [expr {$y + 1.0}]
+    }
+    set floor [expr {$y + 0.2}]
+    set top $floor
+    foreach item $items {
+        lassign $item kind model w l
+        set top [expr {max($top, $floor + ($kind eq "res" ? $l + 4.2 : $w + 0.5))}]
+    }
+    set y [expr {$top + 1.2}]
+    foreach net $upper {
+        dict set ::tracks $name.upper $net $y
+        set y [expr {$y + 1.0}]
+    }
+    set ceiling [expr {$y + 0.3}]
+
+    set x $x0
+    set last {}
+    foreach item $items {
+        lassign $item kind model w l
+        if {$kind eq "res"} {
+            if {$last eq ""} {
+                set x [expr {$x + 0.9}]
+            }
+            set xc [expr {$x + $w / 2.0 + 0.6}]
+            set yc [expr {$floor + $l / 2.0 + 2.1}]
+            device $model $w $l $xc $yc
+            foreach net [lrange $item 4 5] bank {lower upper} sign {-1 1} {
+                set end [expr {$yc + $sign * ($l / 2.0 + 1.0)}]
+                if {[dict exists $::tracks $name.$bank $net]} {
+                    terminal $name.$bank $net $xc $end $end [expr {min($w - 0.1, 0.23) / 2.0}]
+                } elseif {$last ne "" && [dict get $last $bank] eq $net} {
+                    set half [expr {min($w / 2.0 - 0.05, 0.6)}]
+                    rect metal1 [expr {[dict get $last x] - $half}] [expr {$end - 0.4}] [expr {$xc + $half}] [expr {$end + 0.4}]
+                }
+            }
+            set last [dict create x $xc lower [lindex $item 4] upper [lindex $item 5]]
+            set x [expr {$xc + $w / 2.0 + 0.6}]
+            continue
+        }
+        if {$last ne ""} {
+            set x [expr {$x + 0.9}]
+        }
+        set last {}
+        tap $type $x $base [expr {$x + 0.6}] $ceiling 0 0.8
+        set nfet [string match nfet* $model]
+        set shift [expr {$nfet ? 0.155 : 0.18}]
+        set pad [expr {$floor + $w + $shift + ($nfet ? 0.12 : 0.14)}]
+        set half [expr {($l + 0.58) / 2.0}]
+        set xc [expr {$x + 1.4 + $half}]
+        set side [expr {$l / 2.0 + 0.145}]
+        device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}]
+        if {$kind eq "dummy"} {
+            # gate, drain and source on the rail, so lvs drops the dummy
+            rect metal1 [expr {$xc - $side - 0.115}] $floor [expr {$xc + $side + 0.115}] [expr {$pad + 0.115}]
+            terminal $name.lower [lindex $item 4] [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
         } else {
-            lappend units [list $name $model $w $l $high $low]
+            lassign [lrange $item 4 6] drain gate source
+            terminal $name.lower $source [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
+            terminal $name.lower $drain [expr {$xc + $side}] $floor [expr {$floor + 0.3}]
+            terminal $name.upper $gate $xc $pad $pad 0.13
         }
-        set low $high
+        set x [expr {$xc + $half + 0.8}]
+        tap $type $x $base [expr {$x + 0.6}] $ceiling 0 0.8
     }
-    return $units
-}
-set resistors [concat \
-    [list [list dummy $hipo 1.41 55 vss vss]] \
-    [list [list R1 $hipo 1.41 55 vss r1m] [list R2 $hipo 1.41 55 vss r2m] \
-         [list R2 $hipo 1.41 55 s2 r2m] [list R1 $hipo 1.41 55 s1 r1m]] \
-    [chain R3 $hipo 1.41 55 8 vss s3] \
-    [list [list dummy $hipo 1.41 55 vss vss] [list dummy $hipo_narrow 0.35 46.25 vss vss]] \
-    [chain R4 $hipo_narrow 0.35 46.25 8 vss s4] \
-    [list [list dummy $hipo_narrow 0.35 46.25 vss vss]]]
-
-# rows from the bottom: sinks, cascodes and bias nfets; resistors; the pair; the p bias row.
-# Folding sinks as 20/5 units in ABBA, load mirror as 1.25/5 units in ABBA, dummies at the ends.
-set bands [list \
-    [list "" [list \
-        [list dummy $nlvt 20 5] \
-        [list M4 $nlvt 20 5 f1 vbn s1] [list M5 $nlvt 20 5 f2 vbn s2] \
-        [list M5 $nlvt 20 5 f2 vbn s2] [list M4 $nlvt 20 5 f1 vbn s1] \
-        [list dummy $nlvt 20 5] \
-        [list M6 $nlvt 20 3 mg vcn f1] [list M7 $nlvt 20 3 out vcn f2] \
-        [list M13 $nlvt 10 5 vbn vbn s3] [list M15 $nlvt 0.7 4.5 vcn vcn s4] \
-        [list M16 $nfet 1.4 8 vcp nb vss]]] \
-    [list "" $resistors] \
-    [list vdd [lindex $pair_rows 0]] \
-    [list vdd [lindex $pair_rows 1]] \
-    [list vdd [list \
-        [list M3 $plvt 26.667 8 tail pb vdd] \
-        [list M8 $plvt 20 2 mg vcp ml] [list M9 $plvt 20 2 out vcp mr] \
-        [list dummy $plvt 1.25 5] \
-        [list M10 $plvt 1.25 5 ml mg vdd] [list M11 $plvt 1.25 5 mr mg vdd] \
-        [list M11 $plvt 1.25 5 mr mg vdd] [list M10 $plvt 1.25 5 ml mg vdd] \
-        [list dummy $plvt 1.25 5] \
-        [list M12 $plvt 4.333 8 vbn pb vdd] [list M14 $plvt 1.333 8 vcn pb vdd] \
-        [list M17 $plvt 0.42 8 vcp vcp vdd]]]]
-
-set track_pitch 1.0
-set spine_pitch 1.2
-set ring_width 0.6
-
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model x y w l} {
-    set name ${::leaf}_[string map {sky130_fd_pr__ "" . p} ${model}_${w}_$l]
-    if {![dict exists $::drawn $name]} {
-        load $name -silent
-        set p [sky130::${model}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p guard 0
-        if {[dict exists $p botc]} {
-            dict set p nf 1
-            dict set p botc 0
-        }
-        sky130::${model}_draw $p
-        load $::leaf -silent
-        dict set ::drawn $name 1
+    if {$last ne ""} {
+        set x [expr {$x + 0.9}]
     }
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $name child 0 0
-}
-
-# a contacted tap column beside each transistor: p+ on the substrate, n+ in the well
-proc tap {x y1 y2 well} {
-    set diff [expr {$well ? "nsubdiff" : "psubdiff"}]
-    set contact [expr {$well ? "nsc" : "psc"}]
-    rect $diff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    rect locali [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y2 - 0.1}]
-    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-    rect metal1 [expr {$x - 0.15}] [expr {$y1 + 0.2}] [expr {$x + 0.15}] [expr {$y2 - 0.2}]
-}
-
-proc ring {x1 y1 x2 y2 well} {
-    set diff [expr {$well ? "nsubdiff" : "psubdiff"}]
-    set contact [expr {$well ? "nsc" : "psc"}]
-    set w $::ring_width
-    foreach side [list [list $x1 $y1 [expr {$x1 + $w}] $y2] [list [expr {$x2 - $w}] $y1 $x2 $y2] \
-            [list $x1 $y1 $x2 [expr {$y1 + $w}]] [list $x1 [expr {$y2 - $w}] $x2 $y2]] {
-        lassign $side a b c d
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-        rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-        rect mcon [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-    }
-}
-
-proc kind {model} {
-    if {[string match *res_* $model]} {
-        return res
-    }
-    expr {[string match *cap_* $model] ? "cap" : "mos"}
-}
-
-# a device's bulk: the well net of its row for a pfet, the substrate for the rest
-proc bulk {model} {
-    expr {[string match *pfet* $model] ? $::well : "vss"}
-}
-
-# nets a device takes to the tracks below its row and above it
-proc below {item} {
-    lassign $item name model w l
-    switch [kind $model] {
-        mos {expr {$name eq "dummy" ? [list [bulk $model]] : [list [lindex $item 6] [lindex $item 4] [bulk $model]]}}
-        res {list [lindex $item 4]}
-        cap {list [lindex $item 4] [lindex $item 5]}
-    }
-}
-proc above {item} {
-    lassign $item name model
-    switch [kind $model] {
-        mos {expr {$name eq "dummy" ? {} : [list [lindex $item 5]]}}
-        res {list [lindex $item 5]}
-        cap {list}
-    }
+    return [list $ceiling [expr {$x + 0.6}]]
 }
 
 load $leaf -silent
-set drawn {}
+set tracks {}
+set reach {}
 
-# a net on exactly two heads of neighbouring resistors, on the same side, is joined there
-set uses {}
-foreach band $bands {
-    lassign $band well items
-    foreach item $items {
-        foreach net [concat [below $item] [above $item]] {
-            dict incr uses $net
-        }
-    }
+# rows, bottom up: resistors and nfets on the substrate, the pair and the loads in the well
+set base_a 0.3
+lassign [row a $resistors {vss s1 s2 s3 s4} {r1m vss} $base_a $x0 p] base_b right_a
+lassign [row b $sinks {vss s1 s2 s3 s4 f1 f2 mg out vbn vcn vcp} {vbn vcn nb} $base_b $x0 p] top_b right_b
+set base_c [expr {$top_b + 3.0}]
+lassign [row c [lindex $pair 0] {vdd tail f1 f2} {inp inn} $base_c $x0 n] base_d right_c
+lassign [row d [lindex $pair 1] {vdd tail f1 f2} {inp inn} $base_d $x0 n] base_e right_d
+lassign [row e $loads {vdd tail mg ml mr out vbn vcn vcp} {pb vcp mg} $base_e $x0 n] top_e right_e
+set edge [expr {max($right_c, $right_d, $right_e)}]
+set top [expr {$top_e + 3.0}]
+set right [expr {max($right_a, $right_b, $edge + 2.5)}]
+
+# substrate ring on vss with a strip between its rows; the well's ring on vdd
+ring p 0 $base_a $right $top
+foreach y [list $base_b $top_b] {
+    tap p 0 [expr {$y - 0.3}] [expr {$right + 0.6}] [expr {$y + 0.3}]
 }
-set jumped {}
+ring n $x0 $base_c $edge $top_e
+foreach y [list $base_d $base_e] {
+    tap n $x0 [expr {$y - 0.3}] [expr {$edge + 0.6}] [expr {$y + 0.3}]
+}
+rect nwell [expr {$x0 - 0.4}] [expr {$base_c - 0.7}] [expr {$edge + 1.0}] [expr {$top_e + 0.7}]
+
+# each track spans its own vias, from the bus or the rail where the net comes in
+set bus_ys {}
+dict for {key xs} $reach {
+    lassign $key bank net
+    set y [dict get $tracks $bank $net]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    if {[dict exists $bus_x $net]} {
+        set left [dict get $bus_x $net]
+        dict lappend bus_ys $net $y
+        via $left $y
+    } elseif {[dict exists $anchor $net]} {
+        set left [dict get $anchor $net]
+        via $left $y
+    }
+    rect metal2 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.25}]
+}
+
+# bus: one metal1 line a net, joining its tracks in every row; the port label sits below
+dict for {net ys} $bus_ys {
+    set x [dict get $bus_x $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]
+    rect metal1 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    dict set pins $net [list $x $low]
+}
+dict set pins vdd [list [expr {$x0 + 0.3}] [expr {($base_c + $base_d) / 2.0}]]
+dict set pins vss [list 0.3 [expr {($base_a + $base_b) / 2.0}]]
+
+# ports in the schematic's order
 set index 0
-foreach band $bands {
-    lassign $band well items
-    for {set i 0} {$i < [llength $items] - 1} {incr i} {
-        if {[kind [lindex $items $i 1]] eq "res" && [kind [lindex $items [expr {$i + 1}] 1]] eq "res"} {
-            foreach side {4 5} {
-                set net [lindex $items $i $side]
-                if {$net eq [lindex $items [expr {$i + 1}] $side] && [dict get $uses $net] == 2} {
-                    dict set jumped $net [list $index $i $side]
-                }
-            }
-        }
-    }
-    incr index
-}
-
-
-# columns: a transistor takes its tap column and its own width, a resistor or capacitor its body;
-# every terminal is a stub to a track of the channel below its row (low) or above it (high)
-set left 3.0
-set right 0.0
-set rows {}
-set pins {}
-set blocked {}
-foreach band $bands {
-    lassign $band well items
-    set row [llength $rows]
-    set x $left
-    set height 0
-    set places {}
-    foreach item $items {
-        lassign $item name model w l
-        switch [kind $model] {
-            mos {
-                set center [expr {$x + 1.2 + $l / 2.0 + 0.29}]
-                set side [expr {$l / 2.0 + 0.145}]
-                lappend pins [list $row.low [bulk $model] [expr {$center - $side - 1.045}] via]
-                if {$name eq "dummy"} {
-                    lappend pins [list $row.low [bulk $model] [expr {$center - $side}] via]
-                } else {
-                    lassign [lrange $item 4 6] drain gate source
-                    lappend pins [list $row.low $source [expr {$center - $side}] via] \
-                        [list $row.low $drain [expr {$center + $side}] via] [list $row.high $gate $center via]
-                }
-                set x [expr {$center + $l / 2.0 + 0.89}]
-                set height [expr {max($height, $w + 0.5)}]
-            }
-            res {
-                set center [expr {$x + $w / 2.0 + 0.6}]
-                foreach side {4 5} channel {low high} {
-                    if {![dict exists $jumped [lindex $item $side]]} {
-                        lappend pins [list $row.$channel [lindex $item $side] $center via]
-                    }
-                }
-                set x [expr {$center + $w / 2.0 + 0.6}]
-                set height [expr {max($height, $l + 4.2)}]
-            }
-            cap {
-                set center [expr {$x + $w / 2.0 + 2.5}]
-                lassign [lrange $item 4 5] plate bottom
-                lappend pins [list $row.low $bottom [expr {$center - $w / 2.0 + 0.5}] stack] \
-                    [list $row.low $plate [expr {$center + 1.0}] stack]
-                # spines keep 1.5 um from the plates and their stubs (capm.11, capm.2b)
-                lappend blocked [list $x [expr {$center + $w / 2.0 + 2.5}] [expr {2 * $row}] [expr {2 * $row + 1}]]
-                set x [expr {$center + $w / 2.0 + 2.5}]
-                set height [expr {max($height, $l + 1.2)}]
-            }
-        }
-        lappend places $center
-    }
-    set right [expr {max($right, $x)}]
-    lappend rows [list $well $items $places $height $x]
-}
-
-# each guard ring meets its net's track at the ring's left side: a well's at its first row,
-# the substrate's at the lowest row that has vss below it
-set ring_left 0.0
-set well ""
-set row 0
-foreach band $rows {
-    if {[lindex $band 0] ne $well && [lindex $band 0] ne ""} {
-        lappend pins [list $row.low [lindex $band 0] [expr {$ring_left + 0.3}] via]
-    }
-    set well [lindex $band 0]
-    incr row
-}
-foreach pin $pins {
-    if {[lindex $pin 1] eq "vss" && [string match *.low [lindex $pin 0]]} {
-        lappend pins [list [lindex $pin 0] vss [expr {$ring_left - 1.7}] via]
-        break
-    }
-}
-
-proc channel_index {channel} {
-    lassign [split $channel .] row side
-    expr {2 * $row + ($side eq "high")}
-}
-
-# a net in more than one channel gets a metal3 spine near its own terminals; spines that share
-# a channel keep a pitch apart
-set spans {}
-set channels_of {}
-foreach pin $pins {
-    lassign $pin channel net x
-    dict lappend spans "$channel $net" $x
-    dict lappend xs_of $net $x
-    set index [channel_index $channel]
-    if {![dict exists $channels_of $net] || [lsearch [dict get $channels_of $net] $index] < 0} {
-        dict lappend channels_of $net $index
-    }
-}
-set order {}
-dict for {net list} $channels_of {
-    if {[llength $list] > 1} {
-        lappend order [list $net [expr {[tcl::mathfunc::max {*}$list] - [tcl::mathfunc::min {*}$list]}]]
-    }
-}
-set spines {}
-set taken {}
-foreach entry [lsort -integer -decreasing -index 1 $order] {
-    set net [lindex $entry 0]
-    set list [dict get $channels_of $net]
-    set low [tcl::mathfunc::min {*}$list]
-    set high [tcl::mathfunc::max {*}$list]
-    set xs [lsort -real [dict get $xs_of $net]]
-    set prefer [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.6) * 0.6}]
-    for {set k 0} {$k < 400} {incr k} {
-        set x [expr {$prefer + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.6}]
-        if {$x < 1.5 || $x > $right + 20.0} {
-            continue
-        }
-        set free 1
-        foreach other $taken {
-            lassign $other x2 low2 high2
-            if {abs($x - $x2) < $spine_pitch - 0.01 && $low <= $high2 && $low2 <= $high} {
-                set free 0
-            }
-        }
-        foreach region $blocked {
-            lassign $region x1 x2 low2 high2
-            if {$x + 0.3 > $x1 && $x - 0.3 < $x2 && $low <= $high2 && $low2 <= $high} {
-                set free 0
-            }
-        }
-        if {$free} {
-            break
-        }
-    }
-    dict set spines $net $x
-    lappend taken [list $x $low $high]
-    set right [expr {max($right, $x + 1.0)}]
-}
-
-# tracks: each net's strap in a channel spans its terminals and its spine; straps that don't
-# overlap share a track. A port's first strap runs on 1.2 um for its label.
-set labelled {}
-set straps {}
-dict for {key xs} $spans {
-    lassign $key channel net
-    if {[dict exists $spines $net]} {
-        lappend xs [dict get $spines $net]
-    }
-    set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {[lsearch -exact $ports $net] >= 0 && ![dict exists $labelled $net]} {
-        set b [expr {$b + 1.2}]
-        dict set labelled $net $key
-    }
-    dict lappend straps $channel [list $net $a $b]
-}
-set track_of {}
-set track_count {}
-dict for {channel list} $straps {
-    set ends {}
-    foreach strap [lsort -real -index 1 $list] {
-        lassign $strap net a b
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.5 > $a} {
-            incr track
-        }
-        if {$track == [llength $ends]} {
-            lappend ends $b
-        } else {
-            lset ends $track $b
-        }
-        dict set track_of "$channel $net" [list $track $a $b]
-    }
-    dict set track_count $channel [llength $ends]
-}
-
-# rows bottom to top, each between its two channels; a well's guard ring sits in a wider gap
-# at each end of its rows
-set y 2.0
-set track_y {}
-set bases {}
-set wells {}
-set current ""
-set row 0
-foreach band [concat $rows [list [list "" {} {} 0 0]]] {
-    lassign $band well items places height band_right
-    if {$well ne $current} {
-        if {$current ne ""} {
-            set y [expr {$y + 2.0}]
-            lappend wells [list $current $well_low $y $well_right]
-            set y [expr {$y + $ring_width + 3.0}]
-        }
-        if {$well ne ""} {
-            set y [expr {$y + 3.0}]
-            set well_low $y
-            set well_right 0
-            set y [expr {$y + $ring_width + 2.0}]
-        }
-        set current $well
-    }
-    if {$items eq ""} {
-        break
-    }
-    if {$well ne ""} {
-        set well_right [expr {max($well_right, $band_right)}]
-    }
-    set count [expr {[dict exists $track_count $row.low] ? [dict get $track_count $row.low] : 0}]
-    set low_y [expr {$y + 0.5}]
-    set base [expr {$y + $count * $track_pitch + 1.2}]
-    set count [expr {[dict exists $track_count $row.high] ? [dict get $track_count $row.high] : 0}]
-    set high_y [expr {$base + $height + 1.7}]
-    set y [expr {$high_y + $count * $track_pitch + 1.0}]
-    dict set bases $row $base
-    dict for {key track} $track_of {
-        lassign $key channel net
-        if {$channel eq "$row.low"} {
-            dict set track_y $key [expr {$low_y + [lindex $track 0] * $track_pitch}]
-        } elseif {$channel eq "$row.high"} {
-            dict set track_y $key [expr {$high_y + [lindex $track 0] * $track_pitch}]
-        }
-    }
-    incr row
-}
-set top [expr {$y + 1.0}]
-
-# devices and their stubs
-set row 0
-foreach band $rows {
-    lassign $band well items places
-    set base [dict get $bases $row]
-    set low $row.low
-    set high $row.high
-    foreach item $items center $places {
-        lassign $item name model w l
-        switch [kind $model] {
-            mos {
-                set pfet [string match *pfet* $model]
-                set offset [expr {$pfet ? 0.18 : 0.155}]
-                set gate_y [expr {$base + $w + $offset + ($pfet ? 0.14 : 0.12)}]
-                set side [expr {$l / 2.0 + 0.145}]
-                device $model $center [expr {$base + $w / 2.0 + $offset}] $w $l
-                set tap_x [expr {$center - $side - 1.045}]
-                tap $tap_x $base [expr {$base + max($w, 1.5)}] $pfet
-                set ty [dict get $track_y "$low [bulk $model]"]
-                rect metal1 [expr {$tap_x - 0.15}] [expr {$ty - 0.16}] [expr {$tap_x + 0.15}] [expr {$base + 0.5}]
-                if {$name eq "dummy"} {
-                    # gate, drain and source on the bulk, so lvs drops the dummy
-                    rect metal1 [expr {$center - $side - 0.115}] $base [expr {$center + $side + 0.115}] [expr {$gate_y + 0.115}]
-                    set stubs [list [list [bulk $model] [expr {$center - $side}]]]
-                } else {
-                    lassign [lrange $item 4 6] drain gate source
-                    set stubs [list [list $source [expr {$center - $side}]] [list $drain [expr {$center + $side}]]]
-                    set ty [dict get $track_y "$high $gate"]
-                    rect metal1 [expr {$center - 0.13}] [expr {$gate_y - 0.1}] [expr {$center + 0.13}] [expr {$ty + 0.16}]
-                }
-                foreach stub $stubs {
-                    lassign $stub net x
-                    set ty [dict get $track_y "$low $net"]
-                    rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$base + 0.3}]
-                }
-            }
-            res {
-                set origin [expr {$base + $l / 2.0 + 2.1}]
-                device $model $center $origin $w $l
-                set width [expr {min($w - 0.1, 0.23)}]
-                foreach side {4 5} sign {-1 1} channel [list $low $high] {
-                    set net [lindex $item $side]
-                    if {[dict exists $jumped $net]} {
-                        continue
-                    }
-                    set head [expr {$origin + $sign * ($l / 2.0 + 1.0)}]
-                    set ty [dict get $track_y "$channel $net"]
-                    rect metal1 [expr {$center - $width / 2.0}] [expr {min($ty, $head) - 0.16}] \
-                        [expr {$center + $width / 2.0}] [expr {max($ty, $head) + 0.16}]
-                }
-            }
-            cap {
-                # bottom plate down on metal3, top plate down on metal4 past the plate, then metal3 from
-                # 1.8 um below it (capm.11); both stop at the capacitor's edge, because paint over it
-                # would replace its layers
-                set origin [expr {$base + $l / 2.0 + 0.5}]
-                device $model $center $origin $w $l
-                lassign [lrange $item 4 5] plate bottom
-                set x [expr {$center - $w / 2.0 + 0.5}]
-                set ty [dict get $track_y "$low $bottom"]
-                rect metal3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$base + 0.5}]
-                via2 $x $ty
-                set x [expr {$center + 1.0}]
-                set ty [dict get $track_y "$low $plate"]
-                rect metal4 [expr {$x - 0.3}] [expr {$base - 2.1}] [expr {$x + 0.3}] [expr {$origin - $l / 2.0 + 0.2}]
-                rect metal3 [expr {$x - 0.3}] [expr {min($ty, $base - 1.8) - 0.3}] [expr {$x + 0.3}] [expr {$base - 1.5}]
-                rect via3 [expr {$x - 0.16}] [expr {$base - 1.96}] [expr {$x + 0.16}] [expr {$base - 1.64}]
-                via2 $x $ty
-            }
-        }
-    }
-
-    # jumpers between neighbouring heads
-    for {set i 0} {$i < [llength $items] - 1} {incr i} {
-        foreach side {4 5} sign {-1 1} {
-            set net [lindex $items $i $side]
-            if {[dict exists $jumped $net] && [lindex $items [expr {$i + 1}] $side] eq $net} {
-                lassign [lindex $items $i] name model w l
-                set head [expr {$base + $l / 2.0 + 2.1 + $sign * ($l / 2.0 + 1.0)}]
-                set half [expr {min($w / 2.0 - 0.05, 0.6)}]
-                rect metal1 [expr {[lindex $places $i] - $half}] [expr {$head - 0.4}] \
-                    [expr {[lindex $places [expr {$i + 1}]] + $half}] [expr {$head + 0.4}]
-            }
-        }
-    }
-    incr row
-}
-
-# vias, straps and spines
-foreach pin $pins {
-    lassign $pin channel net x type
-    if {$type eq "via"} {
-        via $x [dict get $track_y "$channel $net"]
-    }
-}
-set label_at {}
-set spine_ys {}
-dict for {key track} $track_of {
-    lassign $key channel net
-    lassign $track index a b
-    set ty [dict get $track_y $key]
-    rect metal2 $a [expr {$ty - 0.25}] $b [expr {$ty + 0.25}]
-    if {[dict exists $spines $net]} {
-        via2 [dict get $spines $net] $ty
-        dict lappend spine_ys $net $ty
-    }
-    if {[dict exists $labelled $net] && [dict get $labelled $net] eq $key} {
-        dict set label_at $net [list [expr {$b - 0.5}] $ty]
-    }
-}
-dict for {net x} $spines {
-    set ys [dict get $spine_ys $net]
-    rect metal3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-}
-foreach key [dict keys $track_of] {
-    set right [expr {max($right, [lindex [dict get $track_of $key] 2])}]
-}
-
-# guard rings: n+ round each well on its net, p+ round the leaf on vss
-foreach well $wells {
-    lassign $well net low high edge
-    set edge [expr {$edge + 0.5 + $ring_width}]
-    ring $ring_left $low $edge [expr {$high + $ring_width}] 1
-    rect nwell [expr {$ring_left - 0.4}] [expr {$low - 0.4}] [expr {$edge + 0.4}] [expr {$high + $ring_width + 0.4}]
-}
-ring [expr {$ring_left - 2.0}] 0.0 [expr {$right + 3.0}] $top 0
-
-# ports in the schematic's order, each at the end of its first strap
-set index 0
-foreach name $ports {
-    lassign [dict get $label_at $name] x y
+foreach name {vdd vss inp inn out pb nb} {
+    lassign [dict get $pins $name] x y
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c metal2
+    label $name c metal1
     port make [incr index]
 }
 
