@@ -1,536 +1,192 @@
 set leaf control
-set ports {vdd vss en mix0 mix1 enb mix0b mix1b trim0 trim1 trim2 trim3 mix0g mix1g trim0g trim1g trim2g
-    trim3g trim0b trim1b trim2b trim3b}
+source [file join [file dirname [info script]] primitives.tcl]
 
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set mim sky130_fd_pr__cap_mim_m3_1
+# a block a column, each with its own bus on its left: en's inverter and keeper with the mixer
+# pins' gates, then one block a trim bit. Every block's nfets sit on the substrate and its
+# pfets in the one vdd well; en, vdd and vss keep the same track in every block.
+set mix_n {
+    {nfet_01v8 0.5 4 enb en vss}
+    {nfet_01v8 0.5 4 en enb vss}
+    {nfet_01v8 1 0.5 mix0b mix0 vss}
+    {nfet_01v8 1 0.5 mix0b enb vss}
+    {nfet_01v8 1 0.5 mix0g mix0b vss}
+    {nfet_01v8 1 0.5 mix1b mix1 vss}
+    {nfet_01v8 1 0.5 mix1b enb vss}
+    {nfet_01v8 1 0.5 mix1g mix1b vss}
+}
+set mix_p {
+    {pfet_01v8 4 0.5 enb en vdd}
+    {pfet_01v8 1 0.5 smix0 enb vdd}
+    {pfet_01v8 1 0.5 mix0b mix0 smix0}
+    {pfet_01v8 1 0.5 mix0g mix0b vdd}
+    {pfet_01v8 1 0.5 smix1 enb vdd}
+    {pfet_01v8 1 0.5 mix1b mix1 smix1}
+    {pfet_01v8 1 0.5 mix1g mix1b vdd}
+}
+set blocks [list [list {en enb mix0 mix0b mix0g mix1 mix1b mix1g} \
+    $mix_n {vss enb en mix0b mix0g mix1b mix1g} {en vdd enb mix0 mix0b mix1 mix1b} \
+    $mix_p {vdd enb smix0 mix0b mix0g smix1 mix1b mix1g vss en} {en vss enb mix0 mix0b mix1 mix1b}]]
 
-# each trim bit: the gated pin inverter, a pass pair and a plain inverter to balance the two
-# phases' delays, and the output drivers of both phases
-set trim_n {}
-set trim_p {}
-set trim_drivers {}
+# each trim bit: the gated pin inverter, the pass pair and the plain inverter that balance the
+# two phases, and both phases' output drivers; spare tracks keep the pfets level with the mixer's
 foreach bit {0 1 2 3} {
-    set pin trim$bit
-    set index [expr {$bit + 4}]
-    lappend trim_n [list MN$index $nfet 4 0.15 ${pin}n $pin s$pin] [list MN${index}E $nfet 4 0.15 s$pin en vss] \
-        [list MN${index}T $nfet 4 0.15 s${pin}t vdd ${pin}n] [list MN${index}I $nfet 2 0.15 ${pin}g s${pin}t vss] \
-        [list MN${index}C $nfet 1 0.15 s${pin}p ${pin}n vss] [list MN${index}D $nfet 2 0.15 ${pin}b s${pin}p vss]
-    lappend trim_p [list MP${index}E $pfet 1 0.5 ${pin}n en vdd] [list MP$index $pfet 8 0.35 ${pin}n $pin vdd] \
-        [list MP${index}T $pfet 8 0.35 s${pin}t vss ${pin}n] [list MP${index}C $pfet 12 0.35 s${pin}p ${pin}n vdd]
-    lappend trim_drivers [list MP${index}I $pfet 24 0.35 ${pin}g s${pin}t vdd] [list MP${index}D $pfet 24 0.35 ${pin}b s${pin}p vdd]
+    set map [list SPINT strim${bit}t SPINP strim${bit}p SPIN strim$bit \
+        PINN trim${bit}n PING trim${bit}g PINB trim${bit}b PIN trim$bit]
+    lappend blocks [string map $map {{PIN PINN SPINT SPINP PING PINB}
+        {{nfet_01v8 4 0.15 PINN PIN SPIN}
+         {nfet_01v8 4 0.15 SPIN en vss}
+         {nfet_01v8 4 0.15 SPINT vdd PINN}
+         {nfet_01v8 2 0.15 PING SPINT vss}
+         {nfet_01v8 1 0.15 SPINP PINN vss}
+         {nfet_01v8 2 0.15 PINB SPINP vss}}
+        {vss PINN SPIN SPINT SPINP PING PINB} {en vdd PIN SPINT PINN SPINP}
+        {{pfet_01v8 1 0.5 PINN en vdd}
+         {pfet_01v8 8 0.35 PINN PIN vdd}
+         {pfet_01v8 8 0.35 SPINT vss PINN}
+         {pfet_01v8 12 0.35 SPINP PINN vdd}
+         {pfet_01v8 24 0.35 PING SPINT vdd}
+         {pfet_01v8 24 0.35 PINB SPINP vdd}}
+        {vdd PINN SPINT SPINP PING PINB - - - -} {en vss PIN PINN SPINT SPINP}}]
 }
 
-# the mixer pins' gated inverters and their buffers
-set mix_n {}
-set mix_p {}
-foreach bit {0 1} {
-    set index [expr {$bit + 2}]
-    lappend mix_n [list MN$index $nfet 1 0.5 mix${bit}b mix$bit vss] [list MN${index}E $nfet 1 0.5 mix${bit}b enb vss] \
-        [list MN${index}I $nfet 1 0.5 mix${bit}g mix${bit}b vss]
-    lappend mix_p [list MP${index}E $pfet 1 0.5 smix$bit enb vdd] [list MP$index $pfet 1 0.5 mix${bit}b mix$bit smix$bit] \
-        [list MP${index}I $pfet 1 0.5 mix${bit}g mix${bit}b vdd]
+# a terminal on metal1 straight to its track, with a via there
+proc terminal {bank net x y1 y2 {half 0.115}} {
+    set track [dict get $::tracks $bank $net]
+    set low [expr {min($y1 - 0.1, $track - 0.16)}]
+    set high [expr {max($y2 + 0.1, $track + 0.16)}]
+    rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    via $x $track
+    dict lappend ::reach [list $bank $net] $x
 }
 
-# C1 beside en's inverter and keeper; each row of nfets has a mixer bit and two trim bits, the
-# pfets go by width
-set bands [list \
-    [list "" [list [list C1 $mim 20 20 en vss] [list MN1 $nfet 0.5 4 enb en vss] [list MNK $nfet 0.5 4 en enb vss]]] \
-    [list "" [concat [lrange $mix_n 0 2] [lrange $trim_n 0 11]]] \
-    [list "" [concat [lrange $mix_n 3 5] [lrange $trim_n 12 end]]] \
-    [list vdd [concat [list [list MP1 $pfet 4 0.5 enb en vdd]] $mix_p [lsearch -all -inline -index 0 $trim_p MP?E]]] \
-    [list vdd [lsearch -all -inline -index 0 -not $trim_p MP?E]] \
-    [list vdd $trim_drivers]]
-
-set track_pitch 1.0
-set spine_pitch 1.2
-set ring_width 0.6
-
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model x y w l} {
-    set name ${::leaf}_[string map {sky130_fd_pr__ "" . p} ${model}_${w}_$l]
-    if {![dict exists $::drawn $name]} {
-        load $name -silent
-        set p [sky130::${model}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p guard 0
-        if {[dict exists $p botc]} {
-            dict set p nf 1
-            dict set p botc 0
-        }
-        sky130::${model}_draw $p
-        load $::leaf -silent
-        dict set ::drawn $name 1
+# one row: drains and sources down to the lower tracks, gates up to the upper ones over a band
+# of the given height; a tap strip on each side of every transistor
+proc row {name items lower upper base x0 type band} {
+    set y [expr {$base + 1.0}]
+    foreach net $lower {
+        dict set ::tracks $name.lower $net $y
+        set y [expr {$y + 1.0}]
     }
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $name child 0 0
-}
-
-# a contacted tap column beside each transistor: p+ on the substrate, n+ in the well
-proc tap {x y1 y2 well} {
-    set diff [expr {$well ? "nsubdiff" : "psubdiff"}]
-    set contact [expr {$well ? "nsc" : "psc"}]
-    rect $diff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    rect locali [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y2 - 0.1}]
-    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-    rect metal1 [expr {$x - 0.15}] [expr {$y1 + 0.2}] [expr {$x + 0.15}] [expr {$y2 - 0.2}]
-}
-
-proc ring {x1 y1 x2 y2 well} {
-    set diff [expr {$well ? "nsubdiff" : "psubdiff"}]
-    set contact [expr {$well ? "nsc" : "psc"}]
-    set w $::ring_width
-    foreach side [list [list $x1 $y1 [expr {$x1 + $w}] $y2] [list [expr {$x2 - $w}] $y1 $x2 $y2] \
-            [list $x1 $y1 $x2 [expr {$y1 + $w}]] [list $x1 [expr {$y2 - $w}] $x2 $y2]] {
-        lassign $side a b c d
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-        rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-        rect mcon [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
+    set floor [expr {$y + 0.2}]
+    set y [expr {$floor + $band + 1.2}]
+    foreach net $upper {
+        dict set ::tracks $name.upper $net $y
+        set y [expr {$y + 1.0}]
     }
-}
+    set ceiling [expr {$y + 0.3}]
 
-proc kind {model} {
-    if {[string match *res_* $model]} {
-        return res
+    set x $x0
+    foreach item $items {
+        lassign $item model w l drain gate source
+        tap $type $x $base [expr {$x + 0.6}] $ceiling 0 0.8
+        set nfet [string match nfet* $model]
+        set shift [expr {$nfet ? 0.155 : 0.18}]
+        set pad [expr {$floor + $w + $shift + ($nfet ? 0.12 : 0.14)}]
+        set half [expr {($l + 0.58) / 2.0}]
+        set xc [expr {$x + 1.4 + $half}]
+        set side [expr {$l / 2.0 + 0.145}]
+        device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}]
+        terminal $name.lower $source [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
+        terminal $name.lower $drain [expr {$xc + $side}] $floor [expr {$floor + 0.3}]
+        terminal $name.upper $gate $xc $pad $pad 0.13
+        set x [expr {$xc + $half + 0.8}]
+        tap $type $x $base [expr {$x + 0.6}] $ceiling 0 0.8
     }
-    expr {[string match *cap_* $model] ? "cap" : "mos"}
-}
-
-# a device's bulk: the well net of its row for a pfet, the substrate for the rest
-proc bulk {model} {
-    expr {[string match *pfet* $model] ? $::well : "vss"}
-}
-
-# nets a device takes to the tracks below its row and above it
-proc below {item} {
-    lassign $item name model w l
-    switch [kind $model] {
-        mos {expr {$name eq "dummy" ? [list [bulk $model]] : [list [lindex $item 6] [lindex $item 4] [bulk $model]]}}
-        res {list [lindex $item 4]}
-        cap {list [lindex $item 4] [lindex $item 5]}
-    }
-}
-proc above {item} {
-    lassign $item name model
-    switch [kind $model] {
-        mos {expr {$name eq "dummy" ? {} : [list [lindex $item 5]]}}
-        res {list [lindex $item 5]}
-        cap {list}
-    }
+    return [list $ceiling [expr {$x + 0.6}] $floor]
 }
 
 load $leaf -silent
-set drawn {}
+set tracks {}
+set reach {}
 
-# a net on exactly two heads of neighbouring resistors, on the same side, is joined there
-set uses {}
-foreach band $bands {
-    lassign $band well items
-    foreach item $items {
-        foreach net [concat [below $item] [above $item]] {
-            dict incr uses $net
-        }
-    }
-}
-set jumped {}
+# blocks left to right, each bus line then its nfets' row and its pfets' row
+set base_n 0.3
+set x 1.4
 set index 0
-foreach band $bands {
-    lassign $band well items
-    for {set i 0} {$i < [llength $items] - 1} {incr i} {
-        if {[kind [lindex $items $i 1]] eq "res" && [kind [lindex $items [expr {$i + 1}] 1]] eq "res"} {
-            foreach side {4 5} {
-                set net [lindex $items $i $side]
-                if {$net eq [lindex $items [expr {$i + 1}] $side] && [dict get $uses $net] == 2} {
-                    dict set jumped $net [list $index $i $side]
-                }
-            }
-        }
+foreach block $blocks {
+    lassign $block bus_nets items_n lower_n upper_n items_p lower_p upper_p
+    foreach net $bus_nets {
+        dict set bus_x $net [expr {$x + 0.25 + [lsearch $bus_nets $net] * 1.2}]
     }
+    set x0 [expr {$x + [llength $bus_nets] * 1.2 + 1.2}]
+    lappend starts $x0
+    lassign [row n$index $items_n $lower_n $upper_n $base_n $x0 p 4.5] ceiling right_n
+    if {$index == 0} {
+        set base_p [expr {$ceiling + 3.0}]
+    }
+    lassign [row p$index $items_p $lower_p $upper_p $base_p $x0 n 24.5] top_p right_p floor_p
+    if {$index == 0} {
+        set top $top_p
+        set cap_floor [expr {$floor_p + 3.5}]
+    }
+    set x [expr {max($right_n, $right_p) + 1.0}]
     incr index
 }
+set edge [expr {$x - 1.0}]
+set right [expr {$edge + 2.5}]
+set x_well [lindex $starts 0]
+dict set anchor vss 0.3
+dict set anchor vdd [expr {$x_well + 0.3}]
 
+# C1 over the mixer's pfets, its vss plate below; both plates come down to that row's lower
+# tracks and stop at the capacitor's edge, because paint over it would replace its layers.
+# The top plate's via3 sits 1.8 um below the bottom plate (capm.11).
+set xc [expr {$x_well + 12.0}]
+device cap_mim_m3_1 20 20 $xc [expr {$cap_floor + 10.5}]
+set stub [expr {$xc - 9.5}]
+set track [dict get $tracks p0.lower vss]
+rect metal3 [expr {$stub - 0.3}] [expr {$track - 0.3}] [expr {$stub + 0.3}] [expr {$cap_floor + 0.5}]
+via2 $stub $track
+dict lappend reach {p0.lower vss} $stub
+set stub [expr {$xc + 1.0}]
+set track [dict get $tracks p0.lower en]
+rect metal4 [expr {$stub - 0.3}] [expr {$cap_floor - 2.1}] [expr {$stub + 0.3}] [expr {$cap_floor + 0.7}]
+via3 $stub [expr {$cap_floor - 1.8}]
+rect metal3 [expr {$stub - 0.3}] [expr {$track - 0.3}] [expr {$stub + 0.3}] [expr {$cap_floor - 1.5}]
+via2 $stub $track
+dict lappend reach {p0.lower en} $stub
 
-# columns: a transistor takes its tap column and its own width, a resistor or capacitor its body;
-# every terminal is a stub to a track of the channel below its row (low) or above it (high)
-set left 3.0
-set right 0.0
-set rows {}
-set pins {}
-set blocked {}
-foreach band $bands {
-    lassign $band well items
-    set row [llength $rows]
-    set x $left
-    set height 0
-    set places {}
-    foreach item $items {
-        lassign $item name model w l
-        switch [kind $model] {
-            mos {
-                set center [expr {$x + 1.2 + $l / 2.0 + 0.29}]
-                set side [expr {$l / 2.0 + 0.145}]
-                lappend pins [list $row.low [bulk $model] [expr {$center - $side - 1.045}] via]
-                if {$name eq "dummy"} {
-                    lappend pins [list $row.low [bulk $model] [expr {$center - $side}] via]
-                } else {
-                    lassign [lrange $item 4 6] drain gate source
-                    lappend pins [list $row.low $source [expr {$center - $side}] via] \
-                        [list $row.low $drain [expr {$center + $side}] via] [list $row.high $gate $center via]
-                }
-                set x [expr {$center + $l / 2.0 + 0.89}]
-                set height [expr {max($height, $w + 0.5)}]
-            }
-            res {
-                set center [expr {$x + $w / 2.0 + 0.6}]
-                foreach side {4 5} channel {low high} {
-                    if {![dict exists $jumped [lindex $item $side]]} {
-                        lappend pins [list $row.$channel [lindex $item $side] $center via]
-                    }
-                }
-                set x [expr {$center + $w / 2.0 + 0.6}]
-                set height [expr {max($height, $l + 4.2)}]
-            }
-            cap {
-                set center [expr {$x + $w / 2.0 + 2.5}]
-                lassign [lrange $item 4 5] plate bottom
-                lappend pins [list $row.low $bottom [expr {$center - $w / 2.0 + 0.5}] stack] \
-                    [list $row.low $plate [expr {$center + 1.0}] stack]
-                # spines keep 1.5 um from the plates and their stubs (capm.11, capm.2b)
-                lappend blocked [list $x [expr {$center + $w / 2.0 + 2.5}] [expr {2 * $row}] [expr {2 * $row + 1}]]
-                set x [expr {$center + $w / 2.0 + 2.5}]
-                set height [expr {max($height, $l + 1.2)}]
-            }
-        }
-        lappend places $center
+# substrate ring on vss; the well's ring on vdd, its left side running down as the nfets' vdd
+ring p 0 $base_n $right [expr {$top + 3.0}]
+tap p 0 [expr {$base_p - 3.3}] [expr {$right + 0.6}] [expr {$base_p - 2.7}]
+ring n $x_well $base_p $edge $top
+rect nwell [expr {$x_well - 0.4}] [expr {$base_p - 0.7}] [expr {$edge + 1.0}] [expr {$top + 0.7}]
+rect metal1 $x_well [expr {[dict get $tracks n1.upper vdd] - 0.3}] [expr {$x_well + 0.6}] $base_p
+
+# each track spans its own vias, from the bus or the rail where the net comes in
+set bus_ys {}
+dict for {key xs} $reach {
+    lassign $key bank net
+    set y [dict get $tracks $bank $net]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    if {[dict exists $bus_x $net]} {
+        set left [dict get $bus_x $net]
+        dict lappend bus_ys $net $y
+        via $left $y
+    } elseif {[dict exists $anchor $net]} {
+        set left [dict get $anchor $net]
+        via $left $y
     }
-    set right [expr {max($right, $x)}]
-    lappend rows [list $well $items $places $height $x]
+    rect metal2 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.25}]
 }
 
-# each guard ring meets its net's track at the ring's left side: a well's at its first row,
-# the substrate's at the lowest row that has vss below it
-set ring_left 0.0
-set well ""
-set row 0
-foreach band $rows {
-    if {[lindex $band 0] ne $well && [lindex $band 0] ne ""} {
-        lappend pins [list $row.low [lindex $band 0] [expr {$ring_left + 0.3}] via]
-    }
-    set well [lindex $band 0]
-    incr row
+# bus: one metal1 line a net, joining its tracks in both rows; the port label sits below
+dict for {net ys} $bus_ys {
+    set x [dict get $bus_x $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]
+    rect metal1 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    dict set pins $net [list $x $low]
 }
-foreach pin $pins {
-    if {[lindex $pin 1] eq "vss" && [string match *.low [lindex $pin 0]]} {
-        lappend pins [list [lindex $pin 0] vss [expr {$ring_left - 1.7}] via]
-        break
-    }
-}
+dict set pins vdd [list [expr {$x_well + 0.3}] [expr {($base_p + $top) / 2.0}]]
+dict set pins vss [list 0.3 [expr {$base_p / 2.0}]]
 
-proc channel_index {channel} {
-    lassign [split $channel .] row side
-    expr {2 * $row + ($side eq "high")}
-}
-
-# a net in more than one channel gets a metal3 spine near its own terminals; spines that share
-# a channel keep a pitch apart
-set spans {}
-set channels_of {}
-foreach pin $pins {
-    lassign $pin channel net x
-    dict lappend spans "$channel $net" $x
-    dict lappend xs_of $net $x
-    set index [channel_index $channel]
-    if {![dict exists $channels_of $net] || [lsearch [dict get $channels_of $net] $index] < 0} {
-        dict lappend channels_of $net $index
-    }
-}
-set order {}
-dict for {net list} $channels_of {
-    if {[llength $list] > 1} {
-        lappend order [list $net [expr {[tcl::mathfunc::max {*}$list] - [tcl::mathfunc::min {*}$list]}]]
-    }
-}
-set spines {}
-set taken {}
-foreach entry [lsort -integer -decreasing -index 1 $order] {
-    set net [lindex $entry 0]
-    set list [dict get $channels_of $net]
-    set low [tcl::mathfunc::min {*}$list]
-    set high [tcl::mathfunc::max {*}$list]
-    set xs [lsort -real [dict get $xs_of $net]]
-    set prefer [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.6) * 0.6}]
-    for {set k 0} {$k < 400} {incr k} {
-        set x [expr {$prefer + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.6}]
-        if {$x < 1.5 || $x > $right + 20.0} {
-            continue
-        }
-        set free 1
-        foreach other $taken {
-            lassign $other x2 low2 high2
-            if {abs($x - $x2) < $spine_pitch - 0.01 && $low <= $high2 && $low2 <= $high} {
-                set free 0
-            }
-        }
-        foreach region $blocked {
-            lassign $region x1 x2 low2 high2
-            if {$x + 0.3 > $x1 && $x - 0.3 < $x2 && $low <= $high2 && $low2 <= $high} {
-                set free 0
-            }
-        }
-        if {$free} {
-            break
-        }
-    }
-    dict set spines $net $x
-    lappend taken [list $x $low $high]
-    set right [expr {max($right, $x + 1.0)}]
-}
-
-# tracks: each net's strap in a channel spans its terminals and its spine; straps that don't
-# overlap share a track. A port's first strap runs on 1.2 um for its label.
-set labelled {}
-set straps {}
-dict for {key xs} $spans {
-    lassign $key channel net
-    if {[dict exists $spines $net]} {
-        lappend xs [dict get $spines $net]
-    }
-    set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {[lsearch -exact $ports $net] >= 0 && ![dict exists $labelled $net]} {
-        set b [expr {$b + 1.2}]
-        dict set labelled $net $key
-    }
-    dict lappend straps $channel [list $net $a $b]
-}
-set track_of {}
-set track_count {}
-dict for {channel list} $straps {
-    set ends {}
-    foreach strap [lsort -real -index 1 $list] {
-        lassign $strap net a b
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.5 > $a} {
-            incr track
-        }
-        if {$track == [llength $ends]} {
-            lappend ends $b
-        } else {
-            lset ends $track $b
-        }
-        dict set track_of "$channel $net" [list $track $a $b]
-    }
-    dict set track_count $channel [llength $ends]
-}
-
-# rows bottom to top, each between its two channels; a well's guard ring sits in a wider gap
-# at each end of its rows
-set y 2.0
-set track_y {}
-set bases {}
-set wells {}
-set current ""
-set row 0
-foreach band [concat $rows [list [list "" {} {} 0 0]]] {
-    lassign $band well items places height band_right
-    if {$well ne $current} {
-        if {$current ne ""} {
-            set y [expr {$y + 2.0}]
-            lappend wells [list $current $well_low $y $well_right]
-            set y [expr {$y + $ring_width + 3.0}]
-        }
-        if {$well ne ""} {
-            set y [expr {$y + 3.0}]
-            set well_low $y
-            set well_right 0
-            set y [expr {$y + $ring_width + 2.0}]
-        }
-        set current $well
-    }
-    if {$items eq ""} {
-        break
-    }
-    if {$well ne ""} {
-        set well_right [expr {max($well_right, $band_right)}]
-    }
-    set count [expr {[dict exists $track_count $row.low] ? [dict get $track_count $row.low] : 0}]
-    set low_y [expr {$y + 0.5}]
-    set base [expr {$y + $count * $track_pitch + 1.2}]
-    set count [expr {[dict exists $track_count $row.high] ? [dict get $track_count $row.high] : 0}]
-    set high_y [expr {$base + $height + 1.7}]
-    set y [expr {$high_y + $count * $track_pitch + 1.0}]
-    dict set bases $row $base
-    dict for {key track} $track_of {
-        lassign $key channel net
-        if {$channel eq "$row.low"} {
-            dict set track_y $key [expr {$low_y + [lindex $track 0] * $track_pitch}]
-        } elseif {$channel eq "$row.high"} {
-            dict set track_y $key [expr {$high_y + [lindex $track 0] * $track_pitch}]
-        }
-    }
-    incr row
-}
-set top [expr {$y + 1.0}]
-
-# devices and their stubs
-set row 0
-foreach band $rows {
-    lassign $band well items places
-    set base [dict get $bases $row]
-    set low $row.low
-    set high $row.high
-    foreach item $items center $places {
-        lassign $item name model w l
-        switch [kind $model] {
-            mos {
-                set pfet [string match *pfet* $model]
-                set offset [expr {$pfet ? 0.18 : 0.155}]
-                set gate_y [expr {$base + $w + $offset + ($pfet ? 0.14 : 0.12)}]
-                set side [expr {$l / 2.0 + 0.145}]
-                device $model $center [expr {$base + $w / 2.0 + $offset}] $w $l
-                set tap_x [expr {$center - $side - 1.045}]
-                tap $tap_x $base [expr {$base + max($w, 1.5)}] $pfet
-                set ty [dict get $track_y "$low [bulk $model]"]
-                rect metal1 [expr {$tap_x - 0.15}] [expr {$ty - 0.16}] [expr {$tap_x + 0.15}] [expr {$base + 0.5}]
-                if {$name eq "dummy"} {
-                    # gate, drain and source on the bulk, so lvs drops the dummy
-                    rect metal1 [expr {$center - $side - 0.115}] $base [expr {$center + $side + 0.115}] [expr {$gate_y + 0.115}]
-                    set stubs [list [list [bulk $model] [expr {$center - $side}]]]
-                } else {
-                    lassign [lrange $item 4 6] drain gate source
-                    set stubs [list [list $source [expr {$center - $side}]] [list $drain [expr {$center + $side}]]]
-                    set ty [dict get $track_y "$high $gate"]
-                    rect metal1 [expr {$center - 0.13}] [expr {$gate_y - 0.1}] [expr {$center + 0.13}] [expr {$ty + 0.16}]
-                }
-                foreach stub $stubs {
-                    lassign $stub net x
-                    set ty [dict get $track_y "$low $net"]
-                    rect metal1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] [expr {$base + 0.3}]
-                }
-            }
-            res {
-                set origin [expr {$base + $l / 2.0 + 2.1}]
-                device $model $center $origin $w $l
-                set width [expr {min($w - 0.1, 0.23)}]
-                foreach side {4 5} sign {-1 1} channel [list $low $high] {
-                    set net [lindex $item $side]
-                    if {[dict exists $jumped $net]} {
-                        continue
-                    }
-                    set head [expr {$origin + $sign * ($l / 2.0 + 1.0)}]
-                    set ty [dict get $track_y "$channel $net"]
-                    rect metal1 [expr {$center - $width / 2.0}] [expr {min($ty, $head) - 0.16}] \
-                        [expr {$center + $width / 2.0}] [expr {max($ty, $head) + 0.16}]
-                }
-            }
-            cap {
-                # bottom plate down on metal3, top plate down on metal4 past the plate, then metal3 from
-                # 1.8 um below it (capm.11); both stop at the capacitor's edge, because paint over it
-                # would replace its layers
-                set origin [expr {$base + $l / 2.0 + 0.5}]
-                device $model $center $origin $w $l
-                lassign [lrange $item 4 5] plate bottom
-                set x [expr {$center - $w / 2.0 + 0.5}]
-                set ty [dict get $track_y "$low $bottom"]
-                rect metal3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$base + 0.5}]
-                via2 $x $ty
-                set x [expr {$center + 1.0}]
-                set ty [dict get $track_y "$low $plate"]
-                rect metal4 [expr {$x - 0.3}] [expr {$base - 2.1}] [expr {$x + 0.3}] [expr {$origin - $l / 2.0 + 0.2}]
-                rect metal3 [expr {$x - 0.3}] [expr {min($ty, $base - 1.8) - 0.3}] [expr {$x + 0.3}] [expr {$base - 1.5}]
-                rect via3 [expr {$x - 0.16}] [expr {$base - 1.96}] [expr {$x + 0.16}] [expr {$base - 1.64}]
-                via2 $x $ty
-            }
-        }
-    }
-
-    # jumpers between neighbouring heads
-    for {set i 0} {$i < [llength $items] - 1} {incr i} {
-        foreach side {4 5} sign {-1 1} {
-            set net [lindex $items $i $side]
-            if {[dict exists $jumped $net] && [lindex $items [expr {$i + 1}] $side] eq $net} {
-                lassign [lindex $items $i] name model w l
-                set head [expr {$base + $l / 2.0 + 2.1 + $sign * ($l / 2.0 + 1.0)}]
-                set half [expr {min($w / 2.0 - 0.05, 0.6)}]
-                rect metal1 [expr {[lindex $places $i] - $half}] [expr {$head - 0.4}] \
-                    [expr {[lindex $places [expr {$i + 1}]] + $half}] [expr {$head + 0.4}]
-            }
-        }
-    }
-    incr row
-}
-
-# vias, straps and spines
-foreach pin $pins {
-    lassign $pin channel net x type
-    if {$type eq "via"} {
-        via $x [dict get $track_y "$channel $net"]
-    }
-}
-set label_at {}
-set spine_ys {}
-dict for {key track} $track_of {
-    lassign $key channel net
-    lassign $track index a b
-    set ty [dict get $track_y $key]
-    rect metal2 $a [expr {$ty - 0.25}] $b [expr {$ty + 0.25}]
-    if {[dict exists $spines $net]} {
-        via2 [dict get $spines $net] $ty
-        dict lappend spine_ys $net $ty
-    }
-    if {[dict exists $labelled $net] && [dict get $labelled $net] eq $key} {
-        dict set label_at $net [list [expr {$b - 0.5}] $ty]
-    }
-}
-dict for {net x} $spines {
-    set ys [dict get $spine_ys $net]
-    rect metal3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-}
-foreach key [dict keys $track_of] {
-    set right [expr {max($right, [lindex [dict get $track_of $key] 2])}]
-}
-
-# guard rings: n+ round each well on its net, p+ round the leaf on vss
-foreach well $wells {
-    lassign $well net low high edge
-    set edge [expr {$edge + 0.5 + $ring_width}]
-    ring $ring_left $low $edge [expr {$high + $ring_width}] 1
-    rect nwell [expr {$ring_left - 0.4}] [expr {$low - 0.4}] [expr {$edge + 0.4}] [expr {$high + $ring_width + 0.4}]
-}
-ring [expr {$ring_left - 2.0}] 0.0 [expr {$right + 3.0}] $top 0
-
-# ports in the schematic's order, each at the end of its first strap
+# ports in the schematic's order
 set index 0
-foreach name $ports {
-    lassign [dict get $label_at $name] x y
+foreach name {vdd vss en mix0 mix1 enb mix0b mix1b trim0 trim1 trim2 trim3 mix0g mix1g trim0g trim1g
+        trim2g trim3g trim0b trim1b trim2b trim3b} {
+    lassign [dict get $pins $name] x y
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c metal2
+    label $name c metal1
     port make [incr index]
 }
 

@@ -71,7 +71,9 @@ dict set anchor vdd [expr {$x0 + 0.3}]
 # a terminal on metal1 straight to its track, with a via there
 proc terminal {bank net x y1 y2 {half 0.115}} {
     set track [dict get $::tracks $bank $net]
-    rect metal1 [expr {$x - $half}] [expr {min($y1, $track) - 0.16}] [expr {$x + $half}] [expr {max($y2, $track) + 0.16}]
+    set low [expr {min($y1 - 0.1, $track - 0.16)}]
+    set high [expr {max($y2 + 0.1, $track + 0.16)}]
+    rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
     via $x $track
     dict lappend ::reach [list $bank $net] $x
 }
