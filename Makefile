@@ -36,8 +36,10 @@ PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(SCRIPTS))
 
 layout: $(LAYOUTS)
 
+# Magic exits 0 on a script error, so the old cell is removed first and the test below fails
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 

@@ -160,8 +160,10 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Top-plate stub beside the bottom plate.** The top plate's metal4 came down to a via3 only 0.6 um under the metal3 bottom plate, so KLayout flagged capm.2b_a (1.2 um to unrelated metal3) and Magic capm.11 (1.34 um from capm). The via3 now sits 1.8 um below the plate.
 
-**Port label on bare field.** In the start-up layout the port enb had no label on a drawn shape, and LVS and extraction stopped. The well loop reused the variable that held the rows' right edge, so the spines were placed over the devices and the label fell off its strap. The loop has names of its own.
-
-**P-tap against the n-well.** Once the OTA's well rows were the widest part of the leaf, the outer p+ ring's right side sat 1.4 um from the rows while the n-well reached 1.5 um, and Magic flagged 694 points of diff/tap.11. The outer ring now sits 3 um beyond the widest row.
+**P-tap against the n-well.** Once the OTA's well rows were the widest part of the leaf, the outer p+ ring's right side sat 1.4 um from the rows while the n-well reached 1.5 um, and Magic flagged 694 points of diff/tap.11. In every leaf the outer ring's right side now sits 2.5 um beyond the well's own ring, 1.5 um clear of the n-well.
 
 **Start-up row held to the schematic.** The start-up leaf's configuration first listed the core and the pin buffers as cells without a layout, so that its bench could settle the core. signoff then judged the injection row as met on the schematic only and failed it. The two schematics now come in through `[spice] include`, and only the start-up leaf is a cell.
+
+**Resistor dummies open at the head.** The OTA as first redrawn failed LVS with four res_high_po in the layout beyond the schematic's, each with one end on vss and the other on a net of its own. The resistor row had a track above it for r1m only, so the dummies' heads reached no vss track and were left open. The row now has a vss track above it as well as below, and every dummy has both ends on vss.
+
+**Gate stubs on the 0.15 um nfets.** The pin buffer leaf as first redrawn gave 192 points of met1.2 in Magic and 48 of m1.2 in KLayout. Each gate stub began 0.16 um below its gate contact, and at L = 0.15 the source and drain stripes lie only 0.1 um either side of the gate's centre, so the stub reached down between them. Every terminal stub now begins 0.1 um inside its contact.
