@@ -48,7 +48,7 @@ proc ring {type x1 y1 x2 y2} {
 }
 
 # each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model w l x y} {
+proc device {model w l x y {orientation ""}} {
     set name ${::leaf}_[string map {. p} ${model}_${w}_$l]
     if {![dict exists $::drawn $name]} {
         load $name -silent
@@ -65,5 +65,5 @@ proc device {model w l x y} {
         dict set ::drawn $name 1
     }
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $name child 0 0
+    getcell $name {*}$orientation child 0 0
 }

@@ -167,3 +167,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Resistor dummies open at the head.** The OTA as first redrawn failed LVS with four res_high_po in the layout beyond the schematic's, each with one end on vss and the other on a net of its own. The resistor row had a track above it for r1m only, so the dummies' heads reached no vss track and were left open. The row now has a vss track above it as well as below, and every dummy has both ends on vss.
 
 **Gate stubs on the 0.15 um nfets.** The pin buffer leaf as first redrawn gave 192 points of met1.2 in Magic and 48 of m1.2 in KLayout. Each gate stub began 0.16 um below its gate contact, and at L = 0.15 the source and drain stripes lie only 0.1 um either side of the gate's centre, so the stub reached down between them. Every terminal stub now begins 0.1 um inside its contact.
+
+**Stubs crossing in the pin buffers' shared channel.** With the nfets turned upside down so that their drains and sources share one channel with the pfets', both rows placed their devices at their own pitch from the same edge. A pfet's stub coming down and an nfet's stub coming up then met at the same x in the channel, and LVS found each trim bit's trimNn joined to its strimNt, with 32 points of met1.2 in Magic beside it. Both rows now place their devices in slots of 3.4 um, and the pfets start half a slot to the right, so every stub of one row lies at least 0.86 um from every stub of the other.
