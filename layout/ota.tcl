@@ -32,18 +32,19 @@ set sinks {
 }
 
 # input pair as 25/3 units, A = M1 and B = M2: ABBA in one row and BAAB in the next, so
-# both centroids sit at the array's centre
+# both centroids sit at the array's centre; M12 and M14 beyond the dummies
 set unit(a) {mos pfet_01v8_lvt 25 3 f1 inp tail}
 set unit(b) {mos pfet_01v8_lvt 25 3 f2 inn tail}
-foreach order {{a b b a a b b a a b b a} {b a a b b a a b b a a b}} {
+foreach order {{a b b a a b b a a b b a} {b a a b b a a b b a a b}} \
+        bias {{mos pfet_01v8_lvt 4.333 8 vbn pb vdd} {mos pfet_01v8_lvt 1.333 8 vcn pb vdd}} {
     set units [list {dummy pfet_01v8_lvt 25 3 vdd}]
     foreach name $order {
         lappend units $unit($name)
     }
-    lappend pair [lappend units {dummy pfet_01v8_lvt 25 3 vdd}]
+    lappend pair [lappend units {dummy pfet_01v8_lvt 25 3 vdd} $bias]
 }
 
-# tail, output cascodes, the load mirror as 1.25/5 units in ABBA between dummies, p bias
+# tail, output cascodes, the load mirror as 1.25/5 units in ABBA between dummies, vcp's diode
 set loads {
     {mos pfet_01v8_lvt 26.667 8 tail pb vdd}
     {mos pfet_01v8_lvt 20 2 mg vcp ml}
@@ -54,8 +55,6 @@ set loads {
     {mos pfet_01v8_lvt 1.25 5 mr mg vdd}
     {mos pfet_01v8_lvt 1.25 5 ml mg vdd}
     {dummy pfet_01v8_lvt 1.25 5 vdd}
-    {mos pfet_01v8_lvt 4.333 8 vbn pb vdd}
-    {mos pfet_01v8_lvt 1.333 8 vcn pb vdd}
     {mos pfet_01v8_lvt 0.42 8 vcp vcp vdd}
 }
 
@@ -164,9 +163,9 @@ set base_a 0.3
 lassign [row a $resistors {vss s1 s2 s3 s4} {r1m vss} $base_a $x0 p] base_b right_a
 lassign [row b $sinks {vss s1 s2 s3 s4 f1 f2 mg out vbn vcn vcp} {vbn vcn nb} $base_b $x0 p] top_b right_b
 set base_c [expr {$top_b + 3.0}]
-lassign [row c [lindex $pair 0] {vdd tail f1 f2} {inp inn} $base_c $x0 n] base_d right_c
-lassign [row d [lindex $pair 1] {vdd tail f1 f2} {inp inn} $base_d $x0 n] base_e right_d
-lassign [row e $loads {vdd tail mg ml mr out vbn vcn vcp} {pb vcp mg} $base_e $x0 n] top_e right_e
+lassign [row c [lindex $pair 0] {vdd tail f1 f2 vbn} {inp inn pb} $base_c $x0 n] base_d right_c
+lassign [row d [lindex $pair 1] {vdd tail f1 f2 vcn} {inp inn pb} $base_d $x0 n] base_e right_d
+lassign [row e $loads {vdd tail mg ml mr out vcp} {pb vcp mg} $base_e $x0 n] top_e right_e
 set edge [expr {max($right_c, $right_d, $right_e)}]
 set top [expr {$top_e + 3.0}]
 set right [expr {max($right_a, $right_b, $edge + 2.5)}]
