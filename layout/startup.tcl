@@ -93,16 +93,10 @@ proc row {name items lower upper base x0 type} {
         set xc [expr {$x + 1.4 + $half}]
         set side [expr {$l / 2.0 + 0.145}]
         device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}]
-        if {$kind eq "dummy"} {
-            # gate, drain and source on one rail, so lvs drops the dummy
-            rect metal1 [expr {$xc - $side - 0.115}] $floor [expr {$xc + $side + 0.115}] [expr {$pad + 0.115}]
-            terminal $name.lower [lindex $item 4] [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
-        } else {
-            lassign [lrange $item 4 6] drain gate source
-            terminal $name.lower $source [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
-            terminal $name.lower $drain [expr {$xc + $side}] $floor [expr {$floor + 0.3}]
-            terminal $name.upper $gate $xc $pad $pad 0.13
-        }
+        lassign [lrange $item 4 6] drain gate source
+        terminal $name.lower $source [expr {$xc - $side}] $floor [expr {$floor + 0.3}]
+        terminal $name.lower $drain [expr {$xc + $side}] $floor [expr {$floor + 0.3}]
+        terminal $name.upper $gate $xc $pad $pad 0.13
         set x [expr {$xc + $half + 0.8}]
         tap $type $x $base [expr {$x + 0.6}] $ceiling 0 0.8
     }
