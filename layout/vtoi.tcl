@@ -454,9 +454,28 @@ foreach layer {metal3 metal4} {
         set cap_top [expr {max($cap_top, $y2)}]
     }
 }
-set cap_x [expr {$joiner_x + 3.0 - $cap_left}]
+
+# the array and the gate capacitors' n-well centred on one floor right of Rz, as wide as the
+# wider of the two, so that neither reaches past Rz or the ring whatever the size of a unit
+set gatecap [mos_geometry $gatecap_cell]
+set gatecap_pitch 21.0
+set row_pitch 23.0
+lassign [dict get $gatecap stripes] stripe_left stripe_right
+set block_width [expr {3 * $gatecap_pitch + $stripe_right - $stripe_left + 2 * (0.18 + 0.6 + $ring_width) + 0.79}]
+set floor_left [expr {$joiner_x + 3.0}]
+set floor_centre [expr {$floor_left + max($cap_right - $cap_left, $block_width + 0.8) / 2.0}]
+set cap_x [expr {$floor_centre - ($cap_left + $cap_right) / 2.0}]
 set cap_y [expr {[dict get $row_y lower] - 6.2 - [llength [dict get $gate_tracks lower]] - 1.0 - $cap_top}]
 place $cap_cell $cap_x $cap_y
+
+set nring_left [expr {$floor_centre - $block_width / 2.0}]
+set gatecap_joiner [expr {$nring_left + $ring_width + 0.6 + 0.15}]
+set gatecap_x [expr {$gatecap_joiner + 0.15 + 0.16 + 0.18 - $stripe_left}]
+set gatecap_right [expr {$gatecap_x + 3 * $gatecap_pitch + $stripe_right}]
+set nring_right [expr {$gatecap_right + 0.18 + 0.6 + $ring_width}]
+set gatecap_y [expr {$cap_y - $row_pitch / 2.0}]
+set nring_bottom [expr {$gatecap_y - $gatecap_l / 2.0 - 0.49 - 0.5 - $ring_width}]
+set nring_top [expr {$gatecap_y + $row_pitch + $gatecap_l / 2.0 + 0.49 + 0.5 + $ring_width}]
 
 # Rz beside the array's top corner, its top pad on the pass gate's joiner
 set rz_y [expr {$cap_y + $cap_top - 7.5}]
@@ -522,9 +541,9 @@ via3 $joiner_x $rz_low
 vline metal4 $joiner_x $rz_low [expr {$bar_y + 0.5}] 0.3
 rect metal4 [expr {$joiner_x - 0.3}] [expr {$bar_y - 0.5}] [expr {$cap_x + [lindex $columns end] + 0.26}] [expr {$bar_y + 0.5}]
 
-# substrate ring round Cf, the string, the switches and the pass device
-set ring_right [expr {max($array_right, $tap_right) + 2.5}]
-set ring_bottom [expr {$array_bottom - 2.0}]
+# substrate ring round Cf, the gate capacitors, the string, the switches and the pass device
+set ring_right [expr {max($array_right, $nring_right + 0.4, $tap_right) + 2.5}]
+set ring_bottom [expr {min($array_bottom, $nring_bottom - 0.4) - 2.0}]
 set ring_top_edge [expr {$ring_top + $ring_width}]
 ring psubdiff psc $ring_left $ring_bottom $ring_right $ring_top_edge $ring_width
 set ring_inner_right [expr {$ring_right - $ring_width / 2.0}]
@@ -554,22 +573,9 @@ dict for {key xs} $reach {
 
 # gate capacitors in two rows of four, in one n-well under Cf whose vss sheet shields them,
 # sources and drains on vdd and gates on iref
-set gatecap [mos_geometry $gatecap_cell]
-set gatecap_pitch 21.0
-set row_pitch 23.0
-lassign [dict get $gatecap stripes] stripe_left stripe_right
-set block_width [expr {3 * $gatecap_pitch + $stripe_right - $stripe_left + 2 * (0.18 + 0.6 + $ring_width) + 0.79}]
-set nring_left [expr {($array_left + $array_right - $block_width) / 2.0}]
-set gatecap_joiner [expr {$nring_left + $ring_width + 0.6 + 0.15}]
-set gatecap_x [expr {$gatecap_joiner + 0.15 + 0.16 + 0.18 - $stripe_left}]
-set gatecap_right [expr {$gatecap_x + 3 * $gatecap_pitch + $stripe_right}]
-set nring_right [expr {$gatecap_right + 0.18 + 0.6 + $ring_width}]
-set row_y [expr {$cap_y - $row_pitch / 2.0}]
-set nring_bottom [expr {$row_y - $gatecap_l / 2.0 - 0.49 - 0.5 - $ring_width}]
-set nring_top [expr {$row_y + $row_pitch + $gatecap_l / 2.0 + 0.49 + 0.5 + $ring_width}]
 set bars {}
 foreach row {0 1} {
-    set y [expr {$row_y + $row * $row_pitch}]
+    set y [expr {$gatecap_y + $row * $row_pitch}]
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$gatecap_x + $k * $gatecap_pitch}]
         place $gatecap_cell $x $y
@@ -603,8 +609,8 @@ ring nsubdiff nsc $nring_left $nring_bottom $nring_right $nring_top $ring_width
 rect nwell [expr {$nring_left - 0.4}] [expr {$nring_bottom - 0.4}] [expr {$nring_right + 0.4}] [expr {$nring_top + 0.4}]
 
 # vdd out to the left edge on the lower row's strap
-hline metal2 $pin_x [expr {$nring_left + $ring_width / 2.0}] $row_y 0.4
-pin vdd [expr {$pin_x + 0.5}] $row_y metal2
+hline metal2 $pin_x [expr {$nring_left + $ring_width / 2.0}] $gatecap_y 0.4
+pin vdd [expr {$pin_x + 0.5}] $gatecap_y metal2
 
 # iref down from the pass drain beside Cf, then under it to the gate capacitors' joiner
 set iref_low [expr {$string_y + 2.5}]
