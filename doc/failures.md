@@ -80,6 +80,10 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **Cf larger once drawn.** Magic gives the top plates 0.67 pF to vss beside the eight MIM units, about 4.5% of Cf. With the extracted block in the whole IP, `loop` at tt read a unity-gain frequency of 0.610 MHz against 0.638 MHz on the schematic, with the phase margin at 92.8 against 92.6 deg and the gain margin at 31.4 against 31.3 dB. Cf keeps its eight units, since the loop's rows keep wide margins.
 
+**Gate capacitors across the ring with narrow Cf units.** The gate capacitors' n-well was centred under the Cf array, and the ring's right and bottom sides were placed from the array alone. With the `cf_tenth` slip carried into `layout/vtoi.tcl` (units 3 um wide) the array is 23 um wide against the n-well's 87 um, the n-well reached 25 um past the ring's left side, and LVS found the ports vss and iref, and vss and vdd, shorted to the substrate's net. The array and the n-well are now each centred on one floor right of Rz, as wide as the wider of the two, and the ring is placed round both. The drawing at 30 um is unchanged, and units of 3, 10, 20 and 45 um give a leaf that is DRC clean and matches.
+
+**Cf fault closer to the phase margin once extracted.** The top plates' wiring to vss is about 0.1 pF with 3 um units, about 7% of the slipped Cf, against 4.5% at 30 um. With the slipped leaf extracted, `loop` reads a phase margin of 56.97 deg at tt against 54.95 deg on the schematic, so with the `cf_tenth` slip phase_margin is missed at ff_hot (50.2 deg) and ss_rlow (46.8 deg) only, and loop_ugf at every corner (3.45-6.08 MHz).
+
 ## V-to-I loop
 
 **Loop gain flat near 0 dB above the zero.** With Rz = 10.7 kOhm, gm_ota·Rz·β was about 1, so above the zero the loop gain lay along 0 dB and the crossover wandered from 1.05 MHz (ss_cold) to 3.4 MHz (ss_rlow), with only 6 dB below 0 dB at ten times the crossover at the cold corners. Rz is now 2.5 kOhm (W = 1.41, L = 9.5), gm_ota·Rz·β is 0.23-0.28 at the five corners, Cf alone sets the crossover (0.62-1.21 MHz in the `loop` bench), and the gain at ten times the crossover is at least 15.7 dB below 0 dB.
