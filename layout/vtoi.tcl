@@ -468,6 +468,7 @@ set cap_x [expr {$floor_centre - ($cap_left + $cap_right) / 2.0}]
 set cap_y [expr {[dict get $row_y lower] - 6.2 - [llength [dict get $gate_tracks lower]] - 1.0 - $cap_top}]
 place $cap_cell $cap_x $cap_y
 
+# gate capacitor block on the same floor
 set nring_left [expr {$floor_centre - $block_width / 2.0}]
 set gatecap_joiner [expr {$nring_left + $ring_width + 0.6 + 0.15}]
 set gatecap_x [expr {$gatecap_joiner + 0.15 + 0.16 + 0.18 - $stripe_left}]
