@@ -27,7 +27,8 @@ T {67.2/12.8: inversion coefficient about 2.5 as at 42/8, 860 um2 for 1/f} 30 50
 T {K = 16} 300 -20 0 0 0.4 0.4 {}
 T {M2_0 to M2_15: 16 units of M1 (K = 16), 0.94 uA each, each its own device
 so that mismatch is drawn per unit as in the layout} 1400 -190 0 0 0.2 0.2 {}
-T {1/24.5 hi-po: vr = 0.126 V at 15 uA} 2850 180 0 0 0.2 0.2 {}
+T {RS0 to RS3: four 1/5.25 hi-po units in series, 8.35 kOhm as one 1/24.5 with its single head:
+vr = 0.126 V at 15 uA; the layout matches them side by side between dummies} 2850 180 0 0 0.2 0.2 {}
 T {8.64/12.8 lvt: 2 uA copy
 for the ncas replica} 3350 -590 0 0 0.2 0.2 {}
 T {MPC : core mirror = 8.64 : 64, at its L} 3270 -500 0 0 0.25 0.25 {}
@@ -226,8 +227,6 @@ N 2710 -40 2710 -95 {lab=nb}
 N 2750 -10 2750 20 {lab=vr}
 N 2750 -40 2820 -40 {lab=vss}
 N 2820 -40 2820 150 {lab=vss}
-N 2960 80 2960 150 {lab=vss}
-N 2940 50 2940 150 {lab=vss}
 N 3250 -590 3250 -640 {lab=vdd}
 N 3250 -560 3330 -560 {lab=vdd}
 N 3330 -560 3330 -640 {lab=vdd}
@@ -370,7 +369,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 2730 -40 0 0 {name=M2_15 L=12.8 W=67.2 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2960 50 0 0 {name=RS W=1 L=24.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2900 330 0 0 {name=RS0 W=1 L=5.25 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 300 0 1 {name=lr0t lab=vr}
+C {devices/lab_pin.sym} 2900 360 0 1 {name=lr0b lab=rs1}
+C {devices/lab_pin.sym} 2880 330 0 0 {name=lr0w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 330 0 0 {name=RS1 W=1 L=5.25 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 300 0 1 {name=lr1t lab=rs1}
+C {devices/lab_pin.sym} 3000 360 0 1 {name=lr1b lab=rs2}
+C {devices/lab_pin.sym} 2980 330 0 0 {name=lr1w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3100 330 0 0 {name=RS2 W=1 L=5.25 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 300 0 1 {name=lr2t lab=rs2}
+C {devices/lab_pin.sym} 3100 360 0 1 {name=lr2b lab=rs3}
+C {devices/lab_pin.sym} 3080 330 0 0 {name=lr2w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3200 330 0 0 {name=RS3 W=1 L=5.25 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 300 0 1 {name=lr3t lab=rs3}
+C {devices/lab_pin.sym} 3200 360 0 1 {name=lr3b lab=vss}
+C {devices/lab_pin.sym} 3180 330 0 0 {name=lr3w lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3230 -560 0 0 {name=MPC L=12.8 W=8.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
