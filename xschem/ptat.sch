@@ -9,7 +9,7 @@ T {M1 and the eight M2 units work in weak inversion with their bulks on vss, so 
 slope factor to the body factor (about 1.17 in the kit's models), 65 mV at 27 C, and each branch carries vr / Rs, 2 uA at tt.
 Each mirror unit is two 13.2/8 lvt devices in series, in strong inversion. The kit's lengths stop at 8 um, and there the copy's
 offset falls with length, not width, so the units are stacked. iptat is five units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
-T {Rs is 48 short segments (1.41/0.5) and a body (1.41/58), 32 kOhm, with a third of it in the heads. The kit's simulation card
+T {Rs is 48 short segments (1.41/0.52) and a body (1.41/57.04), 32 kOhm, with a third of it in the heads. The kit's simulation card
 gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
 and enb turns MEI off and holds nb, ncas, sns and inj at vss (MEN1, MEN2, MES, MEJ), so the injectors fire as soon as en rises.
 MEO holds ao at vss, so MQO, whose gate follows pb to vdd, blocks the output units' leakage from iptat.} -1000 860 0 0 0.3 0.3 {}
@@ -24,9 +24,11 @@ the pair held alike} 60 -230 0 0 0.2 0.2 {}
 T {240/2: inversion coefficient
 about 0.05, vr near UT ln K} 40 -100 0 0 0.2 0.2 {}
 T {M2_0 to M2_7: eight units of M1 (K = 8), each its own device} 440 -40 0 0 0.2 0.2 {}
-T {RS0 to RS47: 1.41/0.5 hi-po,
+T {RS0 to RS47: 1.41/0.52 hi-po, the shortest
+whose drawn body (L - 0.16) meets the 0.35 um rule,
 head-dominated, 19 kOhm} 1340 100 0 0 0.2 0.2 {}
-T {RB 1.41/58 hi-po: body,
+T {RB 1.41/57.04 hi-po: body, shortened
+by what the segments gained,
 13 kOhm} 1340 280 0 0 0.2 0.2 {}
 T {0.42/8 lvt: ncas
 replica, 0.15 uA} 1660 -680 0 0 0.2 0.2 {}
@@ -497,103 +499,103 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1430 -50 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=RS0 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 180 0 0 {name=RS1 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 180 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 260 0 0 {name=RS2 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 260 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 340 0 0 {name=RS3 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 340 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 420 0 0 {name=RS4 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS5 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 500 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RS6 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 500 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RS7 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 340 0 0 {name=RS8 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 340 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=RS9 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 260 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 180 0 0 {name=RS10 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RS11 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=RS12 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 180 0 0 {name=RS13 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 180 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 260 0 0 {name=RS14 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 340 0 0 {name=RS15 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 340 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=RS16 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 420 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 500 0 0 {name=RS17 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 500 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RS18 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 500 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=RS19 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 420 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 340 0 0 {name=RS20 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 340 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 260 0 0 {name=RS21 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 260 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=RS22 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 180 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RS23 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RS24 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 100 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 180 0 0 {name=RS25 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 180 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS26 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 260 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RS27 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 420 0 0 {name=RS28 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 420 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS29 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RS30 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 500 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 420 0 0 {name=RS31 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 420 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 340 0 0 {name=RS32 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 340 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 260 0 0 {name=RS33 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 180 0 0 {name=RS34 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 180 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RS35 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RS36 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 100 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 180 0 0 {name=RS37 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 180 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 260 0 0 {name=RS38 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 340 0 0 {name=RS39 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 340 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 500 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 500 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 420 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 340 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 260 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 180 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=1.41 L=0.5 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 100 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=1.41 L=58 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=1.41 L=57.04 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
