@@ -153,3 +153,13 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **A wrong-way figure read against a current.** The first `measure::wrong_way` reused one variable for the end of the last span and for each column's settled current, so the last change's span ended at a current taken as a time. At tt the run failed with an empty window; at corners where the current in amperes exceeded the last change's time it passed by chance. The variables are now apart, and a test with currents far smaller than the times covers it.
 
 **Live trim kick from the grown bank.** With the bank's mains grown to 27.2/6.4, trim_live read 0.27 uA at ff_hot (code 0 to 15), against 0.14 uA before. The switches' charge was no longer the cause. A code change steps the pass current, iref falls at about 0.45 mV/ns, and the mains draw part of their added channel charge from their drains, so n1 to n4 fall and the output cascodes carry less current for about 10 ns before the outputs rise. The charge grows with the mains' gate area. A decoupling capacitor on pcas changed nothing, and an RC between the reference's diode and the other mains' gates (6 kohm) reached 0.16 uA but added about 2 pA/rtHz of thermal noise on every output. Eight 20/20 pfet_01v8_lvt gate capacitors on iref in the V-to-I block (about 26 pF, vdd now a port of the block again) slow iref, and trim_live reads 0.074 to 0.134 uA over the corners, with the loop's figures unchanged.
+
+## Core layout
+
+**Tap contacts crowded at strip crossings.** The first drawing ran a contacted substrate strip beside every transistor, from the strip under its row to the one above. Where a vertical strip crossed a horizontal one the two contact arrays overlapped, and Magic's full rules flagged 244 contact pairs under 0.17 um apart (licon.2). The vertical strips' contacts now stop 0.8 um short of their ends, and the crossings take the horizontal strips' contacts alone.
+
+## PTAT generator layout
+
+**Head segments under the resistor width rule.** The kit's generator draws a res_high_po of length L with a body of L - 0.16 um between its contact heads, so each 1.41/0.5 head segment had a body of 0.34 um. KLayout's deck passed it, but Magic's full rules flagged all 72 segments, the dummies' too (P+ poly.1a, 0.35 um). The segments are now 1.41/0.52 and the body RB 1.41/57.04, 0.96 um shorter. The total of L + 0.247 over the string and the number of heads are unchanged, so Rs and its temperature coefficient are the same at every corner: `block_ptat` at tt reads vr 64.57 mV against 64.55 mV, iptat 9.935 uA against 9.932 uA, and the same 7.98 and 11.54 uA at -40 and 85 C.
+
+**MIM capacitor beside its own tab.** The sense node's capacitor first sat 1 um above the sns track, and the metal3 island under its top plate's metal4 tab lay 0.7 um from the capacitor, against 1.34 um (capm.11). The capacitor now sits 2 um above the track.
