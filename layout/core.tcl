@@ -120,28 +120,48 @@ proc terminal {bank net x y1 y2 {half 0.115}} {
 }
 
 # one row: drains, sources and resistor feet run down to the lower tracks, gates and
-# resistor heads up to the upper ones; a tap strip stands beside every transistor
-proc row {name items lower upper base x0 type} {
+# resistor heads up to the upper ones; a tap strip stands beside every transistor.
+# With an edge width the lower tracks run over the transistors instead, and a row of
+# short dummies of the same length lines them below and above.
+proc row {name items lower upper base x0 type {edge 0}} {
     set y [expr {$base + 1.0}]
-    foreach net $lower {
-        dict set ::tracks $name.lower $net $y
-        set y [expr {$y + $::track_pitch}]
+    if {$edge} {
+        set bottom_edge [expr {$base + 1.1}]
+        set y [expr {$bottom_edge + $edge + 1.4}]
+    } else {
+        foreach net $lower {
+            dict set ::tracks $name.lower $net $y
+            set y [expr {$y + $::track_pitch}]
+        }
     }
     set floor [expr {$y + 0.2}]
     set top $floor
+    set tallest 0
     foreach item $items {
         lassign $item kind model w l
         switch $kind {
             res {lassign $item kind w l; set height [expr {$floor + $l + 4.16}]}
             hres {set height [expr {$floor + 1.0}]}
-            default {set height [expr {$floor + $w + 0.5}]}
+            default {set height [expr {$floor + $w + 0.5}]; set tallest [tcl::mathfunc::max $tallest $w]}
         }
         set top [tcl::mathfunc::max $top $height]
+    }
+    if {$edge} {
+        set step [expr {$tallest / [llength $lower]}]
+        foreach net $lower {
+            dict set ::tracks $name.lower $net [expr {$floor + ([lsearch $lower $net] + 0.5) * $step}]
+        }
     }
     set y [expr {$top + 1.2}]
     foreach net $upper {
         dict set ::tracks $name.upper $net $y
         set y [expr {$y + $::track_pitch}]
+    }
+    if {$edge} {
+        set top_edge [expr {$y + 0.2}]
+        set y [expr {$top_edge + $edge + 1.4}]
+        dict set ::tracks $name.edge vss [expr {$bottom_edge + $edge / 2.0}]
+        dict set ::tracks $name.top_edge vss [expr {$top_edge + $edge / 2.0}]
     }
     set ceiling [expr {$y + 0.3}]
 
@@ -163,6 +183,14 @@ proc row {name items lower upper base x0 type} {
             set xc [expr {$x + $::tap_gap + $half}]
             device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}]
             set side [expr {$l / 2.0 + 0.145}]
+            if {$edge} {
+                foreach bank {edge top_edge} low [list $bottom_edge $top_edge] {
+                    # every terminal of the short dummy on its own vss strap
+                    device $model $edge $l $xc [expr {$low + $edge / 2.0 + $shift}]
+                    rect metal1 [expr {$xc - $side - 0.115}] $low [expr {$xc + $side + 0.115}] [expr {$low + $edge + $shift + 0.235}]
+                    terminal $name.$bank vss $xc $low $low
+                }
+            }
             if {$kind eq "dummy"} {
                 # gate, drain and source shorted to one rail, so lvs drops the dummy
                 rect metal1 [expr {$xc - $side - 0.115}] $floor [expr {$xc + $side + 0.115}] [expr {$pad + 0.115}]
@@ -217,7 +245,7 @@ foreach net $bus_nets {
 # rows, bottom up: the main array and the small nfets with the resistors on the
 # substrate, then the pfets in their own well
 set base_a 0.3
-lassign [row a $array {vss vr n2 n1} {nb} $base_a $x0 p] base_b right_a
+lassign [row a $array {vss vr n2 n1} {nb} $base_a $x0 p 4] base_b right_a
 lassign [row b $small {nb n1 pcg n2 ncas x pcas vss vr rs2} {ncas nb enb rs1 rs3 vss pb} \
     $base_b $x0 p] top_b right_b
 set base_c [expr {$top_b + 3.0}]
