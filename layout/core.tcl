@@ -4,7 +4,9 @@ set mirror {pfet_01v8_lvt 16 12.8}
 set unit_w 1
 set unit_l 5.25
 
-# common centroid: M1 in the middle of the sixteen M2 units, a dummy at each end
+# an item is its kind, model, W and L, then drain, gate and source (a resistor: foot and head)
+
+# common centroid with M1 in the middle of the sixteen M2 units and a dummy at each end
 set array {}
 lappend array [list dummy {*}$main vss]
 foreach side {left right} {
@@ -17,7 +19,8 @@ foreach side {left right} {
 }
 lappend array [list dummy {*}$main vss]
 
-# the switches sit beside the nodes they pull; Rs units side by side between dummies
+# small nfets with each switch beside the node it pulls, then the Rs units side by side
+# between two dummies
 set small [list \
     {mos nfet_01v8 1 1 nb enb vss} \
     {mos nfet_01v8 40 1 nb ncas n1} \
@@ -67,7 +70,7 @@ proc via {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# a contacted tap; the ring's left sides also carry metal1 for the supply straps
+# a contacted tap, with metal1 on the rings' left sides for the supply straps
 proc tap {type x1 y1 x2 y2 {metal 0} {ends 0.215}} {
     set contact [expr {$type eq "n" ? "nsc" : "psc"}]
     rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
@@ -119,8 +122,8 @@ proc terminal {bank net x y1 y2 {half 0.115}} {
     dict lappend ::reach [list $bank $net] $x
 }
 
-# one row: drains, sources and resistor feet run down to the lower tracks, gates and
-# resistor heads up to the upper ones; a tap strip stands beside every transistor.
+# one row. Drains, sources and resistor feet run down to the lower tracks, gates and
+# resistor heads up to the upper ones, and a tap strip stands beside every transistor.
 # With an edge width the lower tracks run over the transistors instead, and a row of
 # short dummies of the same length lines them below and above.
 proc row {name items lower upper base x0 type {edge 0}} {
@@ -288,7 +291,7 @@ dict for {key xs} $reach {
     rect metal2 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.25}]
 }
 
-# bus: one metal1 line a net, joining its tracks in every row; the port label sits below
+# bus of one metal1 line a net, joining its tracks in every row, with the port label below
 dict for {net ys} $bus_ys {
     set x [dict get $bus_x $net]
     set low [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]

@@ -1,11 +1,14 @@
-# sizes as in xschem/ptat.sch; each pair unit of 240/2 is four fingers of 60
+# sizes as in xschem/ptat.sch, each pair unit of 240/2 drawn as four fingers of 60
 set pair {nfet_01v8 60 2}
 set finger_count 4
 set unit {pfet_01v8_lvt 13.2 8}
 set segment {1.41 0.52}
 set segments_per_column 12
 
-# 1 : 8 pair in common centroid, M1 in the middle, a dummy at each end
+# an item is its kind, model, W and L, then drain, gate, source and fingers (a resistor: foot
+# and head)
+
+# 1 : 8 pair in common centroid with M1 in the middle and a dummy at each end
 set pair_row [list [list dummy {*}$pair vss $finger_count]]
 foreach side {left right} {
     if {$side eq "right"} {
@@ -17,8 +20,8 @@ foreach side {left right} {
 }
 lappend pair_row [list dummy {*}$pair vss $finger_count]
 
-# Rs beside the pair: the body in the middle of the four columns of head segments, so both
-# share one centroid and one temperature, and a dummy column at each end
+# Rs beside the pair, the body in the middle of the four columns of head segments so that
+# both share one centroid and one temperature, and a dummy column at each end
 lappend pair_row \
     [list stack {*}$segment $segments_per_column vss vss] \
     [list stack {*}$segment $segments_per_column vr j1] \
@@ -43,8 +46,8 @@ set small {
     {hres 0.35 100 pcg pb}
 }
 
-# mirror and output stacks: upper devices in the top row, lower ones below them; the two
-# mirror stacks cross, so that each stack and the five output stacks share the centre
+# mirror and output stacks, the upper devices in the top row and the lower ones below them.
+# The two mirror stacks cross, so that each of them and the five output stacks share the centre.
 set upper_row [list [list dummy {*}$unit vdd]]
 set lower_row [list [list dummy {*}$unit vdd]]
 foreach top {o1 o2 p1 o3 p2 o4 o5} bottom {o1 o2 p2 o3 p1 o4 o5} {
@@ -100,7 +103,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# a contacted tap; the rings' left sides also carry metal1 for the supply straps
+# a contacted tap, with metal1 on the rings' left sides for the supply straps
 proc tap {type x1 y1 x2 y2 {metal 0} {ends 0.215}} {
     set contact [expr {$type eq "n" ? "nsc" : "psc"}]
     rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
@@ -162,8 +165,8 @@ proc stack_height {l count} {
     expr {$count * ($l + 4.16) + ($count - 1) * $::segment_gap}
 }
 
-# one row: drains, sources and resistor feet run down to the lower tracks, gates and
-# resistor heads up to the upper ones; a tap strip stands beside every transistor
+# one row. Drains, sources and resistor feet run down to the lower tracks, gates and
+# resistor heads up to the upper ones, and a tap strip stands beside every transistor
 proc row {name items lower upper base x0 type} {
     set y [expr {$base + 1.0}]
     foreach net $lower {
@@ -296,9 +299,8 @@ set right_c [tcl::mathfunc::max $right_c0 $right_c1]
 set top [expr {$top_c + 3.0}]
 set right [expr {[tcl::mathfunc::max $right_a $right_b $right_c] + 1.0}]
 
-# sense node capacitor over the small nfets: the bottom plate drops a via2 onto the vss
-# track beneath it, the top plate comes down on metal4 to an island on the sns track
-# below its edge
+# sense node capacitor over the small nfets. Its bottom plate drops a via2 onto the vss track
+# beneath it, and its top plate comes down on metal4 to an island on the sns track below.
 set sns_y [dict get $tracks b.upper sns]
 set cap_x [expr {$x0 + 8.0}]
 set cap_y [expr {$sns_y + 7.0}]
@@ -326,7 +328,7 @@ foreach y [list $base_c $base_c1 $top_c] {
 tap n $x0 [expr {$base_c - 0.3}] [expr {$x0 + $strip}] [expr {$top_c + 0.3}] 1 0.215
 rect nwell [expr {$x0 - 0.4}] [expr {$base_c - 0.7}] [expr {$right_c + 0.4}] [expr {$top_c + 0.7}]
 
-# each track spans its own vias, and reaches the bus or the ring on the left; vdd also
+# each track spans its own vias and reaches the bus or the ring on the left, and vdd also
 # meets the well's ring on its way to the bus
 set bus_ys {}
 dict for {key xs} $reach {
@@ -348,7 +350,7 @@ dict for {key xs} $reach {
     rect metal2 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.25}]
 }
 
-# bus: one metal1 line a net, joining its tracks in every row; the port label sits below
+# bus of one metal1 line a net, joining its tracks in every row, with the port label below
 dict for {net ys} $bus_ys {
     set x [dict get $bus_x $net]
     set low [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]

@@ -1,6 +1,6 @@
 ptat alone: iptat from -40 to 85 C against its 27 C value, the leaf and the pin inverters only
-* iptat drives the 20 pF line into 0.9 V as in the ip; no device probes, so the deck runs on the
-* extracted leaf too
+* iptat drives the 20 pF line into 0.9 V as in the ip, and no device is probed, so the deck
+* runs on the extracted leaf too
 .include benches/fixture.sp
 .include build/netlist/control.spice
 * the fixture's trim drivers need a code; nothing here reads them
