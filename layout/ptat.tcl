@@ -2,8 +2,9 @@
 set pair {nfet_01v8 60 2}
 set finger_count 4
 set unit {pfet_01v8_lvt 13.2 8}
-set segment {1.41 0.52}
-set segments_per_column 12
+set segment_w 1.41
+set segment_l 0.52
+set body_l 8.59
 
 # an item is its kind, model, W and L, then drain, gate, source and fingers (a resistor: foot
 # and head)
@@ -20,16 +21,16 @@ foreach side {left right} {
 }
 lappend pair_row [list dummy {*}$pair vss $finger_count]
 
-# Rs beside the pair, the body in the middle of the four columns of head segments so that
-# both share one centroid and one temperature, and a dummy column at each end
-lappend pair_row \
-    [list stack {*}$segment $segments_per_column vss vss] \
-    [list stack {*}$segment $segments_per_column vr j1] \
-    [list stack {*}$segment $segments_per_column j2 j1] \
-    {res 1.41 57.04 j4 vss} \
-    [list stack {*}$segment $segments_per_column j2 j3] \
-    [list stack {*}$segment $segments_per_column j4 j3] \
-    [list stack {*}$segment $segments_per_column vss vss]
+# Rs beside the pair in seven like columns, each a body piece between three head segments
+# on either side, so that heads and body share every column's temperature; a column
+# shorted to vss at each end is the dummy
+set column [lrepeat 3 $segment_l]
+lappend column $body_l {*}[lrepeat 3 $segment_l]
+lappend pair_row [list stack $segment_w $column vss vss]
+foreach {foot head} {vr j1 j2 j1 j2 j3 j4 j3 j4 j5 j6 j5 j6 vss} {
+    lappend pair_row [list stack $segment_w $column $foot $head]
+}
+lappend pair_row [list stack $segment_w $column vss vss]
 
 # cascodes, the ncas replica, the start-up sink and the power-down switches
 set small {
@@ -161,8 +162,12 @@ proc terminal {bank net x y1 y2 {half 0.115}} {
     dict lappend ::reach [list $bank $net] $x
 }
 
-proc stack_height {l count} {
-    expr {$count * ($l + 4.16) + ($count - 1) * $::segment_gap}
+proc stack_height {lengths} {
+    set height [expr {([llength $lengths] - 1) * $::segment_gap}]
+    foreach l $lengths {
+        set height [expr {$height + $l + 4.16}]
+    }
+    return $height
 }
 
 # one row. Drains, sources and resistor feet run down to the lower tracks, gates and
@@ -179,7 +184,7 @@ proc row {name items lower upper base x0 type} {
         lassign $item kind model w l
         switch $kind {
             res {lassign $item kind w l; set height [expr {$floor + $l + 4.16}]}
-            stack {lassign $item kind w l count; set height [expr {$floor + [stack_height $l $count]}]}
+            stack {set height [expr {$floor + [stack_height [lindex $item 2]]}]}
             hres {set height [expr {$floor + 1.0}]}
             default {set height [expr {$floor + $w + 0.5}]}
         }
@@ -239,18 +244,21 @@ proc row {name items lower upper base x0 type} {
             terminal $name.upper $head $xc [expr {$floor + $l + 3.2}] [expr {$floor + $l + 3.2}]
             set x [expr {$xc + $w / 2.0 + 1.5}]
         } elseif {$kind eq "stack"} {
-            # segments end to end, each head joined to the next one's foot on metal1
-            lassign $item kind w l count foot head
+            # pieces end to end, each head joined to the next one's foot on metal1
+            lassign $item kind w lengths foot head
             set xc [expr {$x + 1.5 + $w / 2.0}]
-            set step [expr {$l + 4.16 + $::segment_gap}]
-            for {set i 0} {$i < $count} {incr i} {
-                set yc [expr {$floor + $l / 2.0 + 2.08 + $i * $step}]
+            set y $floor
+            set joint {}
+            foreach l $lengths {
+                set yc [expr {$y + $l / 2.0 + 2.08}]
                 device res $w $l $xc $yc
-                if {$i > 0} {
-                    rect metal1 [expr {$xc - 0.4}] [expr {$yc - $step + $l / 2.0 + 1.0}] [expr {$xc + 0.4}] [expr {$yc - $l / 2.0 - 1.0}]
+                if {$joint ne ""} {
+                    rect metal1 [expr {$xc - 0.4}] $joint [expr {$xc + 0.4}] [expr {$yc - $l / 2.0 - 1.0}]
                 }
+                set joint [expr {$yc + $l / 2.0 + 1.0}]
+                set y [expr {$y + $l + 4.16 + $::segment_gap}]
             }
-            set height [stack_height $l $count]
+            set height [stack_height $lengths]
             terminal $name.lower $foot $xc $floor [expr {$floor + 1.0}]
             terminal $name.upper $head $xc [expr {$floor + $height - 1.0}] [expr {$floor + $height - 1.0}]
             set x [expr {$xc + $w / 2.0 + 1.5}]
@@ -287,7 +295,7 @@ foreach net $bus_nets {
 # rows, bottom up: the pair and Rs, then the small nfets on the substrate, then the two
 # rows of stacks and the pfets in one well
 set base_a 0.3
-lassign [row a $pair_row {vss vr n2 n1 j2 j4} {nb j1 j3 vss} $base_a $x0 p] base_b right_a
+lassign [row a $pair_row {vss vr n2 n1 j2 j4 j6} {nb j1 j3 j5 vss} $base_a $x0 p] base_b right_a
 lassign [row b $small {nb n1 pcg n2 ncas vss sns snk inj ao pb} {sns ncas enb vss vdd snk} \
     $base_b $x0 p] top_b right_b
 set base_c [expr {$top_b + 3.0}]

@@ -9,7 +9,7 @@ T {M1 and the eight M2 units work in weak inversion with their bulks on vss, so 
 slope factor to the body factor (about 1.17 in the kit's models), 65 mV at 27 C, and each branch carries vr / Rs, 2 uA at tt.
 Each mirror unit is two 13.2/8 lvt devices in series, in strong inversion. The kit's lengths stop at 8 um, and there the copy's
 offset falls with length, not width, so the units are stacked. iptat is five units, 10 uA at tt and 27 C.} -1000 -920 0 0 0.3 0.3 {}
-T {Rs is 48 short segments (1.41/0.52) and a body (1.41/57.04), 32 kOhm, with a third of it in the heads. The kit's simulation card
+T {Rs is 42 short segments (1.41/0.52) and a body of seven pieces (1.41/8.59), 32 kOhm, with a third of it in the 49 heads. The kit's simulation card
 gives the heads no temperature coefficient, so they dilute the body's +0.51e-3/K. Power-down: en low lifts pb to vdd (MEP),
 and enb turns MEI off and holds nb, ncas, sns and inj at vss (MEN1, MEN2, MES, MEJ), so the injectors fire as soon as en rises.
 MEO holds ao at vss, so MQO, whose gate follows pb to vdd, blocks the output units' leakage from iptat.} -1000 860 0 0 0.3 0.3 {}
@@ -24,12 +24,12 @@ the pair held alike} 60 -230 0 0 0.2 0.2 {}
 T {240/2: inversion coefficient
 about 0.05, vr near UT ln K} 40 -100 0 0 0.2 0.2 {}
 T {M2_0 to M2_7: eight units of M1 (K = 8), each its own device} 440 -40 0 0 0.2 0.2 {}
-T {RS0 to RS47: 1.41/0.52 hi-po, the shortest
+T {RS0 to RS41: 1.41/0.52 hi-po, the shortest
 whose drawn body (L - 0.16) meets the 0.35 um rule,
-head-dominated, 19 kOhm} 1340 100 0 0 0.2 0.2 {}
-T {RB 1.41/57.04 hi-po: body, shortened
-by what the segments gained,
-13 kOhm} 1340 280 0 0 0.2 0.2 {}
+head-dominated, 16.7 kOhm} 1340 100 0 0 0.2 0.2 {}
+T {RB0 to RB6: 1.41/8.59 hi-po, the body in seven pieces,
+so that the layout can interleave them with the segments,
+15.8 kOhm. The 49 heads and the total body length are as before} 1340 280 0 0 0.2 0.2 {}
 T {0.42/8 lvt: ncas
 replica, 0.15 uA} 1660 -680 0 0 0.2 0.2 {}
 T {0.5/20 diode: holds the
@@ -290,23 +290,6 @@ N 1100 370 1100 390 {lab=s6_3}
 N 1100 450 1100 470 {lab=s6_4}
 N 1100 530 1100 560 {lab=b6}
 N 1100 560 1200 560 {lab=b6}
-N 1200 560 1200 530 {lab=b6}
-N 1180 500 1160 500 {lab=vss}
-N 1180 420 1160 420 {lab=vss}
-N 1180 340 1160 340 {lab=vss}
-N 1180 260 1160 260 {lab=vss}
-N 1180 180 1160 180 {lab=vss}
-N 1180 100 1160 100 {lab=vss}
-N 1200 130 1200 150 {lab=s7_0}
-N 1200 210 1200 230 {lab=s7_1}
-N 1200 290 1200 310 {lab=s7_2}
-N 1200 370 1200 390 {lab=s7_3}
-N 1200 450 1200 470 {lab=s7_4}
-N 1200 70 1200 40 {lab=t7}
-N 1200 40 1300 40 {lab=t7}
-N 1300 40 1300 270 {lab=t7}
-N 1280 300 1260 300 {lab=vss}
-N 1300 330 1300 760 {lab=vss}
 N 1620 -630 1620 -700 {lab=vdd}
 N 1620 -600 1650 -600 {lab=vdd}
 N 1580 -600 1560 -600 {lab=pb}
@@ -583,20 +566,33 @@ C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=RS40 W=1.41 L=0.52 model=res
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RS41 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 500 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RS42 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 500 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=RS43 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 420 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 340 0 0 {name=RS44 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 340 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=RS45 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 180 0 0 {name=RS46 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 180 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=RS47 W=1.41 L=0.52 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 100 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RB W=1.41 L=57.04 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 300 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 590 0 0 {name=RB0 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 620 0 1 {name=lb0b lab=rb1}
+C {devices/lab_pin.sym} 1180 590 0 0 {name=lb0w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 590 0 0 {name=RB1 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 560 0 1 {name=lb1t lab=rb1}
+C {devices/lab_pin.sym} 1300 620 0 1 {name=lb1b lab=rb2}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=lb1w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 590 0 0 {name=RB2 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 560 0 1 {name=lb2t lab=rb2}
+C {devices/lab_pin.sym} 1400 620 0 1 {name=lb2b lab=rb3}
+C {devices/lab_pin.sym} 1380 590 0 0 {name=lb2w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 590 0 0 {name=RB3 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 560 0 1 {name=lb3t lab=rb3}
+C {devices/lab_pin.sym} 1500 620 0 1 {name=lb3b lab=rb4}
+C {devices/lab_pin.sym} 1480 590 0 0 {name=lb3w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 590 0 0 {name=RB4 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 560 0 1 {name=lb4t lab=rb4}
+C {devices/lab_pin.sym} 1600 620 0 1 {name=lb4b lab=rb5}
+C {devices/lab_pin.sym} 1580 590 0 0 {name=lb4w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 590 0 0 {name=RB5 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 560 0 1 {name=lb5t lab=rb5}
+C {devices/lab_pin.sym} 1700 620 0 1 {name=lb5b lab=rb6}
+C {devices/lab_pin.sym} 1680 590 0 0 {name=lb5w lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 590 0 0 {name=RB6 W=1.41 L=8.59 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 560 0 1 {name=lb6t lab=rb6}
+C {devices/lab_pin.sym} 1800 620 0 1 {name=lb6b lab=vss}
+C {devices/lab_pin.sym} 1780 590 0 0 {name=lb6w lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MPC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -163,3 +163,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Head segments under the resistor width rule.** The kit's generator draws a res_high_po of length L with a body of L - 0.16 um between its contact heads, so each 1.41/0.5 head segment had a body of 0.34 um. KLayout's deck passed it, but Magic's full rules flagged all 72 segments, the dummies' too (P+ poly.1a, 0.35 um). The segments are now 1.41/0.52 and the body RB 1.41/57.04, 0.96 um shorter. The total of L + 0.247 over the string and the number of heads are unchanged, so Rs and its temperature coefficient are the same at every corner: `block_ptat` at tt reads vr 64.57 mV against 64.55 mV, iptat 9.935 uA against 9.932 uA, and the same 7.98 and 11.54 uA at -40 and 85 C.
 
 **MIM capacitor beside its own tab.** The sense node's capacitor first sat 1 um above the sns track, and the metal3 island under its top plate's metal4 tab lay 0.7 um from the capacitor, against 1.34 um (capm.11). The capacitor now sits 2 um above the track.
+
+**A stale GDS that passed LVS.** When the body was split into seven pieces, the first run of the new script stopped on a Tcl error before `gds write`. Magic still exited with status 0, so `make` kept the previous `build/layout/ptat.gds`, and `signoff run` passed it against the new schematic, because LVS merges series resistors and the old string's total length (82.0 um) lay within 1% of the new one's. A layout script's output is now checked for the new cell names (`ptat_res_1p41_8p59`) before a run, and the GDS is removed before a rebuild.
