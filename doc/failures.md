@@ -164,4 +164,4 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 
 **MIM capacitor beside its own tab.** The sense node's capacitor first sat 1 um above the sns track, and the metal3 island under its top plate's metal4 tab lay 0.7 um from the capacitor, against 1.34 um (capm.11). The capacitor now sits 2 um above the track.
 
-**A stale GDS that passed LVS.** When the body was split into seven pieces, the first run of the new script stopped on a Tcl error before `gds write`. Magic still exited with status 0, so `make` kept the previous `build/layout/ptat.gds`, and `signoff run` passed it against the new schematic, because LVS merges series resistors and the old string's total length (82.0 um) lay within 1% of the new one's. A layout script's output is now checked for the new cell names (`ptat_res_1p41_8p59`) before a run, and the GDS is removed before a rebuild.
+**A stale GDS that passed LVS.** When the body was split into seven pieces, the first run of the new script stopped on a Tcl error before `gds write`. Magic still exited with status 0, so `make` kept the previous `build/layout/ptat.gds`, and `signoff run` passed it against the new schematic, because LVS merges series resistors and the old string's total length (82.0 um) lay within 1% of the new one's. The leaf was rebuilt from a removed GDS and signed off again. The layout rule in the Makefile still keeps an old GDS after a failed script, and it should remove its target before Magic runs.
