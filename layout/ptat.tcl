@@ -22,8 +22,8 @@ foreach side {left right} {
 lappend pair_row [list dummy {*}$pair vss $finger_count]
 
 # Rs beside the pair in seven like columns, each a body piece between three head segments
-# on either side, so that heads and body share every column's temperature; a column
-# shorted to vss at each end is the dummy
+# on either side, so that heads and body share every column's temperature, and a column
+# shorted to vss at each end as the dummy
 set column [lrepeat 3 $segment_l]
 lappend column $body_l {*}[lrepeat 3 $segment_l]
 lappend pair_row [list stack $segment_w $column vss vss]

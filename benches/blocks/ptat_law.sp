@@ -3,7 +3,7 @@ ptat alone: iptat from -40 to 85 C against its 27 C value, the leaf and the pin 
 * runs on the extracted leaf too
 .include benches/fixture.sp
 .include build/netlist/control.spice
-* the fixture's trim drivers need a code; nothing here reads them
+* the fixture's trim drivers need a code, which nothing here reads
 .param code=0
 
 vdd vdd 0 {vdd}
