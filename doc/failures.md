@@ -191,3 +191,15 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Gate stubs on the 0.15 um nfets.** The pin buffer leaf as first redrawn gave 192 points of met1.2 in Magic and 48 of m1.2 in KLayout. Each gate stub began 0.16 um below its gate contact, and at L = 0.15 the source and drain stripes lie only 0.1 um either side of the gate's centre, so the stub reached down between them. Every terminal stub now begins 0.1 um inside its contact.
 
 **Stubs crossing in the pin buffers' shared channel.** With the nfets turned upside down so that their drains and sources share one channel with the pfets', both rows placed their devices at their own pitch from the same edge. A pfet's stub coming down and an nfet's stub coming up then met at the same x in the channel, and LVS found each trim bit's trimNn joined to its strimNt, with 32 points of met1.2 in Magic beside it. Both rows now place their devices in slots of 3.4 um, and the pfets start half a slot to the right, so every stub of one row lies at least 0.86 um from every stub of the other.
+
+## Core layout
+
+**Tap contacts crowded at strip crossings.** The first drawing ran a contacted substrate strip beside every transistor, from the strip under its row to the one above. Where a vertical strip crossed a horizontal one the two contact arrays overlapped, and Magic's full rules flagged 244 contact pairs under 0.17 um apart (licon.2). The vertical strips' contacts now stop 0.8 um short of their ends, and the crossings take the horizontal strips' contacts alone.
+
+## PTAT generator layout
+
+**Head segments under the resistor width rule.** The kit's generator draws a res_high_po of length L with a body of L - 0.16 um between its contact heads, so each 1.41/0.5 head segment had a body of 0.34 um. KLayout's deck passed it, but Magic's full rules flagged all 72 segments, the dummies' too (P+ poly.1a, 0.35 um). The segments are now 1.41/0.52 and the body RB 1.41/57.04, 0.96 um shorter. The total of L + 0.247 over the string and the number of heads are unchanged, so Rs and its temperature coefficient are the same at every corner: `block_ptat` at tt reads vr 64.57 mV against 64.55 mV, iptat 9.935 uA against 9.932 uA, and the same 7.98 and 11.54 uA at -40 and 85 C.
+
+**MIM capacitor beside its own tab.** The sense node's capacitor first sat 1 um above the sns track, and the metal3 island under its top plate's metal4 tab lay 0.7 um from the capacitor, against 1.34 um (capm.11). The capacitor now sits 2 um above the track.
+
+**A stale GDS that passed LVS.** When the body was split into seven pieces, the first run of the new script stopped on a Tcl error before `gds write`. Magic still exited with status 0, so `make` kept the previous `build/layout/ptat.gds`, and `signoff run` passed it against the new schematic, because LVS merges series resistors and the old string's total length (82.0 um) lay within 1% of the new one's. The leaf was rebuilt from a removed GDS and signed off again. The layout rule in the Makefile now removes its target before Magic runs, so a script that stops leaves no GDS and the build fails.
