@@ -54,13 +54,12 @@ cw_trim0b trim0b vss 35f
 cw_trim1b trim1b vss 35f
 cw_trim2b trim2b vss 35f
 cw_trim3b trim3b vss 35f
-* en also reaches the six pin buffers' gates beside the inverter
-cw_en_ctl en vss 10f
 * the ptat generator sits by its pin; en reaches it over about 100 um
 cw_en_ptat en vss 10f
 cw_iptat iptat vss 5f
-* the bank is drawn and its extraction carries the outputs up to its edge; the short run on
-* to the pins is left out, being under a thousandth of the 20 pF line
+* every leaf is drawn and its extraction carries its own wiring up to its edge; these loads
+* stand for the wiring between the leaves. The short run from the bank on to the output
+* pins is left out, being under a thousandth of the 20 pF line
 .ends calmbias_open
 
 .subckt calmbias vdd vss en trim0 trim1 trim2 trim3 mix0 mix1 iout1 iout2 iout3 iout4 imix iptat
