@@ -150,33 +150,69 @@ iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit c
 
 The `ptat` bench runs the whole IP at -40, -15, 0, 27, 50 and 85 C at each supply. `ptat_alone` runs the generator and the pin inverters alone, which share only vdd and en with the rest of the IP, over 30 fixed-seed mismatch samples at tt, and `ptat_start` brings them up on the 10 us supply ramp and reads the injectors' supply port once iptat has settled. Both probe ports only, so they hold once the leaves are extracted.
 
-## Mirror bank layout
+## Layout
 
-![mirror bank](doc/layout/mirror_bank.png)
+Every leaf is drawn by a Magic script of its own in `layout/`, run in batch on the kit's tech file, which places the kit's own device generators and draws the straps between them (`make layout` writes `build/layout/LEAF.gds`; the pictures come from `make layout-png`). Each script lists its rows of devices in the order that their matching needs and the track of every net beside each row, and joins a net's tracks with a straight bus. `layout/primitives.tcl` holds the paint primitives that the scripts share. Every port is labelled on metal in the leaf's top cell, in the schematic's port order, so the extraction drops into the top in place of the schematic. Subcells carry the leaf's name. The leaves are not placed together yet: the macro, which places them and replaces the estimated wire loads in `spice/calmbias.spice`, is not drawn.
 
-The bank is drawn by `layout/mirror_bank.tcl`, a Magic script run in batch on the kit's tech file, which places the kit's own device generators (picture: `make layout-png`). Its 28 main units (pfet_01v8, W = 27.2, L = 6.4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row, y up in the GDS) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre, and the mixer's base group (mixa) and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below, with gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets sit on the substrate right of the well, each with a tap strip, and the four ramp capacitors (MIM, 28 x 26.8 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, a metal1 bus at the left joins the rows, and every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip midway between every two rows tie the well to vdd and keep every p-diffusion within 15 um of a tap. Every port is labelled on metal1 in the top cell. The cell is 52390 um2.
+| leaf | area (um2) | devices in LVS | matching |
+|---|---|---|---|
+| `core` | 63162 | 41 | M1 in the middle of a row of its 16 M2 units (67.2/12.8), a dummy at each end and a row of short dummies above and below; the lvt mirror interdigitated ABBA ABBA between dummies; Rs as four 1/5.25 units side by side between dummies; MPD, MDN and MDC beside the nodes they pull |
+| `startup` | 3227 | 8 | compact; the injectors in an n-well of their own on their supply (inj) |
+| `ota` | 26569 | 21 | the input pair as 12 + 12 units of 25/3, ABBA in one row and BAAB in the next, dummies at the row ends; folding sinks and load mirror as units in ABBA between dummies; R1 and R2 interleaved, R3 and R4 as chains of units between dummies |
+| `vtoi` | 16225 | 44 | the string's 16 units (2.85/7.25) side by side with a dummy at each end, each trim switch and its dummies over its own segment; Cf as one 4 x 2 array of MIM units with Rz beside it; the pass device's 20 fingers under wide fb and iref straps; the eight gate capacitors in a well of their own under Cf |
+| `mirror_bank` | 52390 | 56 | the 28 main units in two rows of fourteen in common centroid, dummies round them, cascodes and mixer rows above (described below) |
+| `ptat` | 50597 | 93 | M1 in the middle of its eight 240/2 units (each four fingers of 60/2), dummies at the ends; Rs in seven like columns, each a body piece between head segments, a dummy column at each end; the mirror stacks crossed and the five output stacks about the same centre |
+| `control` | 10022 | 64 | compact; nfets in a row by bit, pfets in one well above them |
 
-`signoff run signoff/mirror_bank.toml` (kind analog) checks it alone: DRC with the KLayout deck and Magic's full rules, LVS (49 devices and 15 ports), and two rows on the bank alone from `benches/blocks/mirror_bank_copy.sp`. That bench stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11 (copy_error, limit 0.5 %) and the error of imix against (N/4)·iref at each code (mix_copy, limit 0.5 %, the bank's share of the trim budget). In `signoff/calmbias.toml` the extraction replaces the schematic bank in every row. The estimated loads of the wiring between the other leaves, which are not drawn yet, stay in `spice/calmbias.spice`. The other leaves and the macro are not drawn yet.
+<p>
+<img src="doc/layout/core.png" width="400" alt="core">
+<img src="doc/layout/ptat.png" width="300" alt="ptat">
+<img src="doc/layout/mirror_bank.png" width="400" alt="mirror bank">
+<img src="doc/layout/vtoi.png" width="300" alt="vtoi">
+<img src="doc/layout/ota.png" width="150" alt="ota">
+<img src="doc/layout/control.png" width="300" alt="control">
+<img src="doc/layout/startup.png" width="120" alt="startup">
+</p>
+
+Each leaf has a configuration of kind analog of its own, `signoff/LEAF.toml`, which includes the locked corners of `signoff/drawn.limits.toml` and judges DRC (the KLayout deck and Magic's full rules), LVS and one row on the leaf alone, loaded by its next stage, on its extraction. In `signoff/calmbias.toml` every leaf has its `layout` key with parasitics "c", so every row of the IP runs on the extracted leaves.
+
+| configuration | bench | row | limit | range over the five corners |
+|---|---|---|---|---|
+| `signoff/core.toml` | `benches/blocks/core_alone.sp`: a 10 us supply ramp with the start-up leaf, the OTA's input and the bank's and OTA's bias gates | vr once started | 60 to 250 mV | 98.7 to 156.3 mV |
+| `signoff/startup.toml` | `benches/blocks/startup_alone.sp`: the leaf held at the nodes of a running core, en high | injection into nb and ncas | <= 20 nA | 0.0016 to 0.0035 nA |
+| `signoff/ota.toml` | `benches/blocks/ota_alone.sp`: the pass gate, Rz and Cf on the output, the loop closed at DC | DC gain | >= 60 dB | 78.5 to 80.7 dB |
+| `signoff/vtoi.toml` | `benches/blocks/vtoi_alone.sp`: the bank's reference diode on iref, the pin buffers' drivers on the trim pins, the current held at 20 uA through the gate | largest trim step | <= 5 % | 4.71 to 4.89 % |
+| `signoff/mirror_bank.toml` | `benches/blocks/mirror_bank_copy.sp` (below) | copy error, mixer copy | <= 0.5 % each | 0.002 to 0.035 %, 0.001 to 0.273 % |
+| `signoff/ptat.toml` | `benches/blocks/ptat_law.sp`: the leaf with iptat on the 20 pF line at 0.9 V, at each supply | PTAT law | <= 5 % | 3.40 to 3.56 % |
+| `signoff/control.toml` | `benches/blocks/control_alone.sp`: all 128 states of en, mix and trim, each output loaded by the gates it drives | worst output's distance from its rail | <= 10 mV | 0.00006 to 0.00027 mV |
+
+These figures are from `signoff run signoff/LEAF.toml` on the extracted leaves, 2026-12-25, on commit 2f308cc. Every leaf's run ends SIGNOFF PASS.
+
+### Mirror bank
+
+The bank's 28 main units (pfet_01v8, W = 27.2, L = 6.4) sit in two rows of fourteen, in the order `mix0 mix1 R 4 3 2 1 1 2 3 4 R mix1 mixa` (upper row, y up in the GDS) over `mixa mix1 1 2 3 4 R R 4 3 2 1 mix1 mix0` (lower row). The four units of every output and of the reference, and those of the mixer's group 1, have two units a row mirrored about the centre, and the mixer's base group (mixa) and group 0 have one unit in each row at mirrored places. The centroid of every branch and every mixer group is therefore the centre of the array. A dummy unit ends each row, and a dummy row lies above and below, with gate, drain and source on vdd. The five lvt cascodes and the pcas diode have a row of their own above the array. Above it, a second row holds the mixer's three lvt cascodes, the pcasm diode, each switched group's gate-line diode, pull-up and switches, and the power-down pull-up of iref. The mixer's nfets sit on the substrate right of the well, each with a tap strip, and the four ramp capacitors (MIM, 28 x 26.8 um) lie above the mixer's row. Each net runs on a straight metal2 strap along each row, a metal1 bus at the left joins the rows, and every branch's drain straps and bus line have the same lengths. An n-well guard ring and a tap strip midway between every two rows tie the well to vdd and keep every p-diffusion within 15 um of a tap.
+
+The bank's bench stands in for the pass device with a 20 uA sink that has 2 Mohm across it, makes nb with a diode of the core's M1 on 15 uA and pcas with a copy of the core's sink, and loads each output and imix with the 20 pF line at 0.9 V. It gives each output's copy error against the measured iref at code 11 (copy_error) and the error of imix against (N/4)·iref at each code (mix_copy, the bank's share of the trim budget).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | writes the leaf netlists from the schematics and draws the bank, then runs the specification's rows at every corner (`signoff run ... --only spec`) |
+| `make` | writes the leaf netlists from the schematics and draws every leaf, then runs the specification's rows at every corner on the extracted leaves (`signoff run ... --only spec`) |
 | `make test` | the tcltest suite, then `signoff run`, whole, on every configuration in `signoff/`; CI's command |
-| `make layout` | draws the mirror bank into `build/layout/mirror_bank.gds` |
+| `make layout` | draws every leaf into `build/layout/LEAF.gds`, one Magic run a leaf |
 | `make layout-png` | makes a PNG of each drawn leaf in `doc/layout/` from its GDS with the klayout module of `$PYTHON_EXE` |
 | `make schematics` | types the bank's sheet out again from its device table (`xschem/mirror_bank.tcl`); the other sheets are drawn by hand |
 | `make model` | compiles `model/calmbias.va` with OpenVAF into `build/model/calmbias.osdi`, which signoff loads for every simulation |
-| `make record` | the rows' benches at every corner on the extracted bank and on the schematic, into `doc/runs/` |
+| `make record` | the rows' benches at every corner on the extracted leaves and on the schematic, into `doc/runs/` |
 | `make crossings` | each block bench and every row's bench but the mismatch and model benches at the crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
 | `make ramps` | the whole IP on a 1 ms supply ramp and through a brown-out at ss_cold and ff_rhigh, written to `doc/ramps.md` |
-| `make mismatch-corners` | every output pair, 300 samples at tt, ss_cold and ff_rhigh on the extracted bank, written to `doc/mismatch.md` and `doc/sweeps/pairs.csv` |
+| `make mismatch-corners` | every output pair, 300 samples at tt, ss_cold and ff_rhigh on the extracted leaves, written to `doc/mismatch.md` and `doc/sweeps/pairs.csv` |
 | `make curves` | the transistor curves of the datasheet (noise spectra and their integral, loop gain, start-up, compliance, output resistance, the mixer step, iptat against temperature) into `doc/sweeps/` |
 | `make codes` | all 16 codes at every corner on the transistors, into `doc/sweeps/codes_transistor.csv` and `doc/sweeps/codes.md` |
 | `make model-sweeps` | the model bench at every corner, then the model against temperature and code, with its transistor points, into `doc/sweeps/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/*.png` from `doc/runs/` and `doc/sweeps/` (installs Debian's gnuplot-nox when missing) |
-| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing. The block benches are `block_control`, `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_ptat` and `block_kit`; `block_bank` and `block_ptat` probe devices by name and need `--schematic`. `closed_loop` gives the impedance at fb with the loop closed and open. `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
+| `signoff sim signoff/calmbias.toml BENCH --corner CORNER` | one bench at one corner while designing. The block benches are `block_control`, `block_core`, `block_ota`, `block_vtoi`, `block_bank`, `block_ptat` and `block_kit`; `block_core`, `block_ota`, `block_vtoi`, `block_bank` and `block_ptat` probe devices or inner nets of their leaf, which only the schematic keeps, and need `--schematic`. `closed_loop` gives the impedance at fb with the loop closed and open. `model` runs the blocks alone, writes the model's parameters (`model.inc` in its run folder) and compares the model with the transistors |
 
 `.ci/run` installs the Debian packages the project uses and calls `make test`.
 
@@ -197,12 +233,12 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `benches/curves/*.sp`, `benches/curves.tcl` | the transistor curves of the datasheet and the code that writes them as CSV |
 | `benches/sweeps/` | the model sweeps' decks, their side configuration (16 codes, trimmed points) and `sweeps.tcl`, which writes their CSV and the records |
 | `benches/crossings.toml` | the crossings of the ranges, beside the five corners, for `make crossings` |
-| `layout/mirror_bank.tcl` | the Magic script that draws the bank; `layout/png.py` makes its picture |
-| `signoff/` | the configurations (`calmbias.toml`, `mirror_bank.toml`), the locked limits and the list of open items |
+| `layout/LEAF.tcl`, `layout/primitives.tcl` | the Magic script that draws each leaf, and the paint primitives they share; `layout/png.py` makes a leaf's picture in `doc/layout/` |
+| `signoff/` | the configurations (`calmbias.toml` for the whole IP, `LEAF.toml` for each drawn leaf alone), the locked limits and the list of open items |
 | `doc/noise-budget.md` | the noise budget, written before the first schematic, with the measured split beside it |
 | `doc/design_review.rst` | every review finding, its fix and the run that covers it |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/datasheet.md`, `doc/datasheet.tcl`, `doc/sheet/*.tcl`, `doc/plots/` | the datasheet, its generator (one file a group of sections) and its plots |
 | `doc/crossings.md`, `doc/ramps.md`, `doc/mismatch.md`, `doc/sweeps/`, `doc/runs/` | pages and files written by the longer runs' make targets, each naming the commit or date it ran on |
 | `tests/*.test` | tcltest suite for the measurement, model-fit, curve, sweep, record and datasheet code, the compiled model's known answers, and the bank's typed-out schematic |
-| `tests/faults/*.patch` | the deliberate test bugs of the table above, which signoff applies to a copy |
+| `tests/faults/*.patch` | the deliberate test bugs of the table above, which signoff applies to a copy; a slip in a drawn leaf is planted in its schematic and its layout script alike, so that the leaf still extracts and the row sees it |
