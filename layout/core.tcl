@@ -1,3 +1,6 @@
+set leaf core
+source [file join [file dirname [info script]] primitives.tcl]
+
 # sizes as in xschem/core.sch
 set main {nfet_01v8 67.2 12.8}
 set mirror {pfet_01v8_lvt 16 12.8}
@@ -55,70 +58,13 @@ set strip 0.6
 set tap_gap 0.8
 set track_pitch 1.0
 
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# a contacted tap, with metal1 on the rings' left sides for the supply straps
-proc tap {type x1 y1 x2 y2 {metal 0} {ends 0.215}} {
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect $contact [expr {$x1 + 0.215}] [expr {$y1 + $ends}] [expr {$x2 - 0.215}] [expr {$y2 - $ends}]
-    if {$metal} {
-        rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model w l x y {orientation 0}} {
-    set name core_${model}_[string map {. p} ${w}_$l]
-    if {![dict exists $::drawn $name]} {
-        load $name -silent
-        if {[string match res* $model]} {
-            set generator [expr {$w < 0.5 ? "res_high_po_0p35" : "res_high_po_1p41"}]
-            set p [sky130::sky130_fd_pr__${generator}_defaults]
-            dict set p guard 0
-        } else {
-            set generator $model
-            set p [sky130::sky130_fd_pr__${model}_defaults]
-            dict set p nf 1
-            dict set p guard 0
-            dict set p botc 0
-        }
-        dict set p w $w
-        dict set p l $l
-        sky130::sky130_fd_pr__${generator}_draw $p
-        load core -silent
-        dict set ::drawn $name 1
-    }
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {$orientation} {
-        getcell $name $orientation child 0 0
-    } else {
-        getcell $name child 0 0
-    }
-}
-
 # a terminal on metal1 straight to its track, with a via there
 proc terminal {bank net x y1 y2 {half 0.115}} {
     set track_y [dict get $::tracks $bank $net]
     set low [tcl::mathfunc::min $y1 $track_y]
     set high [tcl::mathfunc::max $y2 $track_y]
     rect metal1 [expr {$x - $half}] [expr {$low - 0.13}] [expr {$x + $half}] [expr {$high + 0.13}]
-    via $x $track_y
+    wide_via $x $track_y
     dict lappend ::reach [list $bank $net] $x
 }
 
@@ -257,11 +203,10 @@ set top [expr {$top_c + 3.0}]
 set right [expr {[tcl::mathfunc::max $right_a $right_b $right_c] + 1.0}]
 
 # substrate ring and strips between the rows, vss
-foreach y [list $base_a $base_b $top_b $top] {
+ring p 0 $base_a $right $top
+foreach y [list $base_b $top_b] {
     tap p 0 [expr {$y - 0.3}] [expr {$right + $strip}] [expr {$y + 0.3}]
 }
-tap p 0 [expr {$base_a - 0.3}] $strip [expr {$top + 0.3}] 1 0.215
-tap p $right [expr {$base_a - 0.3}] [expr {$right + $strip}] [expr {$top + 0.3}] 0 0.8
 
 # the well's ring, vdd
 foreach y [list $base_c $top_c] {
@@ -286,7 +231,7 @@ dict for {key xs} $reach {
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     }
     if {$net in {vss vdd} || [dict exists $bus_x $net]} {
-        via $left $y
+        wide_via $left $y
     }
     rect metal2 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + 0.25}]
 }

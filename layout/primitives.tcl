@@ -15,6 +15,13 @@ proc via {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# metal1 wider than tall and metal2 taller than wide, each 0.05 past the cut
+proc wide_via {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -47,20 +54,46 @@ proc ring {type x1 y1 x2 y2} {
     tap $type $x2 [expr {$y1 - 0.3}] [expr {$x2 + 0.6}] [expr {$y2 + 0.3}] 0 0.8
 }
 
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model w l x y {orientation ""}} {
+# a guard ring of the given width, every side contacted and covered in metal1
+proc strapped_ring {type x1 y1 x2 y2 width} {
+    set diff [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
+    foreach side [list \
+            [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+            [list [expr {$x2 - $width}] $y1 $x2 $y2] \
+            [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+            [list $x1 [expr {$y2 - $width}] $x2 $y2]] {
+        lassign $side a b c d
+        rect $diff $a $b $c $d
+        rect metal1 $a $b $c $d
+        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
+        rect mcon [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
+    }
+}
+
+# each size is drawn once by the kit's generator, which always draws at the origin. A bare
+# res takes the high-po generator that fits its width.
+proc device {model w l x y {orientation ""} {fingers 1}} {
     set name ${::leaf}_[string map {. p} ${model}_${w}_$l]
+    if {$fingers > 1} {
+        append name _x$fingers
+    }
     if {![dict exists $::drawn $name]} {
         load $name -silent
-        set p [sky130::sky130_fd_pr__${model}_defaults]
+        set generator $model
+        if {$model eq "res"} {
+            set generator [expr {$w < 0.5 ? "res_high_po_0p35" : "res_high_po_1p41"}]
+        }
+        set p [sky130::sky130_fd_pr__${generator}_defaults]
         dict set p w $w
         dict set p l $l
         dict set p guard 0
         if {[dict exists $p botc]} {
-            dict set p nf 1
+            dict set p nf $fingers
             dict set p botc 0
         }
-        sky130::sky130_fd_pr__${model}_draw $p
+        sky130::sky130_fd_pr__${generator}_draw $p
         load $::leaf -silent
         dict set ::drawn $name 1
     }
