@@ -1,3 +1,6 @@
+set leaf ptat
+source [file join [file dirname [info script]] primitives.tcl]
+
 # sizes as in xschem/ptat.sch, each pair unit of 240/2 drawn as four fingers of 60
 set pair {nfet_01v8 60 2}
 set finger_count 4
@@ -77,88 +80,13 @@ set tap_gap 0.8
 set track_pitch 1.0
 set segment_gap 1.3
 
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# a contacted tap, with metal1 on the rings' left sides for the supply straps
-proc tap {type x1 y1 x2 y2 {metal 0} {ends 0.215}} {
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect $contact [expr {$x1 + 0.215}] [expr {$y1 + $ends}] [expr {$x2 - 0.215}] [expr {$y2 - $ends}]
-    if {$metal} {
-        rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model w l x y {orientation 0} {fingers 1}} {
-    set name ptat_${model}_[string map {. p} ${w}_$l]
-    if {$fingers > 1} {
-        append name _x$fingers
-    }
-    if {![dict exists $::drawn $name]} {
-        load $name -silent
-        if {[string match res* $model]} {
-            set generator [expr {$w < 0.5 ? "res_high_po_0p35" : "res_high_po_1p41"}]
-            set p [sky130::sky130_fd_pr__${generator}_defaults]
-            dict set p guard 0
-        } elseif {$model eq "cap"} {
-            set generator cap_mim_m3_1
-            set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        } else {
-            set generator $model
-            set p [sky130::sky130_fd_pr__${model}_defaults]
-            dict set p nf $fingers
-            dict set p guard 0
-            dict set p botc 0
-        }
-        dict set p w $w
-        dict set p l $l
-        sky130::sky130_fd_pr__${generator}_draw $p
-        load ptat -silent
-        dict set ::drawn $name 1
-    }
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {$orientation} {
-        getcell $name $orientation child 0 0
-    } else {
-        getcell $name child 0 0
-    }
-}
-
 # a terminal on metal1 straight to its track, with a via there
 proc terminal {bank net x y1 y2 {half 0.115}} {
     set track_y [dict get $::tracks $bank $net]
     set low [tcl::mathfunc::min $y1 $track_y]
     set high [tcl::mathfunc::max $y2 $track_y]
     rect metal1 [expr {$x - $half}] [expr {$low - 0.13}] [expr {$x + $half}] [expr {$high + 0.13}]
-    via $x $track_y
+    wide_via $x $track_y
     dict lappend ::reach [list $bank $net] $x
 }
 
@@ -219,7 +147,7 @@ proc row {name items lower upper base x0 type} {
             set pitch [expr {$l + 0.29}]
             set half [expr {$fingers * $pitch / 2.0 + 0.145}]
             set xc [expr {$x + $::tap_gap + $half}]
-            device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}] 0 $fingers
+            device $model $w $l $xc [expr {$floor + $w / 2.0 + $shift}] {} $fingers
             if {$kind eq "dummy"} {
                 # every terminal shorted to one rail, so lvs drops the dummy
                 rect metal1 [expr {$xc - $half + 0.03}] $floor [expr {$xc + $half - 0.03}] [expr {$pad + 0.115}]
@@ -312,7 +240,7 @@ set right [expr {[tcl::mathfunc::max $right_a $right_b $right_c] + 1.0}]
 set sns_y [dict get $tracks b.upper sns]
 set cap_x [expr {$x0 + 8.0}]
 set cap_y [expr {$sns_y + 7.0}]
-device cap 10 10 $cap_x $cap_y
+device cap_mim_m3_1 10 10 $cap_x $cap_y
 set bottom_x [expr {$cap_x + 5.6}]
 via2 $bottom_x [dict get $tracks b.upper vss]
 dict lappend reach {b.upper vss} $bottom_x
@@ -323,11 +251,10 @@ via2 $tab_x $sns_y
 dict lappend reach {b.upper sns} $tab_x
 
 # substrate ring and strips between the rows, vss
-foreach y [list $base_a $base_b $top_b $top] {
+ring p 0 $base_a $right $top
+foreach y [list $base_b $top_b] {
     tap p 0 [expr {$y - 0.3}] [expr {$right + $strip}] [expr {$y + 0.3}]
 }
-tap p 0 [expr {$base_a - 0.3}] $strip [expr {$top + 0.3}] 1 0.215
-tap p $right [expr {$base_a - 0.3}] [expr {$right + $strip}] [expr {$top + 0.3}] 0 0.8
 
 # the well's ring and the strip between its rows, vdd
 foreach y [list $base_c $base_c1 $top_c] {
@@ -345,13 +272,13 @@ dict for {key xs} $reach {
     if {[dict exists $bus_x $net]} {
         set left [dict get $bus_x $net]
         dict lappend bus_ys $net $y
-        via $left $y
+        wide_via $left $y
         if {$net eq "vdd" && $y > $base_c} {
-            via [expr {$x0 + $strip / 2.0}] $y
+            wide_via [expr {$x0 + $strip / 2.0}] $y
         }
     } elseif {$net eq "vss"} {
         set left [expr {$strip / 2.0}]
-        via $left $y
+        wide_via $left $y
     } else {
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     }
