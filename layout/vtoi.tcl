@@ -1,3 +1,6 @@
+set leaf vtoi
+source [file join [file dirname [info script]] primitives.tcl]
+
 # sizes as in xschem/vtoi.sch, w being a finger's width
 set string_w 2.85
 set string_l 7.25
@@ -38,33 +41,6 @@ set node_offsets {n3 3.6 n2 1.8 n1 0 n0 -1.8 vss -3.6}
 set risers {
     upper {n3 top 5 n2 top 7 n1 bottom 9 n0 top 11}
     lower {n2 top 7 n1 bottom 9 n0 top 13}
-}
-
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # a vertical metal3 riser between two metal2 points
@@ -170,21 +146,6 @@ proc ptap {x y1 y2} {
     rect psc [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
     rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-}
-
-proc ring {diff contact x1 y1 x2 y2 width} {
-    foreach side [list \
-            [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-            [list [expr {$x2 - $width}] $y1 $x2 $y2] \
-            [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-            [list $x1 [expr {$y2 - $width}] $x2 $y2]] {
-        lassign $side a b c d
-        rect $diff $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-        rect $contact [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-        rect mcon [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-    }
 }
 
 proc pin {name x y layer} {
@@ -336,7 +297,7 @@ foreach {row groups} $rows {
             set index 0
             foreach stripe $stripes {
                 set net [expr {$index % 2 ? $source : $drain}]
-                via [expr {$centre + $stripe}] [dict get $track "$row $net"]
+                wide_via [expr {$centre + $stripe}] [dict get $track "$row $net"]
                 dict lappend reach "$row $net" [expr {$centre + $stripe}]
                 incr index
             }
@@ -357,7 +318,7 @@ foreach {row groups} $rows {
             } else {
                 vline metal1 $joiner [expr {$gate_y - 0.13}] $high 0.15
             }
-            via $joiner $gate_y
+            wide_via $joiner $gate_y
             dict lappend reach "$row $gate" $joiner
             set x [expr {$centre + [lindex $stripes end] + 0.18 + 0.6}]
         }
@@ -367,13 +328,13 @@ foreach {row groups} $rows {
         ptap $tap_x [expr {$y0 - $switch_w / 2.0}] [expr {$y0 + $switch_w / 2.0}]
     }
     foreach tap_x [concat $tap_left $taps $tap_right] {
-        via $tap_x [dict get $track "$row vss"]
+        wide_via $tap_x [dict get $track "$row vss"]
         dict lappend reach "$row vss" $tap_x
     }
 
     foreach {net pad_side index} [dict get $risers $row] {
         lassign [dict get $pad_centre $pad_side $index] x y
-        via $x $y
+        wide_via $x $y
         riser $x $y [dict get $track "$row $net"]
         dict lappend reach "$row $net" $x
     }
@@ -405,7 +366,7 @@ pin fb [expr {$pin_x + 0.5}] [expr {$string_y - 2.5}] metal2
 # fb on to the string's first unit
 lassign [dict get $pad_centre bottom 1] x y
 hline metal2 $pass_right $x $y 0.5
-via $x $y
+wide_via $x $y
 
 # pass gate pads on both sides, joined on the left and run down to Rz's top pad
 lassign [gate_bar [dict get $pass top] $pass_x $string_y [expr {$joiner_x - 0.15}]] low pass_gate_high
@@ -413,7 +374,7 @@ lassign [gate_bar [dict get $pass bottom] $pass_x $string_y [expr {$joiner_x - 0
 
 set rz_pads [lsort -real -index 1 [shapes $rz_cell xpolycontact]]
 set gate_pin_y [expr {$low_bottom - 1.0}]
-via $joiner_x $gate_pin_y
+wide_via $joiner_x $gate_pin_y
 hline metal2 $pin_x $joiner_x $gate_pin_y 0.25
 pin gate [expr {$pin_x + 0.5}] $gate_pin_y metal2
 
@@ -429,7 +390,7 @@ hline metal1 $ring_left [expr {$pulldown_x + $source}] $pulldown_y 0.2
 lassign [lindex [dict get $pulldown top] 0] x1 y1 x2 y2
 set enb_y [expr {$string_y + $half + 1.6}]
 vline metal1 $pulldown_x [expr {$pulldown_y + $y1}] [expr {$enb_y + 0.13}] 0.15
-via $pulldown_x $enb_y
+wide_via $pulldown_x $enb_y
 hline metal2 $pin_x $pulldown_x $enb_y 0.25
 pin enb [expr {$pin_x + 0.5}] $enb_y metal2
 
@@ -536,7 +497,7 @@ foreach column $columns {
 }
 lassign [lindex $rz_pads 0] x1 y1 x2 y2
 set rz_low [expr {$rz_y + ($y1 + $y2) / 2.0}]
-via $joiner_x $rz_low
+wide_via $joiner_x $rz_low
 via2 $joiner_x $rz_low
 via3 $joiner_x $rz_low
 vline metal4 $joiner_x $rz_low [expr {$bar_y + 0.5}] 0.3
@@ -546,16 +507,16 @@ rect metal4 [expr {$joiner_x - 0.3}] [expr {$bar_y - 0.5}] [expr {$cap_x + [lind
 set ring_right [expr {max($array_right, $nring_right + 0.4, $tap_right) + 2.5}]
 set ring_bottom [expr {min($array_bottom, $nring_bottom - 0.4) - 2.0}]
 set ring_top_edge [expr {$ring_top + $ring_width}]
-ring psubdiff psc $ring_left $ring_bottom $ring_right $ring_top_edge $ring_width
+strapped_ring p $ring_left $ring_bottom $ring_right $ring_top_edge $ring_width
 set ring_inner_right [expr {$ring_right - $ring_width / 2.0}]
 set ring_inner_left [expr {$ring_left + $ring_width / 2.0}]
 
 # the sheet to the ring, the taps' track to the ring
 rect metal3 $array_right [expr {$cap_y - 0.5}] $ring_inner_right [expr {$cap_y + 0.5}]
 via2 $ring_inner_right $cap_y
-via $ring_inner_right $cap_y
+wide_via $ring_inner_right $cap_y
 foreach row {upper lower} {
-    via $ring_inner_right [dict get $track "$row vss"]
+    wide_via $ring_inner_right [dict get $track "$row vss"]
     dict lappend reach "$row vss" $ring_inner_right
 }
 pin vss $ring_inner_left [expr {$cap_y + 5.0}] metal1
@@ -583,14 +544,14 @@ foreach row {0 1} {
         if {$k < 3} {
             rect metal1 [expr {$x + $stripe_right}] [expr {$y - $gatecap_l / 2.0}] \
                 [expr {$x + $gatecap_pitch + $stripe_left}] [expr {$y + $gatecap_l / 2.0}]
-            via [expr {$x + $gatecap_pitch / 2.0}] $y
+            wide_via [expr {$x + $gatecap_pitch / 2.0}] $y
         }
     }
-    via [expr {$gatecap_x + $stripe_left}] $y
-    via [expr {$gatecap_x + 3 * $gatecap_pitch + $stripe_right}] $y
+    wide_via [expr {$gatecap_x + $stripe_left}] $y
+    wide_via [expr {$gatecap_x + 3 * $gatecap_pitch + $stripe_right}] $y
     hline metal2 [expr {$nring_left + $ring_width / 2.0}] [expr {$nring_right - $ring_width / 2.0}] $y 0.4
-    via [expr {$nring_left + $ring_width / 2.0}] $y
-    via [expr {$nring_right - $ring_width / 2.0}] $y
+    wide_via [expr {$nring_left + $ring_width / 2.0}] $y
+    wide_via [expr {$nring_right - $ring_width / 2.0}] $y
     foreach side {top bottom} {
         lassign [gate_bar [dict get $gatecap $side] [expr {$gatecap_x + 3 * $gatecap_pitch}] $y [expr {$gatecap_joiner - 0.15}]] low high
         lappend bars $low $high
@@ -606,7 +567,7 @@ foreach row {0 1} {
     }
 }
 vline metal1 $gatecap_joiner [tcl::mathfunc::min {*}$bars] [tcl::mathfunc::max {*}$bars] 0.15
-ring nsubdiff nsc $nring_left $nring_bottom $nring_right $nring_top $ring_width
+strapped_ring n $nring_left $nring_bottom $nring_right $nring_top $ring_width
 rect nwell [expr {$nring_left - 0.4}] [expr {$nring_bottom - 0.4}] [expr {$nring_right + 0.4}] [expr {$nring_top + 0.4}]
 
 # vdd out to the left edge on the lower row's strap
@@ -617,7 +578,7 @@ pin vdd [expr {$pin_x + 0.5}] $gatecap_y metal2
 set iref_low [expr {$string_y + 2.5}]
 riser $riser_x $iref_low $cap_y
 hline metal2 $riser_x $gatecap_joiner $cap_y 0.3
-via $gatecap_joiner $cap_y
+wide_via $gatecap_joiner $cap_y
 
 # ports in the schematic's order
 set index 0
