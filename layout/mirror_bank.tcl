@@ -1,3 +1,6 @@
+set leaf mirror_bank
+source [file join [file dirname [info script]] primitives.tcl]
+
 # sizes as in xschem/mirror_bank.tcl
 set main_w 27.2
 set main_l 6.4
@@ -30,40 +33,6 @@ set row_pitch [expr {$main_w + $row_gap}]
 set bus_pitch 1.2
 set bus_nets {nmix1 nmix0 nmixa vdd iref pcas nref n1 n2 n3 n4}
 set ring_width 0.6
-
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# each size is drawn once by the kit's generator, which always draws at the origin
-proc device {model x y w l} {
-    set name ${model}_[string map {. p} ${w}_$l]
-    if {![dict exists $::drawn $name]} {
-        load $name -silent
-        set p [sky130::${model}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf 1
-        dict set p guard 0
-        dict set p botc 0
-        sky130::${model}_draw $p
-        load mirror_bank -silent
-        dict set ::drawn $name 1
-    }
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $name child 0 0
-}
 
 proc strap {net x1 x2 y} {
     rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -120,16 +89,16 @@ foreach row $rows {
     }
     set x $array_left
     foreach unit $row {
-        device sky130_fd_pr__pfet_01v8 $x $y $main_w $main_l
+        device pfet_01v8 $main_w $main_l $x $y
         if {$unit eq "dummy"} {
             # gate, drain and source shorted to vdd, so lvs drops the dummy
             rect metal1 [expr {$x - $offset - 0.115}] [expr {$y - $main_w / 2.0}] \
                 [expr {$x + $offset + 0.115}] [expr {$y + $main_w / 2.0 + 0.44}]
-            via [expr {$x - $offset}] $vdd_y
+            wide_via [expr {$x - $offset}] $vdd_y
         } else {
-            via [expr {$x - $offset}] $vdd_y
-            via [expr {$x + $offset}] [expr {$y + [dict get $main_track $unit]}]
-            via $x [expr {$y + $gate_y}]
+            wide_via [expr {$x - $offset}] $vdd_y
+            wide_via [expr {$x + $offset}] [expr {$y + [dict get $main_track $unit]}]
+            wide_via $x [expr {$y + $gate_y}]
         }
         set x [expr {$x + $pitch}]
     }
@@ -147,19 +116,19 @@ strap pcas $bus_left $array_right [expr {$y + $cascode_w / 2.0 + 0.32}]
 set x [expr {$array_left + ($columns - [llength $cascodes]) / 2.0 * $pitch}]
 foreach branch $cascodes {
     if {$branch eq "diode"} {
-        device sky130_fd_pr__pfet_01v8 $x $y $diode_w $diode_l
+        device pfet_01v8 $diode_w $diode_l $x $y
         set side [stripe $diode_l]
-        via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks vdd]}]
-        via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks pcas]}]
+        wide_via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks vdd]}]
+        wide_via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks pcas]}]
         rect metal1 [expr {$x + $side - 0.6}] [expr {$y + $diode_w / 2.0 - 0.6}] \
             [expr {$x + $side + 0.115}] [expr {$y + $diode_w / 2.0 + 0.44}]
     } else {
-        device sky130_fd_pr__pfet_01v8_lvt $x $y $cascode_w $cascode_l
+        device pfet_01v8_lvt $cascode_w $cascode_l $x $y
         set side [stripe $cascode_l]
-        via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks [branch_net $branch]]}]
-        via $x [expr {$y + $cascode_w / 2.0 + 0.32}]
+        wide_via [expr {$x - $side}] [expr {$y + [dict get $cascode_tracks [branch_net $branch]]}]
+        wide_via $x [expr {$y + $cascode_w / 2.0 + 0.32}]
         if {$branch eq "ref"} {
-            via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks iref]}]
+            wide_via [expr {$x + $side}] [expr {$y + [dict get $cascode_tracks iref]}]
         } else {
             rect metal1 [expr {$x + $side - 0.15}] [expr {$y - $cascode_w / 2.0 - 1.5}] \
                 [expr {$x + $side + 0.15}] [expr {$y - $cascode_w / 2.0}]
@@ -177,26 +146,26 @@ foreach branch $cascodes {
 set lower_nets {vss vdd iref vdd nmix1 nmix0 nmixa imix vdd pcasm vdd gmix1 gmix0 pull1 pull0 sink1 sink0}
 set upper_nets {pcasm vdd gmix0 gmix1 vdd mix0 mix1 mix0b mix1b vdd en vdd nb vdd}
 set mixer_p {
-    {MCmixa sky130_fd_pr__pfet_01v8_lvt 10 1 imix pcasm nmixa}
-    {MCmix1 sky130_fd_pr__pfet_01v8_lvt 20 1 imix gmix1 nmix1}
-    {MCmix0 sky130_fd_pr__pfet_01v8_lvt 10 1 imix gmix0 nmix0}
-    {MBM sky130_fd_pr__pfet_01v8 2 8 pcasm pcasm vdd}
-    {MD0 sky130_fd_pr__pfet_01v8 2 8 gmix0 gmix0 vdd}
-    {MPC0 sky130_fd_pr__pfet_01v8 2 8 gmix0 pcasm pull0}
-    {MPS0 sky130_fd_pr__pfet_01v8 1 0.5 pull0 mix0 vdd}
-    {MTP0 sky130_fd_pr__pfet_01v8 1 0.5 sink0 mix0b gmix0}
-    {MD1 sky130_fd_pr__pfet_01v8 2 8 gmix1 gmix1 vdd}
-    {MPC1 sky130_fd_pr__pfet_01v8 2 8 gmix1 pcasm pull1}
-    {MPS1 sky130_fd_pr__pfet_01v8 1 0.5 pull1 mix1 vdd}
-    {MTP1 sky130_fd_pr__pfet_01v8 1 0.5 sink1 mix1b gmix1}
-    {MPD sky130_fd_pr__pfet_01v8 1 1 iref en vdd}
+    {MCmixa pfet_01v8_lvt 10 1 imix pcasm nmixa}
+    {MCmix1 pfet_01v8_lvt 20 1 imix gmix1 nmix1}
+    {MCmix0 pfet_01v8_lvt 10 1 imix gmix0 nmix0}
+    {MBM pfet_01v8 2 8 pcasm pcasm vdd}
+    {MD0 pfet_01v8 2 8 gmix0 gmix0 vdd}
+    {MPC0 pfet_01v8 2 8 gmix0 pcasm pull0}
+    {MPS0 pfet_01v8 1 0.5 pull0 mix0 vdd}
+    {MTP0 pfet_01v8 1 0.5 sink0 mix0b gmix0}
+    {MD1 pfet_01v8 2 8 gmix1 gmix1 vdd}
+    {MPC1 pfet_01v8 2 8 gmix1 pcasm pull1}
+    {MPS1 pfet_01v8 1 0.5 pull1 mix1 vdd}
+    {MTP1 pfet_01v8 1 0.5 sink1 mix1b gmix1}
+    {MPD pfet_01v8 1 1 iref en vdd}
 }
 set mixer_n {
-    {MIS sky130_fd_pr__nfet_01v8 1.4 16 pcasm nb vss}
-    {MSK0 sky130_fd_pr__nfet_01v8 1.4 16 sink0 nb vss}
-    {MTN0 sky130_fd_pr__nfet_01v8 1 0.5 gmix0 mix0 sink0}
-    {MSK1 sky130_fd_pr__nfet_01v8 1.4 16 sink1 nb vss}
-    {MTN1 sky130_fd_pr__nfet_01v8 1 0.5 gmix1 mix1 sink1}
+    {MIS nfet_01v8 1.4 16 pcasm nb vss}
+    {MSK0 nfet_01v8 1.4 16 sink0 nb vss}
+    {MTN0 nfet_01v8 1 0.5 gmix0 mix0 sink0}
+    {MSK1 nfet_01v8 1.4 16 sink1 nb vss}
+    {MTN1 nfet_01v8 1 0.5 gmix1 mix1 sink1}
 }
 set track_pitch 1.0
 taps $ring_left $ring_right [expr {$y + $cascode_w / 2.0 + 1.0}]
@@ -229,7 +198,7 @@ set reach {}
 # a via onto a track, whose strap is drawn later to span its vias
 proc track_via {bank net x} {
     set y [dict get [set ::${bank}_track] $net]
-    via $x $y
+    wide_via $x $y
     dict lappend ::reach "$bank $net" $x
 }
 taps $ring_left $ring_right [expr {$mixer_y - 11.0}]
@@ -254,7 +223,7 @@ set x [expr {$array_left + 2.0}]
 foreach device $mixer_p {
     lassign $device name model w l drain gate source
     set x [expr {$x + $l / 2.0 + 1.5}]
-    device $model $x $mixer_y $w $l
+    device $model $w $l $x $mixer_y
     terminals $x $w $l 0 $drain $gate $source
     set x [expr {$x + $l / 2.0 + 1.5}]
 }
@@ -272,7 +241,7 @@ foreach device $mixer_n {
     rect metal1 [expr {$tap_x - 0.15}] [expr {$vss_y - 0.13}] [expr {$tap_x + 0.15}] [expr {$mixer_y + 1.3}]
     track_via lower vss $tap_x
     set x [expr {$x + 2.0 + $l / 2.0}]
-    device $model $x $mixer_y $w $l
+    device $model $w $l $x $mixer_y
     terminals $x $w $l 1 $drain $gate $source
     set x [expr {$x + $l / 2.0 + 2.5}]
 }
@@ -291,32 +260,11 @@ foreach net {pcasm gmix0 gmix1} {
 # ramp capacitors: bottom plate on vdd through a via2 beside the mim layer onto the vdd track
 # under it, top plate
 # brought down on metal4 to an island on its gate line
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 set vdd_y [dict get $upper_track vdd]
 set cap_y [expr {$vdd_y - 0.3 + $cap_l / 2.0}]
-set cap_name [string map {. p} mim_${cap_w}_$cap_l]
 set x [expr {$array_left + 2.0 + $cap_w / 2.0}]
 foreach net {gmix0 gmix0 gmix1 gmix1} {
-    load $cap_name -silent
-    if {![dict exists $drawn $cap_name]} {
-        set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set p w $cap_w
-        dict set p l $cap_l
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-        dict set drawn $cap_name 1
-    }
-    load mirror_bank -silent
-    box [grid $x]um [grid $cap_y]um [grid $x]um [grid $cap_y]um
-    getcell $cap_name child 0 0
+    device cap_mim_m3_1 $cap_w $cap_l $x $cap_y
     via2 [expr {$x + $cap_w / 2.0 + 0.1}] $vdd_y
     set tab_x [expr {$x - $cap_w / 2.0 + 2.0}]
     set net_y [dict get $upper_track $net]
@@ -373,7 +321,7 @@ foreach net $bus_nets {
     }
     rect metal1 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
     foreach y $ys {
-        via $x $y
+        wide_via $x $y
     }
     dict set bus $net [list $x [expr {$low + 0.8}]]
     set x [expr {$x + $bus_pitch}]
@@ -384,20 +332,9 @@ set left $ring_left
 set right $ring_right
 set low [expr {-$ring_width}]
 set high [expr {$top + 1.0}]
-foreach side [list \
-        [list $left $low [expr {$left + $ring_width}] $high] \
-        [list [expr {$right - $ring_width}] $low $right $high] \
-        [list $left $low $right [expr {$low + $ring_width}]] \
-        [list $left [expr {$high - $ring_width}] $right $high]] {
-    lassign $side x1 y1 x2 y2
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect nsc [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-    rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-}
+strapped_ring n $left $low $right $high $ring_width
 foreach segment [dict get $straps vdd] {
-    via [expr {$left + $ring_width / 2.0}] [lindex $segment 2]
+    wide_via [expr {$left + $ring_width / 2.0}] [lindex $segment 2]
 }
 rect nwell [expr {$left - 0.4}] [expr {$low - 0.4}] [expr {$right + 0.4}] [expr {$high + 0.4}]
 
