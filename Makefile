@@ -43,7 +43,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
-build/layout/ota.gds build/layout/startup.gds build/layout/control.gds: layout/primitives.tcl
+build/layout/ota.gds build/layout/startup.gds build/layout/control.gds build/layout/core.gds \
+  build/layout/ptat.gds build/layout/vtoi.gds build/layout/mirror_bank.gds: layout/primitives.tcl
 
 model: build/model/calmbias.osdi
 
