@@ -15,7 +15,7 @@ proc via {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# metal1 wider than tall and metal2 taller than wide, each 0.05 past the cut
+# metal1 wider than tall and metal2 taller than wide, each reaching 0.05 past via1
 proc wide_via {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
