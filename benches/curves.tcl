@@ -199,12 +199,9 @@ proc curves::ptat {out corners} {
     return [csv $rows]
 }
 
-# extracted bank or schematic, from the netlists that the run simulated
+# what the run simulated, from its netlists
 proc curves::source_of {out} {
-    if {[string match "*mirror_bank (extracted)*" [record::views $out]]} {
-        return "extracted bank"
-    }
-    return schematic
+    return [record::source $out]
 }
 
 proc curves::commit {} {

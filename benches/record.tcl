@@ -47,6 +47,38 @@ proc record::views {out} {
     return [join $views {, }]
 }
 
+# one word for what a run simulated: every leaf extracted, the bank alone extracted (the runs
+# made before the other leaves were drawn), or every leaf from its schematic
+proc record::source {out} {
+    return [source_of_views [views $out]]
+}
+
+# the same from a list of views as record::views writes it
+proc record::source_of_views {views} {
+    set extracted {}
+    set schematic {}
+    foreach view [split $views ,] {
+        if {![regexp {^\s*(\S+) \((\S+)\)$} $view -> cell kind]} {
+            error "garbled view '$view'"
+        }
+        if {$kind eq "extracted"} {
+            lappend extracted $cell
+        } else {
+            lappend schematic $cell
+        }
+    }
+    if {[llength $extracted] == 0} {
+        return schematic
+    }
+    if {[llength $schematic] == 0} {
+        return "extracted leaves"
+    }
+    if {$extracted eq "mirror_bank"} {
+        return "extracted bank"
+    }
+    error "a run with some leaves extracted and others not: $views"
+}
+
 proc record::format {value} {
     return [::format %.3g $value]
 }
@@ -63,7 +95,7 @@ proc record::table {header rows} {
 set record::pages {
 ramps {# Supply ramps and brown-out
 
-The whole IP, every block as transistors, is powered up on a 1 ms supply ramp, held for 0.4 ms, and then taken through a brown-out: the supply falls to 0.8 V in 1 us, stays there for 5 us and returns in 1 us. The cascode load follows the supply (0.9 V, and 0.4 V during the dip). Each part is trimmed at 27 C and 1.8 V first. Start is the time into the ramp at which every output first reaches half of its held value. Settling is counted from the end of the ramp and recovery from the return of the supply, until every output stays within 1% of its final value. Injection is the current of both injection devices of the start-up block.
+The whole IP, every block as transistors, is powered up on a 1 ms supply ramp, held for 0.4 ms, and then taken through a brown-out: the supply falls to 0.8 V in 1 us, stays there for 5 us and returns in 1 us. The cascode load follows the supply (0.9 V, and 0.4 V during the dip). Each part is trimmed at 27 C and 1.8 V first. Start is the time into the ramp at which every output first reaches half of its held value. Settling is counted from the end of the ramp and recovery from the return of the supply, until every output stays within 1% of its final value. Injection is the current that the start-up leaf alone sends into nb and ncas, held at the pb, nb, ncas and enb that the IP settled to before the dip and at the end.
 
 @TABLE@
 

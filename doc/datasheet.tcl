@@ -69,7 +69,7 @@ proc sheet::generate {} {
     append page [section_mixer $figures $corner_names $views [dict get $tables mix_step.csv]]
     append page [section_ptat $figures $corner_names $views [dict get $tables ptat.csv]]
     append page [section_model $figures $corner_names $views]
-    append page [section_limits]
+    append page [section_limits $views]
     append page [section_sources $views $tables]
 
     foreach {name plot} {

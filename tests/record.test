@@ -47,6 +47,24 @@ test record-7 {the view of each cell from its netlist's name} -body {
     spill [file join $out netlists mirror_bank.spice] "* mirror_bank, extracted by Magic\n.subckt mirror_bank vdd iref\n"
     record::views $out
 } -result {core (schematic), mirror_bank (extracted)}
+test record-source-1 {every leaf extracted, the bank alone, or none} -body {
+    set leaves [makeDirectory record_source_leaves]
+    spill [file join $leaves netlists core.spice] "* core, extracted by Magic\n"
+    spill [file join $leaves netlists mirror_bank.spice] "* mirror_bank, extracted by Magic\n"
+    set bank [makeDirectory record_source_bank]
+    spill [file join $bank netlists core.schematic.spice] "* core\n"
+    spill [file join $bank netlists mirror_bank.spice] "* mirror_bank, extracted by Magic\n"
+    set none [makeDirectory record_source_none]
+    spill [file join $none netlists core.schematic.spice] "* core\n"
+    spill [file join $none netlists mirror_bank.schematic.spice] "* mirror_bank\n"
+    list [record::source $leaves] [record::source $bank] [record::source $none]
+} -result {{extracted leaves} {extracted bank} schematic}
+test record-source-2 {another leaf extracted alone beside schematics fails} -body {
+    set mixed [makeDirectory record_source_mixed]
+    spill [file join $mixed netlists core.spice] "* core, extracted by Magic\n"
+    spill [file join $mixed netlists mirror_bank.schematic.spice] "* mirror_bank\n"
+    record::source $mixed
+} -returnCodes error -match glob -result {a run with some leaves extracted and others not*}
 test record-8 {a run with no netlists fails} -body {
     record::views [file join $out spec]
 } -returnCodes error -match glob -result {no netlists under*}

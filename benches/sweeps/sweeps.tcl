@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] decks.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] record.tcl]
 
 namespace eval sweeps {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -47,7 +48,7 @@ proc sweeps::parse_first_line {line} {
     }
     set sources [lmap source [split $sources ,] {string trim $source}]
     foreach source $sources {
-        if {$source ni {model schematic {extracted bank}}} {
+        if {$source ni {model schematic {extracted bank} {extracted leaves}}} {
             error "unknown source '$source' in '$line'"
         }
     }
@@ -152,26 +153,9 @@ proc sweeps::write_table {path target commit sources columns rows} {
     spill $path "[join $lines \n]\n"
 }
 
-# which source a run simulated, from its netlists: extracted bank or schematic
+# which source a run simulated, from its netlists
 proc sweeps::source_of {out} {
-    set paths [glob -nocomplain -directory [file join $out netlists] *.spice]
-    if {[llength $paths] == 0} {
-        error "no netlists under $out"
-    }
-    set extracted 0
-    foreach path $paths {
-        set parts [split [file rootname [file tail $path]] .]
-        if {[llength $parts] == 2 && [lindex $parts 1] eq "schematic"} {
-            continue
-        }
-        if {[llength $parts] == 1 && [lindex $parts 0] eq "mirror_bank"
-                && [regexp "^\\* mirror_bank, extracted by Magic\n" [slurp $path]]} {
-            incr extracted
-            continue
-        }
-        error "unknown netlist $path"
-    }
-    return [expr {$extracted ? "extracted bank" : "schematic"}]
+    return [record::source $out]
 }
 
 # figures of one corner's command bench, every one of names required

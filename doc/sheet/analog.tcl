@@ -334,8 +334,12 @@ proc sheet::section_ramps {path} {
     if {[llength $rows] < 3 || $description eq $made || ![regexp {on (\d{4}-\d\d-\d\d)\.} $made -> date]} {
         error "no description, table or generated line in $path"
     }
+    set views [lsearch -inline -glob $lines "Netlists as simulated: *"]
+    if {![regexp {^Netlists as simulated: (.*)\.$} $views -> views]} {
+        error "no netlists line in $path"
+    }
     append text "$description\n\n[join $rows \n]\n\n"
-    append text "Source: extracted bank, `make ramps` of $date (`doc/ramps.md`).\n\n"
+    append text "Source: [record::source_of_views $views], `make ramps` of $date (`doc/ramps.md`).\n\n"
     return $text
 }
 

@@ -80,12 +80,21 @@ proc sheet::figures_table {schematic extracted} {
     return [table {row limit unit {worst, schematic} {worst, extracted} {range over corners, extracted} margin {status, extracted}} $lines]
 }
 
+# what the extracted record put in place of the schematic
+proc sheet::extracted_words {sources} {
+    switch -- $sources {
+        {{extracted leaves}} {return "one with every leaf's extraction in place of its schematic"}
+        {{extracted bank}} {return "one with the drawn mirror bank's extraction in place of its schematic"}
+    }
+    error "the extracted record simulated '[join $sources {, }]'"
+}
+
 proc sheet::section_figures {views} {
     set schematic [dict get $views schematic]
     set extracted [dict get $views extracted]
     return "## Figures
 
-Every row of the specification and the project's own rows, from the two recorded runs: one on the schematic of every leaf, and one with the drawn mirror bank's extraction in place of its schematic (extracted). The worst is the value with the least margin over the corners at which the row is held, with the corner and conditions where it fell. The margin is the distance inside the limit, the smaller of the two runs'. A mismatch row is a sigma over fixed-seed samples.
+Every row of the specification and the project's own rows, from the two recorded runs: one on the schematic of every leaf, and [extracted_words [dict get $extracted sources]] (extracted). The worst is the value with the least margin over the corners at which the row is held, with the corner and conditions where it fell. The margin is the distance inside the limit, the smaller of the two runs'. A mismatch row is a sigma over fixed-seed samples.
 
 [figures_table $schematic $extracted]
 

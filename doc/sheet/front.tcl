@@ -56,11 +56,17 @@ proc sheet::wire_loads {} {
     return $loads
 }
 
-proc sheet::section_limits {} {
+proc sheet::section_limits {views} {
+    set sources [dict get $views extracted_rows sources]
+    switch -- $sources {
+        {{extracted leaves}} {set drawn "Every leaf is drawn, but the leaves are not yet placed together: their extractions carry capacitance only, and the wiring between them is estimated in `spice/calmbias.spice`"}
+        {{extracted bank}} {set drawn "Only the mirror bank is drawn. Its extraction carries capacitance only, and the other leaves are simulated from their schematics. The wiring between leaves is estimated in `spice/calmbias.spice`"}
+        default {error "the extracted record simulated '[join $sources {, }]'"}
+    }
     return "## What the figures leave out
 
 - The kit's res_high_po model carries no 1/f noise, so the noise of the core's resistor, the trim string and the PTAT generator's resistor is thermal only.
-- Only the mirror bank is drawn. Its extraction carries capacitance only, and the other leaves are simulated from their schematics. The wiring between leaves is estimated in `spice/calmbias.spice` ([join [wire_loads] {, }]).
+- $drawn ([join [wire_loads] {, }]).
 - Mismatch is sampled at tt in CI (30 samples) and for every pair by `make mismatch-corners` (`doc/mismatch.md`).
 - The model holds from 1.62 to 1.98 V and -40 to 85 C. Its supply dependence is the core voltage's slope and iptat's own slope, and it has no start-up, live-trim, power-down transient or mixer switching transient.
 
