@@ -63,8 +63,23 @@ doc/layout/%.png: build/layout/%.gds layout/png.py
 tcltest: model
 	tclsh tests/all.tcl
 
+# the leaves' own runs are short and mostly single-threaded checks, so they run one core each
+# beside the whole IP's; each log is printed whole once all have ended, and any failure fails
+LEAF_CONFIGS := $(filter-out signoff/calmbias.toml,$(CONFIGS))
+
 signoff: netlist layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf build/logs && mkdir -p build/logs
+	@for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config -j 1 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	signoff run signoff/calmbias.toml; status=$$?; wait; \
+	for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 test: tcltest signoff
 

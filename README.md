@@ -94,16 +94,16 @@ Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.t
 
 | patch | what it plants | row it fails |
 |---|---|---|
-| `tests/faults/cf_tenth.patch` | Cf drawn at a tenth of its area | loop_ugf (3.6 to 6.4 MHz) and phase_margin (44 to 63 deg, under 55 at tt, ff_hot and ss_rlow) |
+| `tests/faults/cf_tenth.patch` | Cf drawn at a tenth of its area | loop_ugf (3.45 to 6.08 MHz) and phase_margin (46.8 to 64.3 deg, under 55 at ff_hot and ss_rlow) |
 | `tests/faults/injector_dead.patch` | the injector's sense copy on vdd, so it never fires | settling (the core stays dead) |
 | `tests/faults/core_area.patch` | core M1 and M2 at a tenth of W and L | model_noise_1k, through the core's block run (52.2 pA/rtHz at tt) |
-| `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (52.2 uA at tt) |
+| `tests/faults/injector_en.patch` | the injectors' enable on vss, so they fire while en is low | pd_supply (53.4 uA at tt, 82.4 uA at ff_hot) |
 | `tests/faults/mix_bit1.patch` | the mixer's bit-1 group on two units instead of four | mix_ratio (33 % at code 10) |
-| `tests/faults/mix_ungated.patch` | the mixer pin buffers without their en gating | pd_pins (4.66 uA at ff_hot) |
-| `tests/faults/ptat_injector_on.patch` | the PTAT injectors' sense net on vss, so they never turn off | ptat_injector_off (11.6 uA at tt, 6.5 uA at ss_cold) |
+| `tests/faults/mix_ungated.patch` | the mixer pin buffers without their en gating | pd_pins (4.74 uA at ff_hot) |
+| `tests/faults/ptat_injector_on.patch` | the PTAT injectors' sense net on vss, so they never turn off | ptat_injector_off (11.8 uA at tt) |
 | `tests/faults/bank_strap.patch` | one unit of iout2 strapped to iout3 in the bank's layout | lvs and copy_error (25 %) |
 
-The figures in the last column come from `signoff sim` of the row's bench on a patched copy of the tree, run while each part was built (cf_tenth's before the repairs, the others on the repaired leaves, before the gate capacitors on iref); CI reports only whether each entry is caught.
+Every slip in a drawn leaf is planted in its schematic and in its layout script alike, so that the patched leaf still matches its schematic and the row sees the slip on the extracted leaf. The figures in the last column come from `signoff sim` of the row's bench on a patched copy of the tree with every leaf extracted, 2026-12-25 (mix_bit1's and bank_strap's from the runs made when the bank was drawn); CI reports only whether each entry is caught.
 
 ### Longer runs
 
