@@ -4,7 +4,7 @@ Design review
 Every finding of the reviews, of the plan (R1 to R8), of the first circuit (D1 to D7), of
 the revised plan (P1 to P3), of the signed-off IP (E1 to E3 and its lesser points) and of the
 modes plan (M1 to M3), of the modes as built (B1 to B5) and of the repairs plan (S1 to S3),
-with its failing case, its severity, the fix or the reason for none,
+and the rows that moved when every leaf was drawn (L), with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with that run's result.
 
 "CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
@@ -14,7 +14,9 @@ tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block
 ``--schematic``. "Record run" is ``make record``, simulated on commit 9e8fe33, with every leaf
 but the bank from its schematic and the bank from its extracted layout, the modes in and the
 benches at mixer code 11. "Repairs record run" is the same target on commit e4ac17d, with the
-modes repaired and the core and bank grown (``doc/runs/``). The make targets write the pages
+modes repaired and the core and bank grown. "Drawn record run" is the same target simulated on
+commit 2f308cc, with every leaf drawn and its extraction in every row, beside the same rows on
+the schematics (``doc/runs/``). The make targets write the pages
 named beside them.
 
 .. list-table::
@@ -393,3 +395,54 @@ named beside them.
        and 55 C and at the other two supplies.
      - Repairs record run: pd_outputs at most 0.064 nA (ff_hot); model_ptat at most 0.047%
        (ss_rlow). Closed.
+   * - L1
+     - The loop's figures move on the extracted leaves (schematic record against the
+       extracted one, worst corners): phase margin 91.2 to 88.9 deg (ss_rlow), crossover
+       0.473 to 0.453 MHz (ss_cold), gain margin 29.2 to 30.4 dB (ff_hot), attenuation at ten
+       times the crossover 16.7 to 17.8 dB (ff_rhigh), DC gain 72.7 to 72.3 dB (ff_hot).
+     - low
+     - None needed. Magic puts about 0.67 pF between Cf's top plates and vss (4.5% of Cf),
+       which lowers the crossover and with it the gain at ten times the crossover, and the
+       OTA's and pass device's own wiring moves the non-dominant poles at the pass gate and
+       fb. Every figure stays far inside its row.
+     - Drawn record run: phase margin at least 88.9 deg (limit 55), crossover 0.453 to
+       0.861 MHz (0.3 to 3), gain margin at least 30.4 dB (10), DC gain at least 72.3 dB
+       (60). Closed.
+   * - L2
+     - Trim accuracy moves from 1.24% to 1.17% (ff_rhigh, 1.62 V), function_typical from
+       0.388% to 0.352%, and the vtoi leaf's largest trim step from 4.85% to 4.89%.
+     - low
+     - None needed. The extracted trim switches come out one device a finger, whose
+       on-resistance reads about 1.7 ohm under the schematic's single nf = 8 device, so
+       each step is slightly larger; the trimmed codes are the same at every corner.
+     - Drawn record run; ``signoff run signoff/vtoi.toml``: trim steps 4.71 to 4.89% (limit
+       5%). The vtoi row has little margin, so a change of the string or its switches must
+       rerun it. Closed.
+   * - L3
+     - Mismatch figures differ between the views over the same 30 seeds: branch pair 0.266%
+       on the schematics against 0.322% extracted, imix/2 against iout1 0.277% against
+       0.250%, iptat sigma/mean 0.0073 against 0.0055, the PTAT law over the samples 3.84%
+       against 3.78%.
+     - low
+     - None needed. The extraction splits the OTA's pair, the PTAT generator's pair units and
+       the pass device into separate units and fingers, each with its own draw, so the same
+       seeds draw other values; the difference is sampling spread, not a shift. ``make
+       mismatch-corners`` takes 300 samples a corner.
+     - Drawn record run: every mismatch row met in both views. Closed.
+   * - L4
+     - Transients and leakage move: settling 36.0 to 36.8 us (ss_cold), wake 14.4 to 15.0 us
+       (ss_cold), the mixer step 0.671 to 0.637% and live trim 0.142 to 0.130 uA, the outputs
+       with en low 0.032 to 0.063 nA and with en open 0.255 to 0.470 nA (ff_hot). The model's
+       iptat check moves from 0.103% (ff_rhigh) to 0.055% (ss_rlow).
+     - low
+     - None needed. The extracted leaves add their wiring's capacitance to nb, pb, iref and
+       the start-up's nodes, which slows the start and the wake a little and slows the steps
+       that kick the outputs, and their drains' junctions add to the outputs' leakage. The
+       model is refitted from the extracted generator's own block runs, so the residual of
+       its fit moves with them.
+     - Drawn record run: settling at most 36.8 us (limit 50), wake at most 15.0 us (20),
+       mix_step at most 0.64% (1), trim_live at most 0.130 uA (0.2), pd_outputs at most
+       0.063 nA (10), pd_open_outputs at most 0.47 nA (10). Every other row moves by less than
+       1% of its limit between the views (supply_current_corners 98.36 to 98.44 uA, the
+       tightest), and the noise ranking at tt holds (core 6.26, mirrors 5.33, OTA 4.41,
+       string 1.62 pA/rtHz). Closed.

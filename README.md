@@ -4,7 +4,7 @@ libcalmbias is a low-noise constant-gm bias IP for the LNA, VCO and mixer of a S
 
 A K = 16 beta-multiplier sets a core voltage vr = I·Rs. A folded-cascode OTA and an nfet pass device force vr across a 4-bit trimmed res_high_po string, and a wide-swing cascoded pfet_01v8 bank copies that reference current 1:1 to the four outputs and through 2 to 8 units to the mixer output. The OTA's only load is a MIM capacitor with a series resistor on the pass gate. That capacitor sets the loop's dominant pole and filters the OTA's output noise (capacitive-load compensation). The PTAT output has a generator of its own, a weak-inversion pair across a res_high_po, because a copy of the core's current rises only about as T^0.7.
 
-The datasheet, `doc/datasheet.md`, gives every figure with its conditions, limit, margin and source, on the schematic and on the extracted bank, with the main curves. A Verilog-A model of the whole IP (`model/calmbias.va`, compiled by OpenVAF) carries every output and mode, with its noise composed at its own operating point, from parameters that the `model` bench takes from block runs at each corner.
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions, limit, margin and source, on the schematics and on the extracted leaves, with the main curves. A Verilog-A model of the whole IP (`model/calmbias.va`, compiled by OpenVAF) carries every output and mode, with its noise composed at its own operating point, from parameters that the `model` bench takes from block runs at each corner.
 
 ```
  vdd ─┬───────────┬──────────────────────┬──────────────────────────┬──────────────┐
@@ -39,56 +39,56 @@ Every static pin is a CMOS level. The benches drive each one from the supply thr
 
 ## Results
 
-Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A) on commit e4ac17d, written to `doc/runs/`: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with the control, core, start-up, OTA, V-to-I and PTAT leaves simulated from their schematics and the mirror bank from its extracted layout (`layout` key, parasitics "c"). The same record also holds every row on the schematic bank, which the datasheet shows beside it. signoff's status column calls these figures "met on the schematic", since not every leaf is extracted yet. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply. Mismatch rows are sigmas or every sample over 30 fixed-seed samples at tt.
+Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, ngspice 45, OpenVAF, sky130A), simulated on commit 2f308cc and written to `doc/runs/` on commit 6f4b1de, whose leaves draw the same shapes and extract to the same netlists: `signoff run signoff/calmbias.toml --only spec` at the five corners of the locked limits, with every leaf simulated from its extracted layout (`layout` key, parasitics "c") and the estimated loads of the wiring between leaves in `spice/calmbias.spice`. The same record also holds every row on the schematics, which the datasheet shows beside it. Worst is the worst corner, named beside it. Every row is met in both records. The locked rows run with en high, mixer code 11 and imix and iptat loaded, the heaviest case for iref and the supply. Mismatch rows are sigmas or every sample over 30 fixed-seed samples at tt.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 9.68 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 9.68 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| output noise at 1 kHz under a plain beta-multiplier bias's 10.3 (project row) | <= 10 pA/rtHz | 9.47 pA/rtHz | tt | schematic leaves, extracted bank |
-| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.24 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.27 % | ff_rhigh, 1.62 V | schematic leaves, extracted bank |
-| replica gm over -40 to 85 C | <= 15 % | 5.35 % | ff_rhigh, 1.98 V | schematic leaves, extracted bank |
-| branch mismatch sigma, untrimmed | <= 1 % | 0.35 % | tt, 30 samples | schematic leaves, extracted bank |
-| V-to-I loop phase margin | >= 55 deg | 91.2 deg | ss_rlow | schematic leaves, extracted bank |
-| V-to-I loop unity-gain frequency (project row) | 0.3 to 3 MHz | 0.474 to 0.912 MHz | ss_cold, ss_rlow | schematic leaves, extracted bank |
-| V-to-I loop gain margin over every -180 deg crossing (project row) | >= 10 dB | 29.2 dB | ff_hot | schematic leaves, extracted bank |
-| V-to-I loop DC gain (project row) | >= 60 dB | 72.7 dB | ff_hot | schematic leaves, extracted bank |
-| loop gain at ten times the crossover (project row) | <= -10 dB | -16.7 dB | ff_rhigh | schematic leaves, extracted bank |
-| settling of all six outputs after a 10 us supply ramp | <= 50 us | 37.2 us | ss_cold | schematic leaves, extracted bank |
-| supply current less the delivered outputs, with the pins' drivers | <= 100 uA | 73.8 uA | tt | schematic leaves, extracted bank |
-| the same at every corner (project row) | <= 100 uA | 98.3 uA | ss_rlow | schematic leaves, extracted bank |
-| noise contributions rank as budgeted | = 1 | 1 | tt | schematic leaves, extracted bank |
-| core injection current once started | <= 20 nA | 8.6e-6 nA | ff_hot | schematic leaves, extracted bank |
-| whole IP from power-up, error from 20 uA | <= 5 % | 0.38 % | tt | schematic leaves, extracted bank |
-| whole IP from power-up, error from vr/R_string | <= 2 % | 0.046 % | ff_rhigh | schematic leaves, extracted bank |
-| live trim: worst wrong-way excursion of iout1..4 (project row) | <= 0.2 uA | 0.134 uA | ff_hot, 0 to 15 | schematic leaves, extracted bank |
-| supply current with en low, with the pins' drivers (project row) | <= 1 uA | 0.028 uA | ff_hot | schematic leaves, extracted bank |
-| each output with en low (project row) | <= 10 nA | 0.064 nA | ff_hot | schematic leaves, extracted bank |
-| en low, every trim and mixer pin at mid-supply (project row) | <= 1 uA | 0.012 uA | ff_hot | schematic leaves, extracted bank |
-| en open through 1 kohm: supply current (project row) | <= 1 uA | 0.013 uA | ff_hot | schematic leaves, extracted bank |
-| en open through 1 kohm: each output (project row) | <= 10 nA | 0.47 nA | ff_hot | schematic leaves, extracted bank |
-| en rising from a settled power-down to every output within 1 % (project row) | <= 20 us | 15.0 us | ss_cold | schematic leaves, extracted bank |
-| imix against (N/4)·mean(iout1..4), worst code, after trim (project row) | <= 1 % | 0.25 % | ff_hot | schematic leaves, extracted bank |
-| iout1..4 while the mixer code steps 00 to 11 and back (project row) | <= 1 % of 20 uA | 0.64 % | ff_hot | schematic leaves, extracted bank |
-| imix noise at 1 kHz, worst code (project row) | <= 40 pA/rtHz | 18.5 pA/rtHz | ss_rlow | schematic leaves, extracted bank |
-| imix/2 against iout1, sigma, code 11, untrimmed (project row) | <= 1 % | 0.32 % | tt, 30 samples | schematic leaves, extracted bank |
-| iptat against the PTAT law over -40 to 85 C, each supply (project row) | <= 5 % | 3.56 % | ss_rlow, 1.98 V | schematic leaves, extracted bank |
-| the same, every sample (project row) | <= 5 % | 3.84 % | tt, 1.98 V, sample 20 | schematic PTAT leaf |
-| iptat at 27 C and 1.8 V (project row) | 7 to 13 uA | 8.65 to 11.70 uA | ff_rhigh, ss_rlow | schematic leaves, extracted bank |
-| the same, every sample (project row) | 7 to 13 uA | 9.77 to 10.06 uA | tt, 30 samples | schematic PTAT leaf |
-| iptat sigma/mean (project row) | <= 0.01 | 0.0074 | tt, 30 samples | schematic PTAT leaf |
-| PTAT injection current once started (project row) | <= 20 nA | 0.0068 nA | ff_hot | schematic PTAT leaf |
-| model noise at 1 kHz against transistors, worst branch | <= 2 dB | 0.039 dB | ss_cold | model against schematic leaves, extracted bank |
-| model's own noise at 1 kHz, worst branch (project row) | <= 40 pA/rtHz | 9.66 pA/rtHz | ss_rlow | model from block runs |
-| model's output current against transistors (project row) | <= 1 % | 0.059 % | ff_rhigh | model against schematic leaves, extracted bank |
-| replica gm on the model's output against transistors (project row) | <= 1 % | 0.038 % | ff_rhigh | model against schematic leaves, extracted bank |
-| model's imix against transistors, every code (project row) | <= 1 % | 0.28 % | ff_hot | model against schematic leaves, extracted bank |
-| model's iptat off its fit grid, -10 and 55 C and both other supplies (project row) | <= 1 % | 0.047 % | ss_rlow | model against schematic leaves, extracted bank |
-| model's outputs off its fit grid (project row) | <= 1 % | 0.14 % | ss_cold | model against schematic leaves, extracted bank |
-| model's 1 kHz noise off its fit grid (project row) | <= 2 dB | 0.091 dB | ss_cold | model against schematic leaves, extracted bank |
+| output noise at 1 kHz, worst branch | <= 40 pA/rtHz | 9.69 pA/rtHz | ss_rlow | extracted leaves |
+| stretch: output noise at 1 kHz | <= 20 pA/rtHz | 9.69 pA/rtHz | ss_rlow | extracted leaves |
+| output noise at 1 kHz under a plain beta-multiplier bias's 10.3 (project row) | <= 10 pA/rtHz | 9.47 pA/rtHz | tt | extracted leaves |
+| output noise at 100 kHz, worst branch | <= 8 pA/rtHz | 5.24 pA/rtHz | ss_rlow | extracted leaves |
+| error from 20 uA after trim, 27 C, 1.62-1.98 V | <= 5 % | 1.17 % | ff_rhigh, 1.62 V | extracted leaves |
+| replica gm over -40 to 85 C | <= 15 % | 5.30 % | ff_rhigh, 1.98 V | extracted leaves |
+| branch mismatch sigma, untrimmed | <= 1 % | 0.32 % | tt, 30 samples | extracted leaves |
+| V-to-I loop phase margin | >= 55 deg | 88.9 deg | ss_rlow | extracted leaves |
+| V-to-I loop unity-gain frequency (project row) | 0.3 to 3 MHz | 0.453 to 0.861 MHz | ss_cold, ss_rlow | extracted leaves |
+| V-to-I loop gain margin over every -180 deg crossing (project row) | >= 10 dB | 30.4 dB | ff_hot | extracted leaves |
+| V-to-I loop DC gain (project row) | >= 60 dB | 72.3 dB | ff_hot | extracted leaves |
+| loop gain at ten times the crossover (project row) | <= -10 dB | -17.8 dB | ff_rhigh | extracted leaves |
+| settling of all six outputs after a 10 us supply ramp | <= 50 us | 36.8 us | ss_cold | extracted leaves |
+| supply current less the delivered outputs, with the pins' drivers | <= 100 uA | 73.9 uA | tt | extracted leaves |
+| the same at every corner (project row) | <= 100 uA | 98.4 uA | ss_rlow | extracted leaves |
+| noise contributions rank as budgeted | = 1 | 1 | tt | extracted leaves |
+| core injection current once started | <= 20 nA | 0.0013 nA | ff_hot | extracted leaves |
+| whole IP from power-up, error from 20 uA | <= 5 % | 0.35 % | tt | extracted leaves |
+| whole IP from power-up, error from vr/R_string | <= 2 % | 0.047 % | ff_rhigh | extracted leaves |
+| live trim: worst wrong-way excursion of iout1..4 (project row) | <= 0.2 uA | 0.130 uA | ss_rlow, 0 to 15 | extracted leaves |
+| supply current with en low, with the pins' drivers (project row) | <= 1 uA | 0.029 uA | ff_hot | extracted leaves |
+| each output with en low (project row) | <= 10 nA | 0.063 nA | ff_hot | extracted leaves |
+| en low, every trim and mixer pin at mid-supply (project row) | <= 1 uA | 0.012 uA | ff_hot | extracted leaves |
+| en open through 1 kohm: supply current (project row) | <= 1 uA | 0.018 uA | ff_hot | extracted leaves |
+| en open through 1 kohm: each output (project row) | <= 10 nA | 0.47 nA | ff_hot | extracted leaves |
+| en rising from a settled power-down to every output within 1 % (project row) | <= 20 us | 15.0 us | ss_cold | extracted leaves |
+| imix against (N/4)·mean(iout1..4), worst code, after trim (project row) | <= 1 % | 0.25 % | ff_hot | extracted leaves |
+| iout1..4 while the mixer code steps 00 to 11 and back (project row) | <= 1 % of 20 uA | 0.64 % | ff_hot | extracted leaves |
+| imix noise at 1 kHz, worst code (project row) | <= 40 pA/rtHz | 18.6 pA/rtHz | ss_rlow | extracted leaves |
+| imix/2 against iout1, sigma, code 11, untrimmed (project row) | <= 1 % | 0.25 % | tt, 30 samples | extracted leaves |
+| iptat against the PTAT law over -40 to 85 C, each supply (project row) | <= 5 % | 3.56 % | ss_rlow, 1.98 V | extracted leaves |
+| the same, every sample (project row) | <= 5 % | 3.78 % | tt, 1.98 V, sample 21 | extracted PTAT leaf |
+| iptat at 27 C and 1.8 V (project row) | 7 to 13 uA | 8.65 to 11.70 uA | ff_rhigh, ss_rlow | extracted leaves |
+| the same, every sample (project row) | 7 to 13 uA | 9.82 to 10.05 uA | tt, 30 samples | extracted PTAT leaf |
+| iptat sigma/mean (project row) | <= 0.01 | 0.0055 | tt, 30 samples | extracted PTAT leaf |
+| PTAT injection current once started (project row) | <= 20 nA | 0.0072 nA | ff_hot | extracted PTAT leaf |
+| model noise at 1 kHz against transistors, worst branch | <= 2 dB | 0.039 dB | ss_cold | model against extracted leaves |
+| model's own noise at 1 kHz, worst branch (project row) | <= 40 pA/rtHz | 9.67 pA/rtHz | ss_rlow | model from block runs of the extracted leaves |
+| model's output current against transistors (project row) | <= 1 % | 0.061 % | ff_rhigh | model against extracted leaves |
+| replica gm on the model's output against transistors (project row) | <= 1 % | 0.039 % | ff_rhigh | model against extracted leaves |
+| model's imix against transistors, every code (project row) | <= 1 % | 0.28 % | ff_hot | model against extracted leaves |
+| model's iptat off its fit grid, -10 and 55 C and both other supplies (project row) | <= 1 % | 0.055 % | ss_rlow | model against extracted leaves |
+| model's outputs off its fit grid (project row) | <= 1 % | 0.14 % | ss_cold | model against extracted leaves |
+| model's 1 kHz noise off its fit grid (project row) | <= 2 dB | 0.091 dB | ss_cold | model against extracted leaves |
 
-The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 6.26, mirrors 5.33, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the measured split beside its allocations. The supply current is the supply's less the six delivered outputs, plus what every pin's driver sources, with the PTAT generator and the mixer at code 11; at ss_rlow it is 98.3 uA, 1.7 uA inside its row, after the PTAT generator's branches rose from 0.39 to 2 uA. The datasheet gives every mode's figures at every corner.
+The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 6.26, mirrors 5.33, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the measured split beside its allocations. The supply current is the supply's less the six delivered outputs, plus what every pin's driver sources, with the PTAT generator and the mixer at code 11; at ss_rlow it is 98.4 uA, 1.6 uA inside its row, after the PTAT generator's branches rose from 0.39 to 2 uA. The datasheet gives every mode's figures at every corner.
 
 Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. In the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit eae743f, which differs from this one only in documents and the crossings page's generator) every entry was caught, `signoff run` ended SIGNOFF PASS on both configurations (calmbias: 43 rows at their corners in 665 s, 8 fault entries in 591 s), and `signoff run --release` in the same clone ended SIGNOFF PASS on both. `signoff/pending` is empty.
 
@@ -111,11 +111,11 @@ These runs are outside CI. Each page or file is written by its make target and c
 
 | target | page | result |
 |---|---|---|
-| `make record` | `doc/runs/` | every row's bench at every corner with the extracted bank (`signoff run --only spec`) and on the schematic, with signoff's own tables and the corners, on commit e4ac17d (stamped +dirty for the other runs' generated files in the same tree; no circuit or bench differed): every row met in both |
+| `make record` | `doc/runs/` | every row's bench at every corner on the extracted leaves (`signoff run --only spec`) and on the schematics, with signoff's own tables and the corners, simulated on commit 2f308cc and written on 6f4b1de (the same drawn shapes): every row met in both |
 | `make crossings` | `doc/crossings.md` | each block bench and every row's bench but the mismatch and model benches at eight crossings of process, supply, temperature and passives, 2026-12-25, on commit e4ac17d: every row met but function_typical and noise_1k_low, which hold at tt only (function_typical's 20 uA holds at 27 C, and noise_1k_low reads 10.1 pA/rtHz at tt, 1.62 V, 85 C with high resistors, where noise_1k's 40 pA/rtHz is the limit). DC loop gain at least 68.6 dB (ff, 1.62 V, 85 C, low resistors), phase margin at least 91.2 deg, 100 kHz noise at most 5.85 pA/rtHz, supply current at most 97.5 uA, settling at most 32.3 us, wake at most 15.8 us, live trim at most 0.133 uA, PTAT law at most 3.56 %. At 26 uA the bank's mains keep at least 145 mV beyond Vdsat, and its output cascodes 7.2 mV at ff, 1.62 V, 85 C with low resistors, where the copy error is 0.039 %. |
 | `make ramps` | `doc/ramps.md` | whole IP on a 1 ms supply ramp and through a 5 us brown-out to 0.8 V, 2026-12-25, on commit e4ac17d: the outputs start 883 us (ss_cold) and 720 us (ff_rhigh) into the ramp, are settled when it ends, recover within 17.4 us of the supply's return, and the injectors end at 7.8e-14 and 1.2e-12 nA. |
 | `make mismatch-corners` | `doc/mismatch.md`, `doc/sweeps/pairs.csv` | every pair, 300 samples, extracted bank, on commit 715a435 (the circuit of e4ac17d): sigma 0.29-0.31 % at tt, 0.38-0.41 % at ss_cold and 0.39-0.41 % at ff_rhigh. |
-| `make curves` | `doc/sweeps/spectrum.csv`, `noise_integrated.csv`, `loop.csv`, `startup.csv`, `compliance.csv`, `zout.csv`, `mix_step.csv`, `ptat.csv` | transistors with the extracted bank, on commit e4ac17d: noise from 10 Hz to 1 MHz integrates to 3.93 nA rms at tt and 4.10 nA at ss_rlow, output resistance 29.6 Mohm (ss_rlow) to 150 Mohm (ff_rhigh) at 0.9 V, every output within 1 % of its 0.9 V current from 0 V up to 1.27 V (ss_rlow) or more, the mixer's step waveform at tt, ff_hot and ss_rlow, and iptat at six temperatures and three supplies at every corner. |
+| `make curves` | `doc/sweeps/spectrum.csv`, `noise_integrated.csv`, `loop.csv`, `startup.csv`, `compliance.csv`, `zout.csv`, `mix_step.csv`, `ptat.csv` | transistors with every leaf extracted, on commit 8b22db3: noise from 10 Hz to 1 MHz integrates to 3.93 nA rms at tt and 4.10 nA at ss_rlow, output resistance 29.6 Mohm (ss_rlow) to 150 Mohm (ff_rhigh) at 0.9 V, every output within 1 % of its 0.9 V current from 0 V up to 1.27 V (ss_rlow) or more, the mixer's step waveform at tt, ff_hot and ss_rlow, and iptat at six temperatures and three supplies at every corner. |
 | `make codes` | `doc/sweeps/codes_transistor.csv`, `doc/sweeps/codes.md` | all 16 codes at every corner, 27 C, 1.8 V, on commit e4ac17d: monotonic at every corner, steps 2.78-4.79 %, code 0 to 15 spanning 12.48-18.49 uA to 21.69-31.99 uA. |
 | `make model-sweeps` | `doc/sweeps/temperature.csv`, `codes.csv`, `gm.csv` | the model from -40 to 85 C and at all 16 codes at every corner, with the transistor points that check it, on commit e4ac17d: the model is within 0.08 % of the transistors in current against temperature and 0.11 % at every code. |
 

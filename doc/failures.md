@@ -203,3 +203,9 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **MIM capacitor beside its own tab.** The sense node's capacitor first sat 1 um above the sns track, and the metal3 island under its top plate's metal4 tab lay 0.7 um from the capacitor, against 1.34 um (capm.11). The capacitor now sits 2 um above the track.
 
 **A stale GDS that passed LVS.** When the body was split into seven pieces, the first run of the new script stopped on a Tcl error before `gds write`. Magic still exited with status 0, so `make` kept the previous `build/layout/ptat.gds`, and `signoff run` passed it against the new schematic, because LVS merges series resistors and the old string's total length (82.0 um) lay within 1% of the new one's. The leaf was rebuilt from a removed GDS and signed off again. The layout rule in the Makefile now removes its target before Magic runs, so a script that stops leaves no GDS and the build fails.
+
+## Whole IP on the extracted leaves
+
+**Faults that no longer reached the rows.** Six planted faults patched only a leaf's schematic. Once the leaf had its `layout` key, the rows simulated its extraction, and a patch of the schematic alone either changed nothing the row could see or left the leaf unmatched, so that it could not be extracted at all. Each fault now makes the same slip in the schematic and in the leaf's layout script (a net taken to another track or bus, a via dropped where two straps cross, a size in the script's table), and its build remakes both. On copies patched this way every leaf still matches its schematic, and the rows fail as before: settling, pd_supply (82.4 uA at ff_hot), pd_pins (4.74 uA), ptat_injector_off (11.8 uA), model_noise_1k (52.2 pA/rtHz) and loop_ugf and phase_margin. The Cf fault first gave a V-to-I leaf whose gate-capacitor well, centred under the smaller Cf array, crossed the substrate ring and shorted vdd and iref to vss; the script now centres the array and the well on one floor as wide as the wider of the two.
+
+**A record that refused its own netlists.** The first record on the extracted leaves ran every bench and then stopped while writing `doc/runs/`, because `sweeps.tcl` knew only the extracted bank and took the extracted core for an unknown netlist. The source of a run is now read from all its netlists (`record::source`): every leaf extracted, the bank alone extracted (the older runs), or the schematics, and any other mix fails.
