@@ -43,25 +43,43 @@ proc compose {deck header netlist {values {}}} {
 
 # ngspice in dir, where the deck writes its files; any error line voids the run
 proc ngspice_run {dir name text} {
+    return [dict get [ngspice_together $dir [list $name $text]] $name]
+}
+
+# several decks at once, each its own ngspice process on one thread, in dir; their logs by name.
+# stderr has a file of its own: ngspice buffers stdout, so a note on stderr can land inside a
+# printed figure when both share one file
+proc ngspice_together {dir jobs} {
     set dir [file normalize $dir]
-    spill [file join $dir $name.sp] $text
-    set here [pwd]
-    cd $dir
-    # stderr has a file of its own: ngspice buffers stdout, so a note on stderr can land inside
-    # a printed figure when both share one file
-    set failed [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on [file join $dir $name.sp]: $message"
+    set running {}
+    foreach {name text} $jobs {
+        spill [file join $dir $name.sp] $text
+        set command "cd [list $dir] && exec ngspice -b [list $name.sp] > [list $name.log] 2> [list $name.err]"
+        dict set running $name [open |[list sh -c "( $command ); echo \$?"] r]
     }
-    set log [slurp [file join $dir $name.log]]
-    set notes [slurp [file join $dir $name.err]]
-    foreach line [split "$log\n$notes" \n] {
-        if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
-            error "[file join $dir $name.sp]: $line"
+    set logs {}
+    set failures {}
+    dict for {name channel} $running {
+        set status [string trim [read $channel]]
+        close $channel
+        if {$status ne "0"} {
+            lappend failures "ngspice failed on [file join $dir $name.sp]: exit status '$status'"
+            continue
         }
+        set log [slurp [file join $dir $name.log]]
+        set notes [slurp [file join $dir $name.err]]
+        foreach line [split "$log\n$notes" \n] {
+            if {[regexp -nocase {^\s*error\y} $line] || [string match "*simulation(s) aborted*" $line]} {
+                lappend failures "[file join $dir $name.sp]: $line"
+                break
+            }
+        }
+        dict set logs $name $log
     }
-    return $log
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $logs
 }
 
 proc simulate {name text} {
@@ -70,4 +88,13 @@ proc simulate {name text} {
         fail $log
     }
     return $log
+}
+
+# decks that do not depend on each other, run at once
+proc simulate_together {jobs} {
+    global dir
+    if {[catch {ngspice_together $dir $jobs} logs]} {
+        fail $logs
+    }
+    return $logs
 }

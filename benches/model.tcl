@@ -16,12 +16,26 @@ cd $dir
 
 # one deck at a header, its named figures
 proc block {name deck header values names} {
+    return [dict get [blocks [list $name $deck $header $values $names]] $name]
+}
+
+# decks that do not depend on each other, each at its header, run at once; the named figures
+# of each, by name
+proc blocks {jobs} {
     global root netlist
-    set log [simulate $name [compose [file join $root benches $deck.sp] $header $netlist $values]]
-    if {[catch {modelfit::figures $log $names} figures]} {
-        fail "$name: $figures"
+    set texts {}
+    foreach {name deck header values names} $jobs {
+        lappend texts $name [compose [file join $root benches $deck.sp] $header $netlist $values]
     }
-    return $figures
+    set logs [simulate_together $texts]
+    set result {}
+    foreach {name deck header values names} $jobs {
+        if {[catch {modelfit::figures [dict get $logs $name] $names} figures]} {
+            fail "$name: $figures"
+        }
+        dict set result $name $figures
+    }
+    return $result
 }
 
 proc vr_running {name vr} {
@@ -63,37 +77,51 @@ if {$code < 0} {
     fail "search: no code runs the core"
 }
 
-# core, ota, string and ptat generator alone at each fit temperature
+# core and ptat generator alone at each fit temperature and at the other two supplies, for their
+# supply slopes; then the ota and the string at each fit temperature, from the core's nodes
 set string_names {in_1k in_100k}
 for {set step 0} {$step < 16} {incr step} {
     lappend string_names r${step}_ohm
 }
+set jobs {}
 foreach t $fit_temps {
     set at [modelfit::at_temp $header $t]
-    set core($t) [block core_[tag $t] model/core $at {} {vr_v pb_v nb_v pcas_v vn_1k vn_100k}]
+    lappend jobs core_[tag $t] model/core $at {} {vr_v pb_v nb_v pcas_v vn_1k vn_100k}
+    lappend jobs ptat_[tag $t] model/ptat $at {} {iptat_a inptat_1k inptat_100k}
+}
+set others [lmap supply $supplies {expr {$supply == $vdd ? [continue] : $supply}}]
+foreach supply $others {
+    lappend jobs core_[tag $supply]v model/core [at_supply $header $supply] {} {vr_v}
+    lappend jobs ptat_[tag $supply]v model/ptat [at_supply $header $supply] {} {iptat_a}
+}
+set alone [blocks $jobs]
+
+set jobs {}
+foreach t $fit_temps {
+    set at [modelfit::at_temp $header $t]
+    set core($t) [dict get $alone core_[tag $t]]
+    set ptat($t) [dict get $alone ptat_[tag $t]]
     set vr($t) [dict get $core($t) vr_v]
     vr_running core_[tag $t] $vr($t)
-    set ota($t) [block ota_[tag $t] model/ota $at [dict create vin $vr($t) vpb [dict get $core($t) pb_v] \
-        vnb [dict get $core($t) nb_v]] {out_v fb_v vn_1k vn_100k}]
+    lappend jobs ota_[tag $t] model/ota $at [dict create vin $vr($t) vpb [dict get $core($t) pb_v] \
+        vnb [dict get $core($t) nb_v]] {out_v fb_v vn_1k vn_100k}
+    lappend jobs string_[tag $t] model/string $at [dict create code $code vfb $vr($t)] $string_names
+}
+set loaded [blocks $jobs]
+foreach t $fit_temps {
+    set ota($t) [dict get $loaded ota_[tag $t]]
+    set string($t) [dict get $loaded string_[tag $t]]
     if {abs([dict get $ota($t) fb_v] - $vr($t)) > 0.01} {
         fail "ota at $t C: loop not settled, fb [dict get $ota($t) fb_v] V against vr $vr($t) V"
     }
-    set string($t) [block string_[tag $t] model/string $at [dict create code $code vfb $vr($t)] $string_names]
-    set ptat($t) [block ptat_[tag $t] model/ptat $at {} {iptat_a inptat_1k inptat_100k}]
 }
 
-# core and ptat generator at the other two supplies, for their supply slopes
-foreach supply $supplies {
-    if {$supply == $vdd} {
-        set vr_at($supply) $vr($temp)
-        set iptat_at($supply) [dict get $ptat($temp) iptat_a]
-        continue
-    }
-    set figures [block core_[tag $supply]v model/core [at_supply $header $supply] {} {vr_v}]
-    set vr_at($supply) [dict get $figures vr_v]
+set vr_at($vdd) $vr($temp)
+set iptat_at($vdd) [dict get $ptat($temp) iptat_a]
+foreach supply $others {
+    set vr_at($supply) [dict get $alone core_[tag $supply]v vr_v]
     vr_running core_[tag $supply]v $vr_at($supply)
-    set figures [block ptat_[tag $supply]v model/ptat [at_supply $header $supply] {} {iptat_a}]
-    set iptat_at($supply) [dict get $figures iptat_a]
+    set iptat_at($supply) [dict get $alone ptat_[tag $supply]v iptat_a]
 }
 
 # bank alone at the reference current of the trimmed part at 27 C: copy ratios and noise at each
@@ -106,13 +134,19 @@ foreach branch {1 2 3 4} {
 foreach mixcode {0 1 2 3} {
     lappend bank_names imix_a_$mixcode inmix_1k_$mixcode inmix_100k_$mixcode
 }
-foreach t $fit_temps {
-    set bank($t) [block bank_[tag $t] model/bank [modelfit::at_temp $header $t] [dict create iset $ifit \
-        vpcas [dict get $core($t) pcas_v] vnb [dict get $core($t) nb_v]] $bank_names]
-}
 set ratio 1.25
-set bank_high [block bank_high model/bank [modelfit::at_temp $header 27] [dict create iset [expr {$ratio * $ifit}] \
-    vpcas [dict get $core(27) pcas_v] vnb [dict get $core(27) nb_v]] $bank_names]
+set jobs {}
+foreach t $fit_temps {
+    lappend jobs bank_[tag $t] model/bank [modelfit::at_temp $header $t] [dict create iset $ifit \
+        vpcas [dict get $core($t) pcas_v] vnb [dict get $core($t) nb_v]] $bank_names
+}
+lappend jobs bank_high model/bank [modelfit::at_temp $header 27] [dict create iset [expr {$ratio * $ifit}] \
+    vpcas [dict get $core(27) pcas_v] vnb [dict get $core(27) nb_v]] $bank_names
+set banks [blocks $jobs]
+foreach t $fit_temps {
+    set bank($t) [dict get $banks bank_[tag $t]]
+}
+set bank_high [dict get $banks bank_high]
 
 # parameters
 set parameters [dict create tnom 27 vfit $vdd ifit $ifit]
@@ -209,18 +243,30 @@ foreach supply $supplies {
     }
 }
 
+# the transistors at every point at once, then the model at every point at once
 set point_names {i1_ua i2_ua i3_ua i4_ua iptat_ua imix_ua_0 imix_ua_1 imix_ua_2 imix_ua_3 in_1k_pa_1}
+set checks {}
+set models {}
 foreach point $points {
     lassign $point name t supply step
     set at [at_supply [modelfit::at_temp $header $t] $supply]
-    set tran($name) [block tran_$name model/check $at [dict create code $step] [list vr_mv {*}$point_names inmix_1k_pa]]
+    lappend checks tran_$name model/check $at [dict create code $step] [list vr_mv {*}$point_names inmix_1k_pa]
+    lappend models model_$name model/model $at [dict create code $step] \
+        [list {*}$point_names in_1k_pa_5 rep_ua gm_us in_1k_pa_2 in_1k_pa_3 in_1k_pa_4 \
+            in_100k_pa_1 in_100k_pa_2 in_100k_pa_3 in_100k_pa_4]
+}
+set checked [blocks $checks]
+foreach point $points {
+    lassign $point name t supply step
+    set tran($name) [dict get $checked tran_$name]
     set currents [lmap branch {1 2 3 4} {dict get $tran($name) i${branch}_ua}]
     if {![measure::running [expr {[dict get $tran($name) vr_mv] / 1000.0}] $currents]} {
         fail "$name: the transistors are not running at code $step, $t C, $supply V"
     }
-    set model($name) [block model_$name model/model $at [dict create code $step] \
-        [list {*}$point_names in_1k_pa_5 rep_ua gm_us in_1k_pa_2 in_1k_pa_3 in_1k_pa_4 \
-            in_100k_pa_1 in_100k_pa_2 in_100k_pa_3 in_100k_pa_4]]
+}
+set modelled [blocks $models]
+foreach point $points {
+    set model([lindex $point 0]) [dict get $modelled model_[lindex $point 0]]
 }
 
 # the transistors' noise of every branch at the corner and the trimmed code

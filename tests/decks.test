@@ -23,5 +23,20 @@ test run-3 {what ngspice writes to stderr stays out of the figures' log} -body {
         [string match "*checkvalid*" [slurp [file join $work warned.log]]]
 } -result {1 0}
 
+test together-1 {decks run at once each give their own figure} -body {
+    set other [string map {3k 1k} $divider]
+    set logs [ngspice_together $work [list first $divider second $other]]
+    lmap name {first second} {
+        regexp -line {^v\(b\) = (\S+)$} [dict get $logs $name] -> value
+        format %.4f $value
+    }
+} -result {0.4500 0.9000}
+test together-2 {one failing deck among good ones voids the set and is named} -body {
+    ngspice_together $work [list good $divider bad "bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuch + 1\n.endc\n.end\n"]
+} -returnCodes error -match glob -result {*bad.sp: Error: RHS*}
+test together-3 {an ngspice that exits non-zero voids the set} -body {
+    ngspice_together $work [list missing "missing\n.include no_such_file.sp\nv1 a 0 1\n.end\n"]
+} -returnCodes error -match glob -result {*missing.sp*}
+
 removeDirectory decks_work
 cleanupTests
