@@ -146,7 +146,7 @@ imix copies iref through 2, 4, 6 or 8 more main units of the bank (pfet_01v8, W 
 
 ## PTAT output
 
-iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (240/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (65 mV at 27 C, tt), and each branch carries vr/Rs, 2 uA at tt. Rs is 48 short res_high_po segments (1.41/0.5) in series with a body (1.41/58), 32 kohm in all, with a third of it in the segment heads. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The pfet mirror works in strong inversion, each of its units two 13.2/8 pfet_01v8_lvt devices in series, because at a single device's 8 um a unit's offset hardly falls with width. iptat is five units (a 1 : 5 copy) behind a 40/1 lvt cascode, five times the mirror's, so the output units see the mirror's Vds and keep their copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. Its supply is a port of the leaf (vinj), tied to vdd in `spice/calmbias.spice`, so that a bench of the leaf alone reads the injection current from an ammeter. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
+iptat comes from a generator of its own (`xschem/ptat.sch`). M1 and eight unit copies of it (240/2 each, K = 8) work in weak inversion with their bulks on vss. The voltage across Rs is then UT ln 8 times the ratio of the slope factor to the body factor, about 1.17 in the kit's models (65 mV at 27 C, tt), and each branch carries vr/Rs, 2 uA at tt. Rs is 42 short res_high_po segments (1.41/0.52) in series with a body of seven pieces (1.41/8.59), 32 kohm in all, with a third of it in the 49 heads. The layout interleaves them, each body piece between head segments in a column of its own. The kit's simulation card gives the heads no temperature coefficient, so the heads dilute the body's +0.51e-3/K but do not cancel it, which leaves the law about 3.5 % from ideal. The pfet mirror works in strong inversion, each of its units two 13.2/8 pfet_01v8_lvt devices in series, because at a single device's 8 um a unit's offset hardly falls with width. iptat is five units (a 1 : 5 copy) behind a 40/1 lvt cascode, five times the mirror's, so the output units see the mirror's Vds and keep their copy ratio down to 0.9 V at 1.62 V. A weak-sink injector like the core's starts the generator and ends fully off. Its supply is a port of the leaf (vinj), tied to vdd in `spice/calmbias.spice`, so that a bench of the leaf alone reads the injection current from an ammeter. iptat is not trimmed, and its absolute value follows Rs, so it is given as a band.
 
 The `ptat` bench runs the whole IP at -40, -15, 0, 27, 50 and 85 C at each supply. `ptat_alone` runs the generator and the pin inverters alone, which share only vdd and en with the rest of the IP, over 30 fixed-seed mismatch samples at tt, and `ptat_start` brings them up on the 10 us supply ramp and reads the injectors' supply port once iptat has settled. Both probe ports only, so they hold once the leaves are extracted.
 
