@@ -84,7 +84,7 @@ signoff: netlist layout model
 test: tcltest signoff
 
 # longer runs, outside CI; their pages under doc/ are committed
-ramps: netlist layout
+ramps: netlist layout model
 	signoff sim signoff/calmbias.toml ramps --corner ss_cold,ff_rhigh -j 2 --out build/ramps
 	tclsh benches/record.tcl ramps build/ramps ss_cold ff_rhigh > build/ramps.md
 	mv build/ramps.md doc/ramps.md
@@ -94,7 +94,7 @@ CROSSING_BENCHES := block_core block_ota block_vtoi block_bank block_control blo
 
 # a bench that misses a row there still writes its figures, which the page shows;
 # the block benches of core, ota, vtoi, bank and ptat probe devices or inner nets, which only the schematic keeps
-crossings: netlist layout
+crossings: netlist layout model
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench"; \
@@ -106,7 +106,7 @@ crossings: netlist layout
 	tclsh benches/record.tcl crossings build/crossings $(subst $(comma), ,$(CROSSINGS)) > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
-mismatch-corners: netlist layout
+mismatch-corners: netlist layout model
 	signoff sim signoff/calmbias.toml mismatch --corner tt,ss_cold,ff_rhigh --samples 300 -j 4 --out build/mismatch
 	tclsh benches/record.tcl mismatch build/mismatch tt ss_cold ff_rhigh > build/mismatch.md
 	tclsh benches/curves.tcl pairs build/mismatch mismatch-corners tt ss_cold ff_rhigh > build/pairs.csv
