@@ -209,3 +209,5 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **Faults that no longer reached the rows.** Six planted faults patched only a leaf's schematic. Once the leaf had its `layout` key, the rows simulated its extraction, and a patch of the schematic alone either changed nothing the row could see or left the leaf unmatched, so that it could not be extracted at all. Each fault now makes the same slip in the schematic and in the leaf's layout script (a net taken to another track or bus, a via dropped where two straps cross, a size in the script's table), and its build remakes both. On copies patched this way every leaf still matches its schematic, and the rows fail as before: settling, pd_supply (82.4 uA at ff_hot), pd_pins (4.74 uA), ptat_injector_off (11.8 uA), model_noise_1k (52.2 pA/rtHz) and loop_ugf and phase_margin. The Cf fault first gave a V-to-I leaf whose gate-capacitor well, centred under the smaller Cf array, crossed the substrate ring and shorted vdd and iref to vss; the script now centres the array and the well on one floor as wide as the wider of the two.
 
 **A record that refused its own netlists.** The first record on the extracted leaves ran every bench and then stopped while writing `doc/runs/`, because `sweeps.tcl` knew only the extracted bank and took the extracted core for an unknown netlist. The source of a run is now read from all its netlists (`record::source`): every leaf extracted, the bank alone extracted (the older runs), or the schematics, and any other mix fails.
+
+**CI over its half hour.** The first CI run with every leaf extracted took 1996 s: 997 s for the rows and 991 s for the faults, where core_area reruns the model bench at every corner two at a time and its run of about 3.5 to 6.5 minutes a corner set the pace. The model bench ran its 20 block runs and 14 check points one after another although most do not depend on each other. It now runs each independent group at once, one ngspice process each (`simulate_together`), and takes 87 s at tt instead of about 190 s, with the same figures to the last digit. The leaves' own sign-off runs also run beside the whole IP's, one core each.
