@@ -78,6 +78,8 @@ Each allocation below keeps the white floor and divides the flicker power by the
 
 The worst branch reads 9.47 pA/rtHz at tt, 0.53 pA/rtHz inside the project row, and 9.02 to 9.68 pA/rtHz at the other corners. The core stays ahead of the mirrors at every corner, so the ranking below holds.
 
+With every leaf drawn and extracted (`make record`, simulated on commit 2f308cc) the split is the same to 0.01 pA/rtHz at tt (core 6.26, mirrors 5.33, OTA 4.41, string 1.62 at 1 kHz) and moves by at most 0.01 at ss_rlow (core 6.56, mirrors 5.60, OTA 4.08, string 1.70). The worst branch reads 9.47 pA/rtHz at tt and 9.69 pA/rtHz at ss_rlow.
+
 ## Ranking
 
 The `noise` bench groups the .noise contributions at 1 kHz by block instance and compares their order with the line below.
