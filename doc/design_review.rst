@@ -428,7 +428,10 @@ named beside them.
        the pass device into separate units and fingers, each with its own draw, so the same
        seeds draw other values; the difference is sampling spread, not a shift. ``make
        mismatch-corners`` takes 300 samples a corner.
-     - Drawn record run: every mismatch row met in both views. Closed.
+     - Drawn record run: every mismatch row met in both views. ``make mismatch-corners`` on
+       the extracted leaves (commit 30fd70e): pair sigma 0.30-0.33% at tt, 0.39-0.44% at
+       ss_cold and 0.40-0.44% at ff_rhigh, against 0.29-0.31, 0.38-0.41 and 0.39-0.41% with
+       the bank alone extracted. Closed.
    * - L4
      - Transients and leakage move: settling 36.0 to 36.8 us (ss_cold), wake 14.4 to 15.0 us
        (ss_cold), the mixer step 0.671 to 0.637% and live trim 0.142 to 0.130 uA, the outputs
