@@ -112,7 +112,7 @@ These runs are outside CI. Each page or file is written by its make target and c
 | target | page | result |
 |---|---|---|
 | `make record` | `doc/runs/` | every row's bench at every corner on the extracted leaves (`signoff run --only spec`) and on the schematics, with signoff's own tables and the corners, simulated on commit 2f308cc and written on 6f4b1de (the same drawn shapes): every row met in both |
-| `make crossings` | `doc/crossings.md` | each block bench and every row's bench but the mismatch and model benches at eight crossings of process, supply, temperature and passives, 2026-12-25, on commit e4ac17d: every row met but function_typical and noise_1k_low, which hold at tt only (function_typical's 20 uA holds at 27 C, and noise_1k_low reads 10.1 pA/rtHz at tt, 1.62 V, 85 C with high resistors, where noise_1k's 40 pA/rtHz is the limit). DC loop gain at least 68.6 dB (ff, 1.62 V, 85 C, low resistors), phase margin at least 91.2 deg, 100 kHz noise at most 5.85 pA/rtHz, supply current at most 97.5 uA, settling at most 32.3 us, wake at most 15.8 us, live trim at most 0.133 uA, PTAT law at most 3.56 %. At 26 uA the bank's mains keep at least 145 mV beyond Vdsat, and its output cascodes 7.2 mV at ff, 1.62 V, 85 C with low resistors, where the copy error is 0.039 %. |
+| `make crossings` | `doc/crossings.md` | each block bench and every row's bench but the mismatch and model benches at eight crossings of process, supply, temperature and passives, every leaf extracted (the block benches of core, OTA, V-to-I, bank and PTAT on their schematics), 2026-12-25, on commit 30fd70e: every row met but function_typical and noise_1k_low, which hold at tt only (function_typical's 20 uA holds at 27 C, and noise_1k_low reads 10.1 pA/rtHz at tt, 1.62 V, 85 C with high resistors, where noise_1k's 40 pA/rtHz is the limit). DC loop gain at least 68.1 dB (ff, 1.62 V, 85 C, low resistors), phase margin at least 89.1 deg, 100 kHz noise at most 5.85 pA/rtHz, supply current at most 97.6 uA, settling at most 31.9 us, wake at most 15.7 us, live trim at most 0.129 uA, PTAT law at most 3.56 %. At 26 uA the bank's mains keep at least 145 mV beyond Vdsat, and its output cascodes 7.1 mV at ff, 1.62 V, 85 C with low resistors, where the copy error is 0.039 %. |
 | `make ramps` | `doc/ramps.md` | whole IP on a 1 ms supply ramp and through a 5 us brown-out to 0.8 V, every leaf extracted, 2026-12-25, on commit 30fd70e: the outputs start 882 us (ss_cold) and 718 us (ff_rhigh) into the ramp, are settled when it ends, recover within 12.4 us of the supply's return, and the start-up leaf held at the settled nodes injects 1.6e-5 and 2.4e-5 nA. |
 | `make mismatch-corners` | `doc/mismatch.md`, `doc/sweeps/pairs.csv` | every pair, 300 samples, every leaf extracted, on commit 30fd70e: sigma 0.30-0.33 % at tt, 0.39-0.44 % at ss_cold and 0.40-0.44 % at ff_rhigh (0.29-0.31, 0.38-0.41 and 0.39-0.41 % with the bank alone extracted. The extraction's added devices change which draw each unit takes, and two sigmas of 300 independent draws differ by about 6 % at one standard error.) |
 | `make curves` | `doc/sweeps/spectrum.csv`, `noise_integrated.csv`, `loop.csv`, `startup.csv`, `compliance.csv`, `zout.csv`, `mix_step.csv`, `ptat.csv` | transistors with every leaf extracted, on commit 8b22db3: noise from 10 Hz to 1 MHz integrates to 3.93 nA rms at tt and 4.10 nA at ss_rlow, output resistance 29.6 Mohm (ss_rlow) to 150 Mohm (ff_rhigh) at 0.9 V, every output within 1 % of its 0.9 V current from 0 V up to 1.27 V (ss_rlow) or more, the mixer's step waveform at tt, ff_hot and ss_rlow, and iptat at six temperatures and three supplies at every corner. |
