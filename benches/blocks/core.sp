@@ -103,8 +103,6 @@ echo "sink_ua = $&sink_ua"
 * start-up sense margin: the pb copy's current in saturation, scaled from the core branch by
 * width, against the weak sink's; MS itself sits in triode once the core runs
 let mirror_w = @m.x1.xmp2a.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2b.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2c.msky130_fd_pr__pfet_01v8_lvt[w] + @m.x1.xmp2d.msky130_fd_pr__pfet_01v8_lvt[w]
-+ @m.x1.xmpd.msky130_fd_pr__pfet_01v8[id] @m.x1.xmdn.msky130_fd_pr__nfet_01v8[id]
-+ @m.x1.xmdc.msky130_fd_pr__nfet_01v8[id] @m.x2.xmea.msky130_fd_pr__nfet_01v8[id]
 let sense_ua = 1e6*@m.x1.xmc2.msky130_fd_pr__nfet_01v8[id]*@m.x2.xms.msky130_fd_pr__pfet_01v8_lvt[w]/mirror_w
 let weak_sink_ua = 1e6*@m.x2.xmk1.msky130_fd_pr__nfet_01v8[id]
 let sense_margin = sense_ua/weak_sink_ua
