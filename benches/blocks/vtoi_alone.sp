@@ -1,36 +1,24 @@
-V-to-I block alone, schematic or extracted: trim step between adjacent codes at 20 uA
+V-to-I block alone, schematic or extracted: trim step between adjacent codes, the loop closed by the ota
 * no device probes, so the deck runs on the extracted netlist too
-
 vdd vdd 0 {vdd}
 x1 0 gate fb iref g0 g1 g2 g3 enb b0 b1 b2 b3 vdd vtoi
 
-* the output stages of control's pin buffers, inverters of 24/0.35 over 2/0.15, driving each
-* switch gate from its pin's complement and each dummy gate from the pin, with en high
-.subckt buffer vdd in out
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1
-xn out in 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-.ends buffer
+* the ota closes the loop from vr to fb, as in the ip; vr is the core's at tt, 126 mV through
+* the core's own resistance
+vr vrs 0 dc 0.126
+rvr vrs vr 8.35k
+xota vdd 0 vr fb gate pb nb ota
+
+* core stand-ins for the ota's bias lines
+ipb pb 0 dc 15u
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=12.8 w=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 mult=1
+inb vdd nb dc 15u
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=12.8 w=67.2 nf=1 ad=19.488 as=19.488 pd=134.98 ps=134.98 mult=1
+
+* en high and the trim pins from the supply through 1 kohm; the pin buffers make both phases
 een ens 0 vdd 0 1
 ren ens en 1k
-xen vdd en enb buffer
-xg0 vdd u0 g0 buffer
-xg1 vdd u1 g1 buffer
-xg2 vdd u2 g2 buffer
-xg3 vdd u3 g3 buffer
-xb0 vdd t0 b0 buffer
-xb1 vdd t1 b1 buffer
-xb2 vdd t2 b2 buffer
-xb3 vdd t3 b3 buffer
-
-* a servo in place of the ota holds the pass current at 20 uA and drives the gate through the
-* ota's output resistance. A sweep of the gate, as in vtoi.sp, steps gmin at every point at
-* -40 C, so each code takes one operating point instead.
-vset set 0 dc 2
-hsense sense 0 vm 1e5
-eloop gs 0 set sense 1000
-rg gs gate 1meg
-
-* trim pins and their complements through 1 kohm
+xctl vdd 0 en 0 0 enb mix0b mix1b t0 t1 t2 t3 mix0g mix1g g0 g1 g2 g3 b0 b1 b2 b3 control
 vt0 ts0 0 dc 0
 vt1 ts1 0 dc 0
 vt2 ts2 0 dc 0
@@ -39,14 +27,6 @@ rt0 ts0 t0 1k
 rt1 ts1 t1 1k
 rt2 ts2 t2 1k
 rt3 ts3 t3 1k
-eu0 us0 0 vdd ts0 1
-eu1 us1 0 vdd ts1 1
-eu2 us2 0 vdd ts2 1
-eu3 us3 0 vdd ts3 1
-ru0 us0 u0 1k
-ru1 us1 u1 1k
-ru2 us2 u2 1k
-ru3 us3 u3 1k
 
 * the bank's reference diode, four pfet_01v8 units of 27.2/6.4
 vm pd iref 0
@@ -60,7 +40,7 @@ let vnom = @vdd[dc]
 let rk = vector(16)
 set good = 1
 
-* string resistance at 20 uA, every code
+* string resistance at each code, from the pass current that the loop sets
 let code = 0
 while code < 16
   let tv0 = vnom*(code - 2*floor(code/2))
@@ -74,8 +54,9 @@ while code < 16
   op
   let rk[code] = v(fb)/i(vm)
 
-  * the servo holding, nodes within the rails, the switch gates at the code's levels
-  if abs(i(vm)/20u - 1) > 0.01
+  * the loop settled, the current in the trim range, nodes within the rails, the switch gates
+  * at the code's levels and the dummies' at the complement
+  if abs(v(fb) - v(vr)) > 0.002 | i(vm) < 10u | i(vm) > 30u
     set good = 0
   end
   let vlow = min(min(v(fb), v(iref)), v(gate))

@@ -181,7 +181,7 @@ Each leaf has a configuration of kind analog of its own, `signoff/LEAF.toml`, wh
 | `signoff/core.toml` | `benches/blocks/core_alone.sp`: a 10 us supply ramp with the start-up leaf, the OTA's input and the bank's and OTA's bias gates | vr once started | 60 to 250 mV | 98.7 to 156.3 mV |
 | `signoff/startup.toml` | `benches/blocks/startup_alone.sp`: the leaf held at the nodes of a running core, en high | injection into nb and ncas | <= 20 nA | 0.0016 to 0.0035 nA |
 | `signoff/ota.toml` | `benches/blocks/ota_alone.sp`: the pass gate, Rz and Cf on the output, the loop closed at DC | DC gain | >= 60 dB | 78.5 to 80.7 dB |
-| `signoff/vtoi.toml` | `benches/blocks/vtoi_alone.sp`: the bank's reference diode on iref, the pin buffers' drivers on the trim pins, the current held at 20 uA through the gate | largest trim step | <= 5 % | 4.71 to 4.89 % |
+| `signoff/vtoi.toml` | `benches/blocks/vtoi_alone.sp`: the OTA closing the loop from a 126 mV vr, the pin buffers on the trim pins, the bank's reference diode on iref | largest trim step | <= 5 % | 4.71 to 4.89 % |
 | `signoff/mirror_bank.toml` | `benches/blocks/mirror_bank_copy.sp` (below) | copy error, mixer copy | <= 0.5 % each | 0.002 to 0.035 %, 0.001 to 0.273 % |
 | `signoff/ptat.toml` | `benches/blocks/ptat_law.sp`: the leaf with iptat on the 20 pF line at 0.9 V, at each supply | PTAT law | <= 5 % | 3.40 to 3.56 % |
 | `signoff/control.toml` | `benches/blocks/control_alone.sp`: all 128 states of en, mix and trim, each output loaded by the gates it drives | worst output's distance from its rail | <= 10 mV | 0.00006 to 0.00027 mV |

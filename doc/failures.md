@@ -211,3 +211,9 @@ Each entry gives the failure, its cause and the fix. Figures are from block benc
 **A record that refused its own netlists.** The first record on the extracted leaves ran every bench and then stopped while writing `doc/runs/`, because `sweeps.tcl` knew only the extracted bank and took the extracted core for an unknown netlist. The source of a run is now read from all its netlists (`record::source`): every leaf extracted, the bank alone extracted (the older runs), or the schematics, and any other mix fails.
 
 **CI over its half hour.** The first CI run with every leaf extracted took 1996 s: 997 s for the rows and 991 s for the faults, where core_area reruns the model bench at every corner two at a time and its run of about 3.5 to 6.5 minutes a corner set the pace. The model bench ran its 20 block runs and 14 check points one after another although most do not depend on each other. It now runs each independent group at once, one ngspice process each (`simulate_together`), and takes 87 s at tt instead of about 190 s, with the same figures to the last digit. The leaves' own sign-off runs also run beside the whole IP's, one core each.
+
+**An ideal servo in the V-to-I leaf's bench.** The first bench of the V-to-I leaf alone held the pass current at 20 uA with a controlled source standing in for the OTA, and made the switches' gate levels with controlled-source inverters. That put an ideal amplifier where the IP has its OTA. The bench now closes the loop with the OTA leaf itself from a 126 mV vr and drives the switches through the pin buffer leaf (both as schematics, through `[spice] include`). The largest step reads 4.71 to 4.89 % over the corners, as before to 0.0001 points, since the switches work in their linear region at either current.
+
+**Lines pasted into an expression.** Two continuation lines of the core block bench's save list had also been pasted after the line that sums the mirror units' widths, so the sum took four device currents as further terms. The currents are picoamperes against widths of micrometres, so the sense margin read the same, but the expression was not what it said. The two lines are gone, and the bench prints the same figures.
+
+**Longer runs that did not start in a fresh tree.** `make ramps`, `make crossings` and `make mismatch-corners` depended on the netlists and the layouts but not on the compiled model, which every simulation loads, so in a fresh worktree every run failed at once. They now build the model first.
