@@ -9,8 +9,8 @@ and the test or run that covers it with that run's result.
 
 "CI run" is ``signoff run signoff/calmbias.toml`` of 2026-12-25 on a clean clone (signoff 1.6c),
 at the five corners. The rows above L1 cite CI runs with the leaves from their schematics and
-the mirror bank from its extracted layout; the CI run on commit 28c26e1 has every leaf
-extracted, and every row and fault passed there. "Bench runs" are ``signoff sim signoff/calmbias.toml BENCH --corner
+the mirror bank from its extracted layout; the CI runs on commits 28c26e1 and ea45d06 have every
+leaf extracted, and every row and fault passed there. "Bench runs" are ``signoff sim signoff/calmbias.toml BENCH --corner
 tt,ss_cold,ff_hot,ss_rlow,ff_rhigh`` of 2026-12-25 on the same netlists; ``block_bank`` takes
 ``--schematic``. "Record run" is ``make record``, simulated on commit 9e8fe33, with every leaf
 but the bank from its schematic and the bank from its extracted layout, the modes in and the

@@ -90,7 +90,7 @@ Every figure in this table comes from `make record` (2026-12-25, signoff 1.6c, n
 
 The trimmed code is 9 at tt, 13 at ss_cold and ff_rhigh, and 3 at ff_hot and ss_rlow. At tt the 1 kHz noise splits as core 6.26, mirrors 5.33, OTA 4.41 and trim string 1.62 pA/rtHz, the order of `doc/noise-budget.md`, which gives the measured split beside its allocations. The supply current is the supply's less the six delivered outputs, plus what every pin's driver sources, with the PTAT generator and the mixer at code 11; at ss_rlow it is 98.4 uA, 1.6 uA inside its row, after the PTAT generator's branches rose from 0.39 to 2 uA. The datasheet gives every mode's figures at every corner.
 
-Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. In the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit 28c26e1, which differs from this one only in documents and one block bench that no row reads) every entry was caught and `signoff run` ended SIGNOFF PASS on all eight configurations: calmbias on the extracted leaves with 43 rows at their corners in 773 s and 8 fault entries in 452 s, and each drawn leaf with its DRC, LVS and row. The whole of CI took 1233 s. `signoff run --release` in the same clone ended SIGNOFF PASS on all eight. `signoff/pending` is empty.
+Eight patches plant the faults: eight `[[fault]]` entries in `signoff/calmbias.toml` come from seven of them, and two in `signoff/mirror_bank.toml` from the eighth. In the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, on commit ea45d06, which differs from this one only in documents) every entry was caught and `signoff run` ended SIGNOFF PASS on all eight configurations: calmbias on the extracted leaves with 43 rows at their corners in 800 s and 8 fault entries in 437 s, and each drawn leaf with its DRC, LVS and row. The whole of CI took 1245 s. `signoff run --release` ended SIGNOFF PASS on all eight in a clean clone of commit 28c26e1, whose circuits and whole-IP benches are the same; only the V-to-I leaf's own bench changed since, and its row reads the same there. `signoff/pending` is empty.
 
 | patch | what it plants | row it fails |
 |---|---|---|
